@@ -1,0 +1,46 @@
+PYTHON ?= python3.11
+VENV := build/venv
+BIN := $(VENV)/bin
+KUPOLE := $(BIN)/kupole
+export PIP_NO_CACHE_DIR := 1
+export TMPDIR ?= /tmp
+
+.PHONY: all sample library test unit bench report pending clean
+
+all: sample
+
+$(KUPOLE): pyproject.toml
+	$(PYTHON) -m venv --clear $(VENV)
+	$(BIN)/pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
+
+# the CI sample: characterise on the committed index, then sign off
+sample: $(KUPOLE)
+	$(KUPOLE) char --config signoff/ci.toml
+	signoff run signoff/ci.toml
+	$(KUPOLE) report --signoff build/signoff/ci/report.json
+
+# every cell of the specification: refine, characterise, sign off, report
+library: $(KUPOLE)
+	-$(KUPOLE) char --config signoff/kupole.toml --refine
+	signoff run signoff/kupole.toml
+	$(KUPOLE) report --signoff build/signoff/kupole/report.json --output reports/library.md
+
+unit: $(KUPOLE)
+	$(BIN)/python -m pytest -q
+
+bench: $(KUPOLE)
+	$(KUPOLE) bench
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+# what CI runs, stage by stage
+test: $(KUPOLE)
+	@bash .ci/stage "unit tests" $(MAKE) --no-print-directory unit
+	@bash .ci/stage "characterisation and signoff" $(MAKE) --no-print-directory sample
+	@bash .ci/stage "bench" $(MAKE) --no-print-directory bench
+	@$(MAKE) --no-print-directory pending
+
+clean:
+	rm -rf build

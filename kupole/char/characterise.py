@@ -1,0 +1,265 @@
+"""Characterisation of a cell: table sweeps, the slowest side state, grid refinement."""
+
+import tomllib
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from kupole.char import arcs, decks
+from kupole.char.decks import FEMTO, PICO
+from kupole.spice import ROOT
+
+INDEX_FILE = ROOT / "tests" / "cases" / "index.toml"
+AXIS_LIMIT = 13
+REFINE_SHARE = 0.025
+REFINE_FLOOR = 1e-12
+LOWEST_LOAD_FF = 0.36
+QUANTITIES = ("delay", "transition")
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+def bilinear(slews, loads, values, slew, load):
+    """OpenSTA's table lookup: bilinear in the enclosing grid cell, linear beyond an edge."""
+    values = np.asarray(values, dtype=float)
+    if values.shape != (len(slews), len(loads)):
+        raise ValueError(f"table of shape {values.shape} for a {len(slews)} x {len(loads)} index")
+    i = _interval(slews, slew)
+    j = _interval(loads, load)
+    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    v = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return float((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
+                 + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
+
+
+def _interval(axis, value):
+    if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])):
+        raise ValueError(f"index {list(axis)} is not increasing with two points or more")
+    return int(min(max(np.searchsorted(axis, value, side="right") - 1, 0), len(axis) - 2))
+
+
+def within(measured, interpolated, share=REFINE_SHARE, floor=REFINE_FLOOR):
+    return abs(interpolated - measured) <= max(share * abs(measured), floor)
+
+
+def centre(a, b):
+    return float(f"{(a + b) / 2:.4g}")
+
+
+@dataclass
+class GroupTables:
+    group: arcs.Group
+    delay: dict = field(default_factory=dict)
+    transition: dict = field(default_factory=dict)
+    energy: dict = field(default_factory=dict)
+    side: dict = field(default_factory=dict)
+
+
+@dataclass
+class CellModel:
+    cell: str
+    function: object
+    header: object
+    area: float
+    slews: list
+    loads: list
+    groups: list
+    leakage: list
+    capacitance: dict
+    misses: list = field(default_factory=list)
+
+
+class Characteriser:
+    def __init__(self, pool, kit):
+        self.pool = pool
+        self.kit = kit
+
+    def initial_index(self, cell):
+        slews, loads = self.kit.index(cell)
+        if loads[0] > LOWEST_LOAD_FF:
+            loads = [LOWEST_LOAD_FF, *loads]
+        return slews, loads
+
+    def measure(self, cell, points):
+        """Results of every table of the cell at each (slew ps, load fF) point, and leakage."""
+        function = self.kit.function(cell)
+        header = self.kit.header(cell)
+        tables = arcs.tables(function)
+        si_points = [{"slew": slew * PICO, "cload": load * FEMTO} for slew, load in points]
+        sweeps = [decks.arc_sweep(self.kit, cell, function, header, table, si_points)
+                  for table in tables]
+        sweeps.append(decks.leakage_sweep(self.kit, cell, function, header))
+        results = self.pool.run(sweeps)
+        leakage = [(state, value["power"]) for state, value in
+                   zip(decks.input_states(function), results[-1])]
+        return function, header, dict(zip(tables, results[:-1])), leakage
+
+    def model(self, cell, slews, loads):
+        points = [(slew, load) for slew in slews for load in loads]
+        function, header, measured, leakage = self.measure(cell, points)
+        shape = (len(slews), len(loads))
+        power = {tuple(sorted(state.items())): value for state, value in leakage}
+        vdd = header.vdd
+        groups = []
+        for group in arcs.groups(function):
+            tables = GroupTables(group)
+            for edge in ("rise", "fall"):
+                members = group.tables(edge)
+                delay = np.array([[r["delay"] for r in measured[table]] for table in members])
+                worst = np.array([arcs.slowest(list(column)) for column in delay.T])
+                pick = lambda name: np.array(  # noqa: E731
+                    [measured[members[k]][n][name] for n, k in enumerate(worst)]).reshape(shape)
+                tables.delay[edge] = pick("delay")
+                tables.transition[edge] = pick("transition")
+                tables.side[edge] = worst.reshape(shape)
+                energy = []
+                for n, k in enumerate(worst):
+                    table = members[k]
+                    result = measured[table][n]
+                    energy.append(internal_energy(result, table, power, vdd, points[n][1] * FEMTO))
+                tables.energy[edge] = np.array(energy).reshape(shape)
+            groups.append(tables)
+        capacitance = pin_capacitance(function, measured, vdd)
+        return CellModel(cell, function, header, self.kit.area(cell), list(slews), list(loads),
+                         groups, leakage, capacitance)
+
+    def centre_misses(self, cell, slews, loads, model):
+        """Grid cells whose centre misses the refinement bound, with the edge midpoints' errors."""
+        centres = [(centre(slews[i], slews[i + 1]), centre(loads[j], loads[j + 1]))
+                   for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
+        probe = CentreProbe(self, cell, slews, loads, centres)
+        misses = []
+        for tables in model.groups:
+            for edge in ("rise", "fall"):
+                for quantity in QUANTITIES:
+                    grid = getattr(tables, quantity)[edge]
+                    for (slew, load) in centres:
+                        measured = probe.value(tables.group, edge, quantity, slew, load)
+                        estimate = bilinear(slews, loads, grid, slew, load)
+                        if not within(measured, estimate):
+                            misses.append((tables.group.pin, edge, quantity, slew, load,
+                                           measured, estimate))
+        return misses
+
+    def refine(self, cell, limit=AXIS_LIMIT):
+        """Insert slew or load points until every grid cell's centre is within 2.5% or 1 ps."""
+        slews, loads = self.initial_index(cell)
+        while True:
+            model = self.model(cell, slews, loads)
+            misses = self.centre_misses(cell, slews, loads, model)
+            if not misses:
+                return slews, loads, []
+            inserted = self.insert(cell, slews, loads, model, misses, limit)
+            if not inserted:
+                return slews, loads, misses
+            slews, loads = inserted
+
+    def insert(self, cell, slews, loads, model, misses, limit):
+        """The index with one point added in the axis whose edge midpoints miss the most."""
+        worst = {}
+        for pin, edge, quantity, slew, load, measured, estimate in misses:
+            i = _interval(slews, slew)
+            j = _interval(loads, load)
+            worst.setdefault((i, j), []).append((pin, edge, quantity))
+        probes = []
+        for i, j in worst:
+            probes.append((centre(slews[i], slews[i + 1]), loads[j]))
+            probes.append((slews[i], centre(loads[j], loads[j + 1])))
+        probe = CentreProbe(self, cell, slews, loads, probes)
+        new_slews, new_loads = set(), set()
+        for (i, j), items in sorted(worst.items()):
+            slew_error = load_error = 0.0
+            for pin, edge, quantity in items:
+                tables = next(t for t in model.groups if t.group.pin == pin)
+                grid = getattr(tables, quantity)[edge]
+                s_mid = centre(slews[i], slews[i + 1])
+                l_mid = centre(loads[j], loads[j + 1])
+                along_slew = probe.value(tables.group, edge, quantity, s_mid, loads[j])
+                along_load = probe.value(tables.group, edge, quantity, slews[i], l_mid)
+                slew_error = max(slew_error, _relative(along_slew, (grid[i, j] + grid[i + 1, j]) / 2))
+                load_error = max(load_error, _relative(along_load, (grid[i, j] + grid[i, j + 1]) / 2))
+            if slew_error >= load_error:
+                new_slews.add(centre(slews[i], slews[i + 1]))
+            else:
+                new_loads.add(centre(loads[j], loads[j + 1]))
+        room_slews = limit - len(slews)
+        room_loads = limit - len(loads)
+        if room_slews <= 0 and new_slews and room_loads > 0:
+            new_loads |= {centre(loads[j], loads[j + 1]) for (_, j) in worst}
+            new_slews = set()
+        if room_loads <= 0 and new_loads and room_slews > 0:
+            new_slews |= {centre(slews[i], slews[i + 1]) for (i, _) in worst}
+            new_loads = set()
+        new_slews = sorted(new_slews)[:max(room_slews, 0)]
+        new_loads = sorted(new_loads)[:max(room_loads, 0)]
+        if not new_slews and not new_loads:
+            return None
+        return sorted({*slews, *new_slews}), sorted({*loads, *new_loads})
+
+
+def _relative(measured, estimate):
+    return abs(measured - estimate) / max(abs(measured) * REFINE_SHARE, REFINE_FLOOR)
+
+
+class CentreProbe:
+    """Measured values at off-grid points, each from the side state slowest at that point."""
+
+    def __init__(self, characteriser, cell, slews, loads, points):
+        self.points = list(dict.fromkeys(points))
+        _, _, self.measured, _ = characteriser.measure(cell, self.points)
+
+    def value(self, group, edge, quantity, slew, load):
+        n = self.points.index((slew, load))
+        members = group.tables(edge)
+        delays = [self.measured[table][n]["delay"] for table in members]
+        return self.measured[members[arcs.slowest(delays)]][n][quantity]
+
+
+def internal_energy(result, table, power, vdd, cload):
+    """Supply energy less each state's leakage and, on a rising output, the load's C V^2."""
+    before = dict(table.side)
+    after = dict(table.side)
+    rising_in = table.input_edge == "rise"
+    before[table.pin] = not rising_in
+    after[table.pin] = rising_in
+    key = lambda state: tuple(sorted(state.items()))  # noqa: E731
+    split = result["input_time"]
+    energy = (result["supply_energy"] - power[key(before)] * split
+              - power[key(after)] * (result["stop"] - split))
+    if table.output_edge == "rise":
+        energy -= cload * vdd * vdd
+    return energy
+
+
+def pin_capacitance(function, measured, vdd):
+    """Charge over swing of each input, the median over the table points of its own arcs."""
+    found = {}
+    for pin in function.inputs:
+        found[pin] = {}
+        for edge in ("rise", "fall"):
+            charges = [result["charge"] for table, results in measured.items()
+                       if table.pin == pin and table.input_edge == edge for result in results]
+            if not charges:
+                raise CharacterisationError(f"{pin} has no {edge} arc to measure its capacitance")
+            found[pin][edge] = float(np.median(charges)) / vdd
+    return found
+
+
+def read_index(path=INDEX_FILE):
+    if not path.exists():
+        raise CharacterisationError(f"missing {path}: run make library to refine the index")
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    return {cell: (entry["slew_ps"], entry["load_ff"]) for cell, entry in data.items()}
+
+
+def write_index(index, path=INDEX_FILE):
+    lines = ["# written by kupole char --refine (make library); CI measures this index as it is", ""]
+    for cell in sorted(index):
+        slews, loads = index[cell]
+        lines += [f"[{cell}]",
+                  "slew_ps = [" + ", ".join(f"{value:g}" for value in slews) + "]",
+                  "load_ff = [" + ", ".join(f"{value:g}" for value in loads) + "]", ""]
+    path.write_text("\n".join(lines))

@@ -1,0 +1,122 @@
+"""SPICE decks of a cell, filled from the templates in decks/."""
+
+import itertools
+
+from kupole.spice import ROOT, Sweep
+
+ECSM_FRACTIONS = (0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.98, 0.99,
+                  0.995, 0.999)
+OPTIONS = "reltol=1e-4"
+START = 10e-12
+SETTLE_GUESS = 50e-12
+RESISTANCE_GUESS = 10e3
+STEPS_PER_TRANSITION = 20
+PICO = 1e-12
+LEAKAGE_LOAD = 1e-15
+FEMTO = 1e-15
+
+
+def template(name):
+    return (ROOT / "decks" / name).read_text()
+
+
+def instance_ports(kit, cell, function):
+    nodes = {"VSS": "vss", "VDD": "vdd"}
+    nodes.update({pin: pin for pin in function.inputs})
+    nodes[function.output] = function.output
+    ports = kit.ports(cell)
+    missing = [port for port in ports if port not in nodes]
+    if missing:
+        raise ValueError(f"{cell}: ports {missing} are neither supply, input nor output")
+    return " ".join(nodes[port] for port in ports)
+
+
+def common_fields(kit, cell, function, header):
+    return {
+        "cell": cell,
+        "models": kit.models,
+        "netlist": kit.netlist(cell),
+        "temperature": f"{header.temperature:g}",
+        "vdd": f"{header.vdd:g}",
+        "ports": instance_ports(kit, cell, function),
+        "output": function.output,
+        "options": OPTIONS,
+    }
+
+
+def side_sources(side, vdd):
+    return "\n".join(f"vside_{pin} {pin} 0 {vdd if value else 0:g}" for pin, value in side)
+
+
+def arc_sweep(kit, cell, function, header, table, points):
+    """One deck per table; each point is {'slew': s, 'cload': F} in SI."""
+    vdd = header.vdd
+    fractions = header.fractions()
+    rising_in = table.input_edge == "rise"
+    rising_out = table.output_edge == "rise"
+    ramp_share = (fractions["slew_upper_rise" if rising_in else "slew_upper_fall"]
+                  - fractions["slew_lower_rise" if rising_in else "slew_lower_fall"]) \
+        / fractions["slew_derate"]
+    side = ",".join(f"{pin}={int(value)}" for pin, value in table.side) or "none"
+    deck = template("arc.sp").format(
+        **common_fields(kit, cell, function, header),
+        pin=table.pin, input_edge=table.input_edge, side=side,
+        slew=f"{points[0]['slew']:.6g}", cload=f"{points[0]['cload']:.6g}",
+        start=f"{START:.6g}", ramp_share=f"{ramp_share:.6g}",
+        v_start=f"{0 if rising_in else vdd:g}", v_end=f"{vdd if rising_in else 0:g}",
+        side_sources=side_sources(table.side, vdd),
+    )
+    edge = "rise" if rising_out else "fall"
+    context = {
+        "vdd": vdd,
+        "start": START,
+        "ramp_share": ramp_share,
+        "input_node": f"v({table.pin})",
+        "output_node": f"v({function.output})",
+        "input_rising": rising_in,
+        "output_rising": rising_out,
+        "input_threshold": fractions["input_rise" if rising_in else "input_fall"],
+        "output_threshold": fractions[f"output_{edge}"],
+        "slew_lower": fractions[f"slew_lower_{edge}"],
+        "slew_upper": fractions[f"slew_upper_{edge}"],
+        "slew_derate": fractions["slew_derate"],
+        "ecsm_fractions": list(ECSM_FRACTIONS),
+        "settle_guess": SETTLE_GUESS,
+        "resistance_guess": RESISTANCE_GUESS,
+        "steps_per_transition": STEPS_PER_TRANSITION,
+    }
+    return Sweep(f"{cell} {table.name}", deck, "kupole.char.points:arc_point", points, context)
+
+
+def input_states(function):
+    for values in itertools.product((False, True), repeat=len(function.inputs)):
+        yield dict(zip(function.inputs, values))
+
+
+def leakage_sweep(kit, cell, function, header):
+    vdd = header.vdd
+    parameters = "\n".join(f".param level_{pin.lower()}=0" for pin in function.inputs)
+    sources = "\n".join(f"vin_{pin} {pin} 0 {{level_{pin.lower()}}}" for pin in function.inputs)
+    deck = template("leakage.sp").format(
+        **common_fields(kit, cell, function, header),
+        parameters=parameters, input_sources=sources, cload=f"{LEAKAGE_LOAD:.6g}",
+    )
+    points, outputs = [], []
+    for state in input_states(function):
+        point = {f"level_{pin.lower()}": vdd if value else 0.0 for pin, value in state.items()}
+        points.append(point)
+        outputs.append((sorted(point.items()), function.evaluate(state)))
+    context = {"vdd": vdd, "output_node": f"v({function.output})", "outputs": outputs}
+    return Sweep(f"{cell} leakage", deck, "kupole.char.points:leakage_point", points, context)
+
+
+def pin_ac_sweep(kit, cell, function, header, pin, side, levels, cload, frequency=1e9):
+    deck = template("pin_ac.sp").format(
+        **common_fields(kit, cell, function, header),
+        pin=pin, level=f"{levels[0]:g}", cload=f"{cload:.6g}",
+        side=",".join(f"{name}={int(value)}" for name, value in side) or "none",
+        side_sources=side_sources(side, header.vdd),
+    )
+    context = {"frequency": frequency}
+    return Sweep(f"{cell} {pin} small-signal", deck, "kupole.char.points:pin_ac_point",
+                 [{"level": value} for value in levels], context)

@@ -1,0 +1,138 @@
+"""The kupole command line."""
+
+import argparse
+import json
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+from kupole.kit import KitError
+from kupole.spice import BUILD, ROOT, SpiceError
+
+
+def read_config(path):
+    """Cells and corners of a signoff configuration, with the files it includes."""
+    path = Path(path)
+    if not path.exists():
+        raise SystemExit(f"kupole: missing configuration {path}")
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    corners = list(data.get("corner", []))
+    include = data.get("include")
+    if include:
+        included = read_config(ROOT / include)
+        corners += included["corners"]
+    cells = data.get("library", {}).get("cells", [])
+    return {"cells": cells, "corners": corners}
+
+
+def library_path(corner, flavour):
+    return BUILD / "lib" / corner / f"kupole_{flavour}_{corner}.lib"
+
+
+def characterise(args):
+    from kupole.char import characterise as char
+    from kupole.char import liberty
+    from kupole.kit import Kit
+    from kupole.spice import Pool
+
+    config = read_config(args.config)
+    cells = args.cells or config["cells"]
+    corners = [corner["name"] for corner in config["corners"]]
+    if corners != ["tt"]:
+        raise SystemExit(f"kupole: corners {corners} are not built yet; tt is")
+    kit = Kit(args.kit, "tt")
+    index = char.read_index() if char.INDEX_FILE.exists() else {}
+    summary = {"cells": {}, "command": " ".join(sys.argv)}
+    started = time.time()
+    with Pool([kit.osdi], [kit.models]) as pool:
+        characteriser = char.Characteriser(pool, kit)
+        models = {}
+        for cell in cells:
+            kit.flavour(cell)
+            begun = time.time()
+            if args.refine:
+                slews, loads, misses = characteriser.refine(cell)
+                index[cell] = (slews, loads)
+                char.write_index(index)
+            elif cell in index:
+                slews, loads = index[cell]
+                misses = []
+            else:
+                raise SystemExit(f"kupole: {cell} has no refined index in {char.INDEX_FILE}; "
+                                 "run make library")
+            model = characteriser.model(cell, slews, loads)
+            entry = {"slews": len(slews), "loads": len(loads), "seconds": round(time.time() - begun, 1),
+                     "misses": [list(map(_jsonable, miss)) for miss in misses]}
+            summary["cells"][cell] = entry
+            if misses:
+                worst = max(misses, key=lambda miss: abs(miss[5] - miss[6]) / abs(miss[5]))
+                print(f"{cell}: left out, {len(misses)} grid-cell centres miss 2.5% or 1 ps; worst "
+                      f"{worst[2]} {worst[1]} of {worst[0]} at {worst[3]} ps, {worst[4]} fF: "
+                      f"{worst[6] * 1e12:.3f} ps against {worst[5] * 1e12:.3f} ps")
+                continue
+            models[cell] = model
+            print(f"{cell}: {len(slews)} x {len(loads)} index, {entry['seconds']} s")
+    written = []
+    for flavour in ("R", "L", "SL"):
+        chosen = [models[cell] for cell in cells if cell in models and kit.flavour(cell)[1] == flavour]
+        if not chosen:
+            continue
+        path = library_path("tt", flavour)
+        command = "kupole char " + " ".join(sys.argv[2:])
+        liberty.write(path, f"kupole_{flavour}_tt", chosen,
+                      f"written by {command.strip()} (kupole/char/liberty.py)")
+        written.append(str(path.relative_to(ROOT) if path.is_relative_to(ROOT) else path))
+    summary["libraries"] = written
+    summary["seconds"] = round(time.time() - started, 1)
+    (BUILD / "lib").mkdir(parents=True, exist_ok=True)
+    (BUILD / "lib" / "summary.json").write_text(json.dumps(summary, indent=1))
+    for path in written:
+        print(f"wrote {path}")
+    if len(models) < len(cells):
+        return 1
+    return 0
+
+
+def _jsonable(value):
+    return float(value) if hasattr(value, "__float__") and not isinstance(value, str) else value
+
+
+def report(args):
+    from kupole.report import write_report
+    print(write_report(Path(args.signoff), Path(args.output) if args.output else None))
+    return 0
+
+
+def bench(args):
+    from kupole.bench import run_bench
+    return run_bench(args.cell)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="kupole", description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    char = commands.add_parser("char", help="characterise cells into NLDM Liberty")
+    char.add_argument("--config", default="signoff/ci.toml", help="signoff configuration naming the cells")
+    char.add_argument("--cells", nargs="*", help="only these cells")
+    char.add_argument("--refine", action="store_true", help="refine the index and commit it")
+    char.add_argument("--kit", default="asap7")
+    char.set_defaults(run=characterise)
+    rep = commands.add_parser("report", help="short report of the last characterisation and signoff run")
+    rep.add_argument("--signoff", default="build/signoff/ci/report.json")
+    rep.add_argument("--output")
+    rep.set_defaults(run=report)
+    ben = commands.add_parser("bench", help="in-process sweep against one ngspice process per point")
+    ben.add_argument("--cell", default="INVx8_ASAP7_75t_R")
+    ben.set_defaults(run=bench)
+    args = parser.parse_args(argv)
+    try:
+        return args.run(args)
+    except (SpiceError, KitError) as error:
+        print(f"kupole: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

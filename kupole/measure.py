@@ -1,0 +1,67 @@
+"""Threshold crossings, transitions and integrals on sampled waveforms."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def check_waveform(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise MeasureError(f"time and value differ in shape: {time.shape} and {value.shape}")
+    if len(time) < 2:
+        raise MeasureError(f"a waveform needs two samples, this one has {len(time)}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("the waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase strictly")
+    return time, value
+
+
+def crossing(time, value, level, rising, after=None):
+    """First time at or after `after` when `value` reaches `level` going up (rising) or down."""
+    time, value = check_waveform(time, value)
+    start = 0 if after is None else int(np.searchsorted(time, after, side="left"))
+    if rising:
+        beyond = np.nonzero(value[start:] >= level)[0]
+    else:
+        beyond = np.nonzero(value[start:] <= level)[0]
+    if len(beyond) == 0:
+        sense = "rise to" if rising else "fall to"
+        raise MeasureError(f"the waveform never {sense} {level:.6g} V "
+                           f"(it spans {value.min():.6g} to {value.max():.6g} V)")
+    index = start + beyond[0]
+    if index == 0:
+        if after is None:
+            raise MeasureError(f"the waveform starts beyond {level:.6g} V")
+        return float(max(time[0], after))
+    t0, t1 = time[index - 1], time[index]
+    v0, v1 = value[index - 1], value[index]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def level(fraction, rising, low, high):
+    """The voltage at a share of the swing, counted along the edge."""
+    return low + fraction * (high - low) if rising else high - fraction * (high - low)
+
+
+def transition(time, value, lower, upper, rising, low, high, derate=1.0, after=None):
+    """Slew between two shares of the swing, times the library's derate."""
+    if not 0 <= lower < upper <= 1:
+        raise MeasureError(f"slew thresholds {lower} and {upper} are not ordered shares of the swing")
+    first = crossing(time, value, level(lower, rising, low, high), rising, after)
+    second = crossing(time, value, level(upper, rising, low, high), rising, first)
+    return (second - first) * derate
+
+
+def integral(time, value, start=None, stop=None):
+    time, value = check_waveform(time, value)
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"integral window {start:.6g} to {stop:.6g} s is outside the run")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, value), grid))

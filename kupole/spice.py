@@ -1,0 +1,335 @@
+"""libngspice through ctypes, a process pool of workers, and the result cache."""
+
+import concurrent.futures
+import ctypes
+import ctypes.util
+import hashlib
+import importlib
+import json
+import multiprocessing
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = Path(os.environ.get("KUPOLE_BUILD", ROOT / "build"))
+
+WARNING_START = re.compile(r"^Warning: ")
+NOTE = re.compile(r"^Note: ")
+WARNING_DETAIL = re.compile(r"^(\.model \S+ .*|unrecognized parameter \(\w+\) - ignored)$", re.IGNORECASE)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+class _Complex(ctypes.Structure):
+    _fields_ = [("real", ctypes.c_double), ("imag", ctypes.c_double)]
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [
+        ("v_name", ctypes.c_char_p),
+        ("v_type", ctypes.c_int),
+        ("v_flags", ctypes.c_short),
+        ("v_realdata", ctypes.POINTER(ctypes.c_double)),
+        ("v_compdata", ctypes.POINTER(_Complex)),
+        ("v_length", ctypes.c_int),
+    ]
+
+
+_SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_CONTROLLED_EXIT = ctypes.CFUNCTYPE(
+    ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p
+)
+
+
+def library_path():
+    path = os.environ.get("KUPOLE_LIBNGSPICE") or ctypes.util.find_library("ngspice")
+    if not path:
+        raise SpiceError("libngspice not found: install ngspice with its shared library")
+    return path
+
+
+class NgSpice:
+    """One libngspice instance; the library keeps global state, so one per process."""
+
+    def __init__(self, folder=None):
+        self.lib = ctypes.CDLL(library_path())
+        self.output = []
+        self.exited = None
+        self._callbacks = (
+            _SEND_CHAR(self._send_char),
+            _SEND_STAT(lambda text, ident, user: 0),
+            _CONTROLLED_EXIT(self._controlled_exit),
+        )
+        self.lib.ngSpice_Init.argtypes = [ctypes.c_void_p] * 7
+        self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.lib.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
+        self.lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+        self.lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        if folder:
+            Path(folder).mkdir(parents=True, exist_ok=True)
+            os.chdir(folder)
+        self.lib.ngSpice_Init(
+            ctypes.cast(self._callbacks[0], ctypes.c_void_p),
+            ctypes.cast(self._callbacks[1], ctypes.c_void_p),
+            ctypes.cast(self._callbacks[2], ctypes.c_void_p),
+            None, None, None, None,
+        )
+        self.command("set num_threads=1")
+        self.version = self._version()
+
+    def _send_char(self, text, ident, user):
+        self.output.append(text.decode(errors="replace"))
+        return 0
+
+    def _controlled_exit(self, status, immediate, quit, ident, user):
+        self.exited = status
+        return 0
+
+    def _version(self):
+        lines = self.command("version -s")
+        for line in lines:
+            found = re.search(r"ngspice-(\S+)", line)
+            if found:
+                return found.group(1)
+        raise SpiceError("ngspice gave no version: " + " | ".join(lines))
+
+    def errors(self, lines):
+        """Every stderr line is an error, but for notes, warnings and the model lines they name."""
+        found = []
+        in_warning = False
+        for line in lines:
+            stream, _, text = line.partition(" ")
+            text = text.strip()
+            if stream != "stderr" or not text:
+                continue
+            if WARNING_START.match(text):
+                in_warning = True
+            elif NOTE.match(text):
+                in_warning = False
+            elif not (in_warning and WARNING_DETAIL.match(text)):
+                in_warning = False
+                found.append(text)
+        return found
+
+    def command(self, text, context=""):
+        self.output = []
+        status = self.lib.ngSpice_Command(text.encode())
+        lines = list(self.output)
+        problems = self.errors(lines)
+        if self.exited is not None:
+            problems.append(f"ngspice exited with status {self.exited}")
+        if status != 0 or problems:
+            message = "; ".join(problems) or f"status {status}"
+            raise SpiceError(f"{context}ngspice '{text}': {message}")
+        return lines
+
+    def circuit(self, lines, context=""):
+        self.output = []
+        array = (ctypes.c_char_p * (len(lines) + 1))()
+        array[:-1] = [line.encode() for line in lines]
+        array[-1] = None
+        status = self.lib.ngSpice_Circ(array)
+        problems = self.errors(self.output)
+        if status != 0 or problems or self.exited is not None:
+            message = "; ".join(problems) or f"status {status}"
+            raise SpiceError(f"{context}loading the deck: {message}")
+
+    def vector(self, name):
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info:
+            raise SpiceError(f"no vector {name}")
+        info = info.contents
+        if info.v_length <= 0:
+            raise SpiceError(f"vector {name} is empty")
+        if info.v_realdata:
+            return np.ctypeslib.as_array(info.v_realdata, (info.v_length,)).copy()
+        data = np.ctypeslib.as_array(
+            ctypes.cast(info.v_compdata, ctypes.POINTER(ctypes.c_double)), (info.v_length * 2,)
+        ).copy()
+        return data[0::2] + 1j * data[1::2]
+
+
+@dataclass
+class Sweep:
+    """One deck swept over points; `procedure` (module:function) runs and measures each point."""
+
+    name: str
+    deck: str
+    procedure: str
+    points: list
+    context: dict = field(default_factory=dict)
+
+
+def file_digest(path):
+    digest = hashlib.sha256()
+    with open(path, "rb") as handle:
+        for block in iter(lambda: handle.read(1 << 20), b""):
+            digest.update(block)
+    return digest.hexdigest()
+
+
+def procedure(name):
+    module, _, function = name.rpartition(":")
+    return getattr(importlib.import_module(module), function)
+
+
+def procedure_digest(name):
+    return file_digest(importlib.import_module(name.rpartition(":")[0]).__file__)
+
+
+def cache_key(sweep, point, model_digests, version):
+    text = json.dumps(
+        {
+            "deck": sweep.deck,
+            "point": point,
+            "context": sweep.context,
+            "models": model_digests,
+            "ngspice": version,
+            "procedure": [sweep.procedure, procedure_digest(sweep.procedure)],
+        },
+        sort_keys=True,
+    )
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+class Cache:
+    def __init__(self, folder=None):
+        self.folder = Path(folder or BUILD / "cache")
+
+    def path(self, key):
+        return self.folder / key[:2] / f"{key}.json"
+
+    def get(self, key):
+        path = self.path(key)
+        if not path.exists():
+            return None
+        try:
+            return json.loads(path.read_text())
+        except (OSError, ValueError) as error:
+            raise SpiceError(f"corrupt cache entry {path}: {error}") from error
+
+    def put(self, key, value):
+        path = self.path(key)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        temporary = path.with_suffix(".tmp")
+        temporary.write_text(json.dumps(value))
+        temporary.replace(path)
+
+
+_worker = {}
+
+
+def _start_worker(counter, osdi, runs):
+    with counter.get_lock():
+        index = counter.value
+        counter.value += 1
+    spice = NgSpice(Path(runs) / f"worker-{index}")
+    for path in osdi:
+        spice.command(f"osdi {path}")
+    _worker.update(spice=spice, deck=None, index=index)
+
+
+def _worker_version():
+    return _worker["spice"].version
+
+
+def _sweep_chunk(sweep, points):
+    spice = _worker["spice"]
+    run = procedure(sweep.procedure)
+    digest = hashlib.sha256(sweep.deck.encode()).hexdigest()
+    if _worker["deck"] != digest:
+        if _worker["deck"] is not None:
+            spice.command("remcirc")
+        spice.circuit(sweep.deck.splitlines(), f"{sweep.name}: ")
+        _worker["deck"] = digest
+    results = []
+    for point in points:
+        where = f"{sweep.name} at {point}: "
+        context = {**sweep.context, "name": where}
+        try:
+            for name, value in point.items():
+                spice.command(f"alterparam {name}={value!r}", where)
+            spice.command("reset", where)
+            results.append(run(spice, point, context))
+        except SpiceError:
+            raise
+        except (ValueError, ArithmeticError) as error:
+            raise SpiceError(f"{where}{error}") from error
+        finally:
+            spice.output = []
+            spice.lib.ngSpice_Command(b"destroy all")
+    return results
+
+
+def jobs():
+    value = os.environ.get("KUPOLE_JOBS")
+    if value:
+        count = int(value)
+        if count < 1:
+            raise ValueError(f"KUPOLE_JOBS must be at least 1, not {value}")
+        return count
+    return os.cpu_count() or 1
+
+
+class Pool:
+    """Worker processes, each with its own libngspice, run folder and loaded deck."""
+
+    def __init__(self, osdi, models, workers=None, cache=None):
+        self.workers = workers or jobs()
+        self.osdi = [str(path) for path in osdi]
+        self.model_digests = {str(path): file_digest(path) for path in [*osdi, *models]}
+        runs = BUILD / "runs"
+        context = multiprocessing.get_context("spawn")
+        counter = context.Value("i", 0)
+        self.executor = concurrent.futures.ProcessPoolExecutor(
+            self.workers, mp_context=context, initializer=_start_worker,
+            initargs=(counter, self.osdi, str(runs)),
+        )
+        self.version = self.executor.submit(_worker_version).result()
+        self.cache = Cache(cache)
+
+    def close(self):
+        self.executor.shutdown()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+    def run(self, sweeps):
+        """Results of every point of every sweep, in order; cached points are not run."""
+        results = {}
+        pending = []
+        for number, sweep in enumerate(sweeps):
+            missing = []
+            for index, point in enumerate(sweep.points):
+                key = cache_key(sweep, point, self.model_digests, self.version)
+                value = self.cache.get(key)
+                if value is None:
+                    missing.append((index, point, key))
+                else:
+                    results[number, index] = value
+            if missing:
+                size = max(1, -(-len(missing) // self.workers))
+                for start in range(0, len(missing), size):
+                    chunk = missing[start:start + size]
+                    future = self.executor.submit(_sweep_chunk, sweep, [p for _, p, _ in chunk])
+                    pending.append((number, chunk, future))
+        for number, chunk, future in pending:
+            values = future.result()
+            for (index, _, key), value in zip(chunk, values):
+                self.cache.put(key, value)
+                results[number, index] = value
+        return [[results[number, index] for index in range(len(sweep.points))]
+                for number, sweep in enumerate(sweeps)]
