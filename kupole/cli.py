@@ -44,7 +44,7 @@ def characterise(args):
         raise SystemExit(f"kupole: corners {corners} are not built yet; tt is")
     kit = Kit(args.kit, "tt")
     index = char.read_index() if char.INDEX_FILE.exists() else {}
-    summary = {"cells": {}, "command": " ".join(sys.argv)}
+    summary = {"cells": {}, "command": "kupole " + " ".join(sys.argv[1:])}
     started = time.time()
     with Pool([kit.osdi], [kit.models]) as pool:
         characteriser = char.Characteriser(pool, kit)
@@ -80,9 +80,8 @@ def characterise(args):
         if not chosen:
             continue
         path = library_path("tt", flavour)
-        command = "kupole char " + " ".join(sys.argv[2:])
         liberty.write(path, f"kupole_{flavour}_tt", chosen,
-                      f"written by {command.strip()} (kupole/char/liberty.py)")
+                      f"written by {summary['command']} (kupole/char/liberty.py)")
         written.append(str(path.relative_to(ROOT) if path.is_relative_to(ROOT) else path))
     summary["libraries"] = written
     summary["seconds"] = round(time.time() - started, 1)

@@ -22,25 +22,34 @@ def check_waveform(time, value):
 
 
 def crossing(time, value, level, rising, after=None):
-    """First time at or after `after` when `value` reaches `level` going up (rising) or down."""
+    """First time at or after `after` when `value` passes `level` going up (rising) or down.
+
+    A waveform already beyond the level there must first come back, as in a SPICE measure.
+    """
     time, value = check_waveform(time, value)
-    start = 0 if after is None else int(np.searchsorted(time, after, side="left"))
-    if rising:
-        beyond = np.nonzero(value[start:] >= level)[0]
-    else:
-        beyond = np.nonzero(value[start:] <= level)[0]
-    if len(beyond) == 0:
+    beyond = (value >= level) if rising else (value <= level)
+    t_prev, v_prev = time[0], value[0]
+    start = 0
+    if after is not None and after > time[0]:
+        start = int(np.searchsorted(time, after, side="left"))
+        if start < len(time):
+            t_prev, v_prev = after, float(np.interp(after, time, value))
+    if (v_prev >= level) if rising else (v_prev <= level):
+        back = np.nonzero(~beyond[start:])[0]
+        if len(back) == 0:
+            raise MeasureError(f"the waveform stays beyond {level:.6g} V from {t_prev:.6g} s")
+        start += back[0]
+        t_prev, v_prev = time[start], value[start]
+    found = np.nonzero(beyond[start:])[0]
+    if len(found) == 0:
         sense = "rise to" if rising else "fall to"
         raise MeasureError(f"the waveform never {sense} {level:.6g} V "
                            f"(it spans {value.min():.6g} to {value.max():.6g} V)")
-    index = start + beyond[0]
-    if index == 0:
-        if after is None:
-            raise MeasureError(f"the waveform starts beyond {level:.6g} V")
-        return float(max(time[0], after))
-    t0, t1 = time[index - 1], time[index]
-    v0, v1 = value[index - 1], value[index]
-    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    index = start + found[0]
+    if index > start:
+        t_prev, v_prev = time[index - 1], value[index - 1]
+    t_next, v_next = time[index], value[index]
+    return float(t_prev + (level - v_prev) * (t_next - t_prev) / (v_next - v_prev))
 
 
 def level(fraction, rising, low, high):

@@ -22,6 +22,10 @@ NOTE = re.compile(r"^Note: ")
 WARNING_DETAIL = re.compile(r"^(\.model \S+ .*|unrecognized parameter \(\w+\) - ignored)$", re.IGNORECASE)
 
 
+# an operating point that gmin and source stepping cannot find is an error, not a pseudo-transient
+WORKER_COMMANDS = ("set num_threads=1", "optran 1 1 1 0 0 0")
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -84,7 +88,8 @@ class NgSpice:
             ctypes.cast(self._callbacks[2], ctypes.c_void_p),
             None, None, None, None,
         )
-        self.command("set num_threads=1")
+        for command in WORKER_COMMANDS:
+            self.command(command)
         self.version = self._version()
 
     def _send_char(self, text, ident, user):
@@ -195,6 +200,7 @@ def cache_key(sweep, point, model_digests, version):
             "context": sweep.context,
             "models": model_digests,
             "ngspice": version,
+            "commands": WORKER_COMMANDS,
             "procedure": [sweep.procedure, procedure_digest(sweep.procedure)],
         },
         sort_keys=True,
@@ -250,6 +256,7 @@ def _sweep_chunk(sweep, points):
     if _worker["deck"] != digest:
         if _worker["deck"] is not None:
             spice.command("remcirc")
+            _worker["deck"] = None
         spice.circuit(sweep.deck.splitlines(), f"{sweep.name}: ")
         _worker["deck"] = digest
     results = []
@@ -258,7 +265,7 @@ def _sweep_chunk(sweep, points):
         context = {**sweep.context, "name": where}
         try:
             for name, value in point.items():
-                spice.command(f"alterparam {name}={value!r}", where)
+                spice.command(f"alterparam {name}={float(value)!r}", where)
             spice.command("reset", where)
             results.append(run(spice, point, context))
         except SpiceError:
@@ -321,7 +328,7 @@ class Pool:
                 else:
                     results[number, index] = value
             if missing:
-                size = max(1, -(-len(missing) // self.workers))
+                size = max(1, -(-len(missing) // (4 * self.workers)))
                 for start in range(0, len(missing), size):
                     chunk = missing[start:start + size]
                     future = self.executor.submit(_sweep_chunk, sweep, [p for _, p, _ in chunk])

@@ -41,7 +41,8 @@ def _interval(axis, value):
 
 
 def within(measured, interpolated, share=REFINE_SHARE, floor=REFINE_FLOOR):
-    return abs(interpolated - measured) <= max(share * abs(measured), floor)
+    """The bound holds its edge: a rounding of the difference in seconds does not fail it."""
+    return abs(interpolated - measured) <= max(share * abs(measured), floor) * (1 + 1e-9)
 
 
 def centre(a, b):

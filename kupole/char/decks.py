@@ -110,13 +110,16 @@ def leakage_sweep(kit, cell, function, header):
     return Sweep(f"{cell} leakage", deck, "kupole.char.points:leakage_point", points, context)
 
 
-def pin_ac_sweep(kit, cell, function, header, pin, side, levels, cload, frequency=1e9):
-    deck = template("pin_ac.sp").format(
-        **common_fields(kit, cell, function, header),
-        pin=pin, level=f"{levels[0]:g}", cload=f"{cload:.6g}",
-        side=",".join(f"{name}={int(value)}" for name, value in side) or "none",
-        side_sources=side_sources(side, header.vdd),
-    )
-    context = {"frequency": frequency}
-    return Sweep(f"{cell} {pin} small-signal", deck, "kupole.char.points:pin_ac_point",
-                 [{"level": value} for value in levels], context)
+def pin_ac_sweeps(kit, cell, function, header, pin, side, levels, cload, frequency=1e6):
+    """One deck per input level: the operating point of one level is not a start for the next."""
+    sweeps = []
+    for value in levels:
+        deck = template("pin_ac.sp").format(
+            **common_fields(kit, cell, function, header),
+            pin=pin, level=f"{value:.6g}", cload=f"{cload:.6g}",
+            side=",".join(f"{name}={int(level)}" for name, level in side) or "none",
+            side_sources=side_sources(side, header.vdd),
+        )
+        sweeps.append(Sweep(f"{cell} {pin} small-signal at {value:.6g} V", deck,
+                            "kupole.char.points:pin_ac_point", [{}], {"frequency": frequency}))
+    return sweeps

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The design was reviewed twice before it was built. The first review found R1 to R10, each with a worked case; the second, by reading the plan and the specification, found S1 to S5. Each row gives the failing case in short, the fix or the reason for none, and the test or run that covers it. Where the cover belongs to a part that is not built yet, the row names that part, and the part stands on ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Gaver-Stehfest on the ramp transform cannot resolve the kink at the end of the ramp: a single-pole RC with a 1 ps time constant under a 0.1 ns ramp is 1.23% off over 10-90% and its delay 12% to 31% off.
+     - high
+     - invert H(s)/(Ts^2) and form the ramp response as g(t) - g(t - T); the study of the number of terms runs on that form.
+     - the exact-model part (``kupole-spec:tline:gaver-stehfest``): single-pole RC step and ramp at three ratios of time constant to ramp within 0.5%.
+   * - R2
+     - Gaver-Stehfest on an underdamped RLC net (the book's T-tree of Table 2.1) misses delay by 1.8% and overshoot by 25 mV at every number of terms.
+     - high
+     - the pole-residue response is the exact reference and the gate against ngspice; Gaver-Stehfest is gated on RC nets and reported on RLC nets, where a miss is listed. See also S4.
+     - the exact-model part (``kupole-spec:tline:check-nets``).
+   * - R3
+     - The book's equal-size pole clusters miss delay by 24.7% and 3.0% at orders 1 and 2 on a 200 µm M4 line, and give residues of 1e4 to 1e17 at order 4 and above.
+     - high
+     - rank poles per sink by their weight in the step response, keep the k - 1 most dominant as single clusters and gather the rest in a tail cluster; keep the equal split as an option for the book's example.
+     - the reducer part (``kupole-spec:reduce:clustering``): reduced against pole-residue on every sink; the book's centres -1.0186 and -4.5606.
+   * - R4
+     - The driving-point admittance has Y(0) = 0, so equation 1.12 reduces it to zero and the driver sees no load.
+     - high
+     - reduce Y(s)/s, whose value at s = 0 is the total capacitance; a Newton step that does not converge is an error.
+     - the reducer and evaluator parts (``kupole-spec:reduce:admittance``, ``kupole-spec:evaluate:driver``).
+   * - R5
+     - Planted faults that need not fail: a dropped cluster is hidden by a higher order; flipping the first Stehfest weight moves the response by 2e-5.
+     - high
+     - commit each sink's order and fail when it changes; flip the largest-magnitude weight.
+     - the four ``kupole-spec:fault`` rows; each becomes a ``[[fault]]`` entry with the part it tests.
+   * - R6
+     - Four of the six cells end their load axis at 23.04 fF while the nets they drive reach hundreds of fF; the ECSM record ends before the far sinks switch.
+     - high
+     - a drive matrix extends each cell's load axis to its nets; the ECSM record runs to 0.999 of the swing and a holding resistance continues it.
+     - the crossing times to 0.999 are measured in every characterisation run (``kupole/char/points.py``); the load-axis extension and the holding resistance wait for ``kupole-spec:nets:drive-matrix`` and ``kupole-spec:ecsm:holding-resistance``.
+   * - R7
+     - One signoff configuration of 18 cells fails CI on the absent ones, and a 13-point index would take 53 minutes for one flavour.
+     - high
+     - two configurations, ``signoff/ci.toml`` (exactly the CI sample) and ``signoff/kupole.toml`` (all cells), both including ``signoff/kupole.limits.toml``; CI measures the committed refined index and never refines.
+     - ``.ci/run``, which prints each stage's time; ``tests/cases/index.toml``.
+   * - R8
+     - Without a split of the 5% drive bound, refinement at 2.5% and a reduced-rise allowance leave almost nothing for the driver model.
+     - medium
+     - the split is fixed: ECSM interpolation 1%, reduced tree 0.5%, driver current model 2.5%, convolution and time step 1%, each measured on its own.
+     - the drive check (``kupole-spec:check:drive``), which prints each share.
+   * - R9
+     - float64 cancellation in pole-residue sums at high order gives -262144 V at the Elmore time of a 1000 µm M2 line.
+     - medium
+     - reject a model whose sum of abs(r/p) over abs(sum of r/p) exceeds 1e6.
+     - the reducer part (``kupole-spec:reduce:clustering``): a case just past 1e6 and one just under.
+   * - R10
+     - A shielded root sees little more than its first segment early in the transition, so with the kit's load axis INVx8 leaves the family's voltage range below the lightest waveform.
+     - high
+     - every load axis starts at 0.36 fF or lower.
+     - ``Characteriser.initial_index`` extends each cell's kit index down to 0.36 fF; the committed index of INVx8 starts there.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The root of a resistively shielded net approaches the rail more slowly than the slowest capacitive-load waveform, and a ringing RLC net lifts it above the rail; in both the plan's driver current I(t, v) is undefined, so such nets get no result.
+     - high
+     - the driver is also characterised with its output forced to fixed voltages from below the slowest load waveform to beyond both rails, and that current is used wherever the root leaves the capacitive-load family; a root outside both stays an error.
+     - not built: ``kupole-spec:evaluate:forced-output-current``.
+   * - S2
+     - ``make library`` runs signoff, which judges only the NLDM Liberty, so ECSM sets of cells outside the CI sample would be delivered unchecked.
+     - high
+     - ``make library`` runs the ECSM playback and drive checks on every cell, flavour and corner it writes, and a cell that fails or was not checked is left out of the ECSM file and listed.
+     - not built: ``kupole-spec:check:library-ecsm-drive``.
+   * - S3
+     - The SPEF holds the whole sink load at ``snkK:A``, and a delay calculator adds the receiver's pin capacitance on top, so a correct calculator appears wrong against ngspice.
+     - medium
+     - deliver a receiver cell with zero input capacitance for the sinks, use it in the Verilog given to OpenSTA, and state in the net files that the SPEF holds the whole sink load.
+     - not built: ``kupole-spec:check:sta-receiver-load``.
+   * - S4
+     - Gaver-Stehfest alone cannot meet 1% and 10 mV on ringing RLC nets or on the distributed line against LTRA, so its rows could never leave the pending list.
+     - high
+     - add an inversion with complex abscissae (the Euler method) for RLC and distributed responses, held to the same 1% and 10 mV on the same nets.
+     - not built: ``kupole-spec:tline:euler-inversion``.
+   * - S5
+     - The plan allowed a wider bound, up to twice the table's, for a class of arcs with a measured reason, so a cell could pass by a doubled bound.
+     - high
+     - no bound is widened: the manual states that a cell, arc or class that misses is left out and listed with its measured error, and no configuration sets signoff's ``wider`` key.
+     - ``doc/manual.rst``, section Bounds; ``signoff/kupole.limits.toml``.

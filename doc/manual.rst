@@ -1,0 +1,72 @@
+Kupole reference manual
+=======================
+
+Design
+------
+
+Kupole characterises ASAP7 cells in ngspice and delivers models that a delay-calculator developer can trust to a stated bound: NLDM Liberty now, and ECSM tables, nets and sink delays as the later parts are built. Every number comes from the project's own ngspice runs of the kit's own netlists; nothing is copied from a shipped table. The methods follow the book Interconnect Technologies for Integrated Circuits and Flexible Electronics (Chapters 1, 2 and 5). Parts of the specification that are not built yet, and every figure not met yet, stand in ``signoff/pending``; the sections below describe what is built and, in short, the rules that the unbuilt parts must follow.
+
+Characterisation
+----------------
+
+``kupole char --config signoff/ci.toml`` characterises the cells that a signoff configuration lists, at the corners of its limits file (TT only so far), and writes one Liberty per flavour, ``build/lib/tt/kupole_FLAVOUR_tt.lib``. Its stages are these.
+
+Arcs. The function of each cell comes from the platform's Verilog model (gate primitives, evaluated for every input state). Every input is switched under every side state that sensitises it; each such (pin, side state, output edge) is one measured table. A pin whose side states share one sense gets one timing group without ``when``, holding at each table point the slowest side state (its delay and the slew of that same run). A pin with both senses (XOR2xp5) gets one group per sense with the ``when`` that selects it.
+
+Deck. ``decks/arc.sp`` holds the kit's cell subcircuit (from ``asap7sc7p5t_28_FLAVOUR.sp``, devices renamed to start with N and without W, as the OSDI build of BSIM-CMG needs), the corner's model file, a straight input ramp whose 0-100% time is the table slew over the header's slew share (slew / 0.8 with 10/90 thresholds and a derate of 1), side inputs tied to the rails, and the load capacitor. Temperature and supply are the shipped header's nominal values.
+
+Two transients a point. A coarse run of 200 steps finds when the output reaches 0.999 of its swing (doubling its stop time up to eight times, then failing). The measured run limits its step to a twentieth of the output's 10-90% time and stops a quarter of the settling time after that crossing, or at the end of the input ramp if that is later.
+
+Measurements. From the measured run: delay from the input's 50% crossing to the output's, slew between the header's thresholds times its derate, the crossing times of the ECSM fractions 0.02 to 0.999 (cached, for the ECSM part), the supply energy, and the charge drawn through the switching input. The internal energy of a table point is the supply energy less the leakage of the state before and after the input's 50% crossing, and less C V² of the load on a rising output. Pin capacitance (rise and fall) is the median of charge over swing over the table points of the pin's own arcs; ``capacitance`` is the larger of the two. Leakage is the supply power at the operating point of each input state; the leakage deck loads the output with 1 fF, without which the operating point of NAND2x1p5 with A low and B high is not found.
+
+Index. Each cell starts from the shipped library's index for that cell (slews 5 to 320 ps, the cell's own loads), extended at the bottom to 0.36 fF (design review R10). The top extension to the driven nets waits for the drive matrix. ``kupole char --refine`` (run by ``make library``) measures every grid cell's centre, compares it with OpenSTA's bilinear interpolation of the corners, and where a centre misses 2.5% or 1 ps, whichever is larger, measures the two edge midpoints of that cell and inserts the slew or the load midpoint whose edge misses more, until every centre holds or an axis holds 13 points. A cell that still misses is left out of the library and printed with its worst centre. The refined index is committed in ``tests/cases/index.toml``; CI measures it as it is.
+
+ngspice
+-------
+
+``kupole/spice.py`` loads libngspice through ctypes, one instance per worker process of a ``concurrent.futures`` pool (``KUPOLE_JOBS`` workers, default the core count), each in its own folder ``build/runs/worker-N``. A worker starts with ``num_threads=1``, loads ``bsimcmg.osdi`` once, and turns off ngspice's pseudo-transient operating point (``optran 1 1 1 0 0 0``): where gmin and source stepping both fail, the operating point is an error rather than an unbounded pseudo-transient run or a state that has not settled. A deck is loaded once per worker and swept with ``alterparam`` and ``reset``; each run's vectors are freed with ``destroy all`` and only the measured nodes are saved.
+
+Every stderr line of ngspice is an error, apart from notes, warnings, and the model lines and ignored model parameters that a warning names. An error names the deck, the point and ngspice's message, and nothing is defaulted in its place. Results are cached in ``build/cache`` under the SHA-256 of the deck text, the point, the model and OSDI file contents, the ngspice version, the worker's set-up commands and the source of the measuring procedure; an unreadable entry is an error.
+
+Liberty
+-------
+
+The header (units, thresholds, slew derate, nominal process, voltage and temperature, operating conditions, voltage map, input and output voltage groups) is read from the shipped ASAP7 Liberty of the same flavour and corner that holds the cell; no ``normalized_driver_waveform`` is written, so readers drive a straight ramp. Each cell has its area from the LEF, ``pg_pin`` groups, ``leakage_power`` per input state and ``cell_leakage_power`` (their mean), input pins with ``capacitance``, ``rise_capacitance`` and ``fall_capacitance``, and on its output the function, ``max_capacitance`` (the top of its load axis), one ``timing`` group per pin and sense with ``related_pin``, ``timing_sense`` and ``timing_type : combinational``, and ``internal_power`` tables in the header's energy unit (capacitance unit times voltage unit squared). ``doc/samples/kupole_R_tt.lib`` is the file that ``make`` writes for the CI sample; signoff's ``rebuilt`` check holds it equal, within 1% or 0.5 ps, to the one each CI run builds.
+
+Bounds
+------
+
+The limits are the specification's, in ``signoff/kupole.limits.toml``: each delay and slew within 5% or 2 ps of ngspice at and between grid points, and the median error against the kit's own tables at most 25%. No bound is widened for any cell, arc or class of arcs, and no configuration sets signoff's ``wider`` key: a cell, arc or corner that misses is left out of the written library and stands on ``signoff/pending`` by name with its measured error until it passes (design review S5). Signoff re-simulates capacitance, leakage and energy only roughly; the project's own tests hold the pin capacitance of INVx8 to 5% of a second simulation (the low-frequency small-signal capacitance integrated over the swing, 71 levels) and its internal energy at 368.64 fF to a tenth of the load's C V². The small-signal comparison uses INVx8 because ngspice finds no operating point for NAND2x1p5 with A at 0.1 V and B high.
+
+Results
+-------
+
+``make`` at commit 24c82b1 (``kupole char --config signoff/ci.toml`` and ``signoff run signoff/ci.toml``), signoff's verdict SIGNOFF PASS, kit median error 2.97%:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - index (slews x loads)
+     - worst delay error against ngspice
+     - worst slew error against ngspice
+   * - INVx8_ASAP7_75t_R
+     - 9 x 9
+     - 0.55% (0.265 ps)
+     - 1.08% (0.147 ps)
+   * - NAND2x1p5_ASAP7_75t_R
+     - 9 x 7
+     - 1.64% (0.978 ps)
+     - 2.07% (1.341 ps)
+
+``make bench`` on the same commit measured 6.95 table points per CPU second in process against 3.67 with a fresh ``ngspice -b`` per point on the same 7 x 7 grid of INVx8_ASAP7_75t_R, a ratio of 1.89 against a goal of 3; the miss stands on the pending list.
+
+Parts not built yet
+-------------------
+
+Each has a ``kupole-spec`` row in ``signoff/pending``. The second review fixed these rules for them.
+
+- Driver model (S1): the driver current is also characterised with the output forced to fixed voltages, from below the slowest load waveform to beyond both rails, and used wherever a root waveform leaves the capacitive-load family, so that shielded RC nets and ringing RLC nets are delivered with overshoot within 10 mV.
+- Library checks (S2): ``make library`` runs ``kupole check ecsm`` and ``kupole check drive`` on every cell, flavour and corner it writes, and leaves out and lists any that fails or was not checked.
+- Sink loads (S3): the nets come with a receiver cell of zero input capacitance for the sinks, used in the Verilog given to OpenSTA, and the net files state that the SPEF holds the whole sink load.
+- Inversion (S4): RLC and distributed responses also get an inversion with complex abscissae (the Euler method), held to the same 1% and 10 mV on the same nets as Gaver-Stehfest.

@@ -1,0 +1,61 @@
+import numpy as np
+import pytest
+
+from kupole.char import arcs, decks
+from kupole.char.characterise import internal_energy
+from kupole.char.decks import FEMTO, PICO
+from kupole.spice import SpiceError
+
+CELL = "INVx8_ASAP7_75t_R"
+
+
+def measure(kit, pool, points):
+    function = kit.function(CELL)
+    header = kit.header(CELL)
+    tables = arcs.tables(function)
+    sweeps = [decks.arc_sweep(kit, CELL, function, header, table, points) for table in tables]
+    sweeps.append(decks.leakage_sweep(kit, CELL, function, header))
+    results = pool.run(sweeps)
+    power = {tuple(sorted(state.items())): value["power"]
+             for state, value in zip(decks.input_states(function), results[-1])}
+    return header, dict(zip(tables, results[:-1])), power
+
+
+def test_pin_capacitance_against_small_signal(kit, pool):
+    header, measured, _ = measure(kit, pool, [{"slew": 320 * PICO, "cload": 5.76 * FEMTO}])
+    function = kit.function(CELL)
+    levels = np.linspace(0.0, header.vdd, 71)
+    sweeps = decks.pin_ac_sweeps(kit, CELL, function, header, "A", (), levels, 5.76 * FEMTO)
+    small = np.array([value[0]["capacitance"] for value in pool.run(sweeps)])
+    # low-frequency capacitance along the transfer curve, integrated over the swing
+    quasi_static = np.trapezoid(small, levels) / header.vdd
+    for results in measured.values():
+        assert abs(results[0]["charge"]) / header.vdd == pytest.approx(quasi_static, rel=0.05)
+
+
+def test_internal_energy_leaves_out_the_load(kit, pool):
+    cload = 368.64 * FEMTO
+    header, measured, power = measure(kit, pool, [{"slew": 20 * PICO, "cload": cload}])
+    load_energy = cload * header.vdd ** 2
+    for table, results in measured.items():
+        energy = internal_energy(results[0], table, power, header.vdd, cload)
+        assert abs(energy) < 0.1 * load_energy
+        if table.output_edge == "rise":
+            assert results[0]["supply_energy"] > load_energy
+
+
+def test_rise_and_fall_tables_differ_in_edge(kit, pool):
+    _, measured, _ = measure(kit, pool, [{"slew": 20 * PICO, "cload": 46.08 * FEMTO}])
+    rise = next(results[0] for table, results in measured.items() if table.output_edge == "rise")
+    fall = next(results[0] for table, results in measured.items() if table.output_edge == "fall")
+    # the pull-up of INVx8 is weaker than its pull-down
+    assert rise["delay"] > fall["delay"]
+    assert rise["transition"] > fall["transition"]
+
+
+def test_leakage_state_that_contradicts_the_function_fails(kit, pool):
+    function = kit.function(CELL)
+    sweep = decks.leakage_sweep(kit, CELL, function, kit.header(CELL))
+    sweep.context["outputs"] = [(state, not value) for state, value in sweep.context["outputs"]]
+    with pytest.raises(SpiceError, match="where the function gives"):
+        pool.run([sweep])
