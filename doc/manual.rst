@@ -41,7 +41,7 @@ The limits are the specification's, in ``signoff/kupole.limits.toml``: each dela
 Results
 -------
 
-``make`` at commit 24c82b1 (``kupole char --config signoff/ci.toml`` and ``signoff run signoff/ci.toml``), signoff's verdict SIGNOFF PASS, kit median error 2.97%:
+``make test`` under ``.ci/run`` in a clean clone at commit df57295, on two cores (``kupole char --config signoff/ci.toml``, then ``signoff run signoff/ci.toml``): verdict SIGNOFF PASS, kit median error 2.97%, characterisation 106 s, the whole run 197 s.
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +59,7 @@ Results
      - 1.64% (0.978 ps)
      - 2.07% (1.341 ps)
 
-``make bench`` on the same commit measured 6.95 table points per CPU second in process against 3.67 with a fresh ``ngspice -b`` per point on the same 7 x 7 grid of INVx8_ASAP7_75t_R, a ratio of 1.89 against a goal of 3; the miss stands on the pending list.
+``make bench`` in the same run measured 5.13 table points per CPU second in process against 3.31 with a fresh ``ngspice -b`` per point on the 7 x 7 kit grid of INVx8_ASAP7_75t_R, a ratio of 1.55 against a goal of 3; the miss stands on the pending list.
 
 Parts not built yet
 -------------------

@@ -21,4 +21,4 @@ Other targets: `make library` refines the index of every cell of `signoff/kupole
 | OpenSTA (`sta`) and Yosys | read the written Liberty in signoff, and later time the nets and the mapped design |
 | Python 3.11 | the package and its tests; numpy, scipy, liberty-parser and pytest come from PyPI into `build/venv` |
 
-`.ci/run` checks that these are present, then runs `make test`; it fails when any stage fails or when signoff's verdict is not a pass.
+`.ci/run` checks that these are present, then runs `make test`; it fails when any stage fails, a signoff verdict of FAIL among them. It passes with an empty HOME: the environment lives in `build/venv` and pip keeps no cache.
