@@ -52,17 +52,22 @@ def characterise(args):
         for cell in cells:
             kit.flavour(cell)
             begun = time.time()
-            if args.refine:
-                slews, loads, misses = characteriser.refine(cell)
-                index[cell] = (slews, loads)
-                char.write_index(index)
-            elif cell in index:
-                slews, loads = index[cell]
-                misses = []
-            else:
-                raise SystemExit(f"kupole: {cell} has no refined index in {char.INDEX_FILE}; "
-                                 "run make library")
-            model = characteriser.model(cell, slews, loads)
+            try:
+                if args.refine:
+                    slews, loads, misses = characteriser.refine(cell)
+                    index[cell] = (slews, loads)
+                    char.write_index(index)
+                elif cell in index:
+                    slews, loads = index[cell]
+                    misses = []
+                else:
+                    raise SystemExit(f"kupole: {cell} has no refined index in {char.INDEX_FILE}; "
+                                     "run make library")
+                model = characteriser.model(cell, slews, loads)
+            except (SpiceError, char.CharacterisationError) as error:
+                summary["cells"][cell] = {"error": str(error)}
+                print(f"{cell}: left out, {error}")
+                continue
             entry = {"slews": len(slews), "loads": len(loads), "seconds": round(time.time() - begun, 1),
                      "misses": [list(map(_jsonable, miss)) for miss in misses]}
             summary["cells"][cell] = entry

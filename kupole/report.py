@@ -61,6 +61,9 @@ def write_report(signoff_report, output=None):
     lines += ["", "| cell | index | seconds | worst delay error | worst slew error | state |",
               "|---|---|---|---|---|---|"]
     for cell, entry in summary["cells"].items():
+        if "error" in entry:
+            lines.append(f"| {cell} | | | | | left out: {entry['error']} |")
+            continue
         errors = worst.get(cell, {})
         cells = []
         for kind in ("delay", "slew"):

@@ -251,6 +251,9 @@ def _worker_version():
 
 def _sweep_chunk(sweep, points):
     spice = _worker["spice"]
+    if spice.exited is not None:
+        raise SpiceError(f"{sweep.name}: ngspice of worker {_worker['index']} exited earlier "
+                         f"(status {spice.exited}) and cannot run again")
     run = procedure(sweep.procedure)
     digest = hashlib.sha256(sweep.deck.encode()).hexdigest()
     if _worker["deck"] != digest:
