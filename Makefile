@@ -35,12 +35,14 @@ bench: $(KUPOLE)
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-# what CI runs, stage by stage
+# what CI runs, stage by stage; every stage runs, and any failure fails the whole
 test: $(KUPOLE)
-	@bash .ci/stage "unit tests" $(MAKE) --no-print-directory unit
-	@bash .ci/stage "characterisation and signoff" $(MAKE) --no-print-directory sample
-	@bash .ci/stage "bench" $(MAKE) --no-print-directory bench
-	@$(MAKE) --no-print-directory pending
+	@status=0; \
+	bash .ci/stage "unit tests" $(MAKE) --no-print-directory unit || status=1; \
+	bash .ci/stage "characterisation and signoff" $(MAKE) --no-print-directory sample || status=1; \
+	bash .ci/stage "bench" $(MAKE) --no-print-directory bench || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 clean:
 	rm -rf build
