@@ -74,7 +74,7 @@ def characterise(args):
             if misses:
                 worst = max(misses, key=lambda miss: abs(miss[5] - miss[6]) / abs(miss[5]))
                 print(f"{cell}: left out, {len(misses)} grid-cell centres miss 2.5% or 1 ps; worst "
-                      f"{worst[2]} {worst[1]} of {worst[0]} at {worst[3]} ps, {worst[4]} fF: "
+                      f"{worst[2]} {worst[1]} of {worst[0]}, at {worst[3]} ps and {worst[4]} fF: "
                       f"{worst[6] * 1e12:.3f} ps against {worst[5] * 1e12:.3f} ps")
                 continue
             models[cell] = model

@@ -101,7 +101,7 @@ class Characteriser:
         points = [(slew, load) for slew in slews for load in loads]
         function, header, measured, leakage = self.measure(cell, points)
         shape = (len(slews), len(loads))
-        power = {tuple(sorted(state.items())): value for state, value in leakage}
+        power = {_state(state): value for state, value in leakage}
         vdd = header.vdd
         groups = []
         for group in arcs.groups(function):
@@ -110,10 +110,8 @@ class Characteriser:
                 members = group.tables(edge)
                 delay = np.array([[r["delay"] for r in measured[table]] for table in members])
                 worst = np.array([arcs.slowest(list(column)) for column in delay.T])
-                pick = lambda name: np.array(  # noqa: E731
-                    [measured[members[k]][n][name] for n, k in enumerate(worst)]).reshape(shape)
-                tables.delay[edge] = pick("delay")
-                tables.transition[edge] = pick("transition")
+                tables.delay[edge] = _chosen(measured, members, worst, "delay", shape)
+                tables.transition[edge] = _chosen(measured, members, worst, "transition", shape)
                 tables.side[edge] = worst.reshape(shape)
                 energy = []
                 for n, k in enumerate(worst):
@@ -127,12 +125,13 @@ class Characteriser:
                          groups, leakage, capacitance)
 
     def centre_misses(self, cell, slews, loads, model):
-        """Grid cells whose centre misses the refinement bound, with the edge midpoints' errors."""
+        """Grid cells whose centre misses the refinement bound, one entry a table and quantity."""
         centres = [(centre(slews[i], slews[i + 1]), centre(loads[j], loads[j + 1]))
                    for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
-        probe = CentreProbe(self, cell, slews, loads, centres)
+        probe = CentreProbe(self, cell, centres)
         misses = []
-        for tables in model.groups:
+        for number, tables in enumerate(model.groups):
+            label = f"{tables.group.pin} {tables.group.sense}"
             for edge in ("rise", "fall"):
                 for quantity in QUANTITIES:
                     grid = getattr(tables, quantity)[edge]
@@ -140,8 +139,8 @@ class Characteriser:
                         measured = probe.value(tables.group, edge, quantity, slew, load)
                         estimate = bilinear(slews, loads, grid, slew, load)
                         if not within(measured, estimate):
-                            misses.append((tables.group.pin, edge, quantity, slew, load,
-                                           measured, estimate))
+                            misses.append((label, edge, quantity, slew, load, measured, estimate,
+                                           number))
         return misses
 
     def refine(self, cell, limit=AXIS_LIMIT):
@@ -158,22 +157,23 @@ class Characteriser:
             slews, loads = inserted
 
     def insert(self, cell, slews, loads, model, misses, limit):
-        """The index with one point added in the axis whose edge midpoints miss the most."""
+        """The index with a midpoint added for each missing grid cell, in the axis whose edge
+        midpoint misses more."""
         worst = {}
-        for pin, edge, quantity, slew, load, measured, estimate in misses:
+        for _, edge, quantity, slew, load, _, _, number in misses:
             i = _interval(slews, slew)
             j = _interval(loads, load)
-            worst.setdefault((i, j), []).append((pin, edge, quantity))
+            worst.setdefault((i, j), []).append((number, edge, quantity))
         probes = []
         for i, j in worst:
             probes.append((centre(slews[i], slews[i + 1]), loads[j]))
             probes.append((slews[i], centre(loads[j], loads[j + 1])))
-        probe = CentreProbe(self, cell, slews, loads, probes)
+        probe = CentreProbe(self, cell, probes)
         new_slews, new_loads = set(), set()
         for (i, j), items in sorted(worst.items()):
             slew_error = load_error = 0.0
-            for pin, edge, quantity in items:
-                tables = next(t for t in model.groups if t.group.pin == pin)
+            for number, edge, quantity in items:
+                tables = model.groups[number]
                 grid = getattr(tables, quantity)[edge]
                 s_mid = centre(slews[i], slews[i + 1])
                 l_mid = centre(loads[j], loads[j + 1])
@@ -200,6 +200,15 @@ class Characteriser:
         return sorted({*slews, *new_slews}), sorted({*loads, *new_loads})
 
 
+def _chosen(measured, members, worst, name, shape):
+    """Each point's value from the side state chosen there."""
+    return np.array([measured[members[k]][n][name] for n, k in enumerate(worst)]).reshape(shape)
+
+
+def _state(values):
+    return tuple(sorted(values.items()))
+
+
 def _relative(measured, estimate):
     return abs(measured - estimate) / max(abs(measured) * REFINE_SHARE, REFINE_FLOOR)
 
@@ -207,7 +216,7 @@ def _relative(measured, estimate):
 class CentreProbe:
     """Measured values at off-grid points, each from the side state slowest at that point."""
 
-    def __init__(self, characteriser, cell, slews, loads, points):
+    def __init__(self, characteriser, cell, points):
         self.points = list(dict.fromkeys(points))
         _, _, self.measured, _ = characteriser.measure(cell, self.points)
 
@@ -225,10 +234,9 @@ def internal_energy(result, table, power, vdd, cload):
     rising_in = table.input_edge == "rise"
     before[table.pin] = not rising_in
     after[table.pin] = rising_in
-    key = lambda state: tuple(sorted(state.items()))  # noqa: E731
     split = result["input_time"]
-    energy = (result["supply_energy"] - power[key(before)] * split
-              - power[key(after)] * (result["stop"] - split))
+    energy = (result["supply_energy"] - power[_state(before)] * split
+              - power[_state(after)] * (result["stop"] - split))
     if table.output_edge == "rise":
         energy -= cload * vdd * vdd
     return energy
