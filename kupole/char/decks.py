@@ -12,6 +12,7 @@ SETTLE_GUESS = 50e-12
 RESISTANCE_GUESS = 10e3
 STEPS_PER_TRANSITION = 20
 PICO = 1e-12
+# without an output load the operating point of NAND2x1p5 with A low and B high is not found
 LEAKAGE_LOAD = 1e-15
 FEMTO = 1e-15
 
