@@ -43,7 +43,7 @@ def arc_point(spice, point, context):
         except MeasureError:
             stop *= 2
     else:
-        raise MeasureError(f"the output does not reach {last} of its swing within {stop:.6g} s")
+        raise MeasureError(f"the output does not reach {last} of its swing within {stop / 2:.6g} s")
     coarse_stop = stop
     lower = _edge(waves, context, context["slew_lower"])
     upper = _edge(waves, context, context["slew_upper"])
@@ -93,7 +93,7 @@ def leakage_point(spice, point, context):
 
 def point_output(point, context):
     for state, value in context["outputs"]:
-        if all(abs(point[name] - level) < 1e-9 for name, level in state):
+        if all(abs(point[name] - voltage) < 1e-9 for name, voltage in state):
             return value
     raise MeasureError(f"no function value for the input state {point}")
 
