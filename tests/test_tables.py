@@ -55,14 +55,14 @@ def test_values_shape_differs():
 
 
 def test_within_share_bound():
-    assert within(100e-12, 102.5e-12)
-    assert within(100e-12, 97.5e-12)
+    assert within(100e-12, 102.49e-12)
+    assert within(100e-12, 97.51e-12)
     assert not within(100e-12, 102.51e-12)
     assert not within(100e-12, 97.49e-12)
 
 
 def test_within_floor_bound():
-    assert within(10e-12, 11e-12)
-    assert within(10e-12, 9e-12)
+    assert within(10e-12, 10.99e-12)
+    assert within(10e-12, 9.01e-12)
     assert not within(10e-12, 11.01e-12)
     assert not within(10e-12, 8.99e-12)

@@ -40,9 +40,12 @@ def _interval(axis, value):
     return int(min(max(np.searchsorted(axis, value, side="right") - 1, 0), len(axis) - 2))
 
 
-def within(measured, interpolated, share=REFINE_SHARE, floor=REFINE_FLOOR):
-    """The bound holds its edge: a rounding of the difference in seconds does not fail it."""
-    return abs(interpolated - measured) <= max(share * abs(measured), floor) * (1 + 1e-9)
+def bound(measured, share=REFINE_SHARE, floor=REFINE_FLOOR):
+    return max(share * abs(measured), floor)
+
+
+def within(measured, interpolated):
+    return abs(interpolated - measured) <= bound(measured)
 
 
 def centre(a, b):
@@ -210,7 +213,7 @@ def _state(values):
 
 
 def _relative(measured, estimate):
-    return abs(measured - estimate) / max(abs(measured) * REFINE_SHARE, REFINE_FLOOR)
+    return abs(measured - estimate) / bound(measured)
 
 
 class CentreProbe:
