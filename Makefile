@@ -5,7 +5,7 @@ KUPOLE := $(BIN)/kupole
 export PIP_NO_CACHE_DIR := 1
 export TMPDIR ?= /tmp
 
-.PHONY: all sample library test unit nets check-read check-nets book-report study bench report pending clean
+.PHONY: all sample library test unit nets check-read check-nets book-report reduction-report orders study bench report pending clean
 
 all: sample
 
@@ -37,12 +37,20 @@ nets: $(KUPOLE)
 check-read: $(KUPOLE)
 	$(KUPOLE) check read
 
-# the exact models of every net against ngspice, and the book's T-tree report
+# the exact and reduced models of every net against ngspice and each other, and the book's T-tree report
 check-nets: $(KUPOLE)
 	$(KUPOLE) check nets
 
 book-report: $(KUPOLE)
 	$(KUPOLE) check nets --book-report reports/book_ttree.md
+
+# the reduced models' orders and metrics, and the book's Chapter 1 example
+reduction-report: $(KUPOLE)
+	$(KUPOLE) check nets --reduction-report reports/reduction.md
+
+# rewrite tests/cases/orders.csv with the orders chosen now; review its diff before committing
+orders: $(KUPOLE)
+	$(KUPOLE) check nets --write-orders
 
 # the number of Gaver-Stehfest terms, M from 4 to 14; its table goes in the manual
 study: $(KUPOLE)

@@ -147,9 +147,11 @@ def check_nets(args):
     kit = Kit()
     nets, _ = cases.read(kit=kit)
     with Pool([kit.osdi], [kit.models]) as pool:
-        status, lines, results = run(pool, nets)
+        status, lines, results = run(pool, nets, write_orders=args.write_orders,
+                                     variants=bool(args.reduction_report))
     for line in lines:
         print(line)
+    print(f"kupole check nets: {results.pop('reduced summary')}")
     passed = sum(line.startswith("pass ") for line in lines)
     listed = sum(line.startswith("listed miss ") for line in lines)
     failed_nets = len({net.name for net in nets for line in lines if line.startswith(f"FAIL {net.name}/")})
@@ -159,6 +161,10 @@ def check_nets(args):
         from kupole.tline.book import write_report
         write_report(Path(args.book_report), nets, results, "kupole " + " ".join(sys.argv[1:]))
         print(f"wrote {args.book_report}")
+    if args.reduction_report:
+        from kupole.reduce.report import write_report as write_reduction
+        write_reduction(Path(args.reduction_report), nets, results, "kupole " + " ".join(sys.argv[1:]))
+        print(f"wrote {args.reduction_report}")
     return status
 
 
@@ -194,10 +200,13 @@ def main(argv=None):
     net.set_defaults(run=nets)
     chk = commands.add_parser("check", help="own checks of the written files")
     chk.add_argument("what", choices=["read", "nets"],
-                     help="read: OpenSTA reads every SPEF of tests/cases; nets: the exact models "
-                          "of every net against ngspice")
+                     help="read: OpenSTA reads every SPEF of tests/cases; nets: the exact and reduced "
+                          "models of every net against ngspice and each other")
     chk.add_argument("--liberty", default=str(library_path("tt", "R")), help="Liberty holding the driver")
     chk.add_argument("--book-report", help="nets: also write the book's T-tree report here")
+    chk.add_argument("--reduction-report", help="nets: also write the reduced models' report here")
+    chk.add_argument("--write-orders", action="store_true",
+                     help="nets: first write the chosen orders to tests/cases/orders.csv")
     chk.set_defaults(run=check)
     stu = commands.add_parser("study", help="studies of the method")
     stu.add_argument("what", choices=["stehfest"], help="stehfest: the number of Gaver-Stehfest terms M")

@@ -5,7 +5,10 @@ Per net, the pole-residue response of the SPEF is held against an ngspice transi
 gate on RC nets, where the specification bounds delay and slew and the extremes are also held
 to 10 mV; measured on RLC nets, where a miss stands on the pending list). For the book's
 nets the distributed form inverted by Gaver-Stehfest is held against ngspice's LTRA lines of the
-case list. Gaver-Stehfest on a single-pole RC is held against the closed form (a gate).
+case list. Gaver-Stehfest on a single-pole RC is held against the closed form (a gate). The reduced
+model of every sink and the reduced admittance of every net are held against the pole-residue
+response, and their orders against tests/cases/orders.csv (gates, but for a model that no order
+up to 8 gets within its bounds, which stands on the pending list).
 """
 
 from dataclasses import dataclass, field
@@ -17,6 +20,8 @@ from kupole.nets import cases, spef, subckt
 from kupole.nets.net import NetError
 from kupole.nets.points import ramp_sweep
 from kupole.pending import PENDING, judge
+from kupole.reduce import check as reduced_check
+from kupole.reduce.moments import ReductionError
 from kupole.tline import abcd, mna, stehfest
 from kupole.tline.response import Edges, compare, measure, measure_function
 from kupole.tline.tree import build
@@ -141,9 +146,16 @@ def single_pole(terms=stehfest.TERMS):
     return found
 
 
-def check_nets(pool, nets=None, terms=stehfest.TERMS, pending=None):
-    """(status, lines, results) over every net of the case list."""
+def check_nets(pool, nets=None, terms=stehfest.TERMS, pending=None, orders=None, write_orders=False,
+               variants=False):
+    """(status, lines, results) over every net of the case list, or of `nets`.
+
+    With `write_orders`, the chosen orders are first written to `orders`; `variants` adds the
+    Markov and equal-split reductions of each sink to the results, for the report.
+    """
+    whole = nets is None
     nets = nets if nets is not None else cases.read()[0]
+    orders = orders or reduced_check.ORDERS
     items, failures, figures, gates, results = [], {}, {}, set(), {}
     for item, error in single_pole(terms).items():
         items.append(item)
@@ -193,7 +205,44 @@ def check_nets(pool, nets=None, terms=stehfest.TERMS, pending=None):
                 failures[item] = f"{describe(error)}; misses {', '.join(missed)}"
             else:
                 figures[item] = describe(error)
+    reduced = {}
+    for found in plans:
+        if found.error:
+            continue
+        try:
+            reduced[found.net.name] = reduced_check.reduce_net(found, variants)
+        except (ReductionError, NetError, MeasureError) as failure:
+            items.append(f"{found.net.name}/reduced")
+            gates.add(f"{found.net.name}/reduced")
+            failures[f"{found.net.name}/reduced"] = f"not reduced: {failure}"
+    for found in plans:
+        if found.error:
+            items.append(f"{found.net.name}/reduced")
+            gates.add(f"{found.net.name}/reduced")
+            failures[f"{found.net.name}/reduced"] = found.error
+    if write_orders:
+        reduced_check.write_orders(reduced, orders)
+    try:
+        committed = reduced_check.read_orders(orders)
+    except reduced_check.OrdersError as failure:
+        committed = failure
+    for name, chosen in reduced.items():
+        results[name]["reduced"] = chosen
+        found_items, found_failures, found_figures, listable = reduced_check.judge_net(name, chosen, committed)
+        items += found_items
+        failures.update(found_failures)
+        figures.update(found_figures)
+        gates.update(set(found_items) - listable)
+    if whole and isinstance(committed, dict):
+        checked = {(name, model) for name, chosen in reduced.items() for model in chosen}
+        extra = reduced_check.stale(committed, checked)
+        items.append("orders")
+        gates.add("orders")
+        if extra:
+            failures["orders"] = (f"{orders} holds {len(extra)} rows of no checked model, first "
+                                  f"{extra[0][0]} {extra[0][1]}")
     status, lines = judge(PREFIX, items, failures, pending or PENDING, gates, figures)
+    results["reduced summary"] = reduced_check.summary(lines, committed)
     return status, lines, results
 
 

@@ -1,0 +1,111 @@
+"""The step-response metrics of the book's Table 1.2 for an exact or reduced transfer.
+
+Delay is the 50% time and rise the 10-90% time, both of the final value; settling is the last
+time the response leaves the band of 2% of the final value; overshoot is the peak above the final
+value as a share of it, at its peak time; bandwidth is the first frequency at which |H| falls
+3 dB below |H(0)|, in hertz. The integral square error of two step responses is summed in closed
+form over their poles.
+"""
+
+from dataclasses import asdict, dataclass
+
+import numpy as np
+import scipy.optimize
+
+from kupole.measure import MeasureError, crossing
+from kupole.reduce.moments import ReductionError
+
+BAND = 0.02
+# exactly -3 dB, not 1/sqrt(2), which lies 0.0074 dB lower
+DROP = 10 ** (-3 / 20)
+# the step response is sampled until the slowest mode has decayed by e^-HORIZON
+HORIZON = 40
+SAMPLES = 20001
+SPAN = 3
+
+
+@dataclass
+class Metrics:
+    delay: float
+    rise: float
+    settling: float
+    overshoot: float
+    peak: float
+    bandwidth: float
+
+    def as_dict(self):
+        return asdict(self)
+
+
+def step_metrics(model):
+    final = model.dc
+    if not final > 0:
+        raise ReductionError(f"the step response settles at {final!r}, not above zero")
+    stop = HORIZON * model.slowest
+    time = np.linspace(0.0, stop, SAMPLES)
+    value = model.step(time)
+
+    def response(t):
+        return float(model.step(np.array([t]))[0])
+
+    def first(fraction, after=None):
+        found = crossing(time, value, fraction * final, True, after)
+        return _refine(response, time, found, fraction * final)
+
+    t10, t50 = first(0.1), first(0.5)
+    t90 = first(0.9, t10)
+    outside = np.nonzero(np.abs(value - final) > BAND * final)[0]
+    if len(outside) and outside[-1] == len(time) - 1:
+        raise MeasureError(f"the step response has not settled within {stop:.4g} s")
+    settling = 0.0
+    if len(outside):
+        last = outside[-1]
+        level = final * (1 + BAND) if value[last] > final else final * (1 - BAND)
+        settling = scipy.optimize.brentq(lambda t: response(t) - level, time[last], time[last + 1],
+                                         xtol=1e-22, rtol=4 * np.finfo(float).eps)
+    top = int(np.argmax(value))
+    overshoot, peak = 0.0, float("nan")
+    if value[top] > final and 0 < top < len(time) - 1:
+        found = scipy.optimize.minimize_scalar(lambda t: -response(t), bounds=(time[top - 1], time[top + 1]),
+                                               method="bounded", options={"xatol": (time[1] - time[0]) * 1e-9})
+        peak = float(found.x)
+        overshoot = (max(-found.fun, value[top]) - final) / final
+    return Metrics(t50, t90 - t10, float(settling), float(overshoot), peak, bandwidth(model))
+
+
+def _refine(function, time, found, level):
+    right = int(np.searchsorted(time, found, side="left"))
+    low, high = time[max(right - 1, 0)], time[min(right, len(time) - 1)]
+    if low == high:
+        return found
+    return scipy.optimize.brentq(lambda t: function(t) - level, low, high, xtol=1e-22,
+                                 rtol=4 * np.finfo(float).eps)
+
+
+def bandwidth(model):
+    """The first frequency in hertz where |H(j 2 pi f)| falls 3 dB below |H(0)|."""
+    magnitudes = np.abs(model.poles)
+    low = np.log10(np.min(magnitudes)) - SPAN
+    high = np.log10(np.max(magnitudes)) + SPAN
+    exponents = np.linspace(low, high, 4001)
+    target = abs(model.dc) * DROP
+    gain = np.abs(model.transfer(1j * 10 ** exponents))
+    below = np.nonzero(gain < target)[0]
+    if not len(below):
+        raise MeasureError(f"|H| stays above {target:.4g} up to {10 ** high:.4g} rad/s")
+    if below[0] == 0:
+        raise MeasureError(f"|H| is already below {target:.4g} at {10 ** low:.4g} rad/s")
+    found = scipy.optimize.brentq(lambda x: abs(model.transfer(np.array([1j * 10 ** x]))[0]) - target,
+                                  exponents[below[0] - 1], exponents[below[0]], xtol=1e-14)
+    return float(10 ** found / (2 * np.pi))
+
+
+def ise(exact, reduced):
+    """Integral over t >= 0 of the squared difference of two step responses; infinite when their final
+    values differ."""
+    gap = exact.dc - reduced.dc
+    if abs(gap) > 1e-9 * abs(exact.dc):
+        return float("inf")
+    poles = np.concatenate([exact.poles, reduced.poles]).astype(complex)
+    weights = np.concatenate([exact.residues / exact.poles, -reduced.residues / reduced.poles])
+    return float(np.real(-np.sum(np.outer(weights, weights) / (poles[:, None] + poles[None, :]))))
