@@ -4,7 +4,7 @@ Kupole reference manual
 Design
 ------
 
-Kupole characterises ASAP7 cells in ngspice and delivers models and nets that a delay-calculator developer can trust to a stated bound: NLDM Liberty and RC and RLC nets as SPICE and SPEF now, and ECSM tables and sink delays as the later parts are built. Every number comes from the project's own ngspice runs of the kit's own netlists; nothing is copied from a shipped table. The methods follow the book Interconnect Technologies for Integrated Circuits and Flexible Electronics (Chapters 1, 2 and 5). Parts of the specification that are not built yet, and every figure not met yet, stand in ``signoff/pending``; the sections below describe what is built and, in short, the rules that the unbuilt parts must follow.
+Kupole characterises ASAP7 cells in ngspice and delivers models and nets that a delay-calculator developer can trust to a stated bound: NLDM Liberty, RC and RLC nets as SPICE and SPEF, and exact and reduced models of each net now, and ECSM tables and sink delays as the later parts are built. Every number comes from the project's own ngspice runs of the kit's own netlists; nothing is copied from a shipped table. The methods follow the book Interconnect Technologies for Integrated Circuits and Flexible Electronics (Chapters 1, 2 and 5). Parts of the specification that are not built yet, and every figure not met yet, stand in ``signoff/pending``; the sections below describe what is built and, in short, the rules that the unbuilt parts must follow.
 
 Characterisation
 ----------------
@@ -330,6 +330,71 @@ Book T-tree
 ``make book-report`` writes ``reports/book_ttree.md``: the Table 2.2 to 2.5 cases (RLC, input line 0.2 to 1 cm) through the pole-residue response and ngspice of the 20-section nets, the distributed form by Gaver-Stehfest and ngspice's LTRA lines, beside the book's printed LTspice and model figures.
 
 In the run at commit c3bef43 the pole-residue response and ngspice of the 20-section nets agree to 0.1 ps and 0.2 mV, and both lie within 1.7% of the book's SPICE delays for input lines up to 0.6 cm and within 2.1% of its peaks. At 1 cm they are 2.7% and 4.7% early on the two output lines; ngspice's LTRA lines of the same values are 0.3% and 5.3% early, so the 20 sections explain part of the first and none of the second. The distributed form by Gaver-Stehfest (M = 7) misses the LTRA lines by up to 2.9% of delay, 15% of slew and 36 mV of overshoot, the ringing of design review R2; on the six RC book nets it is within 0.03% of delay and 0.11% of slew of LTRA.
+
+Reduced models
+--------------
+
+``kupole.reduce`` reduces the transfer of every sink, and the driving-point admittance of every net, to a few poles by the method of Chapter 1: the poles are clustered, and a Pade numerator matches the moments. The reduced model is held as poles and residues, like the exact one, so its ramp response is the same closed-form sum.
+
+.. list-table::
+   :header-rows: 1
+
+   * - module
+     - contents
+   * - ``moments.py``
+     - timing moments by the MNA recursion G m₀ = b, G mᵢ₊₁ = -C mᵢ; Markov parameters Mᵢ = Σ r pⁱ from the pole-residue form; both by long division for a ratio of polynomials (the Chapter 1 example)
+   * - ``cluster.py``
+     - modes, their ranking, the two partitions, cluster centres (equations 1.4 and 1.5)
+   * - ``pade.py``
+     - the numerator (equations 1.12 and 1.13), the reduced poles and residues, the conditioning guard
+   * - ``admittance.py``
+     - Y(s)/s of the net seen from its root, its moments, and the root voltage behind a resistive source
+   * - ``metrics.py``
+     - the step-response metrics of Table 1.2 and the integral square error
+   * - ``check.py``, ``report.py``
+     - the order search and items of ``kupole check nets``; ``reports/reduction.md``
+
+Poles. The poles are those of the pole-residue response, eigenvalues of the MNA pencil, never roots of an expanded polynomial. A mode is a real pole or a conjugate pair. Modes are ranked per sink by their weight in the sink's step response, the sum of |r/p| over their poles, with the smaller |p| first on a tie.
+
+Partition. The default keeps the most dominant modes as clusters of one and gathers all the others into one tail cluster, so that the clusters give exactly k poles; a tail of pairs only gives a pair and any other tail one real pole. An order that no such split reaches (order 2 when the most dominant mode is a pair) is skipped. The book's equal split, by the option ``rule="equal"``, sorts the modes by |p| and splits them into k groups of equal size; it serves the Chapter 1 example and is reported beside the default. A cluster's centre is equation 1.4 on its values sorted by magnitude, followed by r applications of equation 1.5 for a cluster of r values; a single pole is its own centre, and coincident poles in one cluster are an error. A cluster of pairs is centred on the real parts and on the imaginary parts apart and returned as a pair; a mixed tail is centred on its real parts.
+
+Numerator. Equation 1.12 gives c_j = Σ dᵢ t_{j-i} for j below k, with the denominator d₀ … d_k from the centres. With Markov parameters (equation 1.13) the lower k - ⌊k/2⌋ coefficients come from timing moments and the upper ⌊k/2⌋ from M₀, M₁, …. Both are solved in time scaled by the magnitude of the most dominant pole, where the coefficients of a net lie near 1. The residues are N(q)/Π(q - q') at each centre q. A model whose Σ|r/p| / |Σ r/p| exceeds 1e6 is rejected (design review R9): on ``line_rc_m4_200um_n20`` the equal split reaches 1.1e8 at order 5 and 5e15 at order 8.
+
+Order. The order of each sink is the least k from 1 to 8 whose ramp response, under the net's own ramp and source resistance, is within 0.5% of the exact delay and 10-90% slew and within 10 mV of its overshoot and undershoot. The chosen order of every sink and every admittance is committed in ``tests/cases/orders.csv`` (``make orders`` rewrites it), and the check fails when an order changes, so that a fault in the reducer cannot hide behind a higher order (design review R5).
+
+Admittance. Y(0) = 0, so equation 1.12 on Y gives a zero model (design review R4). With the source removed and the root held at v, the current into the root is (s c_root + g_root - F(s)) v, where F(s) couples the root to the rest of the pencil; then Y(s)/s = c_root + Σ (-ρ/p)/(s - p) over the poles p and residues ρ of F. Its value at s = 0 is the net's total capacitance, and a test holds it there. The root's own capacitance is kept as the direct term and the rest is reduced like a transfer, with its moments from the same recursion on the grounded pencil. The root voltage behind the source resistance is solved from the reduced Y(s)/s as a state-space model of k + 1 states; a pole of it in the right half plane rejects the order. Its order is the least whose root voltage meets the sink bounds against the exact root voltage of the whole MNA pencil.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - model
+     - reference
+     - bound
+     - kind
+   * - ``NAME/reduced/snkK``
+     - reduced transfer of sink K at its least order
+     - pole-residue response
+     - delay and slew within 0.5%, overshoot and undershoot within 10 mV; order as committed
+     - gate; a sink that no order up to 8 meets is listed with its closest errors
+   * - ``NAME/admittance``
+     - root voltage from the reduced Y(s)/s
+     - root voltage from the pole-residue response
+     - as ``NAME/reduced/snkK``
+     - as ``NAME/reduced/snkK``
+   * - ``orders``
+     - ``tests/cases/orders.csv``
+     - the models checked
+     - no row names a model that is not checked
+     - gate
+
+A missing or garbled ``orders.csv`` fails every reduced item with the file named. The fault ``dropped_cluster`` (``tests/faults/dropped_cluster.patch``) drops the most dominant cluster from the denominator; ``signoff run`` requires it to fail the reduced item of every model whose committed order is 2 or more.
+
+Metrics. For each sink, ``reports/reduction.md`` gives the metrics of Table 1.2 on the unit step response of the exact and the reduced model: 50% delay, 10-90% rise, the last exit from a band of 2% of the final value, the overshoot above the final value with its peak time, the frequency 3 dB below the DC gain, and the integral square error of the reduced step response, summed in closed form over the poles of both (a test holds it to a quadrature).
+
+Chapter 1 example. The fixture ``tests/fixtures/book_chapter1_example.toml`` holds equation 1.6 with the denominator (s+1)(s+2)…(s+8) that its text describes, in place of the printed one with two faulty coefficients. The equal split gives the book's centres -1.0186 and -4.5606 and, from those centres rounded to four decimals, its numerators 14.3557 s + 4.6454 and 18 s + 4.6454. Of Table 1.2, the rise times and bandwidths are reproduced, the bandwidths in rad/s where the book labels them Hz; the peak times lie about 1% later and the settling times are not reproduced by a band of 2% of the final value or of the peak. Our integral square errors are 0.0095 for the model of equation 1.12 and 0.299 with Markov parameters, the book's two figures in the other order.
+
+Results. In the run of ``kupole check nets --reduction-report`` at commit e4d12ae, every sink of the RC nets and of the six asap7 RLC nets meets its bounds at order 2 or 3 (50 sinks). With the numerator of equation 1.13 the same 50 sinks need orders 2 to 5, median 3; the equal split meets the bounds on 19 of them. The 12 sinks of the ringing book RLC nets meet no order up to 8: their closest models miss delay by 0.1% to 9% and overshoot by up to 42 mV, and they stand on the pending list with those errors. The admittance meets its bounds at orders 1 to 8 on 29 of the 40 nets. It misses on the six book RLC nets and on five long asap7 nets (the three 1000 µm lines, ``ttree_rc_m4_1000x300x200um_n50`` and ``ttree_rlc_m6_500x200x300um_n25``), by up to 6.7% of delay at the root. Moment matching at s = 0 keeps the slow modes, while the root's edge under a 20 ps ramp is set by the fast ones; on ``line_rc_m4_1000um_n50``, orders 9 and 10 were tried and give an unstable root, and 11 to 20 exceed the conditioning limit. These 11 admittances stand on the pending list with their closest errors.
 
 ngspice
 -------

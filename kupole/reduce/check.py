@@ -166,8 +166,9 @@ def write_orders(reduced, path=ORDERS):
     path.write_text("\n".join(lines) + "\n")
 
 
-def judge_net(name, chosen, committed):
-    """(items, failures, figures, listable) of one net's reduced models against the committed orders."""
+def judge_net(name, chosen, committed, path=ORDERS):
+    """(items, failures, figures, listable) of one net's reduced models against the orders committed
+    in `path`."""
     items, failures, figures, listable = [], {}, {}, set()
     for model, choices in chosen.items():
         choice = choices["dominant"]
@@ -177,13 +178,13 @@ def judge_net(name, chosen, committed):
             failures[item] = str(committed)
             continue
         if (name, model) not in committed:
-            failures[item] = f"no order is committed for it in {ORDERS.relative_to(cases.ROOT)}"
+            failures[item] = f"no order is committed for it in {path}"
             continue
         expected = committed[name, model]
         if choice.order != expected:
             failures[item] = (f"order {NONE if choice.order is None else choice.order} chosen, "
-                              f"{NONE if expected is None else expected} committed in "
-                              f"{ORDERS.relative_to(cases.ROOT)}; {trial_text(choice, expected)}")
+                              f"{NONE if expected is None else expected} committed in {path}; "
+                              f"{trial_text(choice, expected)}")
         elif choice.order is None:
             closest = choice.closest
             failures[item] = (f"no order from 1 to {HIGHEST} meets the bounds; closest at order {closest}: "

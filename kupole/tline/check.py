@@ -207,19 +207,15 @@ def check_nets(pool, nets=None, terms=stehfest.TERMS, pending=None, orders=None,
                 figures[item] = describe(error)
     reduced = {}
     for found in plans:
-        if found.error:
-            continue
+        item = f"{found.net.name}/reduced"
         try:
+            if found.error:
+                raise NetError(found.error)
             reduced[found.net.name] = reduced_check.reduce_net(found, variants)
         except (ReductionError, NetError, MeasureError) as failure:
-            items.append(f"{found.net.name}/reduced")
-            gates.add(f"{found.net.name}/reduced")
-            failures[f"{found.net.name}/reduced"] = f"not reduced: {failure}"
-    for found in plans:
-        if found.error:
-            items.append(f"{found.net.name}/reduced")
-            gates.add(f"{found.net.name}/reduced")
-            failures[f"{found.net.name}/reduced"] = found.error
+            items.append(item)
+            gates.add(item)
+            failures[item] = f"not reduced: {failure}"
     if write_orders:
         reduced_check.write_orders(reduced, orders)
     try:
@@ -228,11 +224,11 @@ def check_nets(pool, nets=None, terms=stehfest.TERMS, pending=None, orders=None,
         committed = failure
     for name, chosen in reduced.items():
         results[name]["reduced"] = chosen
-        found_items, found_failures, found_figures, listable = reduced_check.judge_net(name, chosen, committed)
-        items += found_items
-        failures.update(found_failures)
-        figures.update(found_figures)
-        gates.update(set(found_items) - listable)
+        judged, missed, measured, listable = reduced_check.judge_net(name, chosen, committed, orders)
+        items += judged
+        failures.update(missed)
+        figures.update(measured)
+        gates.update(set(judged) - listable)
     if whole and isinstance(committed, dict):
         checked = {(name, model) for name, chosen in reduced.items() for model in chosen}
         extra = reduced_check.stale(committed, checked)
