@@ -4,10 +4,12 @@ import pytest
 
 from kupole.nets import cases
 from kupole.nets.points import ramp_sweep
+from kupole.reduce import check as reduced_check
 from kupole.spice import SpiceError
 from kupole.tline import check
 
 NAME = "ttree_rc_m2_10x4x6um_n2"
+REDUCED = [f"{NAME}/reduced/snk1", f"{NAME}/reduced/snk2", f"{NAME}/admittance"]
 
 
 @pytest.fixture
@@ -40,8 +42,9 @@ def test_missing_or_garbled_spef_fails_with_the_file_named(pool, one_net, damage
     status, lines, _ = check.check_nets(pool, nets, pending=pending)
     assert status == 1
     failed = [line for line in lines if line.startswith(f"FAIL {NAME}/")]
-    assert len(failed) == 2
+    assert len(failed) == 3
     assert all(message in line and str(folder) in line for line in failed)
+    assert failed[-1].startswith(f"FAIL {NAME}/reduced: ")
 
 
 def test_missing_subcircuit_fails_its_ngspice_item(pool, one_net):
@@ -75,3 +78,58 @@ def test_closed_form_just_inside_and_past_its_bound(pool, one_net, monkeypatch, 
     status, lines, _ = check.check_nets(pool, [], pending=pending)
     assert lines[0].startswith(f"{verdict} single-pole/ramp/tau-2T")
     assert status == (verdict == "FAIL")
+
+
+def test_one_net_reduced_models_pass_at_their_committed_orders(pool, one_net):
+    _, nets, pending = one_net
+    status, lines, results = check.check_nets(pool, nets, pending=pending, orders=reduced_check.ORDERS)
+    assert status == 0, lines
+    for item in REDUCED:
+        assert any(line.startswith(f"pass {item}: order ") for line in lines), item
+    committed = reduced_check.read_orders()
+    for model, choices in results[NAME]["reduced"].items():
+        assert choices["dominant"].order == committed[NAME, model]
+
+
+def changed_orders(folder, old, new):
+    text = reduced_check.ORDERS.read_text()
+    assert old in text
+    path = folder / "orders.csv"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_changed_committed_order_fails_its_item(pool, one_net):
+    folder, nets, pending = one_net
+    orders = changed_orders(folder, f"{NAME},snk1,2", f"{NAME},snk1,3")
+    status, lines, _ = check.check_nets(pool, nets, pending=pending, orders=orders)
+    assert status == 1
+    failed = [line for line in lines if line.startswith("FAIL ")]
+    assert len(failed) == 1
+    assert failed[0].startswith(f"FAIL {NAME}/reduced/snk1: order 2 chosen, 3 committed in {orders}; ")
+    assert any(line.startswith(f"pass {NAME}/reduced/snk2: ") for line in lines)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda folder: folder / "orders.csv", "missing {orders}"),
+    (lambda folder: changed_orders(folder, "# generated", "# written"), "{orders}: the first line is not"),
+])
+def test_missing_or_garbled_orders_file_fails_every_reduced_item(pool, one_net, damage, message):
+    folder, nets, pending = one_net
+    orders = damage(folder)
+    status, lines, _ = check.check_nets(pool, nets, pending=pending, orders=orders)
+    assert status == 1
+    for item in REDUCED:
+        assert any(line.startswith(f"FAIL {item}: {message.format(orders=orders)}") for line in lines), item
+    assert any(line.startswith(f"pass {NAME}/ngspice") for line in lines)
+
+
+def test_pending_row_of_a_passing_reduced_model_fails(pool, one_net):
+    _, nets, pending = one_net
+    pending.write_text(f"kupole-check:nets:{NAME}/reduced/snk2  a passing model may not stand here\n")
+    status, lines, _ = check.check_nets(pool, nets, pending=pending, orders=reduced_check.ORDERS)
+    assert status == 1
+    failed = [line for line in lines if line.startswith("FAIL ")]
+    assert len(failed) == 1
+    assert failed[0].startswith(f"FAIL {NAME}/reduced/snk2: ")
+    assert f"kupole-check:nets:{NAME}/reduced/snk2 stands on the pending list" in failed[0]

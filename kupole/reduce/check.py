@@ -73,7 +73,7 @@ def choose(build, respond, reference, ramp, stop, highest=HIGHEST):
             trials[order] = str(error)
             continue
         if not model.conditioning <= pade.CONDITIONING:
-            trials[order] = f"conditioning {model.conditioning:.3g} beyond {pade.CONDITIONING:g}"
+            trials[order] = f"conditioning {model.conditioning:.6g} beyond {pade.CONDITIONING:g}"
             continue
         try:
             response = respond(model)
@@ -220,9 +220,9 @@ def summary(lines, committed):
             kind, rest = "listed", rest.partition(" ")[2]
         item = rest.split(":")[0]
         name, _, model = item.partition("/")
-        model = model.removeprefix("reduced/")
-        if not (model == ADMITTANCE or item.startswith(f"{name}/reduced/")):
+        if not (model == ADMITTANCE or model == "reduced" or model.startswith("reduced/")):
             continue
+        model = model.removeprefix("reduced/")
         counts[kind] += 1
         order = committed.get((name, model)) if isinstance(committed, dict) else None
         if order is not None and order >= 2:

@@ -44,13 +44,16 @@ def modes(model):
         raise ReductionError("the model has no poles")
     if not np.all(np.isfinite(poles)) or not np.all(poles.real < 0):
         raise ReductionError("every pole must be finite and in the left half plane")
-    found = []
+    found, partners = [], set()
     weights = np.abs(residues / poles)
     for pole, weight in zip(poles, weights):
         if abs(pole.imag) <= REAL * abs(pole):
             found.append(Mode(complex(pole.real, 0.0), float(weight)))
         elif pole.imag > 0:
-            partner = np.argmin(np.abs(poles - pole.conjugate()))
+            partner = int(np.argmin(np.abs(poles - pole.conjugate())))
+            if abs(poles[partner] - pole.conjugate()) > REAL * abs(pole) or partner in partners:
+                raise ReductionError(f"the pole {pole:.6g} has no conjugate of its own")
+            partners.add(partner)
             found.append(Mode(complex(pole), float(weight + weights[partner])))
     if sum(mode.size for mode in found) != len(poles):
         raise ReductionError("the complex poles do not come in conjugate pairs")
@@ -85,7 +88,7 @@ def cluster_centre(members):
 def partition(ranked, order, rule="dominant"):
     """Clusters of modes whose centres give exactly `order` poles; ReductionError when none do."""
     total = sum(mode.size for mode in ranked)
-    if not isinstance(order, int) or order < 1:
+    if isinstance(order, bool) or not isinstance(order, int) or order < 1:
         raise ReductionError(f"order {order!r} is not a positive integer")
     if order > total:
         raise ReductionError(f"{order} clusters asked of {total} poles")

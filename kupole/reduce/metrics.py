@@ -22,6 +22,8 @@ DROP = 10 ** (-3 / 20)
 HORIZON = 40
 SAMPLES = 20001
 SPAN = 3
+# a peak less than this share of the final value above it is rounding, not overshoot
+ROUNDING = 1e-9
 
 
 @dataclass
@@ -65,7 +67,7 @@ def step_metrics(model):
                                          xtol=1e-22, rtol=4 * np.finfo(float).eps)
     top = int(np.argmax(value))
     overshoot, peak = 0.0, float("nan")
-    if value[top] > final and 0 < top < len(time) - 1:
+    if value[top] > final * (1 + ROUNDING) and 0 < top < len(time) - 1:
         found = scipy.optimize.minimize_scalar(lambda t: -response(t), bounds=(time[top - 1], time[top + 1]),
                                                method="bounded", options={"xatol": (time[1] - time[0]) * 1e-9})
         peak = float(found.x)
