@@ -29,7 +29,7 @@ First review
      - The book's equal-size pole clusters miss delay by 24.7% and 3.0% at orders 1 and 2 on a 200 µm M4 line, and give residues of 1e4 to 1e17 at order 4 and above.
      - high
      - rank poles per sink by their weight in the step response, keep the k - 1 most dominant as single clusters and gather the rest in a tail cluster; keep the equal split as an option for the book's example.
-     - ``kupole check nets``: the reduced model of every sink against the pole-residue response, a gate at its committed order; the fixture test of the book's centres -1.0186 and -4.5606. On ``line_rc_m4_200um_n20`` (its own 20 ps ramp and 500 Ω) the equal split misses delay by 24.0% and 2.9% at orders 1 and 2 and slew by 17.5% at order 3, and exceeds the conditioning limit from order 5; the default meets 0.0066% of delay at order 3 (the reduction report's run at e4d12ae).
+     - ``kupole check nets``: the reduced model of every sink against the pole-residue response, a gate at its committed order; the fixture test of the book's centres -1.0186 and -4.5606. On ``line_rc_m4_200um_n20`` (its own 20 ps ramp and 500 Ω) the equal split misses delay by 24.0% and 2.9% at orders 1 and 2 and slew by 17.5% at order 3, and exceeds the conditioning limit from order 5; the default meets 0.0066% of delay at order 3 (a one-off run of the order search at commit e4d12ae).
    * - R4
      - The driving-point admittance has Y(0) = 0, so equation 1.12 reduces it to zero and the driver sees no load.
      - high
@@ -127,7 +127,7 @@ Found while building
      - M is the measured best of the study over these nets, 7, where the largest error of any RC net is 0.0054% of the swing; the book's M = 10 is a row of the study
      - ``kupole check nets``: Gaver-Stehfest on every RC net is a gate; the study table in the reference manual
    * - B3
-     - The reduced Y(s)/s does not reproduce the root voltage of a long net: moment matching at s = 0 keeps the slow modes, while the root's edge under a 20 ps ramp is set by the fast ones. No order up to 8 holds 0.5% at the root of the three 1000 µm asap7 lines, ``ttree_rc_m4_1000x300x200um_n50`` (6.7% of delay at its closest) and ``ttree_rlc_m6_500x200x300um_n25``, nor of the six book RLC nets. On ``line_rc_m4_1000um_n50`` orders 9 and 10 give an unstable root and 11 to 20 exceed the conditioning limit.
+     - The reduced Y(s)/s does not reproduce the root voltage of a long net: moment matching at s = 0 keeps the slow modes, while the root's edge under a 20 ps ramp is set by the fast ones. No order up to 8 holds 0.5% at the root of the three 1000 µm asap7 lines, ``ttree_rc_m4_1000x300x200um_n50`` (6.7% of delay at its closest) and ``ttree_rlc_m6_500x200x300um_n25``, nor of the six book RLC nets. On ``line_rc_m4_1000um_n50`` orders 9 and 10 give an unstable root and 11 to 20 exceed the conditioning limit (a one-off run at commit e4d12ae); the other figures are from the reduction report's run at f69cf36.
      - high
      - none yet; each of the 11 admittances stands on ``signoff/pending`` with its closest errors. The evaluator must not use a listed admittance.
      - ``kupole check nets``: the ``NAME/admittance`` items.

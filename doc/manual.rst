@@ -358,7 +358,7 @@ Poles. The poles are those of the pole-residue response, eigenvalues of the MNA 
 
 Partition. The default keeps the most dominant modes as clusters of one and gathers all the others into one tail cluster, so that the clusters give exactly k poles; a tail of pairs only gives a pair and any other tail one real pole. An order that no such split reaches (order 2 when the most dominant mode is a pair) is skipped. The book's equal split, by the option ``rule="equal"``, sorts the modes by |p| and splits them into k groups of equal size; it serves the Chapter 1 example and is reported beside the default. A cluster's centre is equation 1.4 on its values sorted by magnitude, followed by r applications of equation 1.5 for a cluster of r values; a single pole is its own centre, and coincident poles in one cluster are an error. A cluster of pairs is centred on the real parts and on the imaginary parts apart and returned as a pair; a mixed tail is centred on its real parts.
 
-Numerator. Equation 1.12 gives c_j = Σ dᵢ t_{j-i} for j below k, with the denominator d₀ … d_k from the centres. With Markov parameters (equation 1.13) the lower k - ⌊k/2⌋ coefficients come from timing moments and the upper ⌊k/2⌋ from M₀, M₁, …. Both are solved in time scaled by the magnitude of the most dominant pole, where the coefficients of a net lie near 1. The residues are N(q)/Π(q - q') at each centre q. A model whose Σ|r/p| / |Σ r/p| exceeds 1e6 is rejected (design review R9): on ``line_rc_m4_200um_n20`` the equal split reaches 1.1e8 at order 5 and 5e15 at order 8.
+Numerator. Equation 1.12 gives c_j = Σ dᵢ t_{j-i} for j below k, with the denominator d₀ … d_k from the centres. With Markov parameters (equation 1.13) the lower k - ⌊k/2⌋ coefficients come from timing moments and the upper ⌊k/2⌋ from M₀, M₁, …. Both are solved in time scaled by the magnitude of the most dominant pole, where the coefficients of a net lie near 1. The residues are N(q)/Π(q - q') at each centre q. A model whose Σ|r/p| / |Σ r/p| exceeds 1e6 is rejected (design review R9): on ``line_rc_m4_200um_n20`` the equal split reaches 1.1e8 at order 5 and 5e15 at order 8 (a one-off run of the order search at commit e4d12ae).
 
 Order. The order of each sink is the least k from 1 to 8 whose ramp response, under the net's own ramp and source resistance, is within 0.5% of the exact delay and 10-90% slew and within 10 mV of its overshoot and undershoot. The chosen order of every sink and every admittance is committed in ``tests/cases/orders.csv`` (``make orders`` rewrites it), and the check fails when an order changes, so that a fault in the reducer cannot hide behind a higher order (design review R5).
 
@@ -394,7 +394,7 @@ Metrics. For each sink, ``reports/reduction.md`` gives the metrics of Table 1.2 
 
 Chapter 1 example. The fixture ``tests/fixtures/book_chapter1_example.toml`` holds equation 1.6 with the denominator (s+1)(s+2)…(s+8) that its text describes, in place of the printed one with two faulty coefficients. The equal split gives the book's centres -1.0186 and -4.5606 and, from those centres rounded to four decimals, its numerators 14.3557 s + 4.6454 and 18 s + 4.6454. Of Table 1.2, the rise times and bandwidths are reproduced, the bandwidths in rad/s where the book labels them Hz; the peak times lie about 1% later and the settling times are not reproduced by a band of 2% of the final value or of the peak. Our integral square errors are 0.0095 for the model of equation 1.12 and 0.299 with Markov parameters, the book's two figures in the other order.
 
-Results. In the run of ``kupole check nets --reduction-report`` at commit e4d12ae, every sink of the RC nets and of the six asap7 RLC nets meets its bounds at order 2 or 3 (50 sinks). With the numerator of equation 1.13 the same 50 sinks need orders 2 to 5, median 3; the equal split meets the bounds on 19 of them. The 12 sinks of the ringing book RLC nets meet no order up to 8: their closest models miss delay by 0.1% to 9% and overshoot by up to 42 mV, and they stand on the pending list with those errors. The admittance meets its bounds at orders 1 to 8 on 29 of the 40 nets. It misses on the six book RLC nets and on five long asap7 nets (the three 1000 µm lines, ``ttree_rc_m4_1000x300x200um_n50`` and ``ttree_rlc_m6_500x200x300um_n25``), by up to 6.7% of delay at the root. Moment matching at s = 0 keeps the slow modes, while the root's edge under a 20 ps ramp is set by the fast ones; on ``line_rc_m4_1000um_n50``, orders 9 and 10 were tried and give an unstable root, and 11 to 20 exceed the conditioning limit. These 11 admittances stand on the pending list with their closest errors.
+Results. In the run of ``make reduction-report`` at commit f69cf36 (``reports/reduction.md``), every sink of the RC nets and of the six asap7 RLC nets meets its bounds at order 2 or 3 (50 sinks). With the numerator of equation 1.13 the same 50 sinks need orders 2 to 5, median 3; the equal split meets the bounds on 19 of them. The 12 sinks of the ringing book RLC nets meet no order up to 8: their closest models miss delay by 0.1% to 9% and overshoot by up to 42 mV, and they stand on the pending list with those errors. The admittance meets its bounds at orders 1 to 8 on 29 of the 40 nets. It misses on the six book RLC nets and on five long asap7 nets (the three 1000 µm lines, ``ttree_rc_m4_1000x300x200um_n50`` and ``ttree_rlc_m6_500x200x300um_n25``), by up to 6.7% of delay at the root. Moment matching at s = 0 keeps the slow modes, while the root's edge under a 20 ps ramp is set by the fast ones; on ``line_rc_m4_1000um_n50``, a one-off run at commit e4d12ae tried orders 9 to 20: 9 and 10 give an unstable root, and 11 to 20 exceed the conditioning limit. These 11 admittances stand on the pending list with their closest errors.
 
 ngspice
 -------
