@@ -434,7 +434,7 @@ Results
      - 1.64% (0.978 ps)
      - 2.07% (1.341 ps)
 
-``.ci/run`` in a clean clone at commit 56c2924, with an empty HOME and pinned to two cores, ended green in 426 s: 185 tests passed; ``signoff run signoff/ci.toml`` gave SIGNOFF PASS with the planted faults ``sink_load_unit``, ``sink_load_unit_nets`` and ``stehfest_sign`` caught; ``kupole check read`` read 28 of the 40 nets whole with no warning, the 12 RLC nets being the listed misses of the section Reading by OpenSTA; and ``kupole check nets`` passed 86 items in 68 s, with the 12 Gaver-Stehfest items of the ringing book nets as listed misses.
+``.ci/run`` in a clean clone at commit 4cb8668, with an empty HOME and pinned to two cores, ended green in 521 s: 288 tests passed; ``signoff run signoff/ci.toml`` gave SIGNOFF PASS with the planted faults ``sink_load_unit``, ``sink_load_unit_nets``, ``stehfest_sign`` and ``dropped_cluster`` caught (its faults check took 233 s); ``kupole check read`` read 28 of the 40 nets whole with no warning, the 12 RLC nets being the listed misses of the section Reading by OpenSTA; and ``kupole check nets`` passed 165 items in 89 s, with 35 listed misses: the 12 Gaver-Stehfest items of the ringing book nets, and the 12 sinks and 11 admittances of the section Reduced models that no order up to 8 meets.
 
 ``make bench`` in the run at df57295 measured 5.13 table points per CPU second in process against 3.31 with a fresh ``ngspice -b`` per point on the 7 x 7 kit grid of INVx8_ASAP7_75t_R, a ratio of 1.55 against a goal of 3; the miss stands on the pending list.
 
