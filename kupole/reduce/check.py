@@ -110,13 +110,13 @@ def reduce_net(found, variants=False):
             for kind, (rule, given) in kinds.items()}
         for choice in chosen[sink_key(sink)].values():
             choice.exact = exact
-    exact = admittance.exact(tree)
+    seen = admittance.exact(tree)
     rest = admittance.moments(tree, HIGHEST)
     root = root_response(tree, net.source_resistance)
     reference = measure_function(lambda t: root.ramp(t, net.ramp), found.stop, net.ramp)
 
     def build(order):
-        return admittance.Admittance(exact.direct, pade.reduce(exact.rest, rest, order))
+        return admittance.Admittance(seen.direct, pade.reduce(seen.rest, rest, order))
 
     chosen[ADMITTANCE] = {"dominant": choose(build, lambda model: admittance.root_response(
         model, net.source_resistance), reference, net.ramp, found.stop)}
