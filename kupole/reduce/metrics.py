@@ -69,7 +69,8 @@ def step_metrics(model):
     overshoot, peak = 0.0, float("nan")
     if value[top] > final * (1 + ROUNDING) and 0 < top < len(time) - 1:
         found = scipy.optimize.minimize_scalar(lambda t: -response(t), bounds=(time[top - 1], time[top + 1]),
-                                               method="bounded", options={"xatol": (time[1] - time[0]) * 1e-9})
+                                               method="bounded",
+                                               options={"xatol": (time[1] - time[0]) * 1e-9})
         peak = float(found.x)
         overshoot = (max(-found.fun, value[top]) - final) / final
     return Metrics(t50, t90 - t10, float(settling), float(overshoot), peak, bandwidth(model))

@@ -81,7 +81,8 @@ def reduce(model, timing, order, rule="dominant", markov=None):
     scaled_markov = None
     if markov is not None:
         count = order // 2
-        scaled_markov = np.asarray(markov[:count], dtype=float) / scale ** (np.arange(min(count, len(markov))) + 1.0)
+        powers = np.arange(min(count, len(markov))) + 1.0
+        scaled_markov = np.asarray(markov[:count], dtype=float) / scale ** powers
     found = numerator(denominator, scaled_timing, scaled_markov)
     residues = scale * _residues(found, scaled)
     return Reduced(poles, residues, rule, "timing" if markov is None else "markov", found, denominator, scale)
