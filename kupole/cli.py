@@ -7,6 +7,7 @@ import time
 import tomllib
 from pathlib import Path
 
+from kupole.char.characterise import CharacterisationError
 from kupole.kit import KitError
 from kupole.nets.net import NetError
 from kupole.pending import PendingError
@@ -14,20 +15,51 @@ from kupole.spice import BUILD, ROOT, SpiceError
 from kupole.sta import ReadError
 
 
+class ConfigError(ValueError):
+    pass
+
+
+def read_toml(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{path}: {error}") from error
+
+
 def read_config(path):
-    """Cells and corners of a signoff configuration, with the files it includes."""
+    """Cells, corners and kit names of a signoff configuration, with the files it includes."""
     path = Path(path)
     if not path.exists():
-        raise SystemExit(f"kupole: missing configuration {path}")
-    with open(path, "rb") as handle:
-        data = tomllib.load(handle)
+        raise ConfigError(f"missing configuration {path}")
+    data = read_toml(path)
     corners = list(data.get("corner", []))
+    kits = [(path, data["kit"])] if "kit" in data else []
+    cells = data.get("library", {}).get("cells", [])
+    if not isinstance(cells, list) or not all(isinstance(cell, str) for cell in cells):
+        raise ConfigError(f"{path}: [library] cells must be a list of cell names, not {cells!r}")
     include = data.get("include")
     if include:
         included = read_config(ROOT / include)
         corners += included["corners"]
-    cells = data.get("library", {}).get("cells", [])
-    return {"cells": cells, "corners": corners}
+        kits += included["kits"]
+    return {"cells": cells, "corners": corners, "kits": kits}
+
+
+def kit_name(config, asked):
+    """The one kit that the command line and the configuration's files name; asap7 if none does."""
+    from kupole.kit import KITS
+
+    named = [(path, name) for path, name in config["kits"]]
+    if asked:
+        named.append(("--kit", asked))
+    for where, name in named:
+        if name not in KITS:
+            raise ConfigError(f"{where}: kit {name!r} is not on this machine, which has {', '.join(KITS)}")
+    if len({name for _, name in named}) > 1:
+        raise ConfigError("the kits named differ: "
+                          + ", ".join(f"{name} in {where}" for where, name in named))
+    return named[0][1] if named else "asap7"
 
 
 def library_path(corner, flavour):
@@ -42,32 +74,41 @@ def characterise(args):
 
     config = read_config(args.config)
     cells = args.cells or config["cells"]
-    corners = [corner["name"] for corner in config["corners"]]
+    if not cells:
+        raise ConfigError(f"{args.config}: [library] cells is empty, so there is nothing to characterise")
+    corners = [corner.get("name") for corner in config["corners"]]
     if corners != ["tt"]:
-        raise SystemExit(f"kupole: corners {corners} are not built yet; tt is")
-    kit = Kit(args.kit, "tt")
-    index = char.read_index() if char.INDEX_FILE.exists() else {}
+        raise ConfigError(f"{args.config}: corners {corners} are not built yet; tt is")
+    kit = Kit(kit_name(config, args.kit), "tt")
+    index = char.read_index(char.INDEX_FILE) if char.INDEX_FILE.exists() else {}
+    for cell in cells:
+        kit.netlist(cell)
+        if not args.refine and cell not in index:
+            raise ConfigError(f"{cell} has no entry in {char.INDEX_FILE}; kupole char --refine "
+                              "(make library) measures and writes one")
+    asked = {kit.flavour(cell)[1] for cell in cells}
+    flavours = [flavour for flavour in ("R", "L", "SL") if flavour in asked]
+    # what this run replaces goes first, so that a failed run leaves nothing stale
+    for flavour in flavours:
+        library_path("tt", flavour).unlink(missing_ok=True)
+    (BUILD / "lib" / "summary.json").unlink(missing_ok=True)
     summary = {"cells": {}, "command": "kupole " + " ".join(sys.argv[1:])}
     started = time.time()
     with Pool([kit.osdi], [kit.models]) as pool:
         characteriser = char.Characteriser(pool, kit)
         models = {}
         for cell in cells:
-            kit.flavour(cell)
             begun = time.time()
             try:
                 if args.refine:
                     slews, loads, misses = characteriser.refine(cell)
                     index[cell] = (slews, loads)
-                    char.write_index(index)
-                elif cell in index:
+                    char.write_index(index, char.INDEX_FILE)
+                else:
                     slews, loads = index[cell]
                     misses = []
-                else:
-                    raise SystemExit(f"kupole: {cell} has no refined index in {char.INDEX_FILE}; "
-                                     "run make library")
                 model = characteriser.model(cell, slews, loads)
-            except (SpiceError, char.CharacterisationError) as error:
+            except (SpiceError, KitError, char.CharacterisationError) as error:
                 summary["cells"][cell] = {"error": str(error)}
                 print(f"{cell}: left out, {error}")
                 continue
@@ -83,7 +124,7 @@ def characterise(args):
             models[cell] = model
             print(f"{cell}: {len(slews)} x {len(loads)} index, {entry['seconds']} s")
     written = []
-    for flavour in ("R", "L", "SL"):
+    for flavour in flavours:
         chosen = [models[cell] for cell in cells if cell in models and kit.flavour(cell)[1] == flavour]
         if not chosen:
             continue
@@ -94,7 +135,9 @@ def characterise(args):
     summary["libraries"] = written
     summary["seconds"] = round(time.time() - started, 1)
     (BUILD / "lib").mkdir(parents=True, exist_ok=True)
-    (BUILD / "lib" / "summary.json").write_text(json.dumps(summary, indent=1))
+    temporary = BUILD / "lib" / "summary.json.tmp"
+    temporary.write_text(json.dumps(summary, indent=1))
+    temporary.replace(BUILD / "lib" / "summary.json")
     for path in written:
         print(f"wrote {path}")
     if len(models) < len(cells):
@@ -188,7 +231,7 @@ def main(argv=None):
     char.add_argument("--config", default="signoff/ci.toml", help="signoff configuration naming the cells")
     char.add_argument("--cells", nargs="*", help="only these cells")
     char.add_argument("--refine", action="store_true", help="refine the index and commit it")
-    char.add_argument("--kit", default="asap7")
+    char.add_argument("--kit", help="the kit, if the configuration names none: asap7")
     char.set_defaults(run=characterise)
     rep = commands.add_parser("report", help="short report of the last characterisation and signoff run")
     rep.add_argument("--signoff", default="build/signoff/ci/report.json")
@@ -217,7 +260,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (SpiceError, KitError, NetError, ReadError, PendingError) as error:
+    except (SpiceError, KitError, NetError, ReadError, PendingError, ConfigError,
+            CharacterisationError) as error:
         print(f"kupole: {error}", file=sys.stderr)
         return 2
 

@@ -117,6 +117,9 @@ class Kit:
         for path in (self.root, self.platform):
             if not path.is_dir():
                 raise KitError(f"{name} is not installed: {path} is missing")
+        for path in (self.models, self.osdi):
+            if not path.is_file():
+                raise KitError(f"{name} is not installed whole: {path} is missing (PDK_ROOT is {pdk_root()})")
 
     @property
     def models(self):

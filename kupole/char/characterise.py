@@ -1,5 +1,6 @@
 """Characterisation of a cell: table sweeps, the slowest side state, grid refinement."""
 
+import math
 import tomllib
 from dataclasses import dataclass, field
 
@@ -260,11 +261,41 @@ def pin_capacitance(function, measured, vdd):
 
 
 def read_index(path=INDEX_FILE):
+    """{cell: (slews in ps, loads in fF)}; every entry is checked, asked for or not."""
     if not path.exists():
         raise CharacterisationError(f"missing {path}: run make library to refine the index")
-    with open(path, "rb") as handle:
-        data = tomllib.load(handle)
-    return {cell: (entry["slew_ps"], entry["load_ff"]) for cell, entry in data.items()}
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise CharacterisationError(f"{path}: {error}") from error
+    found = {}
+    for cell, entry in data.items():
+        if not isinstance(entry, dict):
+            raise CharacterisationError(f"{path}: {cell} is not a table")
+        unknown = set(entry) - {"slew_ps", "load_ff"}
+        if unknown:
+            raise CharacterisationError(f"{path}: [{cell}] has the unknown key {sorted(unknown)[0]}")
+        found[cell] = tuple(_axis(entry.get(key), f"{path}: [{cell}] {key}")
+                            for key in ("slew_ps", "load_ff"))
+    return found
+
+
+def _axis(values, where):
+    """An index axis: at least two numbers, each above zero, strictly increasing."""
+    if values is None:
+        raise CharacterisationError(f"{where} is missing")
+    if not isinstance(values, list) or len(values) < 2:
+        raise CharacterisationError(f"{where} must list at least two values, not {values!r}")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise CharacterisationError(f"{where} holds {value!r}, which is not a number")
+        if not (math.isfinite(value) and value > 0):
+            raise CharacterisationError(f"{where} holds {value!r}, not a finite value above zero")
+    for low, high in zip(values, values[1:]):
+        if not high > low:
+            raise CharacterisationError(f"{where} does not increase from {low:g} to {high:g}")
+    return values
 
 
 def write_index(index, path=INDEX_FILE):

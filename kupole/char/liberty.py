@@ -187,6 +187,8 @@ def write(path, name, models, generator):
         lines += cell_lines(model, units)
     lines.append("}")
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
+    temporary = path.with_name(path.name + ".tmp")
+    temporary.write_text("\n".join(lines) + "\n")
+    temporary.replace(path)
     return path
 

@@ -1,0 +1,195 @@
+import json
+
+import pytest
+
+from kupole import cli, spice
+from kupole.char import characterise as char
+from kupole.char import liberty
+from kupole.kit import Kit, KitError
+from kupole.spice import SpiceError
+
+INDEX = """[INVx8_ASAP7_75t_R]
+slew_ps = [5, 10, 20]
+load_ff = [0.36, 3.06, 5.76]
+
+[NAND2x1p5_ASAP7_75t_R]
+slew_ps = [5, 10, 20]
+load_ff = [0.36, 0.72, 1.44]
+"""
+LIMITS = 'kind = "models"\nkit = "asap7"\n\n[[corner]]\nname = "tt"\n'
+CELLS = '["INVx8_ASAP7_75t_R", "NAND2x1p5_ASAP7_75t_R"]'
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    """A configuration, its limits file and an index in a folder of their own; nothing is built."""
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "config.toml").write_text(f'include = "limits.toml"\n\n[library]\ncells = {CELLS}\n')
+    (tmp_path / "index.toml").write_text(INDEX)
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(char, "INDEX_FILE", tmp_path / "index.toml")
+    return tmp_path
+
+
+def run(argv, capsys):
+    """(exit status, stderr lines) of the command line; its printed output is kept in run.out."""
+    status = cli.main(argv)
+    captured = capsys.readouterr()
+    run.out = captured.out
+    return status, captured.err.splitlines()
+
+
+def one_line(status, lines, *names):
+    assert status != 0
+    assert len(lines) == 1 and lines[0].startswith("kupole: "), lines
+    for name in names:
+        assert str(name) in lines[0], lines[0]
+
+
+@pytest.mark.parametrize("old, new, key, says", [
+    ("slew_ps = [5, 10, 20]", "slew_ps = [5, 20, 10]", "slew_ps", "does not increase from 20 to 10"),
+    ("load_ff = [0.36, 3.06, 5.76]", "load_ff = [-0.05, 3.06, 5.76]", "load_ff", "not a finite value above zero"),
+    ("slew_ps = [5, 10, 20]", "slew_ps = [5]", "slew_ps", "at least two values"),
+    ("load_ff = [0.36, 0.72, 1.44]", "", "load_ff", "is missing"),
+    ("slew_ps = [5, 10, 20]", 'slew_ps = ["5", "10"]', "slew_ps", "not a number"),
+    ("slew_ps = [5, 10, 20]", "slew_ps = [5, 10, 20]\nslew = 3", "slew", "unknown key"),
+])
+def test_a_bad_index_fails_naming_its_file_and_key(project, capsys, old, new, key, says):
+    index = project / "index.toml"
+    index.write_text(INDEX.replace(old, new, 1))
+    status, lines = run(["char", "--config", str(project / "config.toml"), "--cells", "INVx8_ASAP7_75t_R"],
+                        capsys)
+    one_line(status, lines, index, key, says)
+    assert not (project / "build").exists()
+
+
+def test_an_index_that_is_not_toml_fails_naming_its_file(project, capsys):
+    (project / "index.toml").write_text("[INVx8_ASAP7_75t_R\n")
+    status, lines = run(["char", "--config", str(project / "config.toml")], capsys)
+    one_line(status, lines, project / "index.toml")
+
+
+@pytest.mark.parametrize("name", ["config.toml", "limits.toml"])
+def test_a_configuration_that_is_not_toml_fails_naming_its_file(project, capsys, name):
+    (project / name).write_text((project / name).read_text() + "\ncells = [\n")
+    status, lines = run(["char", "--config", str(project / "config.toml")], capsys)
+    one_line(status, lines, project / name)
+
+
+def test_a_kit_root_without_its_models_fails_naming_the_file(tmp_path, monkeypatch):
+    (tmp_path / "asap7").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match=r"asap7 is not installed whole: .*7nm_TT\.pm is missing"):
+        Kit()
+
+
+def test_a_kit_root_without_its_models_is_one_line(project, capsys, tmp_path, monkeypatch):
+    empty = tmp_path / "pdk"
+    (empty / "asap7").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(empty))
+    status, lines = run(["char", "--config", str(project / "config.toml")], capsys)
+    one_line(status, lines, "PDK_ROOT", empty)
+
+
+@pytest.mark.parametrize("cells, says", [
+    ('"INVx8_ASAP7_75t_R"', "must be a list of cell names"),
+    ("[]", "is empty"),
+    ('["INVx8_ASAP7_75t_R", 3]', "must be a list of cell names"),
+])
+def test_cells_that_are_not_a_list_of_names_fail(project, capsys, cells, says):
+    config = project / "config.toml"
+    config.write_text(config.read_text().replace(CELLS, cells))
+    status, lines = run(["char", "--config", str(config)], capsys)
+    one_line(status, lines, config, says)
+
+
+def test_an_unknown_cell_fails_before_any_run(project, capsys):
+    index = project / "index.toml"
+    index.write_text(INDEX + "\n[NOCELLx1_ASAP7_75t_R]\nslew_ps = [5, 10]\nload_ff = [1, 2]\n")
+    status, lines = run(["char", "--config", str(project / "config.toml"), "--cells", "INVx8_ASAP7_75t_R",
+                         "NOCELLx1_ASAP7_75t_R"], capsys)
+    one_line(status, lines, "NOCELLx1_ASAP7_75t_R", "asap7sc7p5t_28_R.sp")
+    assert "make library" not in lines[0]
+    assert not (project / "build").exists()
+
+
+def test_a_cell_without_an_index_entry_fails_naming_the_index(project, capsys):
+    status, lines = run(["char", "--config", str(project / "config.toml"), "--cells", "BUFx4_ASAP7_75t_R"],
+                        capsys)
+    one_line(status, lines, "BUFx4_ASAP7_75t_R", project / "index.toml", "--refine")
+
+
+@pytest.mark.parametrize("where", ["config.toml", "limits.toml"])
+def test_a_kit_that_is_not_on_this_machine_fails(project, capsys, where):
+    path = project / where
+    if where == "config.toml":
+        path.write_text('kit = "nokit"\n' + path.read_text())
+    else:
+        path.write_text(path.read_text().replace('kit = "asap7"', 'kit = "nokit"'))
+    status, lines = run(["char", "--config", str(project / "config.toml")], capsys)
+    one_line(status, lines, path, "nokit")
+
+
+def test_a_kit_on_the_command_line_that_differs_from_the_configuration_fails(project, capsys, monkeypatch):
+    monkeypatch.setattr("kupole.kit.KITS", ("asap7", "other"))
+    status, lines = run(["char", "--config", str(project / "config.toml"), "--kit", "other"], capsys)
+    one_line(status, lines, "kits named differ", "--kit")
+
+
+class Stand:
+    """Stands in for the pool and the characteriser: NAND2x1p5 fails as `failure`, INVx8 gives a model."""
+
+    failure = SpiceError("NAND2x1p5_ASAP7_75t_R: ngspice stopped")
+
+    def __init__(self, *args, **keywords):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+    def model(self, cell, slews, loads):
+        if cell.startswith("NAND2"):
+            raise self.failure
+        return cell
+
+
+@pytest.fixture
+def stand_in(project, monkeypatch):
+    written = {}
+
+    def write(path, name, models, generator):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("\n".join(models))
+        written[path] = models
+
+    monkeypatch.setattr(spice, "Pool", Stand)
+    monkeypatch.setattr(char, "Characteriser", Stand)
+    monkeypatch.setattr(liberty, "write", write)
+    return written
+
+
+def test_a_failed_run_leaves_no_stale_library(project, capsys, stand_in):
+    library = cli.library_path("tt", "R")
+    library.parent.mkdir(parents=True)
+    library.write_text("from an earlier run")
+    status, _ = run(["char", "--config", str(project / "config.toml"), "--cells", "NAND2x1p5_ASAP7_75t_R"],
+                    capsys)
+    assert status == 1
+    assert not library.exists()
+    summary = json.loads((project / "build" / "lib" / "summary.json").read_text())
+    assert summary["libraries"] == []
+    assert "ngspice stopped" in summary["cells"]["NAND2x1p5_ASAP7_75t_R"]["error"]
+
+
+@pytest.mark.parametrize("failure", [SpiceError("ngspice stopped"), KitError("no shipped Liberty")])
+def test_a_cell_that_fails_is_left_out_and_the_others_are_written(project, capsys, stand_in, monkeypatch,
+                                                                 failure):
+    monkeypatch.setattr(Stand, "failure", failure)
+    status, _ = run(["char", "--config", str(project / "config.toml")], capsys)
+    assert status == 1
+    assert list(stand_in.values()) == [["INVx8_ASAP7_75t_R"]]
+    assert f"NAND2x1p5_ASAP7_75t_R: left out, {failure}" in run.out
