@@ -305,4 +305,6 @@ def write_index(index, path=INDEX_FILE):
         lines += [f"[{cell}]",
                   "slew_ps = [" + ", ".join(f"{value:g}" for value in slews) + "]",
                   "load_ff = [" + ", ".join(f"{value:g}" for value in loads) + "]", ""]
-    path.write_text("\n".join(lines))
+    temporary = path.with_name(path.name + ".tmp")
+    temporary.write_text("\n".join(lines))
+    temporary.replace(path)

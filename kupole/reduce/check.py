@@ -163,7 +163,9 @@ def write_orders(reduced, path=ORDERS):
         for model, choice in chosen.items():
             order = choice["dominant"].order
             lines.append(f"{net},{model},{NONE if order is None else order}")
-    path.write_text("\n".join(lines) + "\n")
+    temporary = path.with_name(path.name + ".tmp")
+    temporary.write_text("\n".join(lines) + "\n")
+    temporary.replace(path)
 
 
 def judge_net(name, chosen, committed, path=ORDERS):
