@@ -82,6 +82,10 @@ def through(matrix, load):
     return (c + d * load) / (a + b * load)
 
 
+# lumped edges whose ratios are multiplied before one logarithm
+PRODUCT = 8
+
+
 class LumpedEdge(Edge):
     """An edge of the SPEF tree as a series impedance R + sL."""
 
@@ -94,9 +98,9 @@ class LumpedEdge(Edge):
     def through(self, s, load):
         return load / (1 + self.impedance(s) * load)
 
-    def rise(self, s, load):
-        """log(V_parent / V_child) with `load` beyond the edge."""
-        return np.log(1 + self.impedance(s) * load)
+    def gain(self, s, load):
+        """V_parent / V_child with `load` beyond the edge."""
+        return 1 + self.impedance(s) * load
 
 
 @dataclass
@@ -189,19 +193,28 @@ def transfer(tree, s, source_resistance):
     edge, and H_k = 1/A11 of the whole chain, the sink's load included (equation 2.12). Applied
     to the sink's [V, I] = [1, Y_sink] from the sink back, each edge gives V_parent / V_child =
     A + B Y_child, with Y_child the admittance of everything beyond the edge; A11 is the
-    product of these ratios and of 1 + Rs Y_root, taken here as a sum of logarithms.
+    product of these ratios and of 1 + Rs Y_root, taken here as a sum of logarithms. The ratios of
+    PRODUCT lumped edges in a row are multiplied before their logarithm is taken, which saves most
+    of the logarithms and keeps the product far from overflow.
     """
     s = np.asarray(s, dtype=complex)
     admittance = _admittances(tree, s)
-    ratio = {child: edge.rise(s, admittance[child]) for child, edge in tree.edges.items()}
-    source = np.log(1 + source_resistance * admittance[tree.root])
-    found = {}
-    for sink in tree.sinks:
-        total = source
-        for edge in tree.path(sink):
-            total = total + ratio[edge.child]
-        found[sink] = np.exp(-total)
-    return found
+    # from the root down: logarithms taken, and the product of lumped ratios not yet taken
+    taken = {tree.root: np.log(1 + source_resistance * admittance[tree.root])}
+    pending = {tree.root: (1.0, 0)}
+    for node in tree.nodes[1:]:
+        edge = tree.edges[node]
+        product, count = pending[edge.parent]
+        taken[node] = taken[edge.parent]
+        if isinstance(edge, LumpedEdge):
+            product, count = product * edge.gain(s, admittance[node]), count + 1
+            if count == PRODUCT:
+                taken[node] = taken[node] + np.log(product)
+                product, count = 1.0, 0
+        else:
+            taken[node] = taken[node] + edge.rise(s, admittance[node])
+        pending[node] = (product, count)
+    return {sink: np.exp(-(taken[sink] + np.log(pending[sink][0]))) for sink in tree.sinks}
 
 
 def chain_transfer(tree, s, source_resistance):

@@ -1,15 +1,14 @@
 """kupole check nets: the exact models of every net of tests/cases against ngspice and each other.
 
-Per net, the pole-residue response of the SPEF is held against an ngspice transient of NAME.sp
-(a gate), and Gaver-Stehfest on the ABCD chain of the SPEF against the pole-residue response (a
-gate on RC nets, where the specification bounds delay and slew and the extremes are also held
-to 10 mV; measured on RLC nets, where a miss stands on the pending list). For the book's
-nets the distributed form inverted by Gaver-Stehfest is held against ngspice's LTRA lines of the
-case list. Gaver-Stehfest on a single-pole RC is held against the closed form (a gate). The reduced
-model of every sink and the reduced admittance of every net are held against the pole-residue
-response, and their orders against tests/cases/orders.csv (gates, but for a model that no order
-up to 8 gets within its bounds, which stands on the pending list).
-"""
+Per net, the pole-residue response of the SPEF is held against an ngspice transient of NAME.sp,
+and the inversion of the ABCD chain of the SPEF against the pole-residue response: Gaver-Stehfest
+on RC nets, the Euler method on RLC nets, whose ringing real abscissae cannot follow (design
+review R2). For the book's nets the distributed form inverted by the Euler method is held against
+ngspice's LTRA lines of the case list. Gaver-Stehfest on a single-pole RC is held against the
+closed form. All of these are gates: delay and slew within 1%, overshoot and undershoot within
+10 mV. The reduced model of every sink and the reduced admittance of every net are held against
+the pole-residue response, and their orders against tests/cases/orders.csv (gates, but for a model
+that no order up to 8 gets within its bounds, which stands on the pending list)."""
 
 from dataclasses import dataclass, field
 
@@ -22,7 +21,7 @@ from kupole.nets.points import ramp_sweep
 from kupole.pending import PENDING, judge
 from kupole.reduce import check as reduced_check
 from kupole.reduce.moments import ReductionError
-from kupole.tline import abcd, mna, stehfest
+from kupole.tline import abcd, euler, mna, stehfest
 from kupole.tline.response import Edges, compare, measure, measure_function
 from kupole.tline.tree import build
 
@@ -95,18 +94,30 @@ def stacked_transfer(tree, net):
     return transfer
 
 
-def stehfest_edges(tree, net, stop, terms=stehfest.TERMS, waves=None):
-    """Edges of each sink from Gaver-Stehfest on the ABCD chain of `tree`; `waves` are the ramp
-    responses on the study's grid of 2001 points from 0 to `stop`, where already at hand."""
+def inverse_edges(ramp, tree, net, stop, waves=None):
+    """Edges of each sink from an inversion `ramp(transfer, t, T)` on the ABCD chain of `tree`;
+    `waves` are the ramp responses on the grid of 2001 points from 0 to `stop`, where at hand."""
     transfer = stacked_transfer(tree, net)
 
     def all_sinks(t):
-        return stehfest.ramp(transfer, t, net.ramp, terms)
+        return ramp(transfer, t, net.ramp)
 
     grid = np.linspace(0.0, stop, GRID)
     waves = all_sinks(grid) if waves is None else waves
     return {sink: measure(grid, waves[number], net.ramp, 1.0, lambda t, n=number: all_sinks(t)[n])
             for number, sink in enumerate(tree.sinks)}
+
+
+def stehfest_edges(tree, net, stop, terms=stehfest.TERMS, waves=None):
+    """Edges of each sink from Gaver-Stehfest with M = `terms`."""
+    return inverse_edges(lambda transfer, t, ramp: stehfest.ramp(transfer, t, ramp, terms), tree, net, stop,
+                         waves)
+
+
+def euler_edges(tree, net, stop, terms=euler.TERMS, factor=euler.SHIFT, waves=None):
+    """Edges of each sink from the Euler inversion with M = `terms` and the contour shift `factor`."""
+    return inverse_edges(lambda transfer, t, ramp: euler.ramp(transfer, t, ramp, terms, factor), tree, net,
+                         stop, waves)
 
 
 def worst(errors):
@@ -181,12 +192,11 @@ def check_nets(pool, nets=None, terms=stehfest.TERMS, pending=None, orders=None,
     runs = dict(zip(owners, pool.run(sweeps)))
     for found in plans:
         net = found.net
-        kinds = ["ngspice", "gaver-stehfest"] + (["ltra"] if net.family == "book" else [])
+        kinds = ["ngspice", "gaver-stehfest" if net.kind == "rc" else "euler"]
+        kinds += ["ltra"] if net.family == "book" else []
         for kind in kinds:
-            item = f"{net.name}/{kind}"
-            items.append(item)
-            if kind == "ngspice" or net.kind == "rc":
-                gates.add(item)
+            items.append(f"{net.name}/{kind}")
+            gates.add(f"{net.name}/{kind}")
         if found.error:
             for kind in kinds:
                 failures[f"{net.name}/{kind}"] = found.error
@@ -197,7 +207,7 @@ def check_nets(pool, nets=None, terms=stehfest.TERMS, pending=None, orders=None,
             try:
                 measured, reference = _pair(kind, found, runs, terms, results[net.name])
                 error = worst([compare(measured[sink], reference[sink]) for sink in found.tree.sinks])
-            except (MeasureError, NetError) as failure:
+            except (MeasureError, NetError, euler.InversionError) as failure:
                 failures[item] = f"not measured: {failure}"
                 continue
             missed = misses(error)
@@ -253,8 +263,11 @@ def _pair(kind, found, runs, terms, results):
     if kind == "gaver-stehfest":
         results["gaver-stehfest"] = stehfest_edges(abcd.lumped(found.tree), net, found.stop, terms)
         return results["gaver-stehfest"], found.edges
+    if kind == "euler":
+        results["euler"] = euler_edges(abcd.lumped(found.tree), net, found.stop)
+        return results["euler"], found.edges
     results["ltra"] = _run_edges(found.tree, runs[net.name, "ltra"])
-    results["distributed"] = stehfest_edges(abcd.distributed(found.tree), net, found.stop, terms)
+    results["distributed"] = euler_edges(abcd.distributed(found.tree), net, found.stop)
     return results["distributed"], results["ltra"]
 
 
