@@ -52,9 +52,11 @@ reduction-report: $(KUPOLE)
 orders: $(KUPOLE)
 	$(KUPOLE) check nets --write-orders
 
-# the number of Gaver-Stehfest terms, M from 4 to 14; its table goes in the manual
+# the inversions' parameters: Gaver-Stehfest's M from 4 to 14, the Euler method's M and contour shift;
+# their tables go in the manual
 study: $(KUPOLE)
 	$(KUPOLE) study stehfest
+	$(KUPOLE) study euler
 
 bench: $(KUPOLE)
 	$(KUPOLE) bench

@@ -212,10 +212,10 @@ def check_nets(args):
 
 
 def study(args):
-    from kupole.tline import study as terms
-    table, best = terms.run()
-    print(terms.text(table, best))
-    print(f"kupole study stehfest: the measured best is M = {best}")
+    from kupole.tline import study as inversions
+    table, best = inversions.run(args.what)
+    print(inversions.text(table, best))
+    print(f"kupole study {args.what}: the measured best is {best.label}")
     return 0
 
 
@@ -252,7 +252,9 @@ def main(argv=None):
                      help="nets: first write the chosen orders to tests/cases/orders.csv")
     chk.set_defaults(run=check)
     stu = commands.add_parser("study", help="studies of the method")
-    stu.add_argument("what", choices=["stehfest"], help="stehfest: the number of Gaver-Stehfest terms M")
+    stu.add_argument("what", choices=["stehfest", "euler"],
+                     help="stehfest: the number of Gaver-Stehfest terms M; euler: the Euler method's "
+                          "number of terms M and contour shift")
     stu.set_defaults(run=study)
     ben = commands.add_parser("bench", help="in-process sweep against one ngspice process per point")
     ben.add_argument("--cell", default="INVx8_ASAP7_75t_R")

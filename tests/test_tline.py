@@ -224,13 +224,14 @@ def test_settling_that_never_comes_fails():
 
 @pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
 def test_study_chooses_the_least_score(order):
-    rows = [{"terms": 7, "score": 5e-5}, {"terms": 8, "score": 2e-4}, {"terms": 9, "score": float("nan")}]
+    rows = [{"inversion": 7, "score": 5e-5}, {"inversion": 8, "score": 2e-4},
+            {"inversion": 9, "score": float("nan")}]
     assert study.choose([rows[index] for index in order]) == 7
 
 
 def test_study_with_nothing_measured_fails():
-    with pytest.raises(ValueError, match="no M"):
-        study.choose([{"terms": 7, "score": float("nan")}])
+    with pytest.raises(ValueError, match="no parameter set"):
+        study.choose([{"inversion": 7, "score": float("nan")}])
 
 
 def test_study_of_one_net_by_hand_at_its_best():
@@ -238,7 +239,7 @@ def test_study_of_one_net_by_hand_at_its_best():
     # reading the SPEF is bypassed: the study's own net errors on a net built here
     name, kind, rows = study.net_errors(net, build(net.parasitics()))
     assert (name, kind) == ("ttree_test", "rc")
-    ramp, step, error = rows[7]
+    ramp, step, error = rows[check.Inversion("stehfest", 7)]
     assert ramp < 1e-4 and step < 1e-4
     assert abs(error["delay"]) < 1e-4 and abs(error["slew"]) < 1e-4
 

@@ -110,14 +110,7 @@ def inverse_edges(ramp, tree, net, stop, waves=None):
 
 def stehfest_edges(tree, net, stop, terms=stehfest.TERMS, waves=None):
     """Edges of each sink from Gaver-Stehfest with M = `terms`."""
-    return inverse_edges(lambda transfer, t, ramp: stehfest.ramp(transfer, t, ramp, terms), tree, net, stop,
-                         waves)
-
-
-def euler_edges(tree, net, stop, terms=euler.TERMS, factor=euler.SHIFT, waves=None):
-    """Edges of each sink from the Euler inversion with M = `terms` and the contour shift `factor`."""
-    return inverse_edges(lambda transfer, t, ramp: euler.ramp(transfer, t, ramp, terms, factor), tree, net,
-                         stop, waves)
+    return inverse_edges(Inversion("stehfest", terms).ramp, tree, net, stop, waves)
 
 
 def worst(errors):
@@ -136,15 +129,47 @@ def misses(error):
     return [key for key, bound in bounds.items() if not abs(error[key]) <= bound]
 
 
-def single_pole(terms=stehfest.TERMS):
-    """{item: largest pointwise error over 10% to 90% of the swing}, step and ramp at each tau/T."""
+@dataclass(frozen=True)
+class Inversion:
+    """A numerical inversion and its parameters: Gaver-Stehfest with M terms, or the Euler method
+    with M terms and its contour shift."""
+
+    method: str = "stehfest"
+    terms: int = stehfest.TERMS
+    factor: float = euler.SHIFT
+
+    def ramp(self, transfer, t, ramp):
+        if self.method == "stehfest":
+            return stehfest.ramp(transfer, t, ramp, self.terms)
+        return euler.ramp(transfer, t, ramp, self.terms, self.factor)
+
+    def step(self, transfer, t):
+        if self.method == "stehfest":
+            return stehfest.step(transfer, t, self.terms)
+        return euler.step(transfer, t, self.terms, self.factor)
+
+    @property
+    def label(self):
+        if self.method == "stehfest":
+            return f"M = {self.terms}"
+        return f"M = {self.terms}, shift {self.factor:g}"
+
+
+STEHFEST = Inversion("stehfest", stehfest.TERMS)
+EULER = Inversion("euler", euler.TERMS, euler.SHIFT)
+
+
+def single_pole(terms=stehfest.TERMS, inversion=None):
+    """{item: largest pointwise error over 10% to 90% of the swing}, step and ramp at each tau/T, of
+    `inversion` or else Gaver-Stehfest with M = `terms`."""
+    inversion = inversion or Inversion("stehfest", terms)
     found = {}
     ramp = 1.0
     for ratio in RATIOS:
         tau = ratio * ramp
         transfer = lambda s, tau=tau: 1 / (1 + s * tau)
         step_time = np.linspace(-np.log(0.9), -np.log(0.1), 2001) * tau
-        step = stehfest.step(transfer, step_time, terms)
+        step = inversion.step(transfer, step_time)
         closed_step = 1 - np.exp(-step_time / tau)
         found[f"single-pole/step/tau-{ratio:g}T"] = float(np.max(np.abs(step - closed_step)))
         closed = mna.PoleResidue(np.array([-1 / tau + 0j]), np.array([1 / tau + 0j]))
@@ -152,7 +177,7 @@ def single_pole(terms=stehfest.TERMS):
         exact = closed.ramp(horizon, ramp)
         inside = horizon[(exact >= 0.1) & (exact <= 0.9)]
         time = np.linspace(inside[0], inside[-1], 2001)
-        value = stehfest.ramp(transfer, time, ramp, terms)
+        value = inversion.ramp(transfer, time, ramp)
         found[f"single-pole/ramp/tau-{ratio:g}T"] = float(np.max(np.abs(value - closed.ramp(time, ramp))))
     return found
 
@@ -264,10 +289,11 @@ def _pair(kind, found, runs, terms, results):
         results["gaver-stehfest"] = stehfest_edges(abcd.lumped(found.tree), net, found.stop, terms)
         return results["gaver-stehfest"], found.edges
     if kind == "euler":
-        results["euler"] = euler_edges(abcd.lumped(found.tree), net, found.stop)
+        results["euler"] = inverse_edges(EULER.ramp, abcd.lumped(found.tree), net, found.stop)
         return results["euler"], found.edges
     results["ltra"] = _run_edges(found.tree, runs[net.name, "ltra"])
-    results["distributed"] = euler_edges(abcd.distributed(found.tree), net, found.stop)
+    results["distributed"] = inverse_edges(EULER.ramp, abcd.distributed(found.tree), net, found.stop)
+    results["distributed stehfest"] = stehfest_edges(abcd.distributed(found.tree), net, found.stop, terms)
     return results["distributed"], results["ltra"]
 
 

@@ -1,11 +1,14 @@
-"""The study of the number of Stehfest terms M: Gaver-Stehfest against closed forms and exact responses.
+"""The studies of the inversions' parameters: Gaver-Stehfest's number of terms M, and the Euler
+method's M and contour shift, against closed forms and exact responses.
 
-For each M, the single-pole RC at the three tau/T ratios (step and ramp, largest error over 10% to
-90% of the swing), and every net of tests/cases (step and ramp responses of each sink from the ABCD
-chain against the pole-residue response: largest pointwise error over the run, and for the ramp the
-errors of delay, slew and the extremes). The best M is the one whose largest error over the
-single-pole cases and the ramp responses of the RC nets is least; the RLC nets and the step
-responses are shown beside it.
+For each parameter set, the single-pole RC at the three tau/T ratios (step and ramp, largest error
+over 10% to 90% of the swing), and every net of tests/cases (step and ramp responses of each sink
+from the ABCD chain against the pole-residue response: largest pointwise error over the run, and
+for the ramp the errors of delay, slew and the extremes). Gaver-Stehfest's best M is the one whose
+largest error over the single-pole cases and the ramp responses of the RC nets is least, with the
+RLC nets shown beside it; the Euler method's best set is the one whose largest error over the
+single-pole cases and the ramp responses of all nets is least, and a set that fails to converge on
+any net is never chosen.
 """
 
 import concurrent.futures
@@ -15,15 +18,20 @@ import numpy as np
 
 from kupole.nets import cases
 from kupole.spice import jobs
-from kupole.tline import abcd, stehfest
-from kupole.tline.check import GRID, plan, single_pole, stacked_transfer, stehfest_edges, worst
+from kupole.tline import abcd
+from kupole.tline.check import GRID, Inversion, inverse_edges, plan, single_pole, stacked_transfer, worst
+from kupole.tline.euler import InversionError
 from kupole.tline.response import compare
 
-TERMS = tuple(range(4, 15))
+METHODS = {
+    "stehfest": tuple(Inversion("stehfest", terms) for terms in range(4, 15)),
+    "euler": tuple(Inversion("euler", terms, factor) for terms in (8, 12, 16, 18, 20, 24)
+                   for factor in (0.75, 1.0, 1.25)),
+}
 
 
-def net_errors(net, tree=None):
-    """{M: (ramp pointwise, step pointwise, worst ramp edge errors)} of one net."""
+def net_errors(net, tree=None, inversions=METHODS["stehfest"]):
+    """(name, kind, {inversion: (ramp pointwise, step pointwise, worst ramp edge errors)}) of one net."""
     found = plan(net, tree)
     if found.error:
         raise ValueError(found.error)
@@ -33,61 +41,72 @@ def net_errors(net, tree=None):
     exact_step = np.stack([found.exact[sink].step(grid) for sink in tree.sinks])
     transfer = stacked_transfer(tree, net)
     rows = {}
-    for terms in TERMS:
-        waves = stehfest.ramp(transfer, grid, net.ramp, terms)
-        pointwise = float(np.max(np.abs(waves - exact)))
-        step = float(np.max(np.abs(stehfest.step(transfer, grid, terms) - exact_step)))
+    for inversion in inversions:
         try:
-            edges = stehfest_edges(tree, net, found.stop, terms, waves)
+            waves = inversion.ramp(transfer, grid, net.ramp)
+            pointwise = float(np.max(np.abs(waves - exact)))
+            step = float(np.max(np.abs(inversion.step(transfer, grid) - exact_step)))
+        except InversionError as failure:
+            rows[inversion] = (float("nan"), float("nan"), {"failure": str(failure)})
+            continue
+        try:
+            edges = inverse_edges(inversion.ramp, tree, net, found.stop, waves)
             error = worst([compare(edges[sink], found.edges[sink]) for sink in tree.sinks])
-        except ValueError as failure:
+        except (ValueError, InversionError) as failure:
             error = {"failure": str(failure)}
-        rows[terms] = (pointwise, step, error)
+        rows[inversion] = (pointwise, step, error)
     return net.name, net.kind, rows
 
 
-def run(nets=None, workers=None):
+def _net_errors(arguments):
+    net, method = arguments
+    return net_errors(net, inversions=METHODS[method])
+
+
+def run(method="stehfest", nets=None, workers=None):
+    """(table, best inversion) of one method's study."""
     nets = nets if nets is not None else cases.read()[0]
     context = multiprocessing.get_context("spawn")
     with concurrent.futures.ProcessPoolExecutor(workers or jobs(), mp_context=context) as executor:
-        per_net = list(executor.map(net_errors, nets))
+        per_net = list(executor.map(_net_errors, [(net, method) for net in nets]))
     table = []
-    for terms in TERMS:
-        closed = single_pole(terms)
-        row = {"terms": terms, "single-pole": max(closed.values())}
+    for inversion in METHODS[method]:
+        row = {"inversion": inversion, "single-pole": max(single_pole(inversion=inversion).values())}
         for kind in ("rc", "rlc"):
-            chosen = [rows[terms] for _, net_kind, rows in per_net if net_kind == kind]
-            row[f"{kind} pointwise"] = max(pointwise for pointwise, _, _ in chosen)
-            row[f"{kind} step"] = max(step for _, step, _ in chosen)
+            chosen = [rows[inversion] for _, net_kind, rows in per_net if net_kind == kind]
+            row[f"{kind} pointwise"] = max((pointwise for pointwise, _, _ in chosen), default=float("nan"))
+            row[f"{kind} step"] = max((step for _, step, _ in chosen), default=float("nan"))
             errors = [error for _, _, error in chosen]
-            failed = [error["failure"] for error in errors if "failure" in error]
-            row[f"{kind} unmeasured"] = len(failed)
+            row[f"{kind} unmeasured"] = sum("failure" in error for error in errors)
             measured = [error for error in errors if "failure" not in error]
             for key in ("delay", "slew", "overshoot", "undershoot"):
                 row[f"{kind} {key}"] = max(abs(error[key]) for error in measured) if measured else float("nan")
-        row["score"] = max(row["single-pole"], row["rc pointwise"])
+        scored = ["single-pole", "rc pointwise"] + (["rlc pointwise"] if method == "euler" else [])
+        unmeasured = row["rc unmeasured"] + row["rlc unmeasured"]
+        row["score"] = float("nan") if method == "euler" and unmeasured else max(row[key] for key in scored)
         table.append(row)
     return table, choose(table)
 
 
 def choose(table):
-    """The M of least score; a score that is not a number is never chosen."""
+    """The inversion of least score; a score that is not a number is never chosen."""
     measured = [row for row in table if row["score"] == row["score"]]
     if not measured:
-        raise ValueError("no M of the study has a measured score")
-    return min(measured, key=lambda row: row["score"])["terms"]
+        raise ValueError("no parameter set of the study has a measured score")
+    return min(measured, key=lambda row: row["score"])["inversion"]
 
 
-COLUMNS = ("M", "single-pole", "RC step", "RC ramp", "RC delay", "RC slew", "RLC step", "RLC ramp",
+COLUMNS = ("single-pole", "RC step", "RC ramp", "RC delay", "RC slew", "RLC step", "RLC ramp",
            "RLC delay", "RLC slew", "RLC overshoot", "RLC undershoot")
 
 
 def text(table, best):
     """The table as a reStructuredText list-table, for the manual."""
     lines = [".. list-table::", "   :header-rows: 1", ""]
-    lines += [f"   {'*' if number == 0 else ' '} - {column}" for number, column in enumerate(COLUMNS)]
+    header = ["parameters"] + list(COLUMNS)
+    lines += [f"   {'*' if number == 0 else ' '} - {column}" for number, column in enumerate(header)]
     for row in table:
-        cells = [f"{row['terms']}" + (" (best)" if row["terms"] == best else "")]
+        cells = [row["inversion"].label + (" (best)" if row["inversion"] == best else "")]
         cells += [f"{100 * row[key]:.2g}%" for key in ("single-pole", "rc step", "rc pointwise", "rc delay",
                                                        "rc slew", "rlc step", "rlc pointwise", "rlc delay",
                                                        "rlc slew")]
