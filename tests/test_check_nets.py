@@ -133,3 +133,24 @@ def test_pending_row_of_a_passing_reduced_model_fails(pool, one_net):
     assert len(failed) == 1
     assert failed[0].startswith(f"FAIL {NAME}/reduced/snk2: ")
     assert f"kupole-check:nets:{NAME}/reduced/snk2 stands on the pending list" in failed[0]
+
+
+RLC = "line_rlc_m2_100um_n10"
+
+
+def test_an_rlc_net_is_held_by_the_euler_gate(pool, tmp_path, monkeypatch):
+    for suffix in (".sp", ".spef"):
+        shutil.copy(cases.CASES / f"{RLC}{suffix}", tmp_path / f"{RLC}{suffix}")
+    monkeypatch.setattr(cases, "CASES", tmp_path)
+    nets = [net for net in cases.read()[0] if net.name == RLC]
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    status, lines, results = check.check_nets(pool, nets, pending=pending)
+    assert status == 0, lines
+    assert any(line.startswith(f"pass {RLC}/euler: worst delay ") for line in lines)
+    assert not any(f"{RLC}/gaver-stehfest" in line for line in lines)
+    assert results[RLC]["euler"]["snk1:A"].delay == pytest.approx(results[RLC]["exact"]["snk1:A"].delay, rel=1e-4)
+    pending.write_text(f"kupole-check:nets:{RLC}/euler  a gate may not stand here\n")
+    status, lines, _ = check.check_nets(pool, nets, pending=pending)
+    assert status == 1
+    assert any(line.startswith(f"FAIL {RLC}/euler: a gate") for line in lines)

@@ -5,11 +5,12 @@ import tomllib
 
 from kupole.char.decks import PICO
 from kupole.spice import ROOT
-from kupole.tline import stehfest
+from kupole.tline import euler, stehfest
 
 BOOK = ROOT / "tests" / "fixtures" / "book_ttree.toml"
 MODELS = (("exact", "pole-residue, N = 20"), ("ngspice", "ngspice, N = 20"),
-          ("distributed", "distributed, Gaver-Stehfest"), ("ltra", "ngspice LTRA"))
+          ("distributed stehfest", "distributed, Gaver-Stehfest"), ("distributed", "distributed, Euler"),
+          ("ltra", "ngspice LTRA"))
 
 
 def commit():
@@ -54,7 +55,8 @@ def write_report(path, nets, results, command):
     lines = [
         "# The book's T-tree through our models",
         "",
-        f"Written by `{command}` at commit {commit()}, M = {stehfest.TERMS}.",
+        f"Written by `{command}` at commit {commit()}; Gaver-Stehfest with M = {stehfest.TERMS}, the Euler "
+        f"method with M = {euler.TERMS} and contour shift {euler.SHIFT:g}.",
         "",
         "The nets are `ttree_rlc_book_in*cm` of tests/cases: the 1:2 T-tree of Chapter 2, Table 2.1, with 20 "
         "sections a line, driven by a 1 V ramp of 0.1 ns through 50 ohm. The book's columns are its Tables 2.2 "
