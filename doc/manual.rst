@@ -21,6 +21,8 @@ Measurements. From the measured run: delay from the input's 50% crossing to the 
 
 Index. Each cell starts from the shipped library's index for that cell (slews 5 to 320 ps, the cell's own loads), extended at the bottom to 0.36 fF (design review R10). The top extension to the driven nets waits for the drive matrix. ``kupole char --refine`` (run by ``make library``) measures every grid cell's centre, compares it with OpenSTA's bilinear interpolation of the corners, and where a centre misses 2.5% or 1 ps, whichever is larger, measures the two edge midpoints of that cell and inserts the slew or the load midpoint whose edge misses more, until every centre holds or an axis holds 13 points. A cell that still misses is left out of the library and printed with its worst centre. The refined index is committed in ``tests/cases/index.toml``; CI measures it as it is.
 
+Inputs. Every input is checked before the first run: the configuration and the files it includes (valid TOML, ``[library] cells`` a list of cell names that is not empty, and one kit named among them, ``--kit`` included, that is on this machine), the whole index (each entry holds ``slew_ps`` and ``load_ff`` only, and each axis at least two finite values above zero that strictly increase), every cell against the kit's netlist, and the kit's model and OSDI files. A bad input ends the command with status 2 and one line that starts with ``kupole:`` and names the file, key or variable. The Liberty files and ``build/lib/summary.json`` that a run would replace are removed before its first run, and each is written under a temporary name and renamed when whole, so a run that fails or is stopped leaves nothing that a later stage could take for its output. A cell whose characterisation fails on an ngspice or kit error is left out, the other cells are written, and the exit status is 1.
+
 Nets
 ----
 
@@ -399,7 +401,9 @@ Results. In the run of ``make reduction-report`` at commit f69cf36 (``reports/re
 ngspice
 -------
 
-``kupole/spice.py`` loads libngspice through ctypes, one instance per worker process of a ``concurrent.futures`` pool (``KUPOLE_JOBS`` workers, default the core count), each in its own folder ``build/runs/worker-N``. A worker starts with ``num_threads=1``, loads ``bsimcmg.osdi`` once, and turns off ngspice's pseudo-transient operating point (``optran 1 1 1 0 0 0``): where gmin and source stepping both fail, the operating point is an error rather than an unbounded pseudo-transient run or a state that has not settled. A deck is loaded once per worker and swept with ``alterparam`` and ``reset``; each run's vectors are freed with ``destroy all`` and only the measured nodes are saved.
+``kupole/spice.py`` loads libngspice through ctypes, one instance per worker process of a ``concurrent.futures`` pool (``KUPOLE_JOBS`` workers, by default as many as the CPUs the process may run on), each in its own folder ``build/runs/worker-N``. A worker starts with ``num_threads=1``, loads ``bsimcmg.osdi`` once, and turns off ngspice's pseudo-transient operating point (``optran 1 1 1 0 0 0``): where gmin and source stepping both fail, the operating point is an error rather than an unbounded pseudo-transient run or a state that has not settled. A deck is loaded once per worker and swept with ``alterparam`` and ``reset``; each run's vectors are freed with ``destroy all`` and only the measured nodes are saved.
+
+The library is checked in the parent before any worker starts (the file exists, loads, and has ``ngSpice_Init``), and a worker that cannot start reports its reason from its first task. The workers end with their parent: each asks the kernel for SIGKILL at the parent's death (``PR_SET_PDEATHSIG``), workers ignore SIGINT, and on SIGINT or SIGTERM the parent terminates them and exits with one line, ``kupole: interrupted`` or ``kupole: stopped by SIGTERM``. An error inside a pool drops the work still queued rather than waiting for it. A worker that dies during a run is an error that stops the command, since no later run could be served. A cache entry that is not the JSON object of a measured point, or lacks a key that the other points of its procedure give, is an error that names the file.
 
 Every stderr line of ngspice is an error, apart from notes, warnings, and the model lines and ignored model parameters that a warning names. An error names the deck, the point and ngspice's message, and nothing is defaulted in its place. Results are cached in ``build/cache`` under the SHA-256 of the deck text, the point, the model and OSDI file contents, the ngspice version, the worker's set-up commands and the source of the measuring procedure; an unreadable entry is an error.
 

@@ -70,7 +70,7 @@ def characterise(args):
     from kupole.char import characterise as char
     from kupole.char import liberty
     from kupole.kit import Kit
-    from kupole.spice import Pool
+    from kupole.spice import Pool, PoolBroken
 
     config = read_config(args.config)
     cells = args.cells or config["cells"]
@@ -108,6 +108,8 @@ def characterise(args):
                     slews, loads = index[cell]
                     misses = []
                 model = characteriser.model(cell, slews, loads)
+            except PoolBroken:
+                raise
             except (SpiceError, KitError, char.CharacterisationError) as error:
                 summary["cells"][cell] = {"error": str(error)}
                 print(f"{cell}: left out, {error}")
@@ -266,6 +268,9 @@ def main(argv=None):
             CharacterisationError) as error:
         print(f"kupole: {error}", file=sys.stderr)
         return 2
+    except KeyboardInterrupt:
+        print("kupole: interrupted", file=sys.stderr)
+        return 130
 
 
 if __name__ == "__main__":

@@ -9,7 +9,9 @@ import json
 import multiprocessing
 import os
 import re
+import signal
 import sys
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -26,9 +28,20 @@ WARNING_DETAIL = re.compile(r"^(\.model \S+ .*|unrecognized parameter \(\w+\) - 
 # an operating point that gmin and source stepping cannot find is an error, not a pseudo-transient
 WORKER_COMMANDS = ("set num_threads=1", "optran 1 1 1 0 0 0")
 
+PR_SET_PDEATHSIG = 1
+
 
 class SpiceError(RuntimeError):
     pass
+
+
+class PoolBroken(SpiceError):
+    """The worker processes have ended, so no later run can be served."""
+
+
+class Interrupted(SystemExit, KeyboardInterrupt):
+    """Ctrl-C while a pool runs: one line and a non-zero exit where nothing catches it, and still
+    a KeyboardInterrupt to those that stop on one, such as pytest."""
 
 
 class _Complex(ctypes.Structure):
@@ -54,17 +67,38 @@ _CONTROLLED_EXIT = ctypes.CFUNCTYPE(
 
 
 def library_path():
-    path = os.environ.get("KUPOLE_LIBNGSPICE") or ctypes.util.find_library("ngspice")
+    named = os.environ.get("KUPOLE_LIBNGSPICE")
+    if named:
+        return os.path.abspath(named)
+    path = ctypes.util.find_library("ngspice")
     if not path:
         raise SpiceError("libngspice not found: install ngspice with its shared library")
     return path
+
+
+def load_library():
+    """libngspice, checked to be a shared library with ngSpice_Init."""
+    path = library_path()
+    if os.environ.get("KUPOLE_LIBNGSPICE"):
+        source = f"KUPOLE_LIBNGSPICE names {path}"
+        if not Path(path).is_file():
+            raise SpiceError(f"missing libngspice: {source}, which is not a file")
+    else:
+        source = f"ctypes.util.find_library gives {path}"
+    try:
+        library = ctypes.CDLL(path)
+    except OSError as error:
+        raise SpiceError(f"not a shared library: {source} ({error})") from error
+    if not hasattr(library, "ngSpice_Init"):
+        raise SpiceError(f"not libngspice: {source}, which has no ngSpice_Init")
+    return library
 
 
 class NgSpice:
     """One libngspice instance; the library keeps global state, so one per process."""
 
     def __init__(self, folder=None):
-        self.lib = ctypes.CDLL(library_path())
+        self.lib = load_library()
         self.output = []
         self.exited = None
         self._callbacks = (
@@ -167,7 +201,8 @@ class NgSpice:
 
 @dataclass
 class Sweep:
-    """One deck swept over points; `procedure` (module:function) runs and measures each point."""
+    """One deck swept over points; `procedure` (module:function) runs and measures each point and
+    returns a dict with the same keys at every point."""
 
     name: str
     deck: str
@@ -237,37 +272,69 @@ class Cache:
         if not path.exists():
             return None
         try:
-            return json.loads(path.read_text())
+            value = json.loads(path.read_text())
         except (OSError, ValueError) as error:
             raise SpiceError(f"corrupt cache entry {path}: {error}") from error
+        if not isinstance(value, dict):
+            raise SpiceError(f"corrupt cache entry {path}: not the JSON object of a measured point")
+        return value
 
     def put(self, key, value):
         path = self.path(key)
         path.parent.mkdir(parents=True, exist_ok=True)
         temporary = path.with_suffix(".tmp")
-        temporary.write_text(json.dumps(value))
-        temporary.replace(path)
+        try:
+            temporary.write_text(json.dumps(value))
+            temporary.replace(path)
+        finally:
+            temporary.unlink(missing_ok=True)
 
 
 _worker = {}
 
 
-def _start_worker(counter, osdi, runs):
+def _start_worker(counter, osdi, runs, parent):
+    _end_with(parent)
+    # the parent ends the workers on Ctrl-C; the mask is inherited from Pool._start
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.pthread_sigmask(signal.SIG_UNBLOCK, {signal.SIGINT})
     with counter.get_lock():
         index = counter.value
         counter.value += 1
-    spice = NgSpice(Path(runs) / f"worker-{index}")
-    for path in osdi:
-        spice.command(f"osdi {path}")
+    try:
+        spice = NgSpice(Path(runs) / f"worker-{index}")
+        for path in osdi:
+            spice.command(f"osdi {path}")
+    except (OSError, SpiceError) as error:
+        # raised here it would only break the pool; the worker's tasks report it instead
+        _worker.update(error=f"ngspice worker {index} did not start: {error}", index=index)
+        return
     _worker.update(spice=spice, deck=None, index=index)
 
 
+def _end_with(parent):
+    """SIGKILL to this worker when its parent dies, on Linux."""
+    if sys.platform.startswith("linux"):
+        libc = ctypes.CDLL(None, use_errno=True)
+        if libc.prctl(PR_SET_PDEATHSIG, signal.SIGKILL, 0, 0, 0) != 0:
+            raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
+    # the parent may have died before the call
+    if os.getppid() != parent:
+        os._exit(1)
+
+
+def _started_spice():
+    if "error" in _worker:
+        raise SpiceError(_worker["error"])
+    return _worker["spice"]
+
+
 def _worker_version():
-    return _worker["spice"].version
+    return _started_spice().version
 
 
 def _sweep_chunk(sweep, points):
-    spice = _worker["spice"]
+    spice = _started_spice()
     if spice.exited is not None:
         raise SpiceError(f"{sweep.name}: ngspice of worker {_worker['index']} exited earlier "
                          f"(status {spice.exited}) and cannot run again")
@@ -298,65 +365,165 @@ def _sweep_chunk(sweep, points):
     return results
 
 
-def jobs():
-    value = os.environ.get("KUPOLE_JOBS")
-    if value:
-        count = int(value)
-        if count < 1:
-            raise ValueError(f"KUPOLE_JOBS must be at least 1, not {value}")
-        return count
+def usable_cpus():
+    """The CPUs this process may run on, which taskset or a cpuset may make fewer than cpu_count."""
+    if hasattr(os, "sched_getaffinity"):
+        return len(os.sched_getaffinity(0))
     return os.cpu_count() or 1
 
 
+def jobs():
+    value = os.environ.get("KUPOLE_JOBS", "")
+    if not value.strip():
+        return usable_cpus()
+    if not re.fullmatch(r"[0-9]+", value.strip()) or int(value) < 1:
+        raise SpiceError(f"KUPOLE_JOBS must be a whole number of at least 1, not {value!r}")
+    return int(value)
+
+
+def _ending(process):
+    if process.exitcode is not None and process.exitcode < 0:
+        return f"worker {process.pid} killed by {signal.Signals(-process.exitcode).name}"
+    return f"worker {process.pid} exit code {process.exitcode}"
+
+
 class Pool:
-    """Worker processes, each with its own libngspice, run folder and loaded deck."""
+    """Worker processes, each with its own libngspice, run folder and loaded deck.
+
+    The workers end with the pool: on an error in its `with` block, on SIGINT or SIGTERM to this
+    process, which then exits with one line, and on this process's death.
+    """
 
     def __init__(self, osdi, models, workers=None, cache=None):
         self.workers = workers or jobs()
+        load_library()
         self.osdi = [str(path) for path in osdi]
         self.model_digests = {str(path): file_digest(path) for path in [*osdi, *models]}
-        runs = BUILD / "runs"
+        self.cache = Cache(cache)
         context = multiprocessing.get_context("spawn")
         counter = context.Value("i", 0)
         self.executor = concurrent.futures.ProcessPoolExecutor(
             self.workers, mp_context=context, initializer=_start_worker,
-            initargs=(counter, self.osdi, str(runs)),
+            initargs=(counter, self.osdi, str(BUILD / "runs"), os.getpid()),
         )
-        self.version = self.executor.submit(_worker_version).result()
-        self.cache = Cache(cache)
+        self.handlers = {}
+        try:
+            self._handle_signals()
+            self.version = self._start()
+        except BaseException:
+            self.close(cancel=True)
+            raise
 
-    def close(self):
-        self.executor.shutdown()
+    def _start(self):
+        """Start every worker process now, from this thread, and return the ngspice version.
+
+        The parent-death signal of a worker follows the thread that started it, not the process.
+        """
+        # blocked rather than ignored, so that a Ctrl-C meanwhile is not lost
+        blocked = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT})
+        try:
+            futures = [self.executor.submit(_worker_version) for _ in range(self.workers)]
+        finally:
+            signal.pthread_sigmask(signal.SIG_SETMASK, blocked)
+        try:
+            return [future.result() for future in futures][0]
+        except concurrent.futures.process.BrokenProcessPool as error:
+            raise self._broken("ngspice workers ended while starting", error) from error
+
+    @property
+    def processes(self):
+        """The executor's worker processes, which it makes public only from Python 3.14 on."""
+        return list((self.executor._processes or {}).values())
+
+    def _broken(self, what, error):
+        ended = [_ending(process) for process in self.processes if process.exitcode is not None]
+        return PoolBroken(f"{what}: {', '.join(ended) or error}")
+
+    def _handle_signals(self):
+        if threading.current_thread() is not threading.main_thread():
+            return
+        for number in (signal.SIGINT, signal.SIGTERM):
+            if signal.getsignal(number) is not signal.SIG_IGN:
+                self.handlers[number] = signal.signal(number, self._stop)
+
+    def _restore_signals(self):
+        for number, handler in self.handlers.items():
+            signal.signal(number, signal.SIG_DFL if handler is None else handler)
+        self.handlers = {}
+
+    def _stop(self, number, frame):
+        # no executor calls here: the main thread may hold the executor's lock
+        self._terminate()
+        self._restore_signals()
+        if number == signal.SIGINT:
+            raise Interrupted("kupole: interrupted")
+        raise SystemExit(f"kupole: stopped by {signal.Signals(number).name}")
+
+    def _terminate(self):
+        for process in self.processes:
+            process.terminate()
+
+    def close(self, cancel=False):
+        """Wait for the queued work to finish, or with `cancel`, drop it and end the workers now."""
+        if cancel:
+            self._terminate()
+        self.executor.shutdown(cancel_futures=cancel)
+        self._restore_signals()
 
     def __enter__(self):
         return self
 
-    def __exit__(self, *exc):
-        self.close()
+    def __exit__(self, kind, error, traceback):
+        self.close(cancel=kind is not None)
 
     def run(self, sweeps):
         """Results of every point of every sweep, in order; cached points are not run."""
         results = {}
+        cached = {}
         pending = []
-        for number, sweep in enumerate(sweeps):
-            missing = []
-            for index, point in enumerate(sweep.points):
-                key = cache_key(sweep, point, self.model_digests, self.version)
-                value = self.cache.get(key)
-                if value is None:
-                    missing.append((index, point, key))
-                else:
+        try:
+            for number, sweep in enumerate(sweeps):
+                missing = []
+                for index, point in enumerate(sweep.points):
+                    key = cache_key(sweep, point, self.model_digests, self.version)
+                    value = self.cache.get(key)
+                    if value is None:
+                        missing.append((index, point, key))
+                    else:
+                        results[number, index] = value
+                        cached[number, index] = self.cache.path(key)
+                if missing:
+                    size = max(1, -(-len(missing) // (4 * self.workers)))
+                    for start in range(0, len(missing), size):
+                        chunk = missing[start:start + size]
+                        future = self.executor.submit(_sweep_chunk, sweep, [p for _, p, _ in chunk])
+                        pending.append((number, chunk, future))
+            for number, chunk, future in pending:
+                values = future.result()
+                for (index, _, key), value in zip(chunk, values):
+                    self.cache.put(key, value)
                     results[number, index] = value
-            if missing:
-                size = max(1, -(-len(missing) // (4 * self.workers)))
-                for start in range(0, len(missing), size):
-                    chunk = missing[start:start + size]
-                    future = self.executor.submit(_sweep_chunk, sweep, [p for _, p, _ in chunk])
-                    pending.append((number, chunk, future))
-        for number, chunk, future in pending:
-            values = future.result()
-            for (index, _, key), value in zip(chunk, values):
-                self.cache.put(key, value)
-                results[number, index] = value
+        except concurrent.futures.process.BrokenProcessPool as error:
+            raise self._broken("ngspice workers ended abruptly, so the pool can run no more",
+                               error) from error
+        finally:
+            for _, _, future in pending:
+                future.cancel()
+        self._check_keys(sweeps, results, cached)
         return [[results[number, index] for index in range(len(sweep.points))]
                 for number, sweep in enumerate(sweeps)]
+
+    def _check_keys(self, sweeps, results, cached):
+        """Every point of a procedure gives the same keys: a cached entry without one that the fresh
+        points of its procedure have, or failing those the other cached ones, is corrupt."""
+        fresh, every = {}, {}
+        for (number, index), value in results.items():
+            procedure = sweeps[number].procedure
+            every.setdefault(procedure, set()).update(value)
+            if (number, index) not in cached:
+                fresh.setdefault(procedure, set()).update(value)
+        for (number, index), path in cached.items():
+            procedure = sweeps[number].procedure
+            missing = fresh.get(procedure, every[procedure]) - results[number, index].keys()
+            if missing:
+                raise SpiceError(f"corrupt cache entry {path}: no {', '.join(sorted(missing))}")

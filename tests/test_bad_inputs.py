@@ -193,3 +193,20 @@ def test_a_cell_that_fails_is_left_out_and_the_others_are_written(project, capsy
     assert status == 1
     assert list(stand_in.values()) == [["INVx8_ASAP7_75t_R"]]
     assert f"NAND2x1p5_ASAP7_75t_R: left out, {failure}" in run.out
+
+
+def test_a_broken_pool_stops_the_run_instead_of_leaving_out_every_cell(project, capsys, stand_in, monkeypatch):
+    monkeypatch.setattr(Stand, "failure", spice.PoolBroken("ngspice workers ended abruptly: worker 7 killed"))
+    status, lines = run(["char", "--config", str(project / "config.toml")], capsys)
+    one_line(status, lines, "worker 7 killed")
+    assert "left out" not in run.out
+    assert not (project / "build" / "lib" / "summary.json").exists()
+
+
+def test_ctrl_c_before_any_pool_is_one_line(project, capsys, monkeypatch):
+    def interrupt(path):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(cli, "read_config", interrupt)
+    status, lines = run(["char", "--config", str(project / "config.toml")], capsys)
+    assert status == 130 and lines == ["kupole: interrupted"]

@@ -1,12 +1,51 @@
 import json
+import os
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
 
 import pytest
 
 from kupole.char import arcs, decks
 from kupole.char.decks import FEMTO, PICO
-from kupole.spice import Cache, Pool, SpiceError, Sweep, cache_key
+from kupole.spice import Cache, Pool, SpiceError, Sweep, cache_key, jobs
 
 CELL = "INVx8_ASAP7_75t_R"
+
+SLOW_POINTS = """import os
+import time
+from pathlib import Path
+
+
+def hold(spice, point, context):
+    if point["x"] == 0:
+        raise ValueError("the first point fails")
+    Path(context["folder"], str(os.getpid())).touch()
+    time.sleep(30)
+    return {}
+"""
+SLOW_DECK = "* slow\n.param x=0\nr1 a 0 {1+x}\ni1 0 a 1\n.end\n"
+HOLD_POOL = """import sys
+
+from kupole.spice import Pool, Sweep
+
+if __name__ == "__main__":
+    sweep = Sweep("slow", sys.argv[3], "slow_points:hold", [{"x": 1.0}] * 8, {"folder": sys.argv[2]})
+    with Pool([], [], workers=2, cache=sys.argv[1]) as pool:
+        pool.run([sweep])
+"""
+MAKE_POOL = """import sys
+
+from kupole.spice import Pool, SpiceError
+
+if __name__ == "__main__":
+    try:
+        Pool(sys.argv[2:], [], workers=2, cache=sys.argv[1])
+    except SpiceError as error:
+        sys.exit(f"kupole: {error}")
+"""
 
 
 def arc_sweep(kit, points):
@@ -60,3 +99,126 @@ def test_cached_point_is_not_run_again(kit, tmp_path):
         assert len(entries) == 1
         entries[0].write_text(json.dumps({**first[0][0], "delay": 1.0}))
         assert pool.run([sweep])[0][0]["delay"] == 1.0
+
+
+def alive(pid):
+    try:
+        return Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0] != "Z"
+    except FileNotFoundError:
+        return False
+
+
+def python(tmp_path, text, *args, **options):
+    """A script of `text` in its own process, with the slow points importable."""
+    (tmp_path / "slow_points.py").write_text(SLOW_POINTS)
+    script = tmp_path / "script.py"
+    script.write_text(text)
+    path = os.pathsep.join([str(tmp_path), os.environ.get("PYTHONPATH", "")])
+    environment = {**os.environ, "PYTHONPATH": path}
+    return subprocess.Popen([sys.executable, str(script), str(tmp_path / "cache"), *args], env=environment,
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, **options)
+
+
+def test_jobs_default_to_the_cpus_this_process_may_use(monkeypatch):
+    monkeypatch.delenv("KUPOLE_JOBS", raising=False)
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {2})
+    assert jobs() == 1
+    monkeypatch.setenv("KUPOLE_JOBS", "3")
+    assert jobs() == 3
+
+
+@pytest.mark.parametrize("value", ["0", "-1", "abc", "2.5"])
+def test_a_bad_job_count_is_one_line_naming_it(monkeypatch, value):
+    monkeypatch.setenv("KUPOLE_JOBS", value)
+    with pytest.raises(SpiceError) as error:
+        Pool([], [])
+    assert "KUPOLE_JOBS" in str(error.value) and repr(value) in str(error.value)
+    assert "\n" not in str(error.value)
+
+
+@pytest.mark.parametrize("library, says", [
+    ("missing.so", "missing libngspice: KUPOLE_LIBNGSPICE names "),
+    ("text.so", "not a shared library: KUPOLE_LIBNGSPICE names "),
+])
+def test_a_bad_library_is_one_line_before_any_worker_starts(tmp_path, monkeypatch, library, says):
+    (tmp_path / "text.so").write_text("not a library\n")
+    monkeypatch.setenv("KUPOLE_LIBNGSPICE", str(tmp_path / library))
+    process = python(tmp_path, MAKE_POOL)
+    _, errors = process.communicate(timeout=60)
+    assert process.returncode != 0
+    assert errors.splitlines() == [errors.strip()] and errors.startswith("kupole: " + says), errors
+    assert str(tmp_path / library) in errors
+
+
+def test_a_worker_that_fails_to_start_is_one_line_naming_the_cause(tmp_path):
+    (tmp_path / "bad.osdi").write_text("not a library\n")
+    process = python(tmp_path, MAKE_POOL, str(tmp_path / "bad.osdi"))
+    _, errors = process.communicate(timeout=60)
+    assert process.returncode != 0
+    assert errors.splitlines() == [errors.strip()], errors
+    assert errors.startswith("kupole: ngspice worker ") and f"osdi {tmp_path / 'bad.osdi'}" in errors
+
+
+@pytest.mark.parametrize("text", ["[1, 2]", "3.5", '"delay"', "null"])
+def test_a_cache_entry_that_is_not_an_object_is_an_error(tmp_path, text):
+    cache = Cache(tmp_path)
+    cache.put("ab" * 32, {"delay": 1.0})
+    cache.path("ab" * 32).write_text(text)
+    with pytest.raises(SpiceError, match=f"corrupt cache entry {cache.path('ab' * 32)}"):
+        cache.get("ab" * 32)
+
+
+def test_a_cached_point_without_a_key_of_its_procedure_is_an_error(kit, pool, tmp_path, monkeypatch):
+    monkeypatch.setattr(pool, "cache", Cache(tmp_path))
+    sweep = arc_sweep(kit, [{"slew": 20 * PICO, "cload": 5 * FEMTO}, {"slew": 20 * PICO, "cload": 6 * FEMTO}])
+    pool.run([sweep])
+    entry = sorted(tmp_path.rglob("*.json"))[0]
+    value = json.loads(entry.read_text())
+    del value["delay"]
+    entry.write_text(json.dumps(value))
+    with pytest.raises(SpiceError, match=f"corrupt cache entry {entry}: no delay"):
+        pool.run([sweep])
+
+
+def test_an_error_ends_the_pool_without_waiting_for_its_queue(tmp_path, monkeypatch):
+    (tmp_path / "slow_points.py").write_text(SLOW_POINTS)
+    monkeypatch.syspath_prepend(str(tmp_path))
+    folder = tmp_path / "busy"
+    folder.mkdir()
+    points = [{"x": float(number)} for number in range(8)]
+    sweep = Sweep("slow", SLOW_DECK, "slow_points:hold", points, {"folder": str(folder)})
+    started = time.monotonic()
+    with pytest.raises(SpiceError, match="the first point fails"):
+        with Pool([], [], workers=2, cache=tmp_path / "cache") as pool:
+            pool.run([sweep])
+    assert time.monotonic() - started < 20
+    assert not any(alive(int(path.name)) for path in folder.iterdir())
+
+
+@pytest.mark.parametrize("number, says", [
+    (signal.SIGTERM, "kupole: stopped by SIGTERM"),
+    (signal.SIGINT, "kupole: interrupted"),
+    (signal.SIGKILL, None),
+])
+def test_the_workers_end_with_their_parent(tmp_path, number, says):
+    folder = tmp_path / "busy"
+    folder.mkdir()
+    process = python(tmp_path, HOLD_POOL, str(folder), SLOW_DECK, start_new_session=True)
+    deadline = time.monotonic() + 30
+    while len(list(folder.iterdir())) < 2 and process.poll() is None and time.monotonic() < deadline:
+        time.sleep(0.05)
+    workers = [int(path.name) for path in folder.iterdir()]
+    assert len(workers) == 2, process.communicate(timeout=10)
+    # SIGINT to the whole group, as Ctrl-C in a terminal sends it
+    if number == signal.SIGINT:
+        os.killpg(process.pid, number)
+    else:
+        os.kill(process.pid, number)
+    _, errors = process.communicate(timeout=10)
+    deadline = time.monotonic() + 5
+    while any(alive(pid) for pid in workers) and time.monotonic() < deadline:
+        time.sleep(0.05)
+    assert not any(alive(pid) for pid in workers)
+    assert process.returncode != 0
+    if says:
+        assert errors == says + "\n"
