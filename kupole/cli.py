@@ -215,7 +215,13 @@ def check_nets(args):
 
 def study(args):
     from kupole.tline import study as inversions
-    table, best = inversions.run(args.what)
+    table = inversions.table(args.what)
+    try:
+        best = inversions.choose(table)
+    except ValueError as error:
+        print(inversions.text(table, None))
+        print(f"kupole study {args.what}: {error}")
+        return 1
     print(inversions.text(table, best))
     print(f"kupole study {args.what}: the measured best is {best.label}")
     return 0

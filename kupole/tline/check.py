@@ -143,10 +143,12 @@ class Inversion:
             return stehfest.ramp(transfer, t, ramp, self.terms)
         return euler.ramp(transfer, t, ramp, self.terms, self.factor)
 
-    def step(self, transfer, t):
+    def step(self, transfer, t, checked=True):
+        """The step response; `checked` False lets the Euler method return what it has not converged on,
+        for a study."""
         if self.method == "stehfest":
             return stehfest.step(transfer, t, self.terms)
-        return euler.step(transfer, t, self.terms, self.factor)
+        return euler.step(transfer, t, self.terms, self.factor, euler.TOLERANCE if checked else None)
 
     @property
     def label(self):

@@ -46,9 +46,10 @@ def shift(terms=TERMS, factor=SHIFT):
 
 def invert(transform, t, terms=TERMS, factor=SHIFT, tolerance=TOLERANCE):
     """f(t) from F(s) on the contour (A + i pi k) / t; `transform` as for Gaver-Stehfest. An error
-    estimate beyond `tolerance` of the largest |f| is an InversionError."""
+    estimate beyond `tolerance` of the largest |f| is an InversionError; None checks nothing."""
     found, estimate = _invert(transform, t, terms, factor)
-    _converged(estimate, tolerance * max(np.max(np.abs(found), initial=0.0), np.finfo(float).tiny), terms)
+    if tolerance is not None:
+        _converged(estimate, tolerance * max(np.max(np.abs(found), initial=0.0), np.finfo(float).tiny), terms)
     return found
 
 
@@ -68,6 +69,9 @@ def _invert(transform, t, terms, factor):
 
 
 def _converged(estimate, bound, terms):
+    """An InversionError where the estimate exceeds `bound`; no check where `bound` is None."""
+    if bound is None:
+        return
     largest = float(np.max(estimate, initial=0.0))
     if not largest <= bound:
         raise InversionError(f"Euler inversion with M = {terms} has not converged: the last term "

@@ -45,7 +45,7 @@ def net_errors(net, tree=None, inversions=METHODS["stehfest"]):
         try:
             waves = inversion.ramp(transfer, grid, net.ramp)
             pointwise = float(np.max(np.abs(waves - exact)))
-            step = float(np.max(np.abs(inversion.step(transfer, grid) - exact_step)))
+            step = float(np.max(np.abs(inversion.step(transfer, grid, checked=False) - exact_step)))
         except InversionError as failure:
             rows[inversion] = (float("nan"), float("nan"), {"failure": str(failure)})
             continue
@@ -65,11 +65,17 @@ def _net_errors(arguments):
 
 def run(method="stehfest", nets=None, workers=None):
     """(table, best inversion) of one method's study."""
+    rows = table(method, nets, workers)
+    return rows, choose(rows)
+
+
+def table(method="stehfest", nets=None, workers=None):
+    """The rows of one method's study, a row for each parameter set."""
     nets = nets if nets is not None else cases.read()[0]
     context = multiprocessing.get_context("spawn")
     with concurrent.futures.ProcessPoolExecutor(workers or jobs(), mp_context=context) as executor:
         per_net = list(executor.map(_net_errors, [(net, method) for net in nets]))
-    table = []
+    found = []
     for inversion in METHODS[method]:
         row = {"inversion": inversion, "single-pole": max(single_pole(inversion=inversion).values())}
         for kind in ("rc", "rlc"):
@@ -84,13 +90,13 @@ def run(method="stehfest", nets=None, workers=None):
         scored = ["single-pole", "rc pointwise"] + (["rlc pointwise"] if method == "euler" else [])
         unmeasured = row["rc unmeasured"] + row["rlc unmeasured"]
         row["score"] = float("nan") if method == "euler" and unmeasured else max(row[key] for key in scored)
-        table.append(row)
-    return table, choose(table)
+        found.append(row)
+    return found
 
 
-def choose(table):
+def choose(rows):
     """The inversion of least score; a score that is not a number is never chosen."""
-    measured = [row for row in table if row["score"] == row["score"]]
+    measured = [row for row in rows if row["score"] == row["score"]]
     if not measured:
         raise ValueError("no parameter set of the study has a measured score")
     return min(measured, key=lambda row: row["score"])["inversion"]
@@ -100,12 +106,12 @@ COLUMNS = ("single-pole", "RC step", "RC ramp", "RC delay", "RC slew", "RLC step
            "RLC delay", "RLC slew", "RLC overshoot", "RLC undershoot")
 
 
-def text(table, best):
-    """The table as a reStructuredText list-table, for the manual."""
+def text(rows, best):
+    """The rows as a reStructuredText list-table, for the manual."""
     lines = [".. list-table::", "   :header-rows: 1", ""]
     header = ["parameters"] + list(COLUMNS)
     lines += [f"   {'*' if number == 0 else ' '} - {column}" for number, column in enumerate(header)]
-    for row in table:
+    for row in rows:
         cells = [row["inversion"].label + (" (best)" if row["inversion"] == best else "")]
         cells += [f"{100 * row[key]:.2g}%" for key in ("single-pole", "rc step", "rc pointwise", "rc delay",
                                                        "rc slew", "rlc step", "rlc pointwise", "rlc delay",
