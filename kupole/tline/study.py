@@ -25,8 +25,8 @@ from kupole.tline.response import compare
 
 METHODS = {
     "stehfest": tuple(Inversion("stehfest", terms) for terms in range(4, 15)),
-    "euler": tuple(Inversion("euler", terms, factor) for terms in (8, 12, 16, 18, 20, 24)
-                   for factor in (0.75, 1.0, 1.25)),
+    "euler": tuple(Inversion("euler", terms, factor) for terms in (8, 12, 16, 20, 24, 28, 32)
+                   for factor in (0.5, 0.625, 0.75, 1.0)),
 }
 
 
