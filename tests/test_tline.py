@@ -248,3 +248,33 @@ def test_a_function_that_disagrees_with_its_samples_fails():
     time = np.linspace(0.0, 10.0, 11)
     with pytest.raises(MeasureError, match="not bracketed"):
         measure(time, time / 10, 1.0, function=lambda t: np.full_like(t, 2.0))
+
+
+def euler_row(terms, score, **errors):
+    row = {"inversion": check.Inversion("euler", terms, 0.5), "score": score, "single-pole": 0.0,
+           "rc pointwise": 0.0}
+    for kind in ("rc", "rlc"):
+        for key in ("delay", "slew", "overshoot", "undershoot"):
+            row[f"{kind} {key}"] = 0.0
+    row.update({key.replace("_", " "): value for key, value in errors.items()})
+    return row
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_euler_study_chooses_the_fewest_terms_within_the_margin(order):
+    rows = [euler_row(24, 3e-4), euler_row(32, 1e-5)]
+    assert study.choose([rows[index] for index in order]).terms == 24
+
+
+@pytest.mark.parametrize("key, bound", [("rlc_delay", 0.01), ("rlc_slew", 0.01), ("rlc_overshoot", 0.010),
+                                        ("rc_undershoot", 0.010), ("single_pole", 0.005)])
+def test_euler_study_margin_just_inside_and_just_past(key, bound):
+    inside = euler_row(16, 1e-4, **{key: 0.099 * bound})
+    past = euler_row(12, 1e-4, **{key: 0.101 * bound})
+    assert study.within_margin(inside) and not study.within_margin(past)
+    assert study.choose([past, inside]).terms == 16
+
+
+def test_euler_study_with_nothing_within_the_margin_fails():
+    with pytest.raises(ValueError, match="within 0.1 of the gates' bounds"):
+        study.choose([euler_row(16, 1e-4, rlc_slew=0.002)])

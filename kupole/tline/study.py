@@ -6,9 +6,11 @@ over 10% to 90% of the swing), and every net of tests/cases (step and ramp respo
 from the ABCD chain against the pole-residue response: largest pointwise error over the run, and
 for the ramp the errors of delay, slew and the extremes). Gaver-Stehfest's best M is the one whose
 largest error over the single-pole cases and the ramp responses of the RC nets is least, with the
-RLC nets shown beside it; the Euler method's best set is the one whose largest error over the
-single-pole cases and the ramp responses of all nets is least, and a set that fails to converge on
-any net is never chosen.
+RLC nets shown beside it. More terms and a smaller shift keep lowering the Euler method's errors at
+a cost in evaluations, so its chosen set is the one of fewest terms that holds every error of the
+study within a tenth of its gate's bound, and of those the one whose largest error over the
+single-pole cases and the ramp responses of all nets is least; a set that fails to converge on any
+net is never chosen.
 """
 
 import concurrent.futures
@@ -19,15 +21,18 @@ import numpy as np
 from kupole.nets import cases
 from kupole.spice import jobs
 from kupole.tline import abcd
-from kupole.tline.check import GRID, Inversion, inverse_edges, plan, single_pole, stacked_transfer, worst
+from kupole.tline.check import (CLOSED_FORM, DELAY, EXTREME, GRID, SLEW, Inversion, inverse_edges, plan,
+                                 single_pole, stacked_transfer, worst)
 from kupole.tline.euler import InversionError
 from kupole.tline.response import compare
 
 METHODS = {
     "stehfest": tuple(Inversion("stehfest", terms) for terms in range(4, 15)),
     "euler": tuple(Inversion("euler", terms, factor) for terms in (8, 12, 16, 20, 24, 28, 32)
-                   for factor in (0.5, 0.625, 0.75, 1.0)),
+                   for factor in (0.375, 0.5, 0.625, 0.75, 1.0)),
 }
+# the Euler method's parameters must hold every error to this share of its gate's bound
+MARGIN = 0.1
 
 
 def net_errors(net, tree=None, inversions=METHODS["stehfest"]):
@@ -95,11 +100,26 @@ def table(method="stehfest", nets=None, workers=None):
 
 
 def choose(rows):
-    """The inversion of least score; a score that is not a number is never chosen."""
+    """Gaver-Stehfest: the inversion of least score. The Euler method: of the parameter sets that hold
+    every error within a tenth of its gate's bound, those of the fewest terms, and of those the least
+    score. A score that is not a number is never chosen."""
     measured = [row for row in rows if row["score"] == row["score"]]
     if not measured:
         raise ValueError("no parameter set of the study has a measured score")
-    return min(measured, key=lambda row: row["score"])["inversion"]
+    if all(getattr(row["inversion"], "method", "stehfest") == "stehfest" for row in measured):
+        return min(measured, key=lambda row: row["score"])["inversion"]
+    within = [row for row in measured if within_margin(row)]
+    if not within:
+        raise ValueError(f"no parameter set holds its errors within {MARGIN:g} of the gates' bounds")
+    return min(within, key=lambda row: (row["inversion"].terms, row["score"]))["inversion"]
+
+
+def within_margin(row):
+    bounds = {"single-pole": CLOSED_FORM, "rc pointwise": CLOSED_FORM}
+    for kind in ("rc", "rlc"):
+        bounds.update({f"{kind} delay": DELAY, f"{kind} slew": SLEW, f"{kind} overshoot": EXTREME,
+                       f"{kind} undershoot": EXTREME})
+    return all(row[key] <= MARGIN * bound for key, bound in bounds.items())
 
 
 COLUMNS = ("single-pole", "RC step", "RC ramp", "RC delay", "RC slew", "RLC step", "RLC ramp",
