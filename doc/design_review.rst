@@ -23,8 +23,8 @@ First review
    * - R2
      - Gaver-Stehfest on an underdamped RLC net (the book's T-tree of Table 2.1) misses delay by 1.8% and overshoot by 25 mV at every number of terms.
      - high
-     - the pole-residue response is the exact reference and the gate against ngspice; Gaver-Stehfest is gated on RC nets and reported on RLC nets, where a miss is listed. See also S4.
-     - the exact-model part (``kupole-spec:tline:check-nets``).
+     - the pole-residue response is the exact reference and the gate against ngspice; Gaver-Stehfest is gated on RC nets, and its errors on RLC nets are a result of its study. See also S4.
+     - ``kupole check nets``: ``NAME/ngspice`` on every net, ``NAME/gaver-stehfest`` on every RC net; the Gaver-Stehfest study table in the reference manual, with its RLC columns.
    * - R3
      - The book's equal-size pole clusters miss delay by 24.7% and 3.0% at orders 1 and 2 on a 200 µm M4 line, and give residues of 1e4 to 1e17 at order 4 and above.
      - high
@@ -97,7 +97,7 @@ Second review
      - Gaver-Stehfest alone cannot meet 1% and 10 mV on ringing RLC nets or on the distributed line against LTRA, so its rows could never leave the pending list.
      - high
      - add an inversion with complex abscissae (the Euler method) for RLC and distributed responses, held to the same 1% and 10 mV on the same nets.
-     - not built: ``kupole-spec:tline:euler-inversion``.
+     - ``kupole check nets``: ``NAME/euler`` on every RLC net and ``NAME/ltra`` (the distributed form by the Euler method against LTRA) on every book net, all gates; the Euler study table in the reference manual; ``tests/test_euler.py``, an underdamped section against its closed form where Gaver-Stehfest misses.
    * - S5
      - The plan allowed a wider bound, up to twice the table's, for a class of arcs with a measured reason, so a cell could pass by a doubled bound.
      - high

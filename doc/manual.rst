@@ -134,7 +134,9 @@ ABCD chaining (``abcd.py``). The SPEF's resistors and inductors form a tree root
 
 Pole-residue response (``mna.py``). The MNA pencil (G, C) has node voltages and inductor currents as unknowns and a Norton source at the root. Nodes without capacitance (the middle node of each RLC section) are eliminated, the poles are the eigenvalues of the remaining state matrix (for RC nets, of the symmetric C^-1/2 G C^-1/2, by ``eigh``), and the residues of each sink come from the eigenvectors. The ramp response is their closed-form sum, r t² φ₂(p t) / T with φ₂(x) = (eˣ - 1 - x)/x², taken by its series for small |x|, differenced at t and t - T. It needs neither ngspice nor an inversion and is the reference for the rest.
 
-Gaver-Stehfest (``stehfest.py``). The weights of equation 2.15 are summed exactly as integers over the common denominator M! and rounded once to float64. The ramp response is v(t) = g(t) - g(t - T) with g = L⁻¹[H(s)/(T s²)] (design review R1). The number of terms is M = 7, the measured best of the study below.
+Gaver-Stehfest (``stehfest.py``). The weights of equation 2.15 are summed exactly as integers over the common denominator M! and rounded once to float64. The ramp response is v(t) = g(t) - g(t - T) with g = L⁻¹[H(s)/(T s²)] (design review R1). The number of terms is M = 7, the measured best of the study below. Its abscissae are real, so it cannot follow a ringing response (design review R2); RLC nets and the distributed form are inverted by the Euler method.
+
+Euler method (``euler.py``), after Abate and Whitt. f(t) = e^A / t · Σ η_k Re F((A + iπk)/t) over k = 0 … 2M: the trapezoidal rule on a Bromwich contour shifted by A, whose alternating tail is summed by binomial (Euler) averaging of the partial sums M … 2M. The weights are dyadic rationals, exact in float64, and the shift is A = c · M ln(10)/3, where c = 1 is Abate and Whitt's unified choice. The ramp response is formed from g as for Gaver-Stehfest. The same evaluations give an error estimate: the Euler average of the partial sums one term earlier differs from the result by about the tail left out. Where that estimate exceeds 5 mV of the unit swing (half the bound on the extremes), the inversion has not converged and is an error, never a value. M and c are the measured best of the study below.
 
 ``kupole check nets`` (``make check-nets``, a CI stage) measures every net; an item that misses and is not a gate stands on ``signoff/pending`` as ``kupole-check:nets:NAME/KIND``, and a listed gate or a listed item that passes fails the check.
 
@@ -156,16 +158,21 @@ Gaver-Stehfest (``stehfest.py``). The weights of equation 2.15 are summed exactl
      - ngspice transient of ``NAME.sp``, same ramp and Rs
      - delay and slew within 1% at each sink, overshoot and undershoot within 10 mV
      - gate
-   * - ``NAME/gaver-stehfest``
+   * - ``NAME/gaver-stehfest`` (RC nets)
      - Gaver-Stehfest on the ABCD chain of the SPEF
      - pole-residue response
      - delay and slew within 1% (the specification's bound), overshoot and undershoot within 10 mV
-     - gate on RC nets; measured and listed on RLC nets
+     - gate
+   * - ``NAME/euler`` (RLC nets)
+     - the Euler method on the ABCD chain of the SPEF
+     - pole-residue response
+     - as ``NAME/gaver-stehfest``
+     - gate
    * - ``NAME/ltra`` (book nets)
-     - Gaver-Stehfest on the distributed form
+     - the Euler method on the distributed form
      - ngspice LTRA lines of the case list's values
      - as ``NAME/ngspice``
-     - gate on RC nets; measured and listed on RLC nets
+     - gate
 
 The ngspice runs last until every sink of the exact response stays within 0.1% of the swing, and a quarter longer; their time step is at most a two-hundredth of the fastest sink's slew and a twentieth of the ramp. A SPEF that is missing or garbled fails each item of its net with the file named, and an ngspice run that fails stops the check with ngspice's message.
 
@@ -324,7 +331,7 @@ The study ran at commit b78226a (``kupole study stehfest``, six workers); the me
      - 1.46e+06 mV
      - 1.42e+06 mV
 
-Rounding sets the upper limit: the largest weight is 1.6e12 at M = 10, so g(t) is held only to about 1e-4 of its size, and g grows as t/T. On a slow net under a fast ramp the difference g(t) - g(t - T) then cancels (design review B2): at M = 10, ``ttree_rc_m4_1000x300x200um_n50`` under its 20 ps ramp shows a false overshoot of 61 mV and a slew 1.9% off the pole-residue response (the check's measurement at commit b78226a, run with M = 10). Below M = 7 the truncation error of the inversion itself grows. On the ringing RLC nets no M holds 1% and 10 mV (design review R2); those misses are listed until the Euler inversion is built.
+Rounding sets the upper limit: the largest weight is 1.6e12 at M = 10, so g(t) is held only to about 1e-4 of its size, and g grows as t/T. On a slow net under a fast ramp the difference g(t) - g(t - T) then cancels (design review B2): at M = 10, ``ttree_rc_m4_1000x300x200um_n50`` under its 20 ps ramp shows a false overshoot of 61 mV and a slew 1.9% off the pole-residue response (the check's measurement at commit b78226a, run with M = 10). Below M = 7 the truncation error of the inversion itself grows. On the ringing RLC nets no M holds 1% and 10 mV (design review R2): the RLC columns are Gaver-Stehfest's errors there, a result of this study and not a delivered figure, and those nets are inverted by the Euler method instead.
 
 Book T-tree
 ~~~~~~~~~~~
@@ -449,4 +456,3 @@ Each has a ``kupole-spec`` row in ``signoff/pending``. The second review fixed t
 
 - Driver model (S1): the driver current is also characterised with the output forced to fixed voltages, from below the slowest load waveform to beyond both rails, and used wherever a root waveform leaves the capacitive-load family, so that shielded RC nets and ringing RLC nets are delivered with overshoot within 10 mV.
 - Library checks (S2): ``make library`` runs ``kupole check ecsm`` and ``kupole check drive`` on every cell, flavour and corner it writes, and leaves out and lists any that fails or was not checked.
-- Inversion (S4): RLC and distributed responses also get an inversion with complex abscissae (the Euler method), held to the same 1% and 10 mV on the same nets as Gaver-Stehfest; until then the RLC items of ``kupole check nets`` by Gaver-Stehfest are listed misses.

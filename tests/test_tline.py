@@ -256,7 +256,8 @@ def euler_row(terms, score, **errors):
     for kind in ("rc", "rlc"):
         for key in ("delay", "slew", "overshoot", "undershoot"):
             row[f"{kind} {key}"] = 0.0
-    row.update({key.replace("_", " "): value for key, value in errors.items()})
+    row.update({key.replace("_", " ").replace("single pole", "single-pole"): value
+                for key, value in errors.items()})
     return row
 
 
