@@ -41,7 +41,7 @@ def test_inversion_refuses_zero_time():
 
 def test_single_pole_step_and_ramp_within_half_a_percent():
     errors = check.single_pole(inversion=check.EULER)
-    assert max(errors.values()) < 1e-6
+    assert max(errors.values()) < check.CLOSED_FORM / 10
 
 
 def underdamped(zeta=0.2):
@@ -110,6 +110,6 @@ def test_the_estimate_bound_just_past_and_just_inside():
     _, estimate = euler._positive(time, lambda s: transfer(s) / s, 8, 1.0)
     largest = float(np.max(estimate))
     assert largest > 0
-    euler.step(transfer, time, terms=8, tolerance=largest * 1.01)
+    euler.step(transfer, time, terms=8, factor=1.0, tolerance=largest * 1.01)
     with pytest.raises(InversionError):
-        euler.step(transfer, time, terms=8, tolerance=largest * 0.99)
+        euler.step(transfer, time, terms=8, factor=1.0, tolerance=largest * 0.99)

@@ -17,9 +17,9 @@ import math
 import numpy as np
 
 # the measured best of the study in the reference manual, section Euler inversion
-TERMS = 18
-# the contour's shift over M ln(10) / 3, the value of Abate and Whitt's unified framework
-SHIFT = 1.0
+TERMS = 20
+# the contour's shift over M ln(10) / 3, which is 1 in Abate and Whitt's unified framework
+SHIFT = 0.375
 # half the 10 mV bound on the extremes, of a unit swing
 TOLERANCE = 5e-3
 
