@@ -136,7 +136,7 @@ Pole-residue response (``mna.py``). The MNA pencil (G, C) has node voltages and 
 
 Gaver-Stehfest (``stehfest.py``). The weights of equation 2.15 are summed exactly as integers over the common denominator M! and rounded once to float64. The ramp response is v(t) = g(t) - g(t - T) with g = L⁻¹[H(s)/(T s²)] (design review R1). The number of terms is M = 7, the measured best of the study below. Its abscissae are real, so it cannot follow a ringing response (design review R2); RLC nets and the distributed form are inverted by the Euler method.
 
-Euler method (``euler.py``), after Abate and Whitt. f(t) = e^A / t · Σ η_k Re F((A + iπk)/t) over k = 0 … 2M: the trapezoidal rule on a Bromwich contour shifted by A, whose alternating tail is summed by binomial (Euler) averaging of the partial sums M … 2M. The weights are dyadic rationals, exact in float64, and the shift is A = c · M ln(10)/3, where c = 1 is Abate and Whitt's unified choice. The ramp response is formed from g as for Gaver-Stehfest. The same evaluations give an error estimate: the Euler average of the partial sums one term earlier differs from the result by about the tail left out. Where that estimate exceeds 5 mV of the unit swing (half the bound on the extremes), the inversion has not converged and is an error, never a value. M and c are the measured best of the study below.
+Euler method (``euler.py``), after Abate and Whitt. f(t) = e^A / t · Σ η_k Re F((A + iπk)/t) over k = 0 … 2M: the trapezoidal rule on a Bromwich contour shifted by A, whose alternating tail is summed by binomial (Euler) averaging of the partial sums M … 2M. The weights are dyadic rationals, exact in float64, and the shift is A = c · M ln(10)/3, where c = 1 is Abate and Whitt's unified choice. The ramp response is formed from g as for Gaver-Stehfest. The same evaluations give an error estimate: the Euler average of the partial sums one term earlier differs from the result by about the tail left out. Where that estimate exceeds 5 mV of the unit swing (half the bound on the extremes), the inversion has not converged and is an error, never a value. M = 20 and c = 0.375 are the set chosen by the study below.
 
 ``kupole check nets`` (``make check-nets``, a CI stage) measures every net; an item that misses and is not a gate stands on ``signoff/pending`` as ``kupole-check:nets:NAME/KIND``, and a listed gate or a listed item that passes fails the check.
 
@@ -333,12 +333,455 @@ The study ran at commit b78226a (``kupole study stehfest``, six workers); the me
 
 Rounding sets the upper limit: the largest weight is 1.6e12 at M = 10, so g(t) is held only to about 1e-4 of its size, and g grows as t/T. On a slow net under a fast ramp the difference g(t) - g(t - T) then cancels (design review B2): at M = 10, ``ttree_rc_m4_1000x300x200um_n50`` under its 20 ps ramp shows a false overshoot of 61 mV and a slew 1.9% off the pole-residue response (the check's measurement at commit b78226a, run with M = 10). Below M = 7 the truncation error of the inversion itself grows. On the ringing RLC nets no M holds 1% and 10 mV (design review R2): the RLC columns are Gaver-Stehfest's errors there, a result of this study and not a delivered figure, and those nets are inverted by the Euler method instead.
 
+Euler parameters
+~~~~~~~~~~~~~~~~
+
+``kupole study euler`` (``make study``) inverts the same cases as the Gaver-Stehfest study with the Euler method, for M of 8 to 32 and contour shifts c of 0.375 to 1, with the same columns. A row marked with nets not measurable failed to converge on them by its own estimate. More terms and a smaller shift keep lowering the errors on the ringing nets at a cost in evaluations, so the chosen set is the one of fewest terms whose every column stays within a tenth of its gate's bound (0.05% on the single-pole cases and the RC ramp pointwise, 0.1% of delay and slew, 1 mV of the extremes), and of those the one of least pointwise error. At M = 16 no shift does: a smaller shift raises the RC errors (0.34% of delay at c = 0.375) and a larger one the RLC slew (0.25% at c = 0.5). At M = 20 only c = 0.375 does, which is the chosen set: 41 evaluations of the transform for each time inverted, RLC delay within 0.014%, slew within 0.085%, the extremes within 0.36 mV. The Gaver-Stehfest table above shows what real abscissae give on the same RLC nets: 3.4% of delay, 15% of slew and 36 mV at its best M.
+
+The study ran at commit e16956f (``kupole study euler``, six workers); ``euler.py`` takes its chosen set from commit c7e0ce6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameters
+     - single-pole
+     - RC step
+     - RC ramp
+     - RC delay
+     - RC slew
+     - RLC step
+     - RLC ramp
+     - RLC delay
+     - RLC slew
+     - RLC overshoot
+     - RLC undershoot
+   * - M = 8, shift 0.375
+     - 3%
+     - 1%
+     - 3.1%
+     - 34%
+     - 12%
+     - 6%
+     - 3.5%
+     - 6.9%
+     - 12%
+     - 32 mV
+     - 23.4 mV
+   * - M = 8, shift 0.5
+     - 0.65%
+     - 0.22%
+     - 0.65%
+     - 7.3%
+     - 2.8%
+     - 5.4%
+     - 1.2%
+     - 1.5%
+     - 2.8%
+     - 8.08 mV
+     - 7.12 mV
+   * - M = 8, shift 0.625
+     - 0.14%
+     - 0.046%
+     - 0.14%
+     - 1.6%
+     - 0.62%
+     - 5.5%
+     - 0.67%
+     - 0.43%
+     - 1.3%
+     - 3.07 mV
+     - 2.04 mV
+   * - M = 8, shift 0.75
+     - 0.03%
+     - 0.01%
+     - 0.03%
+     - 0.34%
+     - 0.13%
+     - 5.7%
+     - 0.59%
+     - 0.23%
+     - 1%
+     - 2.35 mV
+     - 1.37 mV
+   * - M = 8, shift 1, 3 nets not measurable
+     - 0.0014%
+     - 0.00068%
+     - 0.0014%
+     - 0.016%
+     - 0.0061%
+     - 6.4%
+     - 0.61%
+     - 0.098%
+     - 0.63%
+     - 3.33 mV
+     - 1.8 mV
+   * - M = 12, shift 0.375
+     - 0.3%
+     - 0.1%
+     - 0.3%
+     - 3.4%
+     - 1.3%
+     - 3.5%
+     - 0.49%
+     - 0.71%
+     - 1.3%
+     - 3.63 mV
+     - 3.43 mV
+   * - M = 12, shift 0.5
+     - 0.03%
+     - 0.01%
+     - 0.03%
+     - 0.34%
+     - 0.13%
+     - 3.5%
+     - 0.25%
+     - 0.071%
+     - 0.24%
+     - 1.38 mV
+     - 0.808 mV
+   * - M = 12, shift 0.625
+     - 0.003%
+     - 0.001%
+     - 0.003%
+     - 0.034%
+     - 0.013%
+     - 3.7%
+     - 0.25%
+     - 0.1%
+     - 0.35%
+     - 1.86 mV
+     - 0.728 mV
+   * - M = 12, shift 0.75
+     - 0.0003%
+     - 0.0001%
+     - 0.0003%
+     - 0.0034%
+     - 0.0013%
+     - 4%
+     - 0.29%
+     - 0.11%
+     - 0.41%
+     - 2.14 mV
+     - 0.903 mV
+   * - M = 12, shift 1
+     - 3e-06%
+     - 2e-06%
+     - 3.1e-06%
+     - 3.4e-05%
+     - 1.3e-05%
+     - 5.1%
+     - 0.43%
+     - 0.085%
+     - 0.62%
+     - 2.85 mV
+     - 1.4 mV
+   * - M = 16, shift 0.375
+     - 0.03%
+     - 0.01%
+     - 0.03%
+     - 0.34%
+     - 0.13%
+     - 2.1%
+     - 0.12%
+     - 0.071%
+     - 0.23%
+     - 0.56 mV
+     - 0.692 mV
+   * - M = 16, shift 0.5
+     - 0.0014%
+     - 0.00046%
+     - 0.0014%
+     - 0.016%
+     - 0.0062%
+     - 2.3%
+     - 0.11%
+     - 0.028%
+     - 0.25%
+     - 0.405 mV
+     - 0.466 mV
+   * - M = 16, shift 0.625
+     - 6.5e-05%
+     - 2.2e-05%
+     - 6.5e-05%
+     - 0.00074%
+     - 0.00029%
+     - 2.6%
+     - 0.12%
+     - 0.033%
+     - 0.32%
+     - 0.459 mV
+     - 0.55 mV
+   * - M = 16, shift 0.75
+     - 3e-06%
+     - 1e-06%
+     - 3e-06%
+     - 3.4e-05%
+     - 1.3e-05%
+     - 3.1%
+     - 0.15%
+     - 0.039%
+     - 0.41%
+     - 0.551 mV
+     - 0.7 mV
+   * - M = 16, shift 1
+     - 6.6e-09%
+     - 7.3e-09%
+     - 3.6e-07%
+     - 7.6e-08%
+     - 3.2e-08%
+     - 4.9%
+     - 0.34%
+     - 0.056%
+     - 0.71%
+     - 1.07 mV
+     - 1.25 mV
+   * - M = 20, shift 0.375 (best)
+     - 0.003%
+     - 0.001%
+     - 0.003%
+     - 0.034%
+     - 0.013%
+     - 1.4%
+     - 0.056%
+     - 0.014%
+     - 0.085%
+     - 0.36 mV
+     - 0.214 mV
+   * - M = 20, shift 0.5
+     - 6.5e-05%
+     - 2.2e-05%
+     - 6.5e-05%
+     - 0.00074%
+     - 0.00029%
+     - 1.5%
+     - 0.061%
+     - 0.014%
+     - 0.11%
+     - 0.433 mV
+     - 0.225 mV
+   * - M = 20, shift 0.625
+     - 1.4e-06%
+     - 4.6e-07%
+     - 1.4e-06%
+     - 1.6e-05%
+     - 6.2e-06%
+     - 1.7%
+     - 0.071%
+     - 0.017%
+     - 0.13%
+     - 0.506 mV
+     - 0.277 mV
+   * - M = 20, shift 0.75
+     - 3e-08%
+     - 1.1e-08%
+     - 2.3e-07%
+     - 3.4e-07%
+     - 1.4e-07%
+     - 2%
+     - 0.098%
+     - 0.022%
+     - 0.18%
+     - 0.595 mV
+     - 0.442 mV
+   * - M = 20, shift 1
+     - 2.1e-09%
+     - 3.9e-08%
+     - 4.7e-06%
+     - 1.6e-08%
+     - 1.1e-07%
+     - 3.8%
+     - 0.23%
+     - 0.05%
+     - 0.41%
+     - 0.753 mV
+     - 1.46 mV
+   * - M = 24, shift 0.375
+     - 0.0003%
+     - 0.0001%
+     - 0.0003%
+     - 0.0034%
+     - 0.0013%
+     - 1.2%
+     - 0.044%
+     - 0.004%
+     - 0.034%
+     - 0.194 mV
+     - 0.218 mV
+   * - M = 24, shift 0.5
+     - 3e-06%
+     - 1e-06%
+     - 3e-06%
+     - 3.4e-05%
+     - 1.3e-05%
+     - 1.3%
+     - 0.049%
+     - 0.003%
+     - 0.043%
+     - 0.253 mV
+     - 0.228 mV
+   * - M = 24, shift 0.625
+     - 3e-08%
+     - 1.1e-08%
+     - 2.3e-07%
+     - 3.4e-07%
+     - 1.3e-07%
+     - 1.4%
+     - 0.057%
+     - 0.0042%
+     - 0.055%
+     - 0.352 mV
+     - 0.246 mV
+   * - M = 24, shift 0.75
+     - 5.7e-10%
+     - 1e-08%
+     - 1.5e-06%
+     - 2.3e-09%
+     - 6.1e-08%
+     - 1.7%
+     - 0.07%
+     - 0.0077%
+     - 0.078%
+     - 0.522 mV
+     - 0.278 mV
+   * - M = 24, shift 1
+     - 4.7e-08%
+     - 5.1e-07%
+     - 5.9e-05%
+     - 4.9e-08%
+     - 4.4e-06%
+     - 3.8%
+     - 0.18%
+     - 0.04%
+     - 0.23%
+     - 1.44 mV
+     - 1.18 mV
+   * - M = 28, shift 0.375
+     - 3e-05%
+     - 1e-05%
+     - 3e-05%
+     - 0.00034%
+     - 0.00013%
+     - 0.96%
+     - 0.033%
+     - 0.0055%
+     - 0.041%
+     - 0.214 mV
+     - 0.246 mV
+   * - M = 28, shift 0.5
+     - 1.4e-07%
+     - 4.7e-08%
+     - 2.2e-07%
+     - 1.6e-06%
+     - 6.2e-07%
+     - 1.1%
+     - 0.039%
+     - 0.0066%
+     - 0.052%
+     - 0.257 mV
+     - 0.258 mV
+   * - M = 28, shift 0.625
+     - 7.8e-10%
+     - 7.2e-09%
+     - 8.8e-07%
+     - 5.6e-09%
+     - 8.7e-08%
+     - 1.3%
+     - 0.052%
+     - 0.0082%
+     - 0.066%
+     - 0.318 mV
+     - 0.272 mV
+   * - M = 28, shift 0.75
+     - 4.6e-09%
+     - 7.6e-08%
+     - 8.6e-06%
+     - 9.9e-09%
+     - 4.6e-07%
+     - 1.6%
+     - 0.073%
+     - 0.01%
+     - 0.086%
+     - 0.402 mV
+     - 0.389 mV
+   * - M = 28, shift 1
+     - 6.4e-07%
+     - 1.3e-05%
+     - 0.001%
+     - 5.9e-07%
+     - 4.2e-05%
+     - 3.9%
+     - 0.19%
+     - 0.013%
+     - 0.23%
+     - 1.15 mV
+     - 0.702 mV
+   * - M = 32, shift 0.375
+     - 3e-06%
+     - 1e-06%
+     - 3e-06%
+     - 3.4e-05%
+     - 1.3e-05%
+     - 0.72%
+     - 0.026%
+     - 3.2e-05%
+     - 0.0095%
+     - 0.146 mV
+     - 0.185 mV
+   * - M = 32, shift 0.5
+     - 6.5e-09%
+     - 4.2e-09%
+     - 3.6e-07%
+     - 7.1e-08%
+     - 3.5e-08%
+     - 0.83%
+     - 0.029%
+     - 0.00048%
+     - 0.01%
+     - 0.19 mV
+     - 0.216 mV
+   * - M = 32, shift 0.625
+     - 2.2e-09%
+     - 3.9e-08%
+     - 4.7e-06%
+     - 4.3e-09%
+     - 1.7e-07%
+     - 0.99%
+     - 0.037%
+     - 0.001%
+     - 0.012%
+     - 0.266 mV
+     - 0.29 mV
+   * - M = 32, shift 0.75
+     - 4.8e-08%
+     - 5.2e-07%
+     - 5.9e-05%
+     - 8.8e-08%
+     - 3e-06%
+     - 1.3%
+     - 0.06%
+     - 0.0014%
+     - 0.018%
+     - 0.405 mV
+     - 0.46 mV
+   * - M = 32, shift 1
+     - 1.3e-05%
+     - 0.00018%
+     - 0.015%
+     - 4.3e-06%
+     - 0.00046%
+     - 4.8%
+     - 0.22%
+     - 8e-05%
+     - 0.086%
+     - 0.863 mV
+     - 1.37 mV
+
 Book T-tree
 ~~~~~~~~~~~
 
 ``make book-report`` writes ``reports/book_ttree.md``: the Table 2.2 to 2.5 cases (RLC, input line 0.2 to 1 cm) through the pole-residue response and ngspice of the 20-section nets, the distributed form by Gaver-Stehfest and ngspice's LTRA lines, beside the book's printed LTspice and model figures.
 
-In the run at commit c3bef43 the pole-residue response and ngspice of the 20-section nets agree to 0.1 ps and 0.2 mV, and both lie within 1.7% of the book's SPICE delays for input lines up to 0.6 cm and within 2.1% of its peaks. At 1 cm they are 2.7% and 4.7% early on the two output lines; ngspice's LTRA lines of the same values are 0.3% and 5.3% early, so the 20 sections explain part of the first and none of the second. The distributed form by Gaver-Stehfest (M = 7) misses the LTRA lines by up to 2.9% of delay, 15% of slew and 36 mV of overshoot, the ringing of design review R2; on the six RC book nets it is within 0.03% of delay and 0.11% of slew of LTRA.
+In the run at commit c3bef43 the pole-residue response and ngspice of the 20-section nets agree to 0.1 ps and 0.2 mV, and both lie within 1.7% of the book's SPICE delays for input lines up to 0.6 cm and within 2.1% of its peaks. At 1 cm they are 2.7% and 4.7% early on the two output lines; ngspice's LTRA lines of the same values are 0.3% and 5.3% early, so the 20 sections explain part of the first and none of the second. The distributed form by Gaver-Stehfest (M = 7) misses the LTRA lines by up to 2.9% of delay, 15% of slew and 36 mV of overshoot, the ringing of design review R2; on the six RC book nets it is within 0.03% of delay and 0.11% of slew of LTRA. The distributed form by the Euler method, the delivered one, is within 0.09% of delay, 0.09% of slew and 0.4 mV of the extremes of the LTRA lines on the six RLC book nets, and within 0.021% of delay and 0.12% of slew on the RC ones (``kupole check nets --book-report`` at commit c7e0ce6, which wrote the report's Euler column).
 
 Reduced models
 --------------

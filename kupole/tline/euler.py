@@ -16,7 +16,7 @@ import math
 
 import numpy as np
 
-# the measured best of the study in the reference manual, section Euler inversion
+# the set chosen by the study in the reference manual, section Euler parameters
 TERMS = 20
 # the contour's shift over M ln(10) / 3, which is 1 in Abate and Whitt's unified framework
 SHIFT = 0.375
