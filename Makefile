@@ -16,7 +16,7 @@ $(KUPOLE): pyproject.toml
 
 # the CI sample: characterise on the committed index, then sign off
 sample: $(KUPOLE)
-	$(KUPOLE) char --config signoff/ci.toml
+	$(KUPOLE) char --config signoff/ci.toml --step-check
 	signoff run signoff/ci.toml
 	$(KUPOLE) report --signoff build/signoff/ci/report.json
 

@@ -99,6 +99,7 @@ def characterise(args):
         models = {}
         for cell in cells:
             begun = time.time()
+            counted = (characteriser.transients, characteriser.points)
             try:
                 if args.refine:
                     slews, loads, misses = characteriser.refine(cell)
@@ -108,14 +109,18 @@ def characterise(args):
                     slews, loads = index[cell]
                     misses = []
                 model = characteriser.model(cell, slews, loads)
+                errors = characteriser.step_errors(cell, slews, loads) if args.step_check else {}
             except PoolBroken:
                 raise
             except (SpiceError, KitError, char.CharacterisationError) as error:
                 summary["cells"][cell] = {"error": str(error)}
                 print(f"{cell}: left out, {error}")
                 continue
+            transients = (characteriser.transients - counted[0]) / max(characteriser.points - counted[1], 1)
             entry = {"slews": len(slews), "loads": len(loads), "seconds": round(time.time() - begun, 1),
-                     "misses": [list(map(_jsonable, miss)) for miss in misses]}
+                     "transients_per_point": round(transients, 3),
+                     "misses": [list(map(_jsonable, miss)) for miss in misses],
+                     "step_errors": {table.name: list(pair) for table, pair in errors.items()}}
             summary["cells"][cell] = entry
             if misses:
                 worst = max(misses, key=lambda miss: abs(miss[5] - miss[6]) / abs(miss[5]))
@@ -124,7 +129,11 @@ def characterise(args):
                       f"{worst[6] * 1e12:.3f} ps against {worst[5] * 1e12:.3f} ps")
                 continue
             models[cell] = model
-            print(f"{cell}: {len(slews)} x {len(loads)} index, {entry['seconds']} s")
+            print(f"{cell}: {len(slews)} x {len(loads)} index, {entry['seconds']} s, "
+                  f"{transients:.3f} transients a table point")
+            for table, (delay, slew) in errors.items():
+                print(f"  {table.name}: step policy against a quarter of its step, worst delay "
+                      f"{100 * delay:.4f}%, worst slew {100 * slew:.4f}%")
     written = []
     for flavour in flavours:
         chosen = [models[cell] for cell in cells if cell in models and kit.flavour(cell)[1] == flavour]
@@ -240,6 +249,8 @@ def main(argv=None):
     char.add_argument("--cells", nargs="*", help="only these cells")
     char.add_argument("--refine", action="store_true", help="refine the index and commit it")
     char.add_argument("--kit", help="the kit, if the configuration names none: asap7")
+    char.add_argument("--step-check", action="store_true",
+                      help="also measure every table at a quarter of its step and print the policy's error")
     char.set_defaults(run=characterise)
     rep = commands.add_parser("report", help="short report of the last characterisation and signoff run")
     rep.add_argument("--signoff", default="build/signoff/ci/report.json")

@@ -141,9 +141,14 @@ class Stand:
     """Stands in for the pool and the characteriser: NAND2x1p5 fails as `failure`, INVx8 gives a model."""
 
     failure = SpiceError("NAND2x1p5_ASAP7_75t_R: ngspice stopped")
+    transients = 0
+    points = 0
 
     def __init__(self, *args, **keywords):
         pass
+
+    def step_errors(self, cell, slews, loads):
+        return {}
 
     def __enter__(self):
         return self

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from kupole.char import arcs, decks
-from kupole.char.characterise import internal_energy
+from kupole.char.characterise import arc_sweeps, internal_energy
 from kupole.char.decks import FEMTO, PICO
 from kupole.spice import SpiceError
 
@@ -13,7 +13,7 @@ def measure(kit, pool, points):
     function = kit.function(CELL)
     header = kit.header(CELL)
     tables = arcs.tables(function)
-    sweeps = [decks.arc_sweep(kit, CELL, function, header, table, points) for table in tables]
+    sweeps, _ = arc_sweeps(pool, kit, CELL, function, header, tables, points)
     sweeps.append(decks.leakage_sweep(kit, CELL, function, header))
     results = pool.run(sweeps)
     power = {tuple(sorted(state.items())): value["power"]

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from kupole.char.points import STOP_DOUBLINGS, arc_point, leakage_point
+from kupole.char.points import (STEP_FACTOR, STOP_DOUBLINGS, arc_point, corner_estimate, corner_point,
+                                leakage_point)
 from kupole.measure import MeasureError
 
 
@@ -35,17 +36,89 @@ def test_leakage_output_within_a_tenth_of_the_rail(output, passes):
             leakage_point(spice, {"level_a": 0.0}, LEAKAGE)
 
 
+CONTEXT = {"vdd": 0.7, "start": 10e-12, "ramp_share": 0.8, "input_node": "v(a)", "output_node": "v(y)",
+           "input_rising": True, "output_rising": False, "input_threshold": 0.5, "output_threshold": 0.5,
+           "slew_lower": 0.1, "slew_upper": 0.9, "slew_derate": 1.0, "ecsm_fractions": [0.5, 0.999],
+           "settle_guess": 50e-12, "resistance_guess": 1e4, "steps_per_transition": 20, "name": "fake: "}
+
+
 def test_output_that_never_settles_fails_after_its_doublings():
     time = np.linspace(0, 1e-9, 50)
     spice = FakeSpice({"time": time, "v(a)": np.minimum(time / 20e-12, 1) * 0.7,
                        "v(y)": 0.7 - 0.3 * np.minimum(time / 20e-12, 1),
                        "i(vdd)": np.zeros(50), "i(vin)": np.zeros(50)})
-    context = {"vdd": 0.7, "start": 10e-12, "ramp_share": 0.8, "input_node": "v(a)",
-               "output_node": "v(y)", "input_rising": True, "output_rising": False,
-               "input_threshold": 0.5, "output_threshold": 0.5, "slew_lower": 0.1,
-               "slew_upper": 0.9, "slew_derate": 1.0, "ecsm_fractions": [0.5, 0.999],
-               "settle_guess": 50e-12, "resistance_guess": 1e4, "steps_per_transition": 20,
-               "name": "fake: "}
     with pytest.raises(MeasureError, match="does not reach 0.999"):
-        arc_point(spice, {"slew": 20e-12, "cload": 1e-15}, context)
+        corner_point(spice, {"slew": 20e-12, "cload": 1e-15}, CONTEXT)
     assert len(spice.analyses) == STOP_DOUBLINGS
+
+
+class StoppingSpice(FakeSpice):
+    """Answers each transient with the waveforms up to its stop time."""
+
+    def vector(self, name):
+        stop = float(self.analyses[-1].split()[2])
+        time = np.asarray(self.vectors["time"])
+        return np.asarray(self.vectors[name], dtype=float)[time <= stop]
+
+
+def falling(fall=80e-12):
+    """The input ramps from 10 ps for 25 ps; the output falls linearly from 20 ps over `fall` / 0.8."""
+    time = np.linspace(0, 1e-9, 10001)
+    output = 0.7 * np.clip(1 - (time - 20e-12) / (fall / 0.8), 0, 1)
+    return StoppingSpice({"time": time, "v(a)": np.clip((time - 10e-12) / 25e-12, 0, 1) * 0.7, "v(y)": output,
+                          "i(vdd)": np.zeros(time.size), "i(vin)": np.zeros(time.size)})
+
+
+def with_corners(transition, settle):
+    corners = {"slews": [5e-12, 320e-12], "loads": [0.36e-15, 368.64e-15],
+               "transition": [[transition] * 2] * 2, "settle": [[settle] * 2] * 2}
+    return {**CONTEXT, "corners": corners}
+
+
+def test_a_stop_too_short_is_run_once_more_with_its_stop_doubled():
+    spice = falling()
+    # stop 22.5 + 1.25 * 60 + 2 * 4 ps = 105.5 ps, before the output's 119.9 ps; 211 ps after it
+    found = arc_point(spice, {"slew": 20e-12, "cload": 1e-15}, with_corners(80e-12, 60e-12))
+    assert len(spice.analyses) == 2 and found["runs"] == 2
+    assert found["stop"] == pytest.approx(211e-12, rel=1e-3)
+    assert found["transition"] == pytest.approx(80e-12, rel=1e-3)
+    assert found["delay"] == pytest.approx(20e-12 + 50e-12 - 22.5e-12, rel=1e-3)
+
+
+def test_a_stop_still_too_short_after_the_rerun_fails():
+    spice = falling()
+    with pytest.raises(MeasureError, match="nor by .* in a rerun"):
+        arc_point(spice, {"slew": 20e-12, "cload": 1e-15}, with_corners(80e-12, 20e-12))
+    assert len(spice.analyses) == 2
+
+
+@pytest.mark.parametrize("factor, passes", [(STEP_FACTOR - 0.01, True), (STEP_FACTOR + 0.01, False)])
+def test_a_transition_estimate_past_its_factor_fails(factor, passes):
+    context = with_corners(factor * 80e-12, 200e-12)
+    if passes:
+        assert arc_point(falling(), {"slew": 20e-12, "cload": 1e-15}, context)["runs"] == 1
+    else:
+        with pytest.raises(MeasureError, match=f"more than {STEP_FACTOR:g} times the measured"):
+            arc_point(falling(), {"slew": 20e-12, "cload": 1e-15}, context)
+
+
+CORNERS = {"slews": [10.0, 110.0], "loads": [1.0, 100.0],
+           "transition": [[2.0, 40.0], [6.0, 90.0]], "settle": [[3.0, 50.0], [11.0, 70.0]]}
+
+
+@pytest.mark.parametrize("slew, load", [(35.0, 20.0), (100.0, 90.0), (10.0, 1.0), (110.0, 100.0)])
+def test_corner_estimate_by_hand_off_the_corners_in_both_axes(slew, load):
+    transition, settle = corner_estimate(CORNERS, slew, load)
+    across = (slew - 10) / 100
+    linear = (load - 1) / 99
+    logarithmic = np.log(load) / np.log(100)
+    low, high = 2 + linear * 38, 6 + linear * 84
+    assert transition == pytest.approx(low + across * (high - low), rel=1e-12)
+    low, high = 3 + logarithmic * 47, 11 + logarithmic * 59
+    assert settle == pytest.approx(low + across * (high - low), rel=1e-12)
+
+
+@pytest.mark.parametrize("slew, load", [(9.9, 50.0), (50.0, 100.5)])
+def test_corner_estimate_outside_the_corners_fails(slew, load):
+    with pytest.raises(MeasureError, match="outside the corners"):
+        corner_estimate(CORNERS, slew, load)

@@ -174,9 +174,9 @@ def test_a_cached_point_without_a_key_of_its_procedure_is_an_error(kit, pool, tm
     pool.run([sweep])
     entry = sorted(tmp_path.rglob("*.json"))[0]
     value = json.loads(entry.read_text())
-    del value["delay"]
+    del value["transition"]
     entry.write_text(json.dumps(value))
-    with pytest.raises(SpiceError, match=f"corrupt cache entry {entry}: no delay"):
+    with pytest.raises(SpiceError, match=f"corrupt cache entry {entry}: no transition"):
         pool.run([sweep])
 
 

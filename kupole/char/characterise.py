@@ -16,6 +16,8 @@ REFINE_SHARE = 0.025
 REFINE_FLOOR = 1e-12
 LOWEST_LOAD_FF = 0.36
 QUANTITIES = ("delay", "transition")
+# the step of the reference run that the step policy is measured against, as a share of its own
+REFERENCE_STEP = 0.25
 
 
 class CharacterisationError(RuntimeError):
@@ -76,10 +78,24 @@ class CellModel:
     misses: list = field(default_factory=list)
 
 
+def arc_sweeps(pool, kit, cell, function, header, tables, points, step_scale=1.0):
+    """(one arc sweep per table, the number of coarse transients run at the tables' corners)."""
+    corners = decks.corner_points(points)
+    runs = pool.run([decks.arc_sweep(kit, cell, function, header, table, corners) for table in tables])
+    sweeps = [decks.arc_sweep(kit, cell, function, header, table, points, decks.corners(corners, results),
+                              step_scale)
+              for table, results in zip(tables, runs)]
+    return sweeps, sum(result["runs"] for results in runs for result in results)
+
+
 class Characteriser:
+    """Measures a cell's tables; counts the transients it runs and the table points they serve."""
+
     def __init__(self, pool, kit):
         self.pool = pool
         self.kit = kit
+        self.transients = 0
+        self.points = 0
 
     def initial_index(self, cell):
         slews, loads = self.kit.index(cell)
@@ -87,19 +103,35 @@ class Characteriser:
             loads = [LOWEST_LOAD_FF, *loads]
         return slews, loads
 
-    def measure(self, cell, points):
+    def measure(self, cell, points, step_scale=1.0):
         """Results of every table of the cell at each (slew ps, load fF) point, and leakage."""
         function = self.kit.function(cell)
         header = self.kit.header(cell)
         tables = arcs.tables(function)
         si_points = [{"slew": slew * PICO, "cload": load * FEMTO} for slew, load in points]
-        sweeps = [decks.arc_sweep(self.kit, cell, function, header, table, si_points)
-                  for table in tables]
+        sweeps, coarse = arc_sweeps(self.pool, self.kit, cell, function, header, tables, si_points, step_scale)
         sweeps.append(decks.leakage_sweep(self.kit, cell, function, header))
         results = self.pool.run(sweeps)
+        self.transients += coarse + sum(result["runs"] for table in results[:-1] for result in table)
+        self.points += len(tables) * len(points)
         leakage = [(state, value["power"]) for state, value in
                    zip(decks.input_states(function), results[-1])]
         return function, header, dict(zip(tables, results[:-1])), leakage
+
+    def step_errors(self, cell, slews, loads):
+        """{table: (worst delay, worst slew)} of the step policy against a run at a quarter of its step,
+        each the largest relative error over the table's points. These runs are not counted."""
+        points = [(slew, load) for slew in slews for load in loads]
+        counted = (self.transients, self.points)
+        _, _, measured, _ = self.measure(cell, points)
+        _, _, finer, _ = self.measure(cell, points, REFERENCE_STEP)
+        self.transients, self.points = counted
+        found = {}
+        for table, results in measured.items():
+            found[table] = tuple(max(abs(result[key] - reference[key]) / abs(reference[key])
+                                     for result, reference in zip(results, finer[table]))
+                                 for key in ("delay", "transition"))
+        return found
 
     def model(self, cell, slews, loads):
         points = [(slew, load) for slew in slews for load in loads]

@@ -49,8 +49,10 @@ def side_sources(side, vdd):
     return "\n".join(f"vside_{pin} {pin} 0 {vdd if value else 0:g}" for pin, value in side)
 
 
-def arc_sweep(kit, cell, function, header, table, points):
-    """One deck per table; each point is {'slew': s, 'cload': F} in SI."""
+def arc_sweep(kit, cell, function, header, table, points, corners=None, step_scale=1.0):
+    """One deck per table; each point is {'slew': s, 'cload': F} in SI. With `corners` (the coarse
+    results at the table's corners, see corner_sweep) it measures each point in one transient, with
+    its step limit times `step_scale`; without, it runs the coarse pass at each point."""
     vdd = header.vdd
     fractions = header.fractions()
     rising_in = table.input_edge == "rise"
@@ -86,7 +88,30 @@ def arc_sweep(kit, cell, function, header, table, points):
         "resistance_guess": RESISTANCE_GUESS,
         "steps_per_transition": STEPS_PER_TRANSITION,
     }
+    if corners is None:
+        return Sweep(f"{cell} {table.name} corners", deck, "kupole.char.points:corner_point", points, context)
+    context["corners"] = corners
+    if step_scale != 1.0:
+        context["step_scale"] = step_scale
     return Sweep(f"{cell} {table.name}", deck, "kupole.char.points:arc_point", points, context)
+
+
+def corner_points(points):
+    """The four corners of the box that holds the points, fewer where an axis holds one value."""
+    slews = sorted({point["slew"] for point in points})
+    loads = sorted({point["cload"] for point in points})
+    return [{"slew": slew, "cload": load} for slew in dict.fromkeys((slews[0], slews[-1]))
+            for load in dict.fromkeys((loads[0], loads[-1]))]
+
+
+def corners(points, results):
+    """The corner figures that arc_point reads, from corner_point's results at corner_points."""
+    found = {(point["slew"], point["cload"]): result for point, result in zip(points, results)}
+    slews = [min(slew for slew, _ in found), max(slew for slew, _ in found)]
+    loads = [min(load for _, load in found), max(load for _, load in found)]
+    return {"slews": slews, "loads": loads,
+            **{key: [[found[slew, load][key] for load in loads] for slew in slews]
+               for key in ("transition", "settle")}}
 
 
 def input_states(function):

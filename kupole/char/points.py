@@ -8,6 +8,11 @@ from kupole.measure import MeasureError, crossing, integral, level, transition
 
 COARSE_STEPS = 200
 STOP_DOUBLINGS = 8
+RERUNS = 1
+# how much the corners' transition may exceed a point's measured one
+STEP_FACTOR = 1.5
+# a point this share beyond the corners still counts as inside them
+EDGE = 1e-9
 
 
 def _run(spice, command, names, context):
@@ -22,21 +27,17 @@ def _edge(waves, context, fraction):
                     context["output_rising"], context["start"])
 
 
-def arc_point(spice, point, context):
-    """Delay, slew, ECSM crossings, internal energy and input charge of one transient.
-
-    A coarse pass finds when the output settles; the measured pass then limits its step to a
-    fixed share of the output transition and stops a quarter of the settling time later.
-    """
-    vdd = context["vdd"]
+def corner_point(spice, point, context):
+    """Coarse runs at a table corner: the output's 10-90% transition and the time from the input's
+    middle until the output reaches the last ECSM fraction. The stop time doubles until it does."""
     start = context["start"]
     input_end = start + point["slew"] / context["ramp_share"]
-    names = ["time", context["input_node"], context["output_node"], "i(vdd)", "i(vin)"]
+    input_middle = start + 0.5 * point["slew"] / context["ramp_share"]
     last = context["ecsm_fractions"][-1]
     stop = input_end + context["settle_guess"] + context["resistance_guess"] * point["cload"]
-    for _ in range(STOP_DOUBLINGS):
+    for runs in range(1, STOP_DOUBLINGS + 1):
         step = stop / COARSE_STEPS
-        waves = _run(spice, f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", names, context["name"])
+        waves = _run(spice, f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", _names(context), context["name"])
         try:
             settled = _edge(waves, context, last)
             break
@@ -44,13 +45,63 @@ def arc_point(spice, point, context):
             stop *= 2
     else:
         raise MeasureError(f"the output does not reach {last} of its swing within {stop / 2:.6g} s")
-    coarse_stop = stop
     lower = _edge(waves, context, context["slew_lower"])
     upper = _edge(waves, context, context["slew_upper"])
-    step = min((upper - lower) / context["steps_per_transition"], stop / COARSE_STEPS)
+    return {"transition": upper - lower, "settle": settled - input_middle, "runs": runs}
+
+
+def corner_estimate(corners, slew, load):
+    """(transition, settle) at a point inside the table's corners: the transition linear in slew and
+    in load, the settling time linear in slew and in the logarithm of load."""
+    low_slew, high_slew = corners["slews"]
+    low_load, high_load = corners["loads"]
+    outside = not (low_slew * (1 - EDGE) <= slew <= high_slew * (1 + EDGE)
+                   and low_load * (1 - EDGE) <= load <= high_load * (1 + EDGE))
+    if outside:
+        raise MeasureError(f"the point at {slew:.6g} s and {load:.6g} F lies outside the corners "
+                           f"{low_slew:.6g} to {high_slew:.6g} s and {low_load:.6g} to {high_load:.6g} F")
+    across = (slew - low_slew) / (high_slew - low_slew) if high_slew > low_slew else 0.0
+    linear = (load - low_load) / (high_load - low_load) if high_load > low_load else 0.0
+    logarithmic = math.log(load / low_load) / math.log(high_load / low_load) if high_load > low_load else 0.0
+    return (_bilinear(corners["transition"], across, linear), _bilinear(corners["settle"], across, logarithmic))
+
+
+def _bilinear(values, across, along):
+    (a, b), (c, d) = values
+    return (1 - across) * ((1 - along) * a + along * b) + across * ((1 - along) * c + along * d)
+
+
+def arc_point(spice, point, context):
+    """Delay, slew, ECSM crossings, internal energy and input charge of one transient.
+
+    The step limit is a fixed share of the output transition and the stop time a quarter beyond the
+    settling time, both estimated from the table's corners (corner_point). A run that stops before
+    the output reaches the last ECSM fraction is run once more with its stop doubled, and is an
+    error after that; a transition estimate more than STEP_FACTOR times the measured transition
+    is an error, since the step was then too coarse.
+    """
+    vdd = context["vdd"]
+    start = context["start"]
+    input_end = start + point["slew"] / context["ramp_share"]
     input_middle = start + 0.5 * point["slew"] / context["ramp_share"]
-    stop = max(input_end, settled + 0.25 * (settled - input_middle)) + 2 * step
-    waves = _run(spice, f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", names, context["name"])
+    last = context["ecsm_fractions"][-1]
+    estimate, settle = corner_estimate(context["corners"], point["slew"], point["cload"])
+    step = estimate / context["steps_per_transition"] * context.get("step_scale", 1.0)
+    stop = max(input_end, input_middle + 1.25 * settle) + 2 * step
+    for runs in range(1, RERUNS + 2):
+        waves = _run(spice, f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", _names(context), context["name"])
+        try:
+            _edge(waves, context, last)
+            break
+        except MeasureError:
+            stop *= 2
+    else:
+        raise MeasureError(f"the output does not reach {last} of its swing by {stop / 4:.6g} s, nor by "
+                           f"{stop / 2:.6g} s in a rerun")
+    measured = _edge(waves, context, context["slew_upper"]) - _edge(waves, context, context["slew_lower"])
+    if estimate > STEP_FACTOR * measured:
+        raise MeasureError(f"the step limit rests on a transition of {estimate:.4g} s from the corners, more "
+                           f"than {STEP_FACTOR:g} times the measured {measured:.4g} s")
 
     time = waves["time"]
     vin = waves[context["input_node"]]
@@ -76,9 +127,13 @@ def arc_point(spice, point, context):
         "charge": charge if input_rising else -charge,
         "stop": float(time[-1]),
         "step": step,
-        "coarse_stop": coarse_stop,
+        "runs": runs,
         "samples": int(len(time)),
     }
+
+
+def _names(context):
+    return ["time", context["input_node"], context["output_node"], "i(vdd)", "i(vin)"]
 
 
 def leakage_point(spice, point, context):
