@@ -80,7 +80,8 @@ def test_a_stop_too_short_is_run_once_more_with_its_stop_doubled():
     # stop 22.5 + 1.25 * 60 + 2 * 4 ps = 105.5 ps, before the output's 119.9 ps; 211 ps after it
     found = arc_point(spice, {"slew": 20e-12, "cload": 1e-15}, with_corners(80e-12, 60e-12))
     assert len(spice.analyses) == 2 and found["runs"] == 2
-    assert found["stop"] == pytest.approx(211e-12, rel=1e-3)
+    # the energy window ends a quarter of the settling time beyond the 0.999 crossing at 119.9 ps
+    assert found["stop"] == pytest.approx(119.9e-12 + 0.25 * (119.9e-12 - 22.5e-12), rel=1e-3)
     assert found["transition"] == pytest.approx(80e-12, rel=1e-3)
     assert found["delay"] == pytest.approx(20e-12 + 50e-12 - 22.5e-12, rel=1e-3)
 

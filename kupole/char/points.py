@@ -75,10 +75,12 @@ def arc_point(spice, point, context):
     """Delay, slew, ECSM crossings, internal energy and input charge of one transient.
 
     The step limit is a fixed share of the output transition and the stop time a quarter beyond the
-    settling time, both estimated from the table's corners (corner_point). A run that stops before
-    the output reaches the last ECSM fraction is run once more with its stop doubled, and is an
-    error after that; a transition estimate more than STEP_FACTOR times the measured transition
-    is an error, since the step was then too coarse.
+    settling time, both estimated from the table's corners (corner_point). The energies are
+    integrated over a window that ends a quarter of the measured settling time beyond the output's
+    last ECSM fraction, whatever the run's length, since some cells draw a slow tail of current long
+    after their output has settled. A run that stops before that window ends is run once more with
+    its stop doubled, and is an error after that; a transition estimate more than STEP_FACTOR times
+    the measured transition is an error, since the step was then too coarse.
     """
     vdd = context["vdd"]
     start = context["start"]
@@ -91,13 +93,16 @@ def arc_point(spice, point, context):
     for runs in range(1, RERUNS + 2):
         waves = _run(spice, f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", _names(context), context["name"])
         try:
-            _edge(waves, context, last)
-            break
+            settled = _edge(waves, context, last)
+            window = settled + 0.25 * (settled - input_middle)
+            if window <= waves["time"][-1]:
+                break
         except MeasureError:
-            stop *= 2
+            pass
+        stop *= 2
     else:
-        raise MeasureError(f"the output does not reach {last} of its swing by {stop / 4:.6g} s, nor by "
-                           f"{stop / 2:.6g} s in a rerun")
+        raise MeasureError(f"the output does not reach {last} of its swing and a quarter of its settling "
+                           f"time beyond by {stop / 4:.6g} s, nor by {stop / 2:.6g} s in a rerun")
     measured = _edge(waves, context, context["slew_upper"]) - _edge(waves, context, context["slew_lower"])
     if estimate > STEP_FACTOR * measured:
         raise MeasureError(f"the step limit rests on a transition of {estimate:.4g} s from the corners, more "
@@ -117,15 +122,15 @@ def arc_point(spice, point, context):
                  - t_in for fraction in context["ecsm_fractions"]]
 
     supply = -vdd * waves["i(vdd)"]
-    charge = -integral(time, waves["i(vin)"])
+    charge = -integral(time, waves["i(vin)"], stop=window)
     return {
         "delay": t_out - t_in,
         "transition": slew,
         "crossings": crossings,
-        "supply_energy": integral(time, supply),
+        "supply_energy": integral(time, supply, stop=window),
         "input_time": t_in,
         "charge": charge if input_rising else -charge,
-        "stop": float(time[-1]),
+        "stop": float(window),
         "step": step,
         "runs": runs,
         "samples": int(len(time)),
