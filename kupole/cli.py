@@ -237,8 +237,12 @@ def study(args):
 
 
 def bench(args):
-    from kupole.bench import run_bench
-    return run_bench(args.cell)
+    from kupole.bench import BenchError, run_bench
+    try:
+        return run_bench(args.cells)
+    except BenchError as error:
+        print(f"kupole: {error}", file=sys.stderr)
+        return 2
 
 
 def main(argv=None):
@@ -275,8 +279,9 @@ def main(argv=None):
                      help="stehfest: the number of Gaver-Stehfest terms M; euler: the Euler method's "
                           "number of terms M and contour shift")
     stu.set_defaults(run=study)
-    ben = commands.add_parser("bench", help="in-process sweep against one ngspice process per point")
-    ben.add_argument("--cell", default="INVx8_ASAP7_75t_R")
+    ben = commands.add_parser("bench", help="CPU per table point and worst error of our step policy and "
+                                             "CharLib's, and of a fresh ngspice process a point")
+    ben.add_argument("--cells", nargs="+", default=["INVx8_ASAP7_75t_R", "AOI22xp5_ASAP7_75t_R"])
     ben.set_defaults(run=bench)
     args = parser.parse_args(argv)
     try:

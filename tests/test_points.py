@@ -39,7 +39,8 @@ def test_leakage_output_within_a_tenth_of_the_rail(output, passes):
 CONTEXT = {"vdd": 0.7, "start": 10e-12, "ramp_share": 0.8, "input_node": "v(a)", "output_node": "v(y)",
            "input_rising": True, "output_rising": False, "input_threshold": 0.5, "output_threshold": 0.5,
            "slew_lower": 0.1, "slew_upper": 0.9, "slew_derate": 1.0, "ecsm_fractions": [0.5, 0.999],
-           "settle_guess": 50e-12, "resistance_guess": 1e4, "steps_per_transition": 20, "name": "fake: "}
+           "settle_guess": 50e-12, "resistance_guess": 1e4, "steps_per_transition": 20, "steps_per_input": 10,
+           "name": "fake: "}
 
 
 def test_output_that_never_settles_fails_after_its_doublings():
@@ -77,7 +78,7 @@ def with_corners(transition, settle):
 
 def test_a_stop_too_short_is_run_once_more_with_its_stop_doubled():
     spice = falling()
-    # stop 22.5 + 1.25 * 60 + 2 * 4 ps = 105.5 ps, before the output's 119.9 ps; 211 ps after it
+    # stop 22.5 + 1.25 * 60 + 2 * 2.5 ps = 102.5 ps, before the output's 119.9 ps; 205 ps after it
     found = arc_point(spice, {"slew": 20e-12, "cload": 1e-15}, with_corners(80e-12, 60e-12))
     assert len(spice.analyses) == 2 and found["runs"] == 2
     # the energy window ends a quarter of the settling time beyond the 0.999 crossing at 119.9 ps

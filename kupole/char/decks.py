@@ -11,6 +11,8 @@ START = 10e-12
 SETTLE_GUESS = 50e-12
 RESISTANCE_GUESS = 10e3
 STEPS_PER_TRANSITION = 20
+# the step also resolves the input ramp, through which the supply and input currents flow
+STEPS_PER_INPUT = 10
 PICO = 1e-12
 # without an output load the operating point of NAND2x1p5 with A low and B high is not found
 LEAKAGE_LOAD = 1e-15
@@ -87,6 +89,7 @@ def arc_sweep(kit, cell, function, header, table, points, corners=None, step_sca
         "settle_guess": SETTLE_GUESS,
         "resistance_guess": RESISTANCE_GUESS,
         "steps_per_transition": STEPS_PER_TRANSITION,
+        "steps_per_input": STEPS_PER_INPUT,
     }
     if corners is None:
         return Sweep(f"{cell} {table.name} corners", deck, "kupole.char.points:corner_point", points, context)

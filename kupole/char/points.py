@@ -88,7 +88,9 @@ def arc_point(spice, point, context):
     input_middle = start + 0.5 * point["slew"] / context["ramp_share"]
     last = context["ecsm_fractions"][-1]
     estimate, settle = corner_estimate(context["corners"], point["slew"], point["cload"])
-    step = estimate / context["steps_per_transition"] * context.get("step_scale", 1.0)
+    ramp = point["slew"] / context["ramp_share"]
+    step = min(estimate / context["steps_per_transition"], ramp / context["steps_per_input"])
+    step *= context.get("step_scale", 1.0)
     stop = max(input_end, input_middle + 1.25 * settle) + 2 * step
     for runs in range(1, RERUNS + 2):
         waves = _run(spice, f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", _names(context), context["name"])
