@@ -1,4 +1,4 @@
-/* written by kupole char --config signoff/ci.toml (kupole/char/liberty.py) */
+/* written by kupole char --config signoff/ci.toml --step-check (kupole/char/liberty.py) */
 library (kupole_R_tt) {
   comment : "characterised by Kupole from the kit netlists in ngspice; header read from asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz";
   delay_model : table_lookup;
@@ -91,9 +91,9 @@ library (kupole_R_tt) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 4.53881;
-      rise_capacitance : 4.5388;
-      fall_capacitance : 4.53881;
+      capacitance : 4.53878;
+      rise_capacitance : 4.53878;
+      fall_capacitance : 4.53876;
     }
     pin (Y) {
       direction : output;
@@ -110,60 +110,60 @@ library (kupole_R_tt) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 3.06, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64");
           values ( \
-            "3.55689, 5.19808, 6.70922, 9.79883, 15.8241, 27.799, 51.8438, 99.8151, 195.77", \
-            "4.6588, 6.71544, 8.2206, 11.3267, 17.4062, 29.3923, 53.3889, 101.405, 197.408", \
-            "6.08578, 9.06777, 11.1289, 14.4574, 20.5594, 32.615, 56.5536, 104.643, 200.615", \
-            "7.9605, 12.2926, 15.2893, 20.0338, 26.9076, 39.0217, 63.0396, 110.972, 207.054", \
-            "10.432, 16.5934, 20.9648, 27.9147, 37.7849, 51.7787, 75.933, 123.881, 219.879", \
-            "12.2465, 19.7142, 25.1119, 33.7834, 46.1324, 63.4004, 88.7423, 136.855, 232.773", \
-            "13.7402, 22.2711, 28.4933, 38.5902, 53.0781, 73.2527, 101.515, 149.738, 245.64", \
-            "16.1878, 26.4229, 33.9739, 46.3896, 64.4409, 89.7001, 124.608, 175.447, 271.553", \
-            "18.1907, 29.8346, 38.4685, 52.74, 73.7362, 103.345, 144.173, 200.986, 297.349" \
+            "3.55689, 5.19939, 6.70991, 9.80351, 15.8666, 27.8962, 51.8956, 99.8606, 195.773", \
+            "4.65888, 6.71533, 8.22155, 11.3302, 17.4132, 29.4613, 53.4768, 101.45, 197.368", \
+            "6.08608, 9.06829, 11.1291, 14.4574, 20.5628, 32.628, 56.6565, 104.645, 200.57", \
+            "7.96098, 12.2944, 15.2907, 20.0344, 26.9072, 39.0176, 63.0397, 111.05, 206.981", \
+            "10.4325, 16.5943, 20.9694, 27.9155, 37.7855, 51.7789, 75.909, 123.9, 219.838", \
+            "12.2488, 19.7178, 25.1151, 33.7882, 46.1342, 63.4012, 88.761, 136.799, 232.679", \
+            "13.7436, 22.272, 28.4976, 38.5941, 53.0766, 73.2538, 101.517, 149.728, 245.665", \
+            "16.184, 26.4319, 33.9817, 46.3945, 64.4447, 89.6959, 124.61, 175.472, 271.464", \
+            "18.1907, 29.8406, 38.4712, 52.7486, 73.7462, 103.353, 144.177, 200.984, 297.352" \
           );
         }
         rise_transition (delay_template_9x9) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 3.06, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64");
           values ( \
-            "2.61938, 5.48194, 8.63245, 15.4347, 29.1072, 56.4967, 111.258, 220.759, 439.686", \
-            "3.93627, 6.30587, 9.14714, 15.6339, 29.1104, 56.4874, 111.206, 220.741, 439.756", \
-            "5.82203, 8.78687, 11.1826, 17.0619, 29.815, 56.5334, 111.257, 220.679, 439.734", \
-            "8.52198, 12.8761, 16.0341, 21.4064, 32.9627, 58.2493, 111.534, 220.688, 439.744", \
-            "12.6117, 18.9251, 23.358, 30.632, 41.8671, 64.8657, 115.163, 221.347, 439.727", \
-            "15.9718, 23.7634, 29.2814, 38.1649, 51.3776, 73.3509, 121.265, 224.239, 439.633", \
-            "18.9184, 27.9029, 34.3706, 44.7237, 59.8207, 82.7151, 128.618, 228.949, 440.967", \
-            "24.3136, 35.2947, 43.179, 55.9859, 74.5069, 101.523, 145.718, 241.345, 447.315", \
-            "29.1111, 41.743, 50.8373, 65.7814, 87.3564, 118.178, 164.411, 256.187, 456.559" \
+            "2.61938, 5.48429, 8.63271, 15.435, 29.1088, 56.467, 111.196, 220.657, 439.583", \
+            "3.93583, 6.30397, 9.15527, 15.6172, 29.1261, 56.4672, 111.198, 220.657, 439.583", \
+            "5.81383, 8.7729, 11.1816, 17.0631, 29.8074, 56.5119, 111.206, 220.655, 439.587", \
+            "8.50539, 12.8545, 16.0292, 21.3901, 32.9771, 58.2766, 111.455, 220.655, 439.595", \
+            "12.5853, 18.882, 23.3369, 30.6207, 41.8262, 64.892, 115.151, 221.545, 439.574", \
+            "15.9318, 23.7035, 29.2399, 38.1119, 51.3821, 73.4169, 121.302, 224.505, 439.669", \
+            "18.9398, 27.9027, 34.3365, 44.6609, 59.8154, 82.7003, 128.689, 228.885, 440.835", \
+            "24.2918, 35.2148, 43.1553, 55.9588, 74.5036, 101.438, 145.802, 241.454, 447.537", \
+            "29.1111, 41.6989, 50.8231, 65.6903, 87.2787, 118.119, 164.45, 256.231, 456.652" \
           );
         }
         cell_fall (delay_template_9x9) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 3.06, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64");
           values ( \
-            "3.33524, 4.76036, 6.02696, 8.60913, 13.6462, 23.612, 43.5471, 83.6796, 163.842", \
-            "4.2618, 6.1899, 7.50818, 10.1154, 15.1921, 25.2055, 45.1241, 84.9244, 165.186", \
-            "5.51458, 8.23968, 10.1339, 13.1725, 18.2891, 28.3635, 48.3542, 88.1082, 167.962", \
-            "7.17017, 11.0729, 13.8015, 18.1452, 24.4451, 34.6327, 54.6977, 94.6366, 173.947", \
-            "9.28364, 14.8495, 18.7897, 25.0884, 34.1102, 46.9402, 67.312, 107.349, 187.192", \
-            "10.7476, 17.5658, 22.4319, 30.2506, 41.4713, 57.2838, 79.861, 120.053, 200.015", \
-            "11.8845, 19.7393, 25.3824, 34.4777, 47.5813, 66.0108, 91.9201, 132.643, 212.701", \
-            "13.6047, 23.1745, 30.0872, 41.3129, 57.581, 80.5091, 112.466, 157.793, 238.114", \
-            "14.8841, 25.8588, 33.8234, 46.8117, 65.7421, 92.5464, 129.789, 181.878, 263.341" \
+            "3.33524, 4.7608, 6.02803, 8.60829, 13.6659, 23.7077, 43.7486, 83.8074, 163.913", \
+            "4.26212, 6.18989, 7.50872, 10.1157, 15.188, 25.2489, 45.3001, 85.3648, 165.473", \
+            "5.51443, 8.23985, 10.1342, 13.1723, 18.2871, 28.3619, 48.4188, 88.4927, 168.606", \
+            "7.16982, 11.0739, 13.8026, 18.148, 24.4462, 34.6333, 54.6814, 94.7715, 174.888", \
+            "9.28746, 14.8533, 18.7938, 25.0916, 34.1149, 46.9414, 67.3063, 107.368, 187.476", \
+            "10.7515, 17.5702, 22.4368, 30.255, 41.4805, 57.2922, 79.8625, 120.049, 200.054", \
+            "11.8878, 19.7478, 25.3822, 34.4834, 47.5948, 66.0229, 91.917, 132.636, 212.759", \
+            "13.607, 23.1764, 30.0851, 41.3163, 57.5861, 80.5206, 112.466, 157.8, 238.109", \
+            "14.8841, 25.8622, 33.8368, 46.8243, 65.7569, 92.5423, 129.797, 181.867, 263.341" \
           );
         }
         fall_transition (delay_template_9x9) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 3.06, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64");
           values ( \
-            "2.13482, 4.36292, 6.82721, 12.2142, 23.0688, 44.8022, 88.3007, 175.164, 349.016", \
-            "3.30069, 5.20856, 7.41466, 12.4813, 23.0966, 44.8187, 88.2684, 175.243, 349.11", \
-            "4.75368, 7.44004, 9.43996, 13.9994, 23.9664, 44.9394, 88.265, 175.26, 348.956", \
-            "7.22693, 10.7905, 13.4946, 18.2685, 27.2943, 46.9823, 88.7717, 175.143, 349.215", \
-            "11.2332, 16.2434, 19.8369, 26.0162, 35.8728, 53.8982, 93.0577, 176.46, 349.04", \
-            "14.5968, 20.7732, 25.2259, 32.5656, 43.9306, 62.3169, 99.6089, 180.125, 349.46", \
-            "17.6595, 24.8627, 29.994, 38.356, 51.0986, 71.0899, 107.273, 185.257, 351.612", \
-            "23.1974, 32.193, 38.5313, 48.6628, 63.8634, 86.9021, 123.995, 198.542, 359.273", \
-            "28.2141, 38.6742, 46.0702, 57.8596, 75.2916, 101.228, 141.45, 213.839, 369.551" \
+            "2.13482, 4.36251, 6.82645, 12.2241, 23.0677, 44.7844, 88.2303, 175.132, 348.935", \
+            "3.30114, 5.20558, 7.4144, 12.4797, 23.0831, 44.7867, 88.2305, 175.134, 348.935", \
+            "4.75307, 7.43227, 9.4341, 14.006, 23.9644, 45.0091, 88.2308, 175.138, 348.94", \
+            "7.22134, 10.7829, 13.492, 18.2462, 27.2698, 46.9908, 88.8136, 175.177, 348.95", \
+            "11.2157, 16.2098, 19.8321, 25.9973, 35.8544, 53.9229, 93.0644, 176.254, 349.028", \
+            "14.6082, 20.7679, 25.1835, 32.5023, 43.8405, 62.2471, 99.5407, 180.155, 349.614", \
+            "17.6587, 24.8583, 29.9383, 38.3118, 51.0028, 71.0214, 107.18, 185.211, 351.621", \
+            "23.167, 32.1382, 38.452, 48.631, 63.7779, 86.8579, 124.059, 198.461, 359.333", \
+            "28.2141, 38.6918, 46.0397, 57.8393, 75.1959, 101.111, 141.287, 213.736, 369.551" \
           );
         }
       }
@@ -174,30 +174,30 @@ library (kupole_R_tt) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 3.06, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64");
           values ( \
-            "1.35822, 1.45242, 1.50233, 1.55151, 1.58475, 1.60502, 1.61022, 1.60948, 1.60103", \
-            "1.34365, 1.40062, 1.44437, 1.50129, 1.55111, 1.58396, 1.6019, 1.6069, 1.60112", \
-            "1.36114, 1.37979, 1.40377, 1.44852, 1.50401, 1.55223, 1.58308, 1.59828, 1.59699", \
-            "1.43054, 1.41345, 1.41324, 1.42728, 1.46296, 1.51175, 1.55564, 1.58455, 1.59025", \
-            "1.59815, 1.5442, 1.51726, 1.49044, 1.47954, 1.49495, 1.52947, 1.56318, 1.58272", \
-            "1.77693, 1.69963, 1.65505, 1.59982, 1.55105, 1.52674, 1.5333, 1.55774, 1.57835", \
-            "1.96029, 1.86536, 1.80707, 1.72916, 1.64862, 1.58671, 1.56048, 1.56525, 1.57872", \
-            "2.33396, 2.21238, 2.13272, 2.01876, 1.88587, 1.75628, 1.66017, 1.612, 1.59731", \
-            "2.71285, 2.57089, 2.47448, 2.33166, 2.15559, 1.96692, 1.80243, 1.69123, 1.63705" \
+            "1.3582, 1.4524, 1.50228, 1.55096, 1.58406, 1.60255, 1.61032, 1.60969, 1.59998", \
+            "1.34359, 1.40057, 1.4443, 1.50114, 1.55054, 1.5828, 1.59952, 1.604, 1.59701", \
+            "1.3611, 1.37967, 1.40357, 1.44835, 1.50369, 1.55136, 1.58095, 1.59389, 1.59173", \
+            "1.43049, 1.41333, 1.41304, 1.42701, 1.4626, 1.51148, 1.55407, 1.57783, 1.583", \
+            "1.5981, 1.54407, 1.51711, 1.49019, 1.47912, 1.49434, 1.52849, 1.56006, 1.57193", \
+            "1.77688, 1.6995, 1.6549, 1.59963, 1.55067, 1.52613, 1.53289, 1.55596, 1.56885", \
+            "1.96026, 1.86522, 1.80689, 1.72898, 1.64829, 1.58609, 1.55945, 1.56347, 1.57353", \
+            "2.33395, 2.21226, 2.13253, 2.01857, 1.88557, 1.75568, 1.65913, 1.61014, 1.59369", \
+            "2.71285, 2.57078, 2.47427, 2.33143, 2.15533, 1.96638, 1.80135, 1.69058, 1.63338" \
           );
         }
         fall_power (power_template_9x9) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 3.06, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64");
           values ( \
-            "-0.543513, -0.439042, -0.390729, -0.34652, -0.317353, -0.302673, -0.288309, -0.275725, -0.273879", \
-            "-0.570696, -0.497553, -0.448469, -0.391635, -0.346198, -0.315938, -0.3012, -0.292528, -0.286347", \
-            "-0.564777, -0.532915, -0.499439, -0.445938, -0.389067, -0.344119, -0.314031, -0.301565, -0.298011", \
-            "-0.506355, -0.516384, -0.508535, -0.481369, -0.433952, -0.381371, -0.339222, -0.310454, -0.303344", \
-            "-0.351056, -0.406014, -0.428789, -0.444512, -0.438107, -0.406468, -0.364742, -0.32921, -0.305926", \
-            "-0.18039, -0.26457, -0.308843, -0.356554, -0.388165, -0.390265, -0.366282, -0.335179, -0.310692", \
-            "-0.0031202, -0.109777, -0.171328, -0.245855, -0.31107, -0.347968, -0.349772, -0.331454, -0.310233", \
-            "0.361671, 0.22059, 0.131532, 0.0123005, -0.111732, -0.215267, -0.276979, -0.29738, -0.29525", \
-            "0.73413, 0.566503, 0.455619, 0.299347, 0.12383, -0.0414879, -0.16597, -0.235808, -0.263802" \
+            "-0.543512, -0.439017, -0.390578, -0.346503, -0.318148, -0.301902, -0.293226, -0.288753, -0.286497", \
+            "-0.57072, -0.497558, -0.448455, -0.391596, -0.346142, -0.317681, -0.301595, -0.293041, -0.288645", \
+            "-0.564809, -0.532962, -0.499474, -0.445943, -0.389014, -0.344651, -0.316348, -0.300813, -0.292563", \
+            "-0.506406, -0.516482, -0.508623, -0.481451, -0.433981, -0.381325, -0.339084, -0.313506, -0.299237", \
+            "-0.351099, -0.406075, -0.428923, -0.444683, -0.438274, -0.406548, -0.364695, -0.329608, -0.308526", \
+            "-0.180422, -0.264678, -0.308997, -0.356772, -0.388424, -0.390384, -0.366342, -0.335525, -0.311887", \
+            "-0.00315811, -0.109886, -0.171494, -0.246085, -0.311345, -0.348292, -0.349937, -0.331236, -0.309824", \
+            "0.361655, 0.220486, 0.131359, 0.0120406, -0.112038, -0.215649, -0.277386, -0.297437, -0.295133", \
+            "0.73413, 0.566406, 0.455446, 0.299055, 0.123489, -0.041906, -0.166523, -0.236114, -0.263798" \
           );
         }
       }
@@ -239,18 +239,18 @@ library (kupole_R_tt) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 1.46882;
-      rise_capacitance : 1.46882;
-      fall_capacitance : 1.4181;
+      capacitance : 1.46886;
+      rise_capacitance : 1.46886;
+      fall_capacitance : 1.41769;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 1.50485;
+      capacitance : 1.50484;
       rise_capacitance : 1.50481;
-      fall_capacitance : 1.50485;
+      fall_capacitance : 1.50484;
     }
     pin (Y) {
       direction : output;
@@ -267,60 +267,60 @@ library (kupole_R_tt) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.26445, 8.234, 10.1096, 13.7477, 20.8807, 34.9303, 63.0441", \
-            "8.73075, 9.70145, 11.5887, 15.2544, 22.424, 36.5536, 64.672", \
-            "11.7837, 12.8208, 14.699, 18.366, 25.5607, 39.7482, 67.936", \
-            "16.4034, 17.883, 20.4592, 24.7116, 31.936, 46.1638, 74.4006", \
-            "22.965, 25.0912, 28.8017, 34.8808, 44.3218, 59.0528, 87.3372", \
-            "27.9865, 30.5978, 35.1851, 42.7403, 54.4338, 71.8259, 100.302", \
-            "32.2309, 35.2417, 40.5507, 49.3469, 62.9945, 83.1992, 113.262", \
-            "39.4635, 43.1078, 49.5805, 60.3887, 77.333, 102.44, 138.557", \
-            "45.7282, 49.8764, 57.2804, 69.7136, 89.3776, 118.691, 160.725" \
+            "7.26411, 8.23172, 10.1041, 13.7439, 20.8803, 35.0213, 63.2023", \
+            "8.73006, 9.70041, 11.5859, 15.2458, 22.4113, 36.5791, 64.7793", \
+            "11.7835, 12.8208, 14.699, 18.3652, 25.548, 39.7381, 67.9637", \
+            "16.4054, 17.8813, 20.4588, 24.7121, 31.9343, 46.1487, 74.3747", \
+            "22.9691, 25.091, 28.7964, 34.8777, 44.3159, 59.0578, 87.3178", \
+            "27.9791, 30.5977, 35.1836, 42.7317, 54.4253, 71.8196, 100.284", \
+            "32.2246, 35.2376, 40.5575, 49.343, 62.9954, 83.1881, 113.272", \
+            "39.4624, 43.1163, 49.5804, 60.3906, 77.3214, 102.437, 138.548", \
+            "45.7282, 49.8772, 57.2631, 69.7016, 89.3645, 118.686, 160.702" \
           );
         }
         rise_transition (delay_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.87484, 9.80365, 13.6669, 21.4187, 36.9582, 68.0554, 130.211", \
-            "8.20957, 10.0301, 13.7582, 21.4289, 36.9582, 68.0512, 130.22", \
-            "10.0279, 11.6708, 15.072, 22.2416, 37.1914, 68.0565, 130.208", \
-            "14.5115, 16.2853, 19.2946, 25.7273, 39.5662, 68.9527, 130.212", \
-            "21.2187, 23.6788, 27.921, 34.9201, 47.377, 74.4591, 132.677", \
-            "26.5256, 29.5835, 34.8026, 43.3117, 56.6093, 82.1397, 137.834", \
-            "31.07, 34.6565, 40.7405, 50.5818, 65.7752, 90.8302, 144.426", \
-            "38.842, 43.2536, 50.8427, 63.0099, 81.572, 109.498, 160.152", \
-            "45.5506, 50.6659, 59.4608, 73.6458, 95.2566, 127.238, 177.799" \
+            "7.87763, 9.80634, 13.6736, 21.4199, 36.9577, 68.0432, 130.202", \
+            "8.20547, 10.0359, 13.7714, 21.4438, 36.9702, 68.0497, 130.205", \
+            "10.0393, 11.6803, 15.1023, 22.2659, 37.2539, 68.0697, 130.213", \
+            "14.5096, 16.2922, 19.3061, 25.7555, 39.6281, 69.0796, 130.265", \
+            "21.2209, 23.6714, 27.9522, 34.9363, 47.3896, 74.5888, 132.913", \
+            "26.5408, 29.5939, 34.8331, 43.3434, 56.7173, 82.2142, 137.968", \
+            "31.0925, 34.6683, 40.7795, 50.6354, 65.8231, 90.9801, 144.519", \
+            "38.835, 43.2462, 50.8354, 62.9969, 81.6843, 109.572, 160.259", \
+            "45.5506, 50.721, 59.4583, 73.6486, 95.3067, 127.423, 178.046" \
           );
         }
         cell_fall (delay_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.96391, 6.75692, 8.29775, 11.313, 17.2783, 29.1543, 52.872", \
-            "7.19236, 7.99569, 9.55089, 12.5911, 18.5856, 30.4934, 54.2624", \
-            "8.96421, 9.93574, 11.7158, 14.8626, 20.884, 32.8164, 56.5939", \
-            "11.4724, 12.7264, 14.9331, 18.7291, 25.3048, 37.2896, 61.0988", \
-            "14.5028, 16.3404, 19.4635, 24.5212, 32.6122, 46.0277, 70.0441", \
-            "16.2142, 18.5737, 22.5379, 28.8262, 38.4846, 53.6342, 78.9567", \
-            "17.2406, 20.0642, 24.7829, 32.2045, 43.3851, 60.3004, 87.4761", \
-            "18.1969, 21.8206, 27.8447, 37.2484, 51.2229, 71.6165, 102.538", \
-            "18.4396, 22.7068, 29.81, 40.904, 57.335, 80.9992, 115.676" \
+            "5.96391, 6.75666, 8.29388, 11.3086, 17.2772, 29.1666, 52.9135", \
+            "7.19322, 7.99572, 9.55214, 12.596, 18.5935, 30.4949, 54.2528", \
+            "8.96523, 9.93577, 11.7152, 14.865, 20.8882, 32.8262, 56.6092", \
+            "11.4723, 12.7261, 14.9332, 18.7291, 25.3064, 37.2992, 61.1064", \
+            "14.5031, 16.3404, 19.4633, 24.5213, 32.6126, 46.0343, 70.0516", \
+            "16.2158, 18.5747, 22.538, 28.8248, 38.4814, 53.6363, 78.9597", \
+            "17.2398, 20.064, 24.7836, 32.2009, 43.3825, 60.299, 87.4915", \
+            "18.1973, 21.8207, 27.8455, 37.246, 51.2147, 71.6118, 102.541", \
+            "18.4396, 22.708, 29.8109, 40.8997, 57.3301, 80.9818, 115.666" \
           );
         }
         fall_transition (delay_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.22643, 6.76883, 9.86985, 16.0925, 28.5533, 53.4818, 103.338", \
-            "5.48157, 6.9637, 9.98741, 16.1133, 28.5548, 53.4827, 103.342", \
-            "6.6804, 7.9875, 10.8387, 16.7713, 28.8956, 53.5043, 103.334", \
-            "8.79571, 10.4041, 13.4687, 19.0568, 30.5818, 54.5286, 103.57", \
-            "12.9433, 14.8701, 18.3585, 24.6561, 36.0958, 58.5379, 105.922", \
-            "16.97, 19.1528, 23.1143, 29.9695, 42.0275, 64.1204, 109.825", \
-            "20.9289, 23.3634, 27.6613, 35.0599, 47.7607, 70.4722, 114.746", \
-            "28.7457, 31.5546, 36.4408, 44.751, 58.7063, 82.6788, 126.438", \
-            "36.4185, 39.4071, 44.881, 53.9776, 69.0264, 94.3882, 139.352" \
+            "5.22643, 6.76796, 9.8757, 16.0964, 28.5557, 53.4797, 103.336", \
+            "5.48142, 6.97006, 9.98289, 16.1265, 28.5698, 53.4877, 103.335", \
+            "6.68089, 7.98981, 10.8427, 16.7796, 28.9146, 53.5163, 103.335", \
+            "8.79459, 10.402, 13.4772, 19.0637, 30.6193, 54.621, 103.696", \
+            "12.9419, 14.8671, 18.3503, 24.6631, 36.1445, 58.6726, 106.155", \
+            "16.9697, 19.175, 23.0976, 29.9644, 42.0725, 64.2528, 109.928", \
+            "20.9219, 23.3645, 27.6615, 35.0522, 47.7972, 70.5992, 114.84", \
+            "28.7365, 31.509, 36.4601, 44.783, 58.7419, 82.7203, 126.694", \
+            "36.4185, 39.4687, 44.8276, 53.9394, 69.0399, 94.485, 139.472" \
           );
         }
       }
@@ -332,60 +332,60 @@ library (kupole_R_tt) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.74064, 6.77066, 8.73098, 12.449, 19.6243, 33.6932, 61.741", \
-            "7.20592, 8.19364, 10.1291, 13.8728, 21.1128, 35.3008, 63.3492", \
-            "9.78391, 11.0775, 13.1822, 16.8853, 24.1512, 38.4103, 66.5763", \
-            "13.3378, 15.1904, 18.242, 22.9951, 30.4138, 44.7023, 72.9707", \
-            "18.3035, 20.9709, 25.3936, 32.2499, 42.3954, 57.4756, 85.8004", \
-            "22.1034, 25.3753, 30.8314, 39.3586, 51.9622, 70.0697, 98.6853", \
-            "25.3441, 29.0977, 35.3944, 45.3166, 60.0429, 81.1138, 111.6", \
-            "30.9015, 35.4225, 43.0715, 55.2534, 73.5387, 99.766, 136.678", \
-            "35.7258, 40.8761, 49.6163, 63.6161, 84.8431, 115.494, 158.499" \
+            "5.74064, 6.76876, 8.72861, 12.4471, 19.624, 33.7548, 61.8655", \
+            "7.20575, 8.19306, 10.1275, 13.8689, 21.1035, 35.2927, 63.445", \
+            "9.7838, 11.0778, 13.184, 16.8874, 24.1422, 38.3833, 66.5958", \
+            "13.3367, 15.1894, 18.2417, 22.9947, 30.4198, 44.6861, 72.9274", \
+            "18.3012, 20.9729, 25.3912, 32.2494, 42.3926, 57.492, 85.7875", \
+            "22.1073, 25.3738, 30.8329, 39.3555, 51.9568, 70.0665, 98.6913", \
+            "25.3471, 29.0953, 35.3951, 45.315, 60.0396, 81.1057, 111.605", \
+            "30.9012, 35.4245, 43.0717, 55.2502, 73.541, 99.7589, 136.667", \
+            "35.7258, 40.8793, 49.6206, 63.6147, 84.8372, 115.478, 158.494" \
           );
         }
         rise_transition (delay_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.75693, 7.67682, 11.5215, 19.2191, 34.6237, 65.4369, 127.082", \
-            "6.31277, 8.02839, 11.632, 19.2199, 34.6223, 65.4399, 127.088", \
-            "8.63096, 10.0504, 13.2134, 20.1163, 34.8385, 65.4413, 127.07", \
-            "12.9657, 14.8711, 17.9139, 23.9129, 37.341, 66.3382, 127.078", \
-            "18.9734, 21.7241, 26.2857, 33.508, 45.508, 71.9919, 129.545", \
-            "23.7558, 27.1737, 32.8178, 41.6384, 55.0697, 79.8579, 134.735", \
-            "27.8738, 31.8185, 38.4316, 48.6909, 64.1651, 88.7668, 141.393", \
-            "35.024, 39.9017, 48.0183, 60.7596, 79.778, 107.79, 157.423", \
-            "41.3537, 46.9567, 56.3213, 71.136, 93.2072, 125.428, 175.264" \
+            "5.75693, 7.67735, 11.522, 19.2198, 34.623, 65.4382, 127.072", \
+            "6.31451, 8.02191, 11.6383, 19.232, 34.6285, 65.4427, 127.073", \
+            "8.63229, 10.0547, 13.225, 20.1361, 34.8923, 65.4649, 127.075", \
+            "12.9547, 14.8734, 17.9157, 23.9479, 37.3928, 66.432, 127.087", \
+            "18.971, 21.7175, 26.2684, 33.5458, 45.571, 72.1333, 129.612", \
+            "23.7451, 27.164, 32.8164, 41.6843, 55.1411, 79.9916, 134.814", \
+            "27.8388, 31.8042, 38.4147, 48.7477, 64.1971, 88.8596, 141.746", \
+            "35.0115, 39.8782, 47.9746, 60.7811, 79.7954, 107.884, 157.694", \
+            "41.3537, 46.8879, 56.2952, 71.1485, 93.3247, 125.592, 175.689" \
           );
         }
         cell_fall (delay_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.17322, 6.00638, 7.59867, 10.6601, 16.6581, 28.5554, 52.2736", \
-            "6.50826, 7.33709, 8.93694, 12.0284, 18.0647, 29.9953, 53.752", \
-            "8.35608, 9.58875, 11.6356, 14.8514, 20.9167, 32.8847, 56.6784", \
-            "10.7628, 12.506, 15.3933, 19.908, 26.7041, 38.7024, 62.5303", \
-            "13.7212, 16.1891, 20.3, 26.737, 36.3505, 50.408, 74.2755", \
-            "15.6453, 18.6584, 23.6917, 31.618, 43.4745, 60.6652, 86.0604", \
-            "17.0454, 20.5082, 26.3168, 35.4772, 49.2367, 69.1628, 97.7649", \
-            "18.9466, 23.1535, 30.2275, 41.4499, 58.3725, 82.971, 118.002", \
-            "20.138, 24.9528, 33.0774, 45.9981, 65.5698, 94.1165, 134.748" \
+            "5.17322, 6.00631, 7.59818, 10.6576, 16.6575, 28.5655, 52.3226", \
+            "6.50844, 7.33709, 8.93733, 12.0281, 18.0528, 29.9887, 53.7613", \
+            "8.35705, 9.58954, 11.6357, 14.8507, 20.9095, 32.8647, 56.6572", \
+            "10.7648, 12.5068, 15.3931, 19.9066, 26.705, 38.6946, 62.4711", \
+            "13.7234, 16.1904, 20.3005, 26.7337, 36.349, 50.4058, 74.2653", \
+            "15.6482, 18.6612, 23.6964, 31.6131, 43.4654, 60.6507, 86.0482", \
+            "17.0468, 20.5105, 26.3142, 35.4749, 49.2239, 69.1531, 97.7567", \
+            "18.9497, 23.1613, 30.2296, 41.4421, 58.3617, 82.9658, 117.975", \
+            "20.138, 24.9558, 33.0871, 45.9983, 65.5668, 94.0914, 134.702" \
           );
         }
         fall_transition (delay_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.20987, 6.75668, 9.86855, 16.0953, 28.5535, 53.4796, 103.341", \
-            "5.96666, 7.31861, 10.1711, 16.1472, 28.5522, 53.4807, 103.336", \
-            "8.48862, 9.50753, 11.986, 17.4372, 29.1027, 53.4807, 103.336", \
-            "11.447, 13.2658, 16.5298, 21.5363, 32.1517, 55.1082, 103.511", \
-            "16.6295, 18.9419, 22.9685, 29.7028, 40.6747, 61.7151, 107.186", \
-            "21.1156, 23.9189, 28.6238, 36.3801, 49.0427, 70.063, 113.399", \
-            "25.1915, 28.3806, 33.7334, 42.4162, 56.3381, 78.9042, 120.912", \
-            "32.5116, 36.3517, 42.9232, 53.263, 69.451, 95.1652, 137.758", \
-            "39.1191, 43.6606, 51.1388, 62.9356, 81.2896, 109.66, 155.266" \
+            "5.20987, 6.75709, 9.87161, 16.0974, 28.5558, 53.4799, 103.336", \
+            "5.967, 7.31846, 10.1746, 16.1597, 28.5636, 53.4792, 103.339", \
+            "8.48351, 9.51128, 11.9877, 17.4452, 29.1231, 53.4952, 103.35", \
+            "11.431, 13.2643, 16.518, 21.5536, 32.2038, 55.2011, 103.578", \
+            "16.6118, 18.9431, 22.9739, 29.7417, 40.7371, 61.7457, 107.432", \
+            "21.0946, 23.8983, 28.6214, 36.3741, 49.1122, 70.205, 113.635", \
+            "25.1618, 28.3481, 33.7012, 42.4018, 56.3634, 79.0169, 121.076", \
+            "32.4743, 36.3909, 42.8931, 53.2944, 69.5535, 95.272, 138.034", \
+            "39.1191, 43.597, 51.1525, 63.0016, 81.3465, 109.863, 155.434" \
           );
         }
       }
@@ -396,30 +396,30 @@ library (kupole_R_tt) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.79149, 0.796743, 0.804013, 0.813384, 0.823016, 0.82991, 0.836989", \
-            "0.771932, 0.777419, 0.786209, 0.798834, 0.812559, 0.824589, 0.833901", \
-            "0.759149, 0.762776, 0.769767, 0.782357, 0.798814, 0.815055, 0.827773", \
-            "0.761525, 0.762262, 0.764716, 0.772163, 0.7858, 0.80298, 0.819452", \
-            "0.790449, 0.788009, 0.78476, 0.783195, 0.786918, 0.796851, 0.81169", \
-            "0.82844, 0.823968, 0.817038, 0.808675, 0.803598, 0.804195, 0.812379", \
-            "0.870059, 0.864057, 0.854321, 0.840733, 0.827707, 0.819375, 0.819173", \
-            "0.958731, 0.950435, 0.936417, 0.915083, 0.888235, 0.86341, 0.845084", \
-            "1.0516, 1.04151, 1.02403, 0.996601, 0.958849, 0.918745, 0.883253" \
+            "0.791365, 0.796652, 0.803954, 0.813286, 0.822883, 0.831153, 0.83783", \
+            "0.771695, 0.777289, 0.786124, 0.798862, 0.812561, 0.824297, 0.833299", \
+            "0.758973, 0.762611, 0.76963, 0.782317, 0.798942, 0.814868, 0.827353", \
+            "0.761307, 0.762055, 0.764536, 0.77206, 0.785853, 0.803276, 0.819356", \
+            "0.790164, 0.787729, 0.784493, 0.783015, 0.786939, 0.797063, 0.811895", \
+            "0.828105, 0.823633, 0.816683, 0.808401, 0.803546, 0.804382, 0.812503", \
+            "0.869677, 0.86367, 0.85395, 0.84043, 0.827479, 0.819555, 0.819221", \
+            "0.95829, 0.95, 0.936005, 0.914702, 0.887955, 0.863511, 0.845608", \
+            "1.05117, 1.04107, 1.02361, 0.996201, 0.958493, 0.918706, 0.883862" \
           );
         }
         fall_power (power_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0823111, -0.0768404, -0.0706897, -0.0650497, -0.0610498, -0.0585133, -0.0570606", \
-            "-0.0944688, -0.088551, -0.080667, -0.0725044, -0.0657551, -0.0612888, -0.0585835", \
-            "-0.104938, -0.100172, -0.0926834, -0.0830123, -0.0735107, -0.0660975, -0.0613926", \
-            "-0.109879, -0.107112, -0.102114, -0.0940602, -0.0836309, -0.0735456, -0.0660297", \
-            "-0.102839, -0.102429, -0.10098, -0.0974339, -0.0906353, -0.0811648, -0.0718726", \
-            "-0.085596, -0.0871534, -0.088751, -0.0893097, -0.08721, -0.08145, -0.0735723", \
-            "-0.0616775, -0.0652059, -0.0698575, -0.0745583, -0.0774175, -0.0764387, -0.071771", \
-            "0.000358709, -0.00720392, -0.0181755, -0.0316561, -0.045057, -0.0551339, -0.0597451", \
-            "0.0754986, 0.063952, 0.0465934, 0.0240045, -0.000705317, -0.0229568, -0.0389048" \
+            "-0.0823108, -0.07684, -0.0707302, -0.0649782, -0.0610477, -0.0586529, -0.0573229", \
+            "-0.0944665, -0.0885488, -0.0806483, -0.0723631, -0.0655724, -0.0611924, -0.0589827", \
+            "-0.104918, -0.100171, -0.0926741, -0.0829676, -0.0733256, -0.0658616, -0.0614092", \
+            "-0.10988, -0.107112, -0.102109, -0.0940305, -0.0835513, -0.0733753, -0.0656523", \
+            "-0.102845, -0.102412, -0.100981, -0.0974473, -0.0905706, -0.0809947, -0.0715628", \
+            "-0.0855968, -0.0871582, -0.0887579, -0.0892936, -0.0871498, -0.0813115, -0.0732753", \
+            "-0.0616792, -0.0652211, -0.0698573, -0.0745515, -0.0773413, -0.0763079, -0.0714988", \
+            "0.000358016, -0.00720749, -0.0181864, -0.031653, -0.0450303, -0.055004, -0.0594426", \
+            "0.0754989, 0.0639461, 0.0465793, 0.0239838, -0.000665633, -0.0228678, -0.0386157" \
           );
         }
       }
@@ -430,30 +430,30 @@ library (kupole_R_tt) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.569314, 0.586194, 0.608753, 0.631611, 0.648979, 0.660855, 0.667327", \
-            "0.547143, 0.559873, 0.580449, 0.60688, 0.631928, 0.649893, 0.66173", \
-            "0.535961, 0.542684, 0.555898, 0.57816, 0.606468, 0.632304, 0.650768", \
-            "0.541922, 0.543292, 0.547635, 0.55871, 0.579961, 0.607891, 0.633508", \
-            "0.574583, 0.571449, 0.567805, 0.565984, 0.570931, 0.587457, 0.612479", \
-            "0.614297, 0.60858, 0.600386, 0.590971, 0.584474, 0.587734, 0.604323", \
-            "0.656771, 0.64913, 0.637583, 0.622542, 0.607374, 0.599044, 0.604632", \
-            "0.745814, 0.735236, 0.718574, 0.695091, 0.666574, 0.639302, 0.623452", \
-            "0.837858, 0.824999, 0.804328, 0.774236, 0.735288, 0.692612, 0.657198" \
+            "0.569301, 0.586192, 0.608937, 0.631745, 0.648943, 0.659353, 0.664592", \
+            "0.547101, 0.559863, 0.580517, 0.607169, 0.632272, 0.650003, 0.660205", \
+            "0.535937, 0.542684, 0.555924, 0.578285, 0.606865, 0.632815, 0.650311", \
+            "0.541906, 0.543283, 0.547651, 0.558776, 0.580163, 0.608452, 0.633782", \
+            "0.574555, 0.571445, 0.567814, 0.566032, 0.571082, 0.587684, 0.612793", \
+            "0.614285, 0.608576, 0.600395, 0.591005, 0.58461, 0.58805, 0.604649", \
+            "0.656759, 0.649126, 0.637585, 0.622598, 0.607468, 0.599362, 0.605136", \
+            "0.745805, 0.735228, 0.718578, 0.695125, 0.666656, 0.639579, 0.62411", \
+            "0.837859, 0.824977, 0.804329, 0.774261, 0.73537, 0.692833, 0.657909" \
           );
         }
         fall_power (power_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.10554, -0.0949841, -0.0828077, -0.0720298, -0.0644399, -0.0597917, -0.0572323", \
-            "-0.123442, -0.113525, -0.0997339, -0.0848941, -0.0727146, -0.0646168, -0.05982", \
-            "-0.13489, -0.128347, -0.117107, -0.101504, -0.085333, -0.0726494, -0.064468", \
-            "-0.13228, -0.130334, -0.125344, -0.11512, -0.0998899, -0.0840238, -0.0717585", \
-            "-0.105078, -0.108109, -0.110999, -0.111257, -0.105612, -0.0937404, -0.0802491", \
-            "-0.0692783, -0.0756452, -0.0839469, -0.0920497, -0.0959679, -0.0922233, -0.0824698", \
-            "-0.0298045, -0.0388099, -0.051517, -0.0661011, -0.0785022, -0.0835387, -0.079883", \
-            "0.0547772, 0.0416422, 0.0218888, -0.00360043, -0.0306635, -0.0526864, -0.0640102", \
-            "0.143512, 0.127144, 0.101733, 0.0671544, 0.0272653, -0.010452, -0.0377763" \
+            "-0.10554, -0.0949841, -0.0827351, -0.0719266, -0.0644359, -0.059951, -0.0574962", \
+            "-0.123446, -0.113525, -0.0996952, -0.084748, -0.0724614, -0.0645085, -0.0599112", \
+            "-0.134922, -0.128356, -0.117088, -0.10142, -0.0851066, -0.0722481, -0.0642747", \
+            "-0.132317, -0.130342, -0.125334, -0.115071, -0.0997493, -0.0837098, -0.0711737", \
+            "-0.105094, -0.10812, -0.110996, -0.111224, -0.105548, -0.0935147, -0.0797566", \
+            "-0.0692935, -0.0756568, -0.0839469, -0.0920242, -0.0958872, -0.0920237, -0.0820027", \
+            "-0.02982, -0.0388231, -0.0514987, -0.0660854, -0.0784097, -0.0833537, -0.0794608", \
+            "0.0547686, 0.0416251, 0.0218822, -0.00358349, -0.0305989, -0.0525151, -0.0636118", \
+            "0.143512, 0.127133, 0.101722, 0.0671678, 0.0273279, -0.0102901, -0.0373668" \
           );
         }
       }
