@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design was reviewed twice before it was built. The first review found R1 to R10, each with a worked case; the second, by reading the plan and the specification, found S1 to S5. Faults found while building stand as B rows. Each row gives the failing case in short, the fix or the reason for none, and the test or run that covers it. Where the cover belongs to a part that is not built yet, the row names that part, and the part stands on ``signoff/pending``.
+The design was reviewed three times before it was built. The first review found R1 to R10, each with a worked case; the second, by reading the plan and the specification, found S1 to S5; the third, with small ngspice decks of its own, found T1 to T5. Faults found while building stand as B rows. Each row gives the failing case in short, the fix or the reason for none, and the test or run that covers it. Where the cover belongs to a part that is not built yet, the row names that part, and the part stands on ``signoff/pending``.
 
 First review
 ------------
@@ -103,6 +103,46 @@ Second review
      - high
      - no bound is widened: the manual states that a cell, arc or class that misses is left out and listed with its measured error, and no configuration sets signoff's ``wider`` key.
      - ``doc/manual.rst``, section Bounds; ``signoff/kupole.limits.toml``.
+
+Third review
+------------
+
+The second review's answer to S1 and the changes of the same revision were reviewed again by reading the plan and running small ngspice decks. T1, T3 and T4 concern the driver model, which is not built; their rows name the pending parts that must answer them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - The driver current forced at fixed output levels, interpolated between table slews at equal absolute time, misses delay by up to 6% and slew by up to 6.4% on INVx8 with a falling output (80 and 160 ps to 120 ps), and the driver gate ran only at table slews.
+     - high
+     - interpolate on a time axis scaled by the input ramp and linearly in 1/slew; refine the sweep's slew axis until slew midpoints hold the driver share; run the driver gate at off-grid slews.
+     - not built: ``kupole-spec:evaluate:forced-output-current``, ``kupole-spec:check:drive``.
+   * - T2
+     - One transient a point with a step limit from a transition interpolated in log load between the table's corners takes a step of 5.5 ps where 1.0 ps is due (INVx8, falling, 120 ps, 2.88 fF), and misses slew by 5.9% and delay by 1.6%.
+     - high
+     - interpolate the transition linearly in load, the stop time in log load; measure the policy against a quarter of its step on every table of the CI sample.
+     - ``tests/test_points.py`` (the corner estimate by hand off the corners in both axes, a transition just inside and just past its factor, the rerun and its failure); ``kupole char --step-check`` in CI prints each table's worst error against a quarter of the step; signoff's ``rebuilt`` check of the sample.
+   * - T3
+     - The forced-output sweep finds no operating point on BUFx4 at mid-rail output levels, and NAND2x1p5 loses its operating point with a side input tied straight to the supply node.
+     - high
+     - start the forced source at the cell's own output level and ramp it to its target before the input edge; each side input on its own source; run every level of every cell in a test.
+     - not built: ``kupole-spec:evaluate:forced-output-current``.
+   * - T4
+     - The forced-output sweep, 7290 runs a flavour, was left out of the CI time sum.
+     - medium
+     - count it in the sum, measure it in ``make bench``, use the fewest levels that hold the driver share, and run it in CI only for the cells of the drive check.
+     - not built: ``kupole-spec:evaluate:forced-output-current``.
+   * - T5
+     - The bench charged CharLib's policy with a process start per point, while CharLib runs ngspice in process and stops at its last measurement, so its ratio measured start-up.
+     - medium
+     - run both step policies through the same in-process ngspice, stopped at the same measured level; print the start-up cost as its own row.
+     - ``make bench`` (``kupole/bench.py``) and ``tests/test_bench.py``; the missed goal stands on ``signoff/pending`` as ``kupole-spec:check:bench-ratio``.
 
 Found while building
 --------------------

@@ -15,7 +15,7 @@ Arcs. The function of each cell comes from the platform's Verilog model (gate pr
 
 Deck. ``decks/arc.sp`` holds the kit's cell subcircuit (from ``asap7sc7p5t_28_FLAVOUR.sp``, devices renamed to start with N and without W, as the OSDI build of BSIM-CMG needs), the corner's model file, a straight input ramp whose 0-100% time is the table slew over the header's slew share (slew / 0.8 with 10/90 thresholds and a derate of 1), side inputs tied to the rails, and the load capacitor. Temperature and supply are the shipped header's nominal values.
 
-Two transients a point. A coarse run of 200 steps finds when the output reaches 0.999 of its swing (doubling its stop time up to eight times, then failing). The measured run limits its step to a twentieth of the output's 10-90% time and stops a quarter of the settling time after that crossing, or at the end of the input ramp if that is later.
+One transient a point. For each table, coarse runs of 200 steps at its four corners find the output's 10-90% transition and the time from the input's middle until the output reaches 0.999 of its swing (doubling the stop time up to eight times, then failing). Each point then gets one measured transient: its step limit is a twentieth of the transition interpolated linearly in slew and in load from the corners (design review T2), and at most a tenth of the input ramp, through which the supply and input currents flow; its stop time is a quarter beyond the settling time interpolated linearly in slew and in the logarithm of load. A run that stops before the output reaches 0.999 and a quarter of its settling time beyond is run once more with its stop doubled, and is an error after that; a corner transition more than 1.5 times a point's measured one is an error, since its step was too coarse. The energies and the input charge are integrated up to that quarter beyond the output's 0.999 crossing, whatever the run's length, since some cells draw a slow tail of current long after their output has settled (NAND2x1p5 with A rising: 0.01 fJ a nanosecond). ``kupole char`` prints each cell's transients a table point, the corner runs and reruns counted; with ``--step-check`` (CI's ``make sample``) it also runs every table at a quarter of the step and prints the policy's worst delay and slew error. In the run at commit f227d6c (six workers) the CI sample took 1.056 (INVx8) and 1.071 (NAND2x1p5) transients a point, against two before, and the policy was within 0.10% of delay and 0.43% of slew of the finer runs on all six tables.
 
 Measurements. From the measured run: delay from the input's 50% crossing to the output's, slew between the header's thresholds times its derate, the crossing times of the ECSM fractions 0.02 to 0.999 (cached, for the ECSM part), the supply energy, and the charge drawn through the switching input. The internal energy of a table point is the supply energy less the leakage of the state before and after the input's 50% crossing, and less C V² of the load on a rising output. Pin capacitance (rise and fall) is the median of charge over swing over the table points of the pin's own arcs; ``capacitance`` is the larger of the two. Leakage is the supply power at the operating point of each input state; the leakage deck loads the output with 1 fF, without which the operating point of NAND2x1p5 with A low and B high is not found.
 
@@ -890,7 +890,7 @@ Results
 
 ``.ci/run`` in a clean clone at commit 4cb8668, with an empty HOME and pinned to two cores, ended green in 521 s: 288 tests passed; ``signoff run signoff/ci.toml`` gave SIGNOFF PASS with the planted faults ``sink_load_unit``, ``sink_load_unit_nets``, ``stehfest_sign`` and ``dropped_cluster`` caught (its faults check took 233 s); ``kupole check read`` read 28 of the 40 nets whole with no warning, the 12 RLC nets being the listed misses of the section Reading by OpenSTA; and ``kupole check nets`` passed 165 items in 89 s, with 35 listed misses: the 12 Gaver-Stehfest items of the ringing book nets, and the 12 sinks and 11 admittances of the section Reduced models that no order up to 8 meets.
 
-``make bench`` in the run at df57295 measured 5.13 table points per CPU second in process against 3.31 with a fresh ``ngspice -b`` per point on the 7 x 7 kit grid of INVx8_ASAP7_75t_R, a ratio of 1.55 against a goal of 3; the miss stands on the pending list.
+``make bench`` runs one table of INVx8_ASAP7_75t_R and of AOI22xp5_ASAP7_75t_R at the kit grid (7 x 7) through one in-process ngspice, with two step policies: ours (the corner runs charged to it) and CharLib's documented one (step slew/8, ``trtol=1``, an end time of 1000 slews cut at its last measurement), both stopped when the output reaches 0.999 of its swing, and both held against a run at a quarter of the smaller step. A fresh ``ngspice -b`` per point with our policy is its own row. In the run at commit f227d6c (one core): ours took 0.087 and 0.076 CPU seconds a point on INVx8 and AOI22xp5, CharLib's policy 0.063 and 0.054, and a fresh process a point 0.20 and 0.11. Ours was within 0.091% and 0.047% of delay and 0.23% and 0.30% of slew; CharLib's missed by 0.34% and 6.4% of delay and 2.5% and 39% of slew. The goal, three times fewer CPU seconds a point than CharLib's policy at an equal or smaller worst error, is missed: CharLib's policy costs 0.73 and 0.71 times ours, at up to a hundred times our error. The miss stands on the pending list.
 
 Parts not built yet
 -------------------
