@@ -17,7 +17,7 @@ import time
 
 from kupole.char import arcs, decks
 from kupole.char.decks import FEMTO, PICO
-from kupole.char.points import STOP_DOUBLINGS, corner_estimate, corner_point
+from kupole.char.points import STOP_DOUBLINGS, corner_point, step_plan
 from kupole.kit import Kit
 from kupole.measure import MeasureError, crossing, level, transition
 from kupole.spice import BUILD, NgSpice
@@ -81,14 +81,6 @@ def run_point(spice, point, context, step, stop, trtol=None, until=False):
         spice.command("destroy all")
 
 
-def our_step(point, context, corners):
-    estimate, settle = corner_estimate(corners, point["slew"], point["cload"])
-    ramp = point["slew"] / context["ramp_share"]
-    step = min(estimate / context["steps_per_transition"], ramp / context["steps_per_input"])
-    middle = context["start"] + ramp / 2
-    return step, max(context["start"] + ramp, middle + 1.25 * settle) + 2 * step
-
-
 def bench_cell(spice, cell, kit, folder):
     """Figures of both policies and the fresh-process row on the first table of `cell`, in `spice`.
 
@@ -114,11 +106,13 @@ def bench_cell(spice, cell, kit, folder):
         spice.command("destroy all")
     corners = decks.corners(corner_list, corner_results)
     cpu = {"ours": time.process_time() - begun}
-    steps = {"ours": [our_step(point, context, corners)[0] for point in points],
+    measured = {**context, "corners": corners}
+    plans = [step_plan(point, measured)[1:] for point in points]
+    steps = {"ours": [step for step, _ in plans],
              "charlib": [point["slew"] / CHARLIB_STEPS_PER_SLEW for point in points]}
     reference, ends = [], []
     for point, ours, theirs in zip(points, steps["ours"], steps["charlib"]):
-        stop = our_step(point, context, corners)[1]
+        stop = step_plan(point, measured)[2]
         for _ in range(STOP_DOUBLINGS):
             try:
                 edges, end = run_point(spice, point, context, REFERENCE_STEP * min(ours, theirs), stop, until=True)
@@ -145,7 +139,6 @@ def bench_cell(spice, cell, kit, folder):
             "worst_slew": max(abs(run["slew"] - ref["slew"]) / ref["slew"]
                               for run, ref in zip(found[policy], reference)),
         }
-    plans = [our_step(point, context, corners) for point in points]
     figures["fresh_cpu_per_point"] = fresh_processes(sweep.deck, points, plans, folder / cell, kit)
     return figures
 

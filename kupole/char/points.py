@@ -71,6 +71,18 @@ def _bilinear(values, across, along):
     return (1 - across) * ((1 - along) * a + along * b) + across * ((1 - along) * c + along * d)
 
 
+def step_plan(point, context):
+    """(the corners' transition, the step limit, the stop time) of a point: the step a twentieth of
+    that transition and at most a tenth of the input ramp, the stop a quarter beyond the corners'
+    settling time."""
+    estimate, settle = corner_estimate(context["corners"], point["slew"], point["cload"])
+    ramp = point["slew"] / context["ramp_share"]
+    step = min(estimate / context["steps_per_transition"], ramp / context["steps_per_input"])
+    step *= context.get("step_scale", 1.0)
+    middle = context["start"] + ramp / 2
+    return estimate, step, max(context["start"] + ramp, middle + 1.25 * settle) + 2 * step
+
+
 def arc_point(spice, point, context):
     """Delay, slew, ECSM crossings, internal energy and input charge of one transient.
 
@@ -84,14 +96,9 @@ def arc_point(spice, point, context):
     """
     vdd = context["vdd"]
     start = context["start"]
-    input_end = start + point["slew"] / context["ramp_share"]
     input_middle = start + 0.5 * point["slew"] / context["ramp_share"]
     last = context["ecsm_fractions"][-1]
-    estimate, settle = corner_estimate(context["corners"], point["slew"], point["cload"])
-    ramp = point["slew"] / context["ramp_share"]
-    step = min(estimate / context["steps_per_transition"], ramp / context["steps_per_input"])
-    step *= context.get("step_scale", 1.0)
-    stop = max(input_end, input_middle + 1.25 * settle) + 2 * step
+    estimate, step, stop = step_plan(point, context)
     for runs in range(1, RERUNS + 2):
         waves = _run(spice, f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", _names(context), context["name"])
         try:
