@@ -84,13 +84,13 @@ def reduce(model, timing, order, rule="dominant", markov=None):
         powers = np.arange(min(count, len(markov))) + 1.0
         scaled_markov = np.asarray(markov[:count], dtype=float) / scale ** powers
     found = numerator(denominator, scaled_timing, scaled_markov)
-    residues = scale * _residues(found, scaled)
+    residues = scale * residues_of(found, scaled)
     return Reduced(poles, residues, rule, "timing" if markov is None else "markov", found, denominator, scale)
 
 
-def _residues(numerator, poles):
-    """Residues of N(s) / prod(s - q) at each simple pole q."""
-    values = np.polyval(numerator[::-1], poles)
+def residues_of(numerator, poles):
+    """Residues of N(s) / prod(s - q) at each simple pole q; N's coefficients from the lowest power."""
+    values = np.polyval(np.asarray(numerator, dtype=float)[::-1], poles)
     gaps = poles[:, None] - poles[None, :]
     np.fill_diagonal(gaps, 1.0)
     products = np.prod(gaps, axis=1)

@@ -29,10 +29,7 @@ def example():
     with open(EXAMPLE, "rb") as handle:
         book = tomllib.load(handle)
     poles = np.array(book["poles"], dtype=complex)
-    numerator = np.array(book["numerator"], dtype=float)
-    gaps = poles[:, None] - poles[None, :]
-    np.fill_diagonal(gaps, 1.0)
-    exact = PoleResidue(poles, np.polyval(numerator[::-1], poles) / np.prod(gaps, axis=1))
+    exact = PoleResidue(poles, pade.residues_of(book["numerator"], poles))
     timing = moments.series(book["numerator"], book["denominator"], 4)
     markov = moments.markov(exact, 3)
     order = book["reduced"]["order"]
