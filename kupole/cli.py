@@ -11,7 +11,7 @@ from kupole.char.characterise import CharacterisationError
 from kupole.kit import KitError
 from kupole.nets.net import NetError
 from kupole.pending import PendingError
-from kupole.spice import BUILD, ROOT, SpiceError
+from kupole.spice import BUILD, ROOT, SpiceError, write_whole
 from kupole.sta import ReadError
 
 
@@ -146,9 +146,7 @@ def characterise(args):
     summary["libraries"] = written
     summary["seconds"] = round(time.time() - started, 1)
     (BUILD / "lib").mkdir(parents=True, exist_ok=True)
-    temporary = BUILD / "lib" / "summary.json.tmp"
-    temporary.write_text(json.dumps(summary, indent=1))
-    temporary.replace(BUILD / "lib" / "summary.json")
+    write_whole(BUILD / "lib" / "summary.json", json.dumps(summary, indent=1))
     for path in written:
         print(f"wrote {path}")
     if len(models) < len(cells):

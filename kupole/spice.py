@@ -260,6 +260,17 @@ def cache_key(sweep, point, model_digests, version):
     return hashlib.sha256(text.encode()).hexdigest()
 
 
+def write_whole(path, text):
+    """Write `text` under a temporary name and rename it, so a reader never sees half a file."""
+    path = Path(path)
+    temporary = path.with_name(path.name + ".tmp")
+    try:
+        temporary.write_text(text)
+        temporary.replace(path)
+    finally:
+        temporary.unlink(missing_ok=True)
+
+
 class Cache:
     def __init__(self, folder=None):
         self.folder = Path(folder or BUILD / "cache")
@@ -282,12 +293,7 @@ class Cache:
     def put(self, key, value):
         path = self.path(key)
         path.parent.mkdir(parents=True, exist_ok=True)
-        temporary = path.with_suffix(".tmp")
-        try:
-            temporary.write_text(json.dumps(value))
-            temporary.replace(path)
-        finally:
-            temporary.unlink(missing_ok=True)
+        write_whole(path, json.dumps(value))
 
 
 _worker = {}

@@ -8,7 +8,7 @@ import numpy as np
 
 from kupole.char import arcs, decks
 from kupole.char.decks import FEMTO, PICO
-from kupole.spice import ROOT
+from kupole.spice import ROOT, write_whole
 
 INDEX_FILE = ROOT / "tests" / "cases" / "index.toml"
 AXIS_LIMIT = 13
@@ -337,6 +337,4 @@ def write_index(index, path=INDEX_FILE):
         lines += [f"[{cell}]",
                   "slew_ps = [" + ", ".join(f"{value:g}" for value in slews) + "]",
                   "load_ff = [" + ", ".join(f"{value:g}" for value in loads) + "]", ""]
-    temporary = path.with_name(path.name + ".tmp")
-    temporary.write_text("\n".join(lines))
-    temporary.replace(path)
+    write_whole(path, "\n".join(lines))

@@ -52,9 +52,9 @@ def side_sources(side, vdd):
 
 
 def arc_sweep(kit, cell, function, header, table, points, corners=None, step_scale=1.0):
-    """One deck per table; each point is {'slew': s, 'cload': F} in SI. With `corners` (the coarse
-    results at the table's corners, see corner_sweep) it measures each point in one transient, with
-    its step limit times `step_scale`; without, it runs the coarse pass at each point."""
+    """One deck per table; each point is {'slew': s, 'cload': F} in SI. Without `corners` it runs
+    the coarse corner runs (corner_point) at each point; with them (from `corners` below) it measures
+    each point in one transient, its step limit times `step_scale`."""
     vdd = header.vdd
     fractions = header.fractions()
     rising_in = table.input_edge == "rise"

@@ -5,6 +5,7 @@ import re
 import numpy as np
 
 from kupole.char.decks import FEMTO, PICO
+from kupole.spice import write_whole
 
 UNIT_SCALE = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15,
               "v": 1.0, "mv": 1e-3, "a": 1.0, "ma": 1e-3, "ua": 1e-6, "w": 1.0, "mw": 1e-3,
@@ -187,8 +188,6 @@ def write(path, name, models, generator):
         lines += cell_lines(model, units)
     lines.append("}")
     path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.name + ".tmp")
-    temporary.write_text("\n".join(lines) + "\n")
-    temporary.replace(path)
+    write_whole(path, "\n".join(lines) + "\n")
     return path
 

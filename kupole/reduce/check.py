@@ -10,6 +10,7 @@ from kupole.measure import MeasureError
 from kupole.nets import cases
 from kupole.reduce import admittance, moments, pade
 from kupole.reduce.moments import ReductionError
+from kupole.spice import write_whole
 from kupole.tline import mna
 from kupole.tline.response import compare, measure_function
 from kupole.tline.tree import Tree
@@ -163,9 +164,7 @@ def write_orders(reduced, path=ORDERS):
         for model, choice in chosen.items():
             order = choice["dominant"].order
             lines.append(f"{net},{model},{NONE if order is None else order}")
-    temporary = path.with_name(path.name + ".tmp")
-    temporary.write_text("\n".join(lines) + "\n")
-    temporary.replace(path)
+    write_whole(path, "\n".join(lines) + "\n")
 
 
 def judge_net(name, chosen, committed, path=ORDERS):
