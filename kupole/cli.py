@@ -11,6 +11,7 @@ from kupole.char.characterise import CharacterisationError
 from kupole.kit import KitError
 from kupole.nets.net import NetError
 from kupole.pending import PendingError
+from kupole.report import ReportError
 from kupole.spice import BUILD, ROOT, SpiceError, write_whole
 from kupole.sta import ReadError
 
@@ -70,6 +71,7 @@ def characterise(args):
     from kupole.char import characterise as char
     from kupole.char import liberty
     from kupole.kit import Kit
+    from kupole.report import commit
     from kupole.spice import Pool, PoolBroken
 
     config = read_config(args.config)
@@ -92,7 +94,7 @@ def characterise(args):
     for flavour in flavours:
         library_path("tt", flavour).unlink(missing_ok=True)
     (BUILD / "lib" / "summary.json").unlink(missing_ok=True)
-    summary = {"cells": {}, "command": "kupole " + " ".join(sys.argv[1:])}
+    summary = {"cells": {}, "command": "kupole " + " ".join(sys.argv[1:]), "commit": commit()}
     started = time.time()
     with Pool([kit.osdi], [kit.models]) as pool:
         characteriser = char.Characteriser(pool, kit)
@@ -285,7 +287,7 @@ def main(argv=None):
     try:
         return args.run(args)
     except (SpiceError, KitError, NetError, ReadError, PendingError, ConfigError,
-            CharacterisationError) as error:
+            CharacterisationError, ReportError) as error:
         print(f"kupole: {error}", file=sys.stderr)
         return 2
     except KeyboardInterrupt:

@@ -59,3 +59,17 @@ def test_leakage_state_that_contradicts_the_function_fails(kit, pool):
     sweep.context["outputs"] = [(state, not value) for state, value in sweep.context["outputs"]]
     with pytest.raises(SpiceError, match="where the function gives"):
         pool.run([sweep])
+
+
+def test_aoi22_a1_fall_with_b1_low_and_b2_high_is_measured(kit, pool):
+    """The point that stopped on 'Timestep too small' at the node between A1 and A2, in the coarse
+    run at 20 ps and 11.52 fF: it is measured, and lies near its two other side states."""
+    cell = "AOI22xp5_ASAP7_75t_R"
+    function = kit.function(cell)
+    tables = [table for table in arcs.tables(function) if table.pin == "A1" and table.output_edge == "fall"]
+    assert [table.name for table in tables] == ["A1-A21B10B20-fall", "A1-A21B10B21-fall", "A1-A21B11B20-fall"]
+    point = {"slew": 20 * PICO, "cload": 11.52 * FEMTO}
+    sweeps, _ = arc_sweeps(pool, kit, cell, function, kit.header(cell), tables, [point])
+    delays = [results[0]["delay"] for results in pool.run(sweeps)]
+    assert delays[1] == pytest.approx(np.mean(delays), rel=0.02)
+    assert 40 * PICO < delays[1] < 160 * PICO

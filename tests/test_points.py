@@ -124,3 +124,14 @@ def test_corner_estimate_by_hand_off_the_corners_in_both_axes(slew, load):
 def test_corner_estimate_outside_the_corners_fails(slew, load):
     with pytest.raises(MeasureError, match="outside the corners"):
         corner_estimate(CORNERS, slew, load)
+
+
+@pytest.mark.parametrize("cload, share", [(50e-15, "ramp"), (1e-15, "stop")])
+def test_coarse_step_is_held_to_a_tenth_of_the_input_ramp(cload, share):
+    spice = falling()
+    corner_point(spice, {"slew": 20e-12, "cload": cload}, CONTEXT)
+    _, step, stop, _, limit = spice.analyses[0].split()
+    # a tenth of the 25 ps ramp against a two-hundredth of the first stop, 585 ps or 95 ps
+    expected = 2.5e-12 if share == "ramp" else float(stop) / 200
+    assert float(step) == float(limit) == pytest.approx(expected, rel=1e-4)
+    assert float(step) <= 2.5e-12 * (1 + 1e-4)

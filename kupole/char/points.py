@@ -29,14 +29,19 @@ def _edge(waves, context, fraction):
 
 def corner_point(spice, point, context):
     """Coarse runs at a table corner: the output's 10-90% transition and the time from the input's
-    middle until the output reaches the last ECSM fraction. The stop time doubles until it does."""
+    middle until the output reaches the last ECSM fraction. The stop time doubles until it does.
+
+    The step is also held to the measured runs' share of the input ramp: on the ramp an internal
+    stack node can swing most of the supply within a quarter of it (AOI22xp5's node between A1 and
+    A2), and a step across that swing ends in 'Timestep too small'."""
     start = context["start"]
-    input_end = start + point["slew"] / context["ramp_share"]
-    input_middle = start + 0.5 * point["slew"] / context["ramp_share"]
+    ramp = point["slew"] / context["ramp_share"]
+    input_end = start + ramp
+    input_middle = start + 0.5 * ramp
     last = context["ecsm_fractions"][-1]
     stop = input_end + context["settle_guess"] + context["resistance_guess"] * point["cload"]
     for runs in range(1, STOP_DOUBLINGS + 1):
-        step = stop / COARSE_STEPS
+        step = min(stop / COARSE_STEPS, ramp / context["steps_per_input"])
         waves = _run(spice, f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", _names(context), context["name"])
         try:
             settled = _edge(waves, context, last)
