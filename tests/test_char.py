@@ -1,10 +1,13 @@
+import re
+import subprocess
+
 import numpy as np
 import pytest
 
 from kupole.char import arcs, decks
 from kupole.char.characterise import arc_sweeps, internal_energy
 from kupole.char.decks import FEMTO, PICO
-from kupole.spice import SpiceError
+from kupole.spice import WORKER_COMMANDS, SpiceError
 
 CELL = "INVx8_ASAP7_75t_R"
 
@@ -73,3 +76,25 @@ def test_aoi22_a1_fall_with_b1_low_and_b2_high_is_measured(kit, pool):
     delays = [results[0]["delay"] for results in pool.run(sweeps)]
     assert delays[1] == pytest.approx(np.mean(delays), rel=0.02)
     assert 40 * PICO < delays[1] < 160 * PICO
+
+
+def test_nand2_run_from_the_workers_operating_point_steps_on(kit, tmp_path):
+    """NAND2x1p5 A rising with B high at 40 ps and 2.88 fF, at the step and stop the corners gave:
+    started from a gmin-stepped operating point, the transient stalled on steps near 1e-17 s before
+    the input moved and took 185186 time points. Run with the workers' own commands, it ends."""
+    cell = "NAND2x1p5_ASAP7_75t_R"
+    function = kit.function(cell)
+    table = next(table for table in arcs.tables(function) if table.name == "A-B1-fall")
+    deck = decks.arc_sweep(kit, cell, function, kit.header(cell), table,
+                           [{"slew": 40 * PICO, "cload": 2.88 * FEMTO}]).deck
+    control = [".control", f"pre_osdi {kit.osdi}", *WORKER_COMMANDS, "stop after 5000",
+               "tran 9.83125e-13 1.03287e-10 0 9.83125e-13",
+               "print length(time) time[length(time)-1]", ".endc", ".end"]
+    path = tmp_path / "nand2.cir"
+    path.write_text(deck.replace("\n.end\n", "\n" + "\n".join(control) + "\n"))
+    found = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=300)
+    points = re.search(r"length\(time\) = (\S+)", found.stdout)
+    last = re.search(r"time\[length\(time\)-1\] = (\S+)", found.stdout)
+    assert points and last, found.stdout[-2000:] + found.stderr[-2000:]
+    assert float(last.group(1)) == pytest.approx(1.03287e-10, rel=1e-6)
+    assert float(points.group(1)) < 1000

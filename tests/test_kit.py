@@ -1,3 +1,4 @@
+import gzip
 import itertools
 import re
 
@@ -73,3 +74,32 @@ def test_unit():
     assert unit("1fF") == pytest.approx(1e-15)
     with pytest.raises(ValueError):
         unit("1parsec")
+
+
+def test_l_cell_header_is_read_from_the_lvt_liberty(tmp_path):
+    """A copy of the platform whose LVT library alone states 0.71 V: the L cell takes it, the R
+    cell keeps the RVT file's 0.7 V."""
+    kit = Kit()
+    shipped = kit.platform / "lib" / "NLDM"
+    folder = tmp_path / "lib" / "NLDM"
+    folder.mkdir(parents=True)
+    rvt = next(shipped.glob("asap7sc7p5t_INVBUF_RVT_TT_nldm_*.lib.gz"))
+    lvt = next(shipped.glob("asap7sc7p5t_INVBUF_LVT_TT_nldm_*.lib.gz"))
+    (folder / rvt.name).symlink_to(rvt)
+    text = gzip.decompress(lvt.read_bytes()).decode()
+    text, count = re.subn(r"nom_voltage : 0\.7;", "nom_voltage : 0.71;", text)
+    assert count == 1
+    (folder / lvt.name).write_bytes(gzip.compress(text.encode()))
+    kit.platform = tmp_path
+    low = kit.header("INVx8_ASAP7_75t_L")
+    regular = kit.header("INVx8_ASAP7_75t_R")
+    assert low.source.endswith(lvt.name) and regular.source.endswith(rvt.name)
+    assert low.vdd == pytest.approx(0.71)
+    assert regular.vdd == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("flavour, device", [("R", "rvt"), ("L", "lvt"), ("SL", "slvt")])
+def test_netlist_of_each_flavour_from_its_own_spice_file(flavour, device):
+    netlist = Kit().netlist(f"AOI22xp5_ASAP7_75t_{flavour}")
+    models = set(re.findall(r"\b[np]mos_(\w+)", netlist))
+    assert models == {device}
