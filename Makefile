@@ -24,7 +24,7 @@ sample: $(KUPOLE)
 library: $(KUPOLE)
 	-$(KUPOLE) char --config signoff/kupole.toml --refine
 	signoff run signoff/kupole.toml
-	$(KUPOLE) report --signoff build/signoff/kupole/report.json --output reports/library.md
+	$(KUPOLE) report --signoff build/signoff/kupole/report.json --output reports/library.md --figures build/reports
 
 unit: $(KUPOLE)
 	$(BIN)/python -m pytest -q

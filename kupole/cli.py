@@ -162,7 +162,8 @@ def _jsonable(value):
 
 def report(args):
     from kupole.report import write_report
-    print(write_report(Path(args.signoff), Path(args.output) if args.output else None))
+    print(write_report(Path(args.signoff), Path(args.output) if args.output else None,
+                       Path(args.figures) if args.figures else None))
     return 0
 
 
@@ -256,9 +257,11 @@ def main(argv=None):
     char.add_argument("--step-check", action="store_true",
                       help="also measure every table at a quarter of its step and print the policy's error")
     char.set_defaults(run=characterise)
-    rep = commands.add_parser("report", help="short report of the last characterisation and signoff run")
+    rep = commands.add_parser("report", help="error histograms per cell and flavour of the last "
+                                             "characterisation and its signoff run")
     rep.add_argument("--signoff", default="build/signoff/ci/report.json")
-    rep.add_argument("--output")
+    rep.add_argument("--output", help="also write the report here")
+    rep.add_argument("--figures", help="also draw each cell's histograms as a PNG in this folder")
     rep.set_defaults(run=report)
     net = commands.add_parser("nets", help="write every net of tests/cases/nets.toml as SPICE and SPEF")
     net.add_argument("--check", action="store_true",

@@ -1,10 +1,22 @@
-"""Short report of a characterisation and the signoff run that judged it."""
+"""The library report: per cell and flavour, the arc errors against ngspice and against the kit's
+tables as text histograms, the index size, the run time and the worst flavour of each cell."""
 
+import csv
 import json
+import math
+import re
+import statistics
 import subprocess
 from pathlib import Path
 
 from kupole.spice import BUILD, ROOT
+
+FLAVOURS = ("R", "L", "SL")
+CELL_ORDER = ("INVx8", "BUFx4", "NAND2x1p5", "AOI22xp5", "XOR2xp5", "MAJIxp5")
+ARC_EDGES = (-5.0, -2.0, -1.0, -0.5, 0.0, 0.5, 1.0, 2.0, 5.0)
+KIT_EDGES = (-25.0, -10.0, -5.0, -2.0, 0.0, 2.0, 5.0, 10.0, 25.0)
+BAR = 40
+KIT_COLUMNS = ("cell", "arc", "table", "index", "own_ps", "kit_ps")
 
 
 class ReportError(RuntimeError):
@@ -22,59 +34,240 @@ def commit():
     return found.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
-def arc_errors(report):
-    """Worst delay and slew error per cell, from the items that signoff re-simulated."""
-    checks = report.get("checks")
-    if not isinstance(checks, dict) or "arcs" not in checks:
+def split_cell(cell):
+    found = re.fullmatch(r"(\w+?)_ASAP7_75t_(R|L|SL)", cell)
+    if not found:
+        raise ReportError(f"{cell} is not an ASAP7 7.5-track cell name")
+    return found.group(1), found.group(2)
+
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ReportError(f"{where}: {value!r} is not a finite number")
+    return float(value)
+
+
+def arc_items(report):
+    """{cell: [(kind, item name, signed error in %)]} of the arcs items that carry a table value.
+
+    An item's error is the table's against the ngspice value that it lies furthest from (one value
+    for each side state that signoff simulated)."""
+    checks = report.get("checks") if isinstance(report, dict) else None
+    if not isinstance(checks, dict) or not isinstance(checks.get("arcs"), dict):
         raise ReportError("the signoff report has no arcs check")
-    worst = {}
-    for item in checks["arcs"]["items"]:
+    items = checks["arcs"].get("items")
+    if not isinstance(items, list):
+        raise ReportError("the signoff report's arcs check has no list of items")
+    found = {}
+    for item in items:
+        if not isinstance(item, dict) or not isinstance(item.get("name"), str):
+            raise ReportError(f"arcs item {item!r} has no name")
+        name = item["name"]
         if "table_ps" not in item:
             continue
-        if not item.get("ngspice_ps"):
-            raise ReportError(f"item {item['name']} has a table value but no ngspice value")
-        cell, _, kind, *_ = item["name"].split("/")
-        table = float(item["table_ps"])
-        error = max(abs(table - float(value)) for value in item["ngspice_ps"])
-        reference = min(abs(float(value)) for value in item["ngspice_ps"])
-        share = error / reference if reference else float("inf")
-        entry = worst.setdefault(cell, {}).setdefault(kind, (0.0, 0.0, ""))
-        if share > entry[0]:
-            worst[cell][kind] = (share, error, item["name"])
-    return worst
+        table = _number(item["table_ps"], f"arcs item {name}, table_ps")
+        values = item.get("ngspice_ps")
+        if not isinstance(values, list) or not values:
+            raise ReportError(f"arcs item {name} has a table value but no ngspice value")
+        values = [_number(value, f"arcs item {name}, ngspice_ps") for value in values]
+        parts = name.split("/")
+        if len(parts) < 5 or parts[2] not in ("delay", "slew"):
+            raise ReportError(f"arcs item {name} is not CELL/CORNER/delay|slew/ARC/EDGE")
+        reference = max(values, key=lambda value: abs(table - value))
+        if reference == 0:
+            raise ReportError(f"arcs item {name}: ngspice gives 0 ps")
+        found.setdefault(parts[0], []).append((parts[2], name, 100 * (table - reference) / reference))
+    return found
 
 
-def write_report(signoff_report, output=None):
+def kit_errors(path):
+    """{cell: [signed error in %]} of own delay and slew entries against the kit's, from signoff's
+    models/reference.CORNER.csv."""
+    path = Path(path)
+    if not path.exists():
+        raise ReportError(f"missing {path}: signoff's reference check wrote no comparison")
+    found = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = [column for column in KIT_COLUMNS if column not in (reader.fieldnames or [])]
+        if missing:
+            raise ReportError(f"{path}: no column {', '.join(missing)}")
+        for number, row in enumerate(reader, 2):
+            try:
+                own, kit = float(row["own_ps"]), float(row["kit_ps"])
+            except (TypeError, ValueError) as error:
+                raise ReportError(f"{path}:{number}: {error}") from error
+            if not (math.isfinite(own) and math.isfinite(kit)) or kit == 0:
+                raise ReportError(f"{path}:{number}: own {row['own_ps']} and kit {row['kit_ps']} ps")
+            found.setdefault(row["cell"], []).append(100 * (own - kit) / kit)
+    if not found:
+        raise ReportError(f"{path} holds no entry")
+    return found
+
+
+def histogram(values, edges):
+    """Counts below the first edge, between each pair of edges, and from the last edge up."""
+    counts = [0] * (len(edges) + 1)
+    for value in values:
+        counts[sum(value >= edge for edge in edges)] += 1
+    return counts
+
+
+def bin_labels(edges):
+    def signed(value):
+        return f"{value:+g}" if value else "0"
+
+    labels = [f"< {signed(edges[0])}%"]
+    labels += [f"{signed(low)} to {signed(high)}%" for low, high in zip(edges, edges[1:])]
+    labels.append(f">= {signed(edges[-1])}%")
+    return labels
+
+
+def text_histogram(title, values, edges):
+    counts = histogram(values, edges)
+    scale = BAR / max(max(counts), 1)
+    labels = bin_labels(edges)
+    width = max(len(label) for label in labels)
+    lines = [f"{title} ({len(values)})"]
+    for label, count in zip(labels, counts):
+        lines.append(f"  {label:>{width}} | {'#' * math.ceil(count * scale):<{BAR}} {count}")
+    return lines
+
+
+def worst(values):
+    """The error of greatest magnitude, with its sign."""
+    if not values:
+        raise ReportError("no error to take the worst of")
+    return max(values, key=abs)
+
+
+def worst_flavour(errors):
+    """The flavour whose worst error is greatest in magnitude, of {flavour: [errors]}; a tie goes to
+    the first flavour in R, L, SL order."""
+    measured = {flavour: abs(worst(values)) for flavour, values in errors.items() if values}
+    if not measured:
+        raise ReportError("no flavour has an error to compare")
+    order = [flavour for flavour in FLAVOURS if flavour in measured]
+    return max(order, key=lambda flavour: measured[flavour])
+
+
+def read_summary(path):
+    if not Path(path).exists():
+        raise ReportError(f"missing {path}: run kupole char first")
+    try:
+        summary = json.loads(Path(path).read_text())
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path}: {error}") from error
+    for key in ("cells", "command", "commit", "seconds"):
+        if key not in summary:
+            raise ReportError(f"{path} has no {key}")
+    for cell, entry in summary["cells"].items():
+        if "error" not in entry:
+            for key in ("slews", "loads", "seconds", "misses"):
+                if key not in entry:
+                    raise ReportError(f"{path}: {cell} has no {key}")
+    return summary
+
+
+def figure(path, base, arcs, kits):
+    """One PNG a cell: arc errors over kit errors, a column per flavour."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    flavours = [flavour for flavour in FLAVOURS if flavour in arcs or flavour in kits]
+    axes_grid = pyplot.subplots(2, len(flavours), figsize=(4 * len(flavours), 6), squeeze=False)[1]
+    for column, flavour in enumerate(flavours):
+        for row, (errors, edges, what) in enumerate(((arcs, ARC_EDGES, "against ngspice"),
+                                                     (kits, KIT_EDGES, "against the kit"))):
+            axes = axes_grid[row][column]
+            counts = histogram(errors.get(flavour, []), edges)
+            axes.bar(range(len(counts)), counts)
+            axes.set_xticks(range(len(counts)), bin_labels(edges), rotation=60, fontsize=7)
+            axes.set_title(f"{base} {flavour}: {what}", fontsize=9)
+    pyplot.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    pyplot.savefig(path, dpi=100)
+    pyplot.close("all")
+
+
+def write_report(signoff_report, output=None, figures=None, summary_path=None):
+    """The report's text; written to `output` and its figures to `figures` when given."""
+    signoff_report = Path(signoff_report)
     if not signoff_report.exists():
         raise ReportError(f"missing signoff report {signoff_report}")
-    report = json.loads(signoff_report.read_text())
-    summary_path = BUILD / "lib" / "summary.json"
-    if not summary_path.exists():
-        raise ReportError(f"missing {summary_path}: run kupole char first")
-    summary = json.loads(summary_path.read_text())
-    worst = arc_errors(report)
-    lines = [f"Characterisation by `{summary['command']}` and `signoff run` ({report['name']}), "
-             f"at commit {commit()}. Verdict: SIGNOFF {report['verdict']}.", ""]
-    figures = report.get("figures", {})
-    for name, value in sorted(figures.items()):
-        lines.append(f"- {name}: {value:.3g}")
-    lines += ["", "| cell | index | seconds | worst delay error | worst slew error | state |",
-              "|---|---|---|---|---|---|"]
-    for cell, entry in summary["cells"].items():
-        if "error" in entry:
-            lines.append(f"| {cell} | | | | | left out: {entry['error']} |")
+    try:
+        report = json.loads(signoff_report.read_text())
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{signoff_report}: {error}") from error
+    summary = read_summary(summary_path or BUILD / "lib" / "summary.json")
+    arcs = arc_items(report)
+    references = sorted((signoff_report.parent / "models").glob("reference.*.csv"))
+    if not references:
+        raise ReportError(f"no reference.CORNER.csv under {signoff_report.parent / 'models'}")
+    kits = {}
+    for path in references:
+        for cell, values in kit_errors(path).items():
+            kits.setdefault(cell, []).extend(values)
+    name = report.get("name", "?")
+    lines = [f"# Library report: {name}", "",
+             f"Characterised by `{summary['command']}` at commit {summary['commit']} in "
+             f"{summary['seconds']} s, and judged by `signoff run signoff/{name}.toml`: "
+             f"SIGNOFF {report.get('verdict', '?')}. Written by `kupole report` at commit {commit()}.", "",
+             "Arc errors are signoff's own re-simulated items (`table_ps` against `ngspice_ps`: one "
+             "point on the grid and one between points a table, signed, against the side state furthest "
+             "from the table); the bound is 5% or 2 ps. Kit errors are every delay and slew entry within "
+             "the kit's index against the shipped table of the same flavour (signoff's "
+             "`models/reference.CORNER.csv`); the bound is a median of 25%.", ""]
+    for figure_name, value in sorted(report.get("figures", {}).items()):
+        lines.append(f"- {figure_name}: {value:.4g}" if isinstance(value, (int, float))
+                     else f"- {figure_name}: {value}")
+    by_base = {}
+    for cell in summary["cells"]:
+        base, flavour = split_cell(cell)
+        by_base.setdefault(base, {})[flavour] = cell
+    order = [base for base in CELL_ORDER if base in by_base] + sorted(set(by_base) - set(CELL_ORDER))
+    for base in order:
+        cells = by_base[base]
+        lines += ["", f"## {base}", "",
+                  "| flavour | index | seconds | arc items | worst arc error | kit entries | kit median | state |",
+                  "|---|---|---|---|---|---|---|---|"]
+        arc_by_flavour, kit_by_flavour = {}, {}
+        for flavour in FLAVOURS:
+            if flavour not in cells:
+                continue
+            cell = cells[flavour]
+            entry = summary["cells"][cell]
+            if "error" in entry:
+                lines.append(f"| {flavour} | | | | | | | left out: {entry['error']} |")
+                continue
+            if entry["misses"]:
+                lines.append(f"| {flavour} | {entry['slews']} x {entry['loads']} | {entry['seconds']} | | | | | "
+                             f"left out: {len(entry['misses'])} grid-cell centres miss 2.5% or 1 ps |")
+                continue
+            errors = [error for _, _, error in arcs.get(cell, [])]
+            if not errors:
+                raise ReportError(f"{cell} was written, but the signoff report has no arc item of it")
+            if cell not in kits:
+                raise ReportError(f"{cell} was written, but {references[0].name} has no entry of it")
+            arc_by_flavour[flavour] = errors
+            kit_by_flavour[flavour] = kits[cell]
+            median = statistics.median(abs(value) for value in kits[cell])
+            lines.append(f"| {flavour} | {entry['slews']} x {entry['loads']} | {entry['seconds']} | "
+                         f"{len(errors)} | {worst(errors):+.2f}% | {len(kits[cell])} | {median:.2f}% | written |")
+        if not arc_by_flavour:
+            lines += ["", "No flavour of this cell was written."]
             continue
-        errors = worst.get(cell, {})
-        cells = []
-        for kind in ("delay", "slew"):
-            if kind in errors:
-                share, error, _ = errors[kind]
-                cells.append(f"{share * 100:.2f}% ({error:.3f} ps)")
-            else:
-                cells.append("not judged")
-        state = "left out: refinement misses" if entry["misses"] else "written"
-        lines.append(f"| {cell} | {entry['slews']} x {entry['loads']} | {entry['seconds']} | "
-                     f"{cells[0]} | {cells[1]} | {state} |")
+        lines += ["", f"Worst flavour against ngspice: {worst_flavour(arc_by_flavour)}; against the kit: "
+                  f"{worst_flavour(kit_by_flavour)}.", "", "```"]
+        for flavour in arc_by_flavour:
+            lines += text_histogram(f"{base} {flavour}, arc error against ngspice", arc_by_flavour[flavour],
+                                    ARC_EDGES)
+            lines += text_histogram(f"{base} {flavour}, error against the kit", kit_by_flavour[flavour],
+                                    KIT_EDGES)
+        lines.append("```")
+        if figures:
+            figure(Path(figures) / f"{base}.png", base, arc_by_flavour, kit_by_flavour)
     text = "\n".join(lines) + "\n"
     if output:
         Path(output).write_text(text)

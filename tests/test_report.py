@@ -1,29 +1,130 @@
+import json
+
 import pytest
 
-from kupole.report import ReportError, arc_errors
+from kupole.report import (ReportError, arc_items, histogram, kit_errors, text_histogram, worst,
+                           worst_flavour, write_report)
+
+HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
 
 
 def item(name, table, ngspice):
     return {"name": name, "status": "pass", "table_ps": table, "ngspice_ps": ngspice}
 
 
-@pytest.mark.parametrize("first, second", [(10.5, 10.2), (10.2, 10.5)])
-def test_worst_error_is_the_greater_in_either_order(first, second):
-    report = {"checks": {"arcs": {"items": [
-        item("INV/tt/delay/A-Y/rise", first, [10.0]),
-        item("INV/tt/delay/A-Y/fall", second, [10.0]),
-        {"name": "INV/tt/leakage/A", "status": "pass", "text": "no table value"},
-    ]}}}
-    share, error, _ = arc_errors(report)["INV"]["delay"]
-    assert share == pytest.approx(0.05)
-    assert error == pytest.approx(0.5)
+def signoff(items):
+    return {"name": "kupole", "verdict": "PASS", "figures": {"kit_median_error_tt_plain_pct": 3.1},
+            "checks": {"arcs": {"items": items}}}
 
 
-def test_report_without_arcs_fails():
-    with pytest.raises(ReportError, match="no arcs check"):
-        arc_errors({"checks": {"liberty": {"items": []}}})
+@pytest.mark.parametrize("first, second", [([1.0, -2.5], [2.0]), ([2.0], [1.0, -2.5])])
+def test_worst_flavour_in_either_order(first, second):
+    errors = {"R": first, "L": second}
+    assert worst_flavour(errors) == ("R" if -2.5 in first else "L")
 
 
-def test_item_without_ngspice_value_fails():
-    with pytest.raises(ReportError, match="no ngspice value"):
-        arc_errors({"checks": {"arcs": {"items": [item("INV/tt/slew/A-Y/rise", 1.0, [])]}}})
+@pytest.mark.parametrize("values, expected", [([2.0, -3.0], -3.0), ([-3.0, 2.0], -3.0), ([3.0, -2.0], 3.0)])
+def test_worst_keeps_its_sign(values, expected):
+    assert worst(values) == expected
+
+
+def test_worst_flavour_of_nothing_fails():
+    with pytest.raises(ReportError):
+        worst_flavour({"R": [], "L": []})
+
+
+@pytest.mark.parametrize("value, index", [(-5.01, 0), (-5.0, 1), (4.99, 8), (5.0, 9), (0.0, 5), (-0.01, 4)])
+def test_histogram_bins_just_past_each_limit(value, index):
+    counts = histogram([value], (-5.0, -2.0, -1.0, -0.5, 0.0, 0.5, 1.0, 2.0, 5.0))
+    assert counts.index(1) == index and sum(counts) == 1
+
+
+def test_text_histogram_counts_and_bars():
+    lines = text_histogram("t", [0.1, 0.2, 6.0], (0.0, 5.0))
+    assert lines[0] == "t (3)"
+    assert lines[2].endswith(" 2") and lines[2].count("#") == 40
+    assert lines[3].endswith(" 1") and lines[3].count("#") == 20
+
+
+@pytest.mark.parametrize("values", [[10.0, 9.0], [9.0, 10.0]])
+def test_arc_error_against_the_furthest_side_state(values):
+    found = arc_items(signoff([item("INV_ASAP7_75t_R/tt/delay/A-Y/rise", 9.9, values),
+                               {"name": "INV_ASAP7_75t_R/tt/leakage/A", "status": "pass"}]))
+    # 9.9 ps is 1% below 10 ps and 10% above 9 ps
+    assert found["INV_ASAP7_75t_R"] == [("delay", "INV_ASAP7_75t_R/tt/delay/A-Y/rise", pytest.approx(10.0))]
+
+
+@pytest.mark.parametrize("report, message", [
+    ({"checks": {"liberty": {"items": []}}}, "no arcs check"),
+    (signoff([item("INV_ASAP7_75t_R/tt/slew/A-Y/rise", 1.0, [])]), "no ngspice value"),
+    (signoff([item("INV_ASAP7_75t_R/tt/slew/A-Y/rise", 1.0, ["fast"])]), "not a finite number"),
+    (signoff([item("INV_ASAP7_75t_R/tt/slew/A-Y/rise", "1.0", [1.0])]), "not a finite number"),
+    (signoff([item("INV_ASAP7_75t_R/slew", 1.0, [1.0])]), "is not CELL/CORNER"),
+])
+def test_missing_or_garbled_arcs_section_fails(report, message):
+    with pytest.raises(ReportError, match=message):
+        arc_items(report)
+
+
+def test_kit_errors_by_hand(tmp_path):
+    path = tmp_path / "reference.tt.csv"
+    path.write_text(HEADER + "INV_ASAP7_75t_R,A-Y,combinational,cell_rise,0 0,11,10\n"
+                             "INV_ASAP7_75t_R,A-Y,combinational,cell_fall,0 1,9,12\n")
+    assert kit_errors(path) == {"INV_ASAP7_75t_R": [pytest.approx(10.0), pytest.approx(-25.0)]}
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "missing"),
+    ("cell,arc,table\nINV,A-Y,cell_rise\n", "no column"),
+    (HEADER + "INV_ASAP7_75t_R,A-Y,combinational,cell_rise,0 0,eleven,10\n", ":2:"),
+    (HEADER + "INV_ASAP7_75t_R,A-Y,combinational,cell_rise,0 0,11\n", ":2:"),
+    (HEADER, "holds no entry"),
+])
+def test_missing_or_garbled_kit_section_fails(tmp_path, text, message):
+    path = tmp_path / "reference.tt.csv"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ReportError, match=message):
+        kit_errors(path)
+
+
+def library(tmp_path, items, rows):
+    folder = tmp_path / "signoff"
+    (folder / "models").mkdir(parents=True)
+    (folder / "report.json").write_text(json.dumps(signoff(items)))
+    (folder / "models" / "reference.tt.csv").write_text(HEADER + "".join(rows))
+    entry = {"slews": 7, "loads": 8, "seconds": 12.5, "misses": []}
+    summary = tmp_path / "summary.json"
+    summary.write_text(json.dumps({"command": "kupole char", "commit": "abc1234", "seconds": 30,
+                                   "cells": {"INVx8_ASAP7_75t_R": entry, "INVx8_ASAP7_75t_L": entry,
+                                             "BUFx4_ASAP7_75t_R": {"error": "no operating point"}}}))
+    return folder / "report.json", summary
+
+
+def test_report_names_the_worst_flavour_and_draws_each_cell(tmp_path):
+    report, summary = library(tmp_path, [item("INVx8_ASAP7_75t_R/tt/delay/A-Y/rise", 10.1, [10.0]),
+                                         item("INVx8_ASAP7_75t_L/tt/delay/A-Y/rise", 9.7, [10.0])],
+                              ["INVx8_ASAP7_75t_R,A-Y,combinational,cell_rise,0 0,12,10\n",
+                               "INVx8_ASAP7_75t_L,A-Y,combinational,cell_rise,0 0,10.5,10\n"])
+    text = write_report(report, tmp_path / "library.md", tmp_path / "figures", summary)
+    assert "Worst flavour against ngspice: L; against the kit: R." in text
+    assert "| R | 7 x 8 | 12.5 | 1 | +1.00% | 1 | 20.00% | written |" in text
+    assert "left out: no operating point" in text
+    assert (tmp_path / "figures" / "INVx8.png").stat().st_size > 0
+
+
+def test_written_cell_without_arc_items_fails(tmp_path):
+    report, summary = library(tmp_path, [item("INVx8_ASAP7_75t_R/tt/delay/A-Y/rise", 10.1, [10.0])],
+                              ["INVx8_ASAP7_75t_R,A-Y,combinational,cell_rise,0 0,12,10\n",
+                               "INVx8_ASAP7_75t_L,A-Y,combinational,cell_rise,0 0,10.5,10\n"])
+    with pytest.raises(ReportError, match="INVx8_ASAP7_75t_L was written, but the signoff report has no arc"):
+        write_report(report, summary_path=summary)
+
+
+def test_summary_without_its_commit_fails(tmp_path):
+    report, summary = library(tmp_path, [], [])
+    data = json.loads(summary.read_text())
+    del data["commit"]
+    summary.write_text(json.dumps(data))
+    with pytest.raises(ReportError, match="has no commit"):
+        write_report(report, summary_path=summary)
