@@ -5,7 +5,7 @@
 {netlist}
 vdd vdd 0 {vdd}
 vss vss 0 0
-vin {pin} 0 pwl(0 {v_start} {start} {v_start} {{{start}+slew/{ramp_share}}} {v_end})
+vin {pin} 0 pwl(0 {v_start} {{slew/{ramp_share}}} {v_end})
 {side_sources}
 xdut {ports} {cell}
 cl {output} 0 {{cload}}

@@ -50,8 +50,9 @@ def _number(value, where):
 def arc_items(report):
     """{cell: [(kind, item name, signed error in %)]} of the arcs items that carry a table value.
 
-    An item's error is the table's against the ngspice value that it lies furthest from (one value
-    for each side state that signoff simulated)."""
+    signoff gives the least and greatest ngspice value over the side states that it simulated. A
+    delay's error is against the greatest (the slowest state's, which the table must hold); a slew's
+    against the nearer of the two."""
     checks = report.get("checks") if isinstance(report, dict) else None
     if not isinstance(checks, dict) or not isinstance(checks.get("arcs"), dict):
         raise ReportError("the signoff report has no arcs check")
@@ -73,7 +74,10 @@ def arc_items(report):
         parts = name.split("/")
         if len(parts) < 5 or parts[2] not in ("delay", "slew"):
             raise ReportError(f"arcs item {name} is not CELL/CORNER/delay|slew/ARC/EDGE")
-        reference = max(values, key=lambda value: abs(table - value))
+        if parts[2] == "delay":
+            reference = max(values)
+        else:
+            reference = min(values, key=lambda value: abs(table - value))
         if reference == 0:
             raise ReportError(f"arcs item {name}: ngspice gives 0 ps")
         found.setdefault(parts[0], []).append((parts[2], name, 100 * (table - reference) / reference))
@@ -215,8 +219,8 @@ def write_report(signoff_report, output=None, figures=None, summary_path=None):
              f"{summary['seconds']} s, and judged by `signoff run signoff/{name}.toml`: "
              f"SIGNOFF {report.get('verdict', '?')}. Written by `kupole report` at commit {commit()}.", "",
              "Arc errors are signoff's own re-simulated items (`table_ps` against `ngspice_ps`: one "
-             "point on the grid and one between points a table, signed, against the side state furthest "
-             "from the table); the bound is 5% or 2 ps. Kit errors are every delay and slew entry within "
+             "point on the grid and one between points a table, signed; a delay against the slowest side "
+             "state, a slew against the nearer of the side states' least and greatest); the bound is 5% or 2 ps. Kit errors are every delay and slew entry within "
              "the kit's index against the shipped table of the same flavour (signoff's "
              "`models/reference.CORNER.csv`); the bound is a median of 25%.", ""]
     for figure_name, value in sorted(report.get("figures", {}).items()):

@@ -25,10 +25,10 @@ NOTE = re.compile(r"^Note: ")
 WARNING_DETAIL = re.compile(r"^(\.model \S+ .*|unrecognized parameter \(\w+\) - ignored)$", re.IGNORECASE)
 
 
-# the operating point starts with plain Newton, whose solution at a floating stack node the transient
-# can start from (after gmin stepping it may stall on steps of 1e-17 s before the input moves); one
-# that gmin and source stepping cannot find either is an error, not a pseudo-transient
-WORKER_COMMANDS = ("set num_threads=1", "optran 0 1 1 0 0 0")
+# the operating point starts with gmin stepping, since plain Newton fails on BUFx4_SL with its input
+# low and leaves gmin stepping a start it cannot recover from; an operating point that gmin and
+# source stepping cannot find is an error, not a pseudo-transient
+WORKER_COMMANDS = ("set num_threads=1", "optran 1 1 1 0 0 0")
 
 PR_SET_PDEATHSIG = 1
 

@@ -78,17 +78,18 @@ def test_aoi22_a1_fall_with_b1_low_and_b2_high_is_measured(kit, pool):
     assert 40 * PICO < delays[1] < 160 * PICO
 
 
-def test_nand2_run_from_the_workers_operating_point_steps_on(kit, tmp_path):
-    """NAND2x1p5 A rising with B high at 40 ps and 2.88 fF, at the step and stop the corners gave:
-    started from a gmin-stepped operating point, the transient stalled on steps near 1e-17 s before
-    the input moved and took 185186 time points. Run with the workers' own commands, it ends."""
+@pytest.mark.parametrize("step", ["9.04e-13", "9.48e-13", "9.62e-13", "9.83125e-13"])
+def test_nand2_run_at_a_step_that_stalled_after_a_lead_in(kit, tmp_path, step):
+    """NAND2x1p5 A rising with B high at 40 ps and 2.88 fF: with the input held for 10 ps before its
+    edge, these step limits stalled on steps near 1e-17 s before the edge (185186 time points at the
+    last, which the corners had chosen). With the edge from time 0 each run ends."""
     cell = "NAND2x1p5_ASAP7_75t_R"
     function = kit.function(cell)
     table = next(table for table in arcs.tables(function) if table.name == "A-B1-fall")
     deck = decks.arc_sweep(kit, cell, function, kit.header(cell), table,
                            [{"slew": 40 * PICO, "cload": 2.88 * FEMTO}]).deck
     control = [".control", f"pre_osdi {kit.osdi}", *WORKER_COMMANDS, "stop after 5000",
-               "tran 9.83125e-13 1.03287e-10 0 9.83125e-13",
+               f"tran {step} 1.03287e-10 0 {step}",
                "print length(time) time[length(time)-1]", ".endc", ".end"]
     path = tmp_path / "nand2.cir"
     path.write_text(deck.replace("\n.end\n", "\n" + "\n".join(control) + "\n"))
@@ -98,3 +99,15 @@ def test_nand2_run_from_the_workers_operating_point_steps_on(kit, tmp_path):
     assert points and last, found.stdout[-2000:] + found.stderr[-2000:]
     assert float(last.group(1)) == pytest.approx(1.03287e-10, rel=1e-6)
     assert float(points.group(1)) < 1000
+
+
+def test_bufx4_sl_rise_at_the_lowest_corner_is_measured(kit, pool):
+    """BUFx4_SL's corner at 5 ps and 0.36 fF: plain Newton finds no operating point there and leaves
+    gmin stepping a start it cannot recover from, so the workers start with gmin stepping."""
+    cell = "BUFx4_ASAP7_75t_SL"
+    function = kit.function(cell)
+    tables = [table for table in arcs.tables(function) if table.output_edge == "rise"]
+    sweeps, _ = arc_sweeps(pool, kit, cell, function, kit.header(cell), tables,
+                           [{"slew": 5 * PICO, "cload": 0.36 * FEMTO}])
+    result = pool.run(sweeps)[0][0]
+    assert 1 * PICO < result["delay"] < 30 * PICO

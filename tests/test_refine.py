@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import pytest
 
 from kupole.char import arcs
-from kupole.char.characterise import AXIS_LIMIT, Characteriser, bilinear, within
+from kupole.char.characterise import AXIS_LIMIT, Characteriser, _chosen, _largest, bilinear, within
 from kupole.kit import Function
 
 INVERTER = Function("Y", ["A"], "!A", {"Y": ("not", ["A"])})
@@ -106,3 +106,21 @@ def test_group_table_takes_the_slowest_side_state(first, second):
     slowest = max(first, second)
     assert pin_a.delay["rise"][1][1] == pytest.approx(slowest * PICO)
     assert pin_a.transition["fall"][0][1] == pytest.approx(10 * slowest * PICO)
+
+
+@pytest.mark.parametrize("first, second", [((10.0, 7.0), (8.0, 9.0)), ((8.0, 9.0), (10.0, 7.0))])
+def test_delay_of_the_slowest_state_and_the_largest_transition(first, second):
+    """Two side states, given in either order, whose slower one changes between two points: the delay
+    table follows the slowest state and the transition table takes the larger transition."""
+    one = arcs.Table("A", (("B", True),), "negative_unate", "fall")
+    other = arcs.Table("A", (("B", False),), "negative_unate", "fall")
+    # (delay, transition) in ps at two points
+    values = {one: [first, second], other: [(9.0, 8.5), (9.5, 8.5)]}
+    measured = {table: [{"delay": d * PICO, "transition": t * PICO} for d, t in values[table]]
+                for table in values}
+    members = [one, other]
+    worst = [arcs.slowest([measured[table][n]["delay"] for table in members]) for n in range(2)]
+    delay = _chosen(measured, members, worst, "delay", (1, 2))[0] / PICO
+    transition = _largest(measured, members, "transition", (1, 2))[0] / PICO
+    assert list(delay) == pytest.approx([max(first[0], 9.0), max(second[0], 9.5)])
+    assert list(transition) == pytest.approx([max(first[1], 8.5), max(second[1], 8.5)])

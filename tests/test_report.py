@@ -47,11 +47,14 @@ def test_text_histogram_counts_and_bars():
 
 
 @pytest.mark.parametrize("values", [[10.0, 9.0], [9.0, 10.0]])
-def test_arc_error_against_the_furthest_side_state(values):
+def test_delay_against_the_slowest_and_slew_against_the_nearer_side_state(values):
     found = arc_items(signoff([item("INV_ASAP7_75t_R/tt/delay/A-Y/rise", 9.9, values),
+                               item("INV_ASAP7_75t_R/tt/slew/A-Y/rise", 9.9, values),
                                {"name": "INV_ASAP7_75t_R/tt/leakage/A", "status": "pass"}]))
     # 9.9 ps is 1% below 10 ps and 10% above 9 ps
-    assert found["INV_ASAP7_75t_R"] == [("delay", "INV_ASAP7_75t_R/tt/delay/A-Y/rise", pytest.approx(10.0))]
+    assert [error for _, _, error in found["INV_ASAP7_75t_R"]] == [pytest.approx(-1.0), pytest.approx(-1.0)]
+    found = arc_items(signoff([item("INV_ASAP7_75t_R/tt/slew/A-Y/rise", 9.45, values)]))
+    assert found["INV_ASAP7_75t_R"][0][2] == pytest.approx(5.0)
 
 
 @pytest.mark.parametrize("report, message", [

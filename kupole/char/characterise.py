@@ -147,7 +147,7 @@ class Characteriser:
                 delay = np.array([[r["delay"] for r in measured[table]] for table in members])
                 worst = np.array([arcs.slowest(list(column)) for column in delay.T])
                 tables.delay[edge] = _chosen(measured, members, worst, "delay", shape)
-                tables.transition[edge] = _chosen(measured, members, worst, "transition", shape)
+                tables.transition[edge] = _largest(measured, members, "transition", shape)
                 tables.side[edge] = worst.reshape(shape)
                 energy = []
                 for n, k in enumerate(worst):
@@ -241,6 +241,12 @@ def _chosen(measured, members, worst, name, shape):
     return np.array([measured[members[k]][n][name] for n, k in enumerate(worst)]).reshape(shape)
 
 
+def _largest(measured, members, name, shape):
+    """Each point's largest value over the side states."""
+    return np.array([max(measured[table][n][name] for table in members)
+                     for n in range(len(measured[members[0]]))]).reshape(shape)
+
+
 def _state(values):
     return tuple(sorted(values.items()))
 
@@ -250,7 +256,8 @@ def _relative(measured, estimate):
 
 
 class CentreProbe:
-    """Measured values at off-grid points, each from the side state slowest at that point."""
+    """Measured values at off-grid points, as the tables hold them: the delay of the side state slowest
+    at that point, and the largest transition of the side states."""
 
     def __init__(self, characteriser, cell, points):
         self.points = list(dict.fromkeys(points))
@@ -259,6 +266,8 @@ class CentreProbe:
     def value(self, group, edge, quantity, slew, load):
         n = self.points.index((slew, load))
         members = group.tables(edge)
+        if quantity == "transition":
+            return max(self.measured[table][n]["transition"] for table in members)
         delays = [self.measured[table][n]["delay"] for table in members]
         return self.measured[members[arcs.slowest(delays)]][n][quantity]
 

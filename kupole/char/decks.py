@@ -7,7 +7,9 @@ from kupole.spice import ROOT, Sweep
 ECSM_FRACTIONS = (0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.98, 0.99,
                   0.995, 0.999)
 OPTIONS = "reltol=1e-4"
-START = 10e-12
+# the input edge begins at once: on a flat lead-in from the operating point, ngspice's step control
+# stalls near 1e-17 s at some step limits (NAND2x1p5 A rising with B high, BUFx4_SL at 5 ps)
+START = 0.0
 SETTLE_GUESS = 50e-12
 RESISTANCE_GUESS = 10e3
 STEPS_PER_TRANSITION = 20
@@ -67,7 +69,7 @@ def arc_sweep(kit, cell, function, header, table, points, corners=None, step_sca
         **common_fields(kit, cell, function, header),
         pin=table.pin, input_edge=table.input_edge, side=side,
         slew=f"{points[0]['slew']:.6g}", cload=f"{points[0]['cload']:.6g}",
-        start=f"{START:.6g}", ramp_share=f"{ramp_share:.6g}",
+        ramp_share=f"{ramp_share:.6g}",
         v_start=f"{0 if rising_in else vdd:g}", v_end=f"{vdd if rising_in else 0:g}",
         side_sources=side_sources(table.side, vdd),
     )
