@@ -11,11 +11,13 @@ Characterisation
 
 ``kupole char --config signoff/ci.toml`` characterises the cells that a signoff configuration lists, at the corners of its limits file (TT only so far), and writes one Liberty per flavour, ``build/lib/tt/kupole_FLAVOUR_tt.lib``. Its stages are these.
 
-Arcs. The function of each cell comes from the platform's Verilog model (gate primitives, evaluated for every input state). Every input is switched under every side state that sensitises it; each such (pin, side state, output edge) is one measured table. A pin whose side states share one sense gets one timing group without ``when``, holding at each table point the slowest side state (its delay and the slew of that same run). A pin with both senses (XOR2xp5) gets one group per sense with the ``when`` that selects it.
+Flavours. A cell's flavour is its name's suffix: ``_R``, ``_L`` or ``_SL``. Its netlist comes from the kit's ``asap7sc7p5t_28_R.sp``, ``_L.sp`` or ``_SL.sp``, whose devices are the RVT, LVT or SLVT models of the corner's model file; its Liberty header from the shipped RVT, LVT or SLVT library of the corner that holds the cell; its area from the flavour's LEF. The function is taken from the RVT Verilog model, since the flavours share it. A test reads the header of an L cell from a copy of the platform whose LVT library alone states another voltage.
 
-Deck. ``decks/arc.sp`` holds the kit's cell subcircuit (from ``asap7sc7p5t_28_FLAVOUR.sp``, devices renamed to start with N and without W, as the OSDI build of BSIM-CMG needs), the corner's model file, a straight input ramp whose 0-100% time is the table slew over the header's slew share (slew / 0.8 with 10/90 thresholds and a derate of 1), side inputs tied to the rails, and the load capacitor. Temperature and supply are the shipped header's nominal values.
+Arcs. The function of each cell comes from the platform's Verilog model (gate primitives, evaluated for every input state). Every input is switched under every side state that sensitises it; each such (pin, side state, output edge) is one measured table. A pin whose side states share one sense gets one timing group without ``when``, holding at each table point the delay of the slowest side state and the largest transition of its side states; its internal energy is that of the slowest state's run. The slowest state's own transition jumps where another state becomes the slowest: on AOI22xp5_L and _SL the B1 and B2 fall tables jumped by up to 5% between neighbouring loads below 1.4 fF, and refinement could not hold them with 13 points on each axis. A pin with both senses (XOR2xp5) gets one group per sense with the ``when`` that selects it.
 
-One transient a point. For each table, coarse runs of 200 steps at its four corners find the output's 10-90% transition and the time from the input's middle until the output reaches 0.999 of its swing (doubling the stop time up to eight times, then failing). Each point then gets one measured transient: its step limit is a twentieth of the transition interpolated linearly in slew and in load from the corners (design review T2), and at most a tenth of the input ramp, through which the supply and input currents flow; its stop time is a quarter beyond the settling time interpolated linearly in slew and in the logarithm of load. A run that stops before the output reaches 0.999 and a quarter of its settling time beyond is run once more with its stop doubled, and is an error after that; a corner transition more than 1.5 times a point's measured one is an error, since its step was too coarse. The energies and the input charge are integrated up to that quarter beyond the output's 0.999 crossing, whatever the run's length, since some cells draw a slow tail of current long after their output has settled (NAND2x1p5 with A rising: 0.01 fJ a nanosecond). ``kupole char`` prints each cell's transients a table point, the corner runs and reruns counted; with ``--step-check`` (CI's ``make sample``) it also runs every table at a quarter of the step and prints the policy's worst delay and slew error. In the run at commit f227d6c (six workers) the CI sample took 1.056 (INVx8) and 1.071 (NAND2x1p5) transients a point, against two before, and the policy was within 0.10% of delay and 0.43% of slew of the finer runs on all six tables.
+Deck. ``decks/arc.sp`` holds the kit's cell subcircuit (from ``asap7sc7p5t_28_FLAVOUR.sp``, devices renamed to start with N and without W, as the OSDI build of BSIM-CMG needs), the corner's model file, a straight input ramp from time 0 whose 0-100% time is the table slew over the header's slew share (slew / 0.8 with 10/90 thresholds and a derate of 1), side inputs tied to the rails, and the load capacitor. Temperature and supply are the shipped header's nominal values. The ramp starts at once because ngspice's step control stalled on a flat lead-in before it: with the input held for 10 ps, NAND2x1p5 with A rising and B high at 40 ps and 2.88 fF took 185186 time points, near 1e-17 s apart before the edge, at the step limit that its corners gave. In a scan of 41 step limits from 0.2 to 3 ps at eight points of NAND2x1p5, AOI22xp5 and BUFx4_SL, with the workers' operating point, 10 of the 328 runs stalled with the lead-in (at three NAND2x1p5 points and BUFx4_SL's rise at 5 ps and 0.36 fF) and none of 328 without it.
+
+One transient a point. For each table, coarse runs of 200 steps, each at most a tenth of the input ramp, at its four corners find the output's 10-90% transition and the time from the input's middle until the output reaches 0.999 of its swing (doubling the stop time up to eight times, then failing). Each point then gets one measured transient: its step limit is a twentieth of the transition interpolated linearly in slew and in load from the corners (design review T2), and at most a tenth of the input ramp, through which the supply and input currents flow; its stop time is a quarter beyond the settling time interpolated linearly in slew and in the logarithm of load. A run that stops before the output reaches 0.999 and a quarter of its settling time beyond is run once more with its stop doubled, and is an error after that; a corner transition more than 1.5 times a point's measured one is an error, since its step was too coarse. The energies and the input charge are integrated up to that quarter beyond the output's 0.999 crossing, whatever the run's length, since some cells draw a slow tail of current long after their output has settled (NAND2x1p5 with A rising: 0.01 fJ a nanosecond). ``kupole char`` prints each cell's transients a table point, the corner runs and reruns counted; with ``--step-check`` (CI's ``make sample``) it also runs every table at a quarter of the step and prints the policy's worst delay and slew error. In the run at commit f227d6c (six workers) the CI sample took 1.056 (INVx8) and 1.071 (NAND2x1p5) transients a point, against two before, and the policy was within 0.10% of delay and 0.43% of slew of the finer runs on all six tables.
 
 Measurements. From the measured run: delay from the input's 50% crossing to the output's, slew between the header's thresholds times its derate, the crossing times of the ECSM fractions 0.02 to 0.999 (cached, for the ECSM part), the supply energy, and the charge drawn through the switching input. The internal energy of a table point is the supply energy less the leakage of the state before and after the input's 50% crossing, and less C V² of the load on a rising output. Pin capacitance (rise and fall) is the median of charge over swing over the table points of the pin's own arcs; ``capacitance`` is the larger of the two. Leakage is the supply power at the operating point of each input state; the leakage deck loads the output with 1 fF, without which the operating point of NAND2x1p5 with A low and B high is not found.
 
@@ -851,7 +853,7 @@ Results. In the run of ``make reduction-report`` at commit f69cf36 (``reports/re
 ngspice
 -------
 
-``kupole/spice.py`` loads libngspice through ctypes, one instance per worker process of a ``concurrent.futures`` pool (``KUPOLE_JOBS`` workers, by default as many as the CPUs the process may run on), each in its own folder ``build/runs/worker-N``. A worker starts with ``num_threads=1``, loads ``bsimcmg.osdi`` once, and turns off ngspice's pseudo-transient operating point (``optran 1 1 1 0 0 0``): where gmin and source stepping both fail, the operating point is an error rather than an unbounded pseudo-transient run or a state that has not settled. A deck is loaded once per worker and swept with ``alterparam`` and ``reset``; each run's vectors are freed with ``destroy all`` and only the measured nodes are saved.
+``kupole/spice.py`` loads libngspice through ctypes, one instance per worker process of a ``concurrent.futures`` pool (``KUPOLE_JOBS`` workers, by default as many as the CPUs the process may run on), each in its own folder ``build/runs/worker-N``. A worker starts with ``num_threads=1``, loads ``bsimcmg.osdi`` once, and sets ``optran 1 1 1 0 0 0``: the operating point starts with gmin stepping rather than plain Newton, and ngspice's pseudo-transient operating point is off, so that where gmin and source stepping both fail the operating point is an error rather than an unbounded pseudo-transient run or a state that has not settled. Plain Newton first finds no operating point for BUFx4_SL with its input low and leaves gmin and source stepping a start from which they fail as well. A deck is loaded once per worker and swept with ``alterparam`` and ``reset``; each run's vectors are freed with ``destroy all`` and only the measured nodes are saved.
 
 The library is checked in the parent before any worker starts (the file exists, loads, and has ``ngSpice_Init``), and a worker that cannot start reports its reason from its first task. The workers end with their parent: each asks the kernel for SIGKILL at the parent's death (``PR_SET_PDEATHSIG``), workers ignore SIGINT, and on SIGINT or SIGTERM the parent terminates them and exits with one line, ``kupole: interrupted`` or ``kupole: stopped by SIGTERM``. An error inside a pool drops the work still queued rather than waiting for it. A worker that dies during a run is an error that stops the command, since no later run could be served. A cache entry that is not the JSON object of a measured point, or lacks a key that the other points of its procedure give, is an error that names the file.
 

@@ -6,10 +6,10 @@ Kupole produces reference data on how ASAP7 cells drive RC and RLC wire trees, f
 
 | command | what it does |
 |---|---|
-| `make` | sets up a virtual environment, characterises the CI sample (INVx8 and NAND2x1p5, R flavour, TT) on the committed index, writes `build/lib/tt/kupole_R_tt.lib`, runs `signoff run signoff/ci.toml` on it and prints a short report |
+| `make` | sets up a virtual environment, characterises the CI sample at TT on the committed index (INVx8 and NAND2x1p5 in the R flavour, XOR2xp5 in L, AOI22xp5 in SL), writes `build/lib/tt/kupole_R_tt.lib`, `kupole_L_tt.lib` and `kupole_SL_tt.lib`, runs `signoff run signoff/ci.toml` on them and prints the error histograms of each cell |
 | `make test` | sets up the same environment and runs everything CI runs, each stage timed: the unit tests, the sample characterisation with its signoff run, `make check-read`, `make check-nets`, `make bench`, and the pending list |
 
-Other targets: `make nets` writes every net of `tests/cases/nets.toml` as `tests/cases/NAME.sp` and `NAME.spef`, and `tests/cases/drive.toml`; `make check-read` has OpenSTA read every SPEF with the sample's Liberty and a zero-capacitance receiver, and fails on any warning, unannotated sink or missing capacitance that the pending list does not name; `make check-nets` holds the exact models of every net (ABCD chaining, the MNA pole-residue response, and Gaver-Stehfest inversion on RC nets and the Euler method on RLC nets and the distributed form, all read from the SPEF) against ngspice and each other, and the reduced model of every sink and driving-point admittance against the exact response at the order committed in `tests/cases/orders.csv`; `make book-report` also writes `reports/book_ttree.md`, the book's T-tree beside its printed figures; `make reduction-report` writes `reports/reduction.md`, the chosen orders and the book's Table 1.2 metrics of every sink, and the Chapter 1 example beside the book's figures; `make orders` rewrites `tests/cases/orders.csv` from the orders chosen now; `make study` runs the studies of the Gaver-Stehfest and Euler parameters whose tables stand in the manual; `make library` refines the index of every cell of `signoff/kupole.toml`, characterises them, runs `signoff run signoff/kupole.toml` and writes `reports/library.md`; `make bench` compares CPU seconds a table point and worst error of our step policy and CharLib's on INVx8 and AOI22xp5, with a fresh `ngspice -b` process per point as its own row; `make pending` prints the pending list. `KUPOLE_JOBS` sets the number of ngspice worker processes (default: the CPUs this process may run on, so `taskset -c 6,7` gives two); `KUPOLE_LIBNGSPICE` names the libngspice to load instead of the one the system finds.
+Other targets: `make nets` writes every net of `tests/cases/nets.toml` as `tests/cases/NAME.sp` and `NAME.spef`, and `tests/cases/drive.toml`; `make check-read` has OpenSTA read every SPEF with the sample's Liberty and a zero-capacitance receiver, and fails on any warning, unannotated sink or missing capacitance that the pending list does not name; `make check-nets` holds the exact models of every net (ABCD chaining, the MNA pole-residue response, and Gaver-Stehfest inversion on RC nets and the Euler method on RLC nets and the distributed form, all read from the SPEF) against ngspice and each other, and the reduced model of every sink and driving-point admittance against the exact response at the order committed in `tests/cases/orders.csv`; `make book-report` also writes `reports/book_ttree.md`, the book's T-tree beside its printed figures; `make reduction-report` writes `reports/reduction.md`, the chosen orders and the book's Table 1.2 metrics of every sink, and the Chapter 1 example beside the book's figures; `make orders` rewrites `tests/cases/orders.csv` from the orders chosen now; `make study` runs the studies of the Gaver-Stehfest and Euler parameters whose tables stand in the manual; `make library` refines the index of all eighteen cells of `signoff/kupole.toml` (six cells in the R, L and SL flavours) into `tests/cases/index.toml`, characterises them, runs `signoff run signoff/kupole.toml` and writes `reports/library.md`, with each cell's histograms as a PNG under `build/reports/`; `make bench` compares CPU seconds a table point and worst error of our step policy and CharLib's on INVx8 and AOI22xp5, with a fresh `ngspice -b` process per point as its own row; `make pending` prints the pending list. `KUPOLE_JOBS` sets the number of ngspice worker processes (default: the CPUs this process may run on, so `taskset -c 6,7` gives two); `KUPOLE_LIBNGSPICE` names the libngspice to load instead of the one the system finds.
 
 ## Required tools
 
@@ -19,6 +19,6 @@ Other targets: `make nets` writes every net of `tests/cases/nets.toml` as `tests
 | ngspice 45 with `libngspice.so` | every simulation, loaded through ctypes |
 | the ASAP7 kit under `$PDK_ROOT/asap7` and its platform under `$FLOW_HOME/platforms/asap7` | cell netlists, BSIM-CMG models and their OSDI build, Verilog models, LEF, shipped Liberty headers |
 | OpenSTA (`sta`) and Yosys | read the written Liberty in signoff; OpenSTA reads every SPEF in `make check-read`, and later times the nets and the mapped design |
-| Python 3.11 | the package and its tests; numpy, scipy, liberty-parser and pytest come from PyPI into `build/venv` |
+| Python 3.11 | the package and its tests; numpy, scipy, liberty-parser, matplotlib and pytest come from PyPI into `build/venv` |
 
 `.ci/run` checks that these are present, then runs `make test`; it fails when any stage fails, a signoff verdict of FAIL among them. It passes with an empty HOME: the environment lives in `build/venv` and pip keeps no cache.
