@@ -91,9 +91,9 @@ library (kupole_R_tt) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 4.53878;
-      rise_capacitance : 4.53878;
-      fall_capacitance : 4.53876;
+      capacitance : 4.54014;
+      rise_capacitance : 4.53985;
+      fall_capacitance : 4.54014;
     }
     pin (Y) {
       direction : output;
@@ -110,60 +110,60 @@ library (kupole_R_tt) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 3.06, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64");
           values ( \
-            "3.55689, 5.19939, 6.70991, 9.80351, 15.8666, 27.8962, 51.8956, 99.8606, 195.773", \
-            "4.65888, 6.71533, 8.22155, 11.3302, 17.4132, 29.4613, 53.4768, 101.45, 197.368", \
-            "6.08608, 9.06829, 11.1291, 14.4574, 20.5628, 32.628, 56.6565, 104.645, 200.57", \
-            "7.96098, 12.2944, 15.2907, 20.0344, 26.9072, 39.0176, 63.0397, 111.05, 206.981", \
-            "10.4325, 16.5943, 20.9694, 27.9155, 37.7855, 51.7789, 75.909, 123.9, 219.838", \
-            "12.2488, 19.7178, 25.1151, 33.7882, 46.1342, 63.4012, 88.761, 136.799, 232.679", \
-            "13.7436, 22.272, 28.4976, 38.5941, 53.0766, 73.2538, 101.517, 149.728, 245.665", \
-            "16.184, 26.4319, 33.9817, 46.3945, 64.4447, 89.6959, 124.61, 175.472, 271.464", \
-            "18.1907, 29.8406, 38.4712, 52.7486, 73.7462, 103.353, 144.177, 200.984, 297.352" \
+            "3.55686, 5.19937, 6.7099, 9.80362, 15.8666, 27.8963, 51.8957, 99.8607, 195.773", \
+            "4.6589, 6.71534, 8.22151, 11.3304, 17.4134, 29.4615, 53.477, 101.451, 197.368", \
+            "6.08615, 9.06808, 11.1289, 14.4576, 20.5636, 32.6284, 56.6568, 104.645, 200.57", \
+            "7.96118, 12.2945, 15.2918, 20.0342, 26.907, 39.0169, 63.0405, 111.051, 206.982", \
+            "10.4324, 16.5928, 20.9677, 27.9159, 37.7868, 51.7784, 75.9098, 123.879, 219.84", \
+            "12.2502, 19.7184, 25.1161, 33.7887, 46.1356, 63.3999, 88.7607, 136.801, 232.681", \
+            "13.7412, 22.272, 28.4962, 38.5965, 53.0805, 73.2537, 101.517, 149.736, 245.663", \
+            "16.1823, 26.4288, 33.9806, 46.3911, 64.4405, 89.7023, 124.613, 175.454, 271.466", \
+            "18.195, 29.8412, 38.4759, 52.7469, 73.7401, 103.349, 144.172, 200.982, 297.349" \
           );
         }
         rise_transition (delay_template_9x9) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 3.06, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64");
           values ( \
-            "2.61938, 5.48429, 8.63271, 15.435, 29.1088, 56.467, 111.196, 220.657, 439.583", \
-            "3.93583, 6.30397, 9.15527, 15.6172, 29.1261, 56.4672, 111.198, 220.657, 439.583", \
-            "5.81383, 8.7729, 11.1816, 17.0631, 29.8074, 56.5119, 111.206, 220.655, 439.587", \
-            "8.50539, 12.8545, 16.0292, 21.3901, 32.9771, 58.2766, 111.455, 220.655, 439.595", \
-            "12.5853, 18.882, 23.3369, 30.6207, 41.8262, 64.892, 115.151, 221.545, 439.574", \
-            "15.9318, 23.7035, 29.2399, 38.1119, 51.3821, 73.4169, 121.302, 224.505, 439.669", \
-            "18.9398, 27.9027, 34.3365, 44.6609, 59.8154, 82.7003, 128.689, 228.885, 440.835", \
-            "24.2918, 35.2148, 43.1553, 55.9588, 74.5036, 101.438, 145.802, 241.454, 447.537", \
-            "29.1111, 41.6989, 50.8231, 65.6903, 87.2787, 118.119, 164.45, 256.231, 456.652" \
+            "2.62036, 5.48415, 8.63247, 15.435, 29.1088, 56.467, 111.196, 220.657, 439.583", \
+            "3.93566, 6.30752, 9.15422, 15.6275, 29.1261, 56.4672, 111.198, 220.657, 439.583", \
+            "5.81588, 8.7715, 11.1732, 17.0554, 29.7792, 56.5161, 111.206, 220.655, 439.587", \
+            "8.50269, 12.8472, 16.0242, 21.3979, 32.958, 58.2489, 111.507, 220.655, 439.595", \
+            "12.5774, 18.8876, 23.3396, 30.6137, 41.8149, 64.8469, 115.121, 221.229, 439.632", \
+            "15.9464, 23.7115, 29.2242, 38.136, 51.3545, 73.4149, 121.294, 224.197, 439.668", \
+            "18.9364, 27.8959, 34.3191, 44.6707, 59.8145, 82.7284, 128.675, 228.868, 440.747", \
+            "24.2829, 35.2144, 43.1565, 55.959, 74.5068, 101.491, 145.824, 241.354, 447.595", \
+            "29.1581, 41.6855, 50.8433, 65.7086, 87.2913, 118.183, 164.416, 256.415, 456.365" \
           );
         }
         cell_fall (delay_template_9x9) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 3.06, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64");
           values ( \
-            "3.33524, 4.7608, 6.02803, 8.60829, 13.6659, 23.7077, 43.7486, 83.8074, 163.913", \
-            "4.26212, 6.18989, 7.50872, 10.1157, 15.188, 25.2489, 45.3001, 85.3648, 165.473", \
-            "5.51443, 8.23985, 10.1342, 13.1723, 18.2871, 28.3619, 48.4188, 88.4927, 168.606", \
-            "7.16982, 11.0739, 13.8026, 18.148, 24.4462, 34.6333, 54.6814, 94.7715, 174.888", \
-            "9.28746, 14.8533, 18.7938, 25.0916, 34.1149, 46.9414, 67.3063, 107.368, 187.476", \
-            "10.7515, 17.5702, 22.4368, 30.255, 41.4805, 57.2922, 79.8625, 120.049, 200.054", \
-            "11.8878, 19.7478, 25.3822, 34.4834, 47.5948, 66.0229, 91.917, 132.636, 212.759", \
-            "13.607, 23.1764, 30.0851, 41.3163, 57.5861, 80.5206, 112.466, 157.8, 238.109", \
-            "14.8841, 25.8622, 33.8368, 46.8243, 65.7569, 92.5423, 129.797, 181.867, 263.341" \
+            "3.33524, 4.76078, 6.02807, 8.60837, 13.666, 23.7077, 43.7486, 83.8075, 163.913", \
+            "4.26217, 6.18977, 7.5086, 10.1158, 15.1876, 25.249, 45.3002, 85.3648, 165.474", \
+            "5.5146, 8.23971, 10.1344, 13.1723, 18.2876, 28.3615, 48.419, 88.4929, 168.606", \
+            "7.1702, 11.0745, 13.8009, 18.1468, 24.4459, 34.633, 54.6811, 94.7719, 174.888", \
+            "9.28574, 14.8535, 18.7945, 25.0898, 34.113, 46.9399, 67.3076, 107.365, 187.466", \
+            "10.7503, 17.5716, 22.4384, 30.2563, 41.4785, 57.2872, 79.8613, 120.012, 200.06", \
+            "11.887, 19.7462, 25.3827, 34.4819, 47.5904, 66.0162, 91.9187, 132.639, 212.724", \
+            "13.6071, 23.1772, 30.0854, 41.3153, 57.5882, 80.5188, 112.469, 157.798, 238.108", \
+            "14.8841, 25.8624, 33.8365, 46.8237, 65.7559, 92.5405, 129.806, 181.878, 263.341" \
           );
         }
         fall_transition (delay_template_9x9) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 3.06, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64");
           values ( \
-            "2.13482, 4.36251, 6.82645, 12.2241, 23.0677, 44.7844, 88.2303, 175.132, 348.935", \
-            "3.30114, 5.20558, 7.4144, 12.4797, 23.0831, 44.7867, 88.2305, 175.134, 348.935", \
-            "4.75307, 7.43227, 9.4341, 14.006, 23.9644, 45.0091, 88.2308, 175.138, 348.94", \
-            "7.22134, 10.7829, 13.492, 18.2462, 27.2698, 46.9908, 88.8136, 175.177, 348.95", \
-            "11.2157, 16.2098, 19.8321, 25.9973, 35.8544, 53.9229, 93.0644, 176.254, 349.028", \
-            "14.6082, 20.7679, 25.1835, 32.5023, 43.8405, 62.2471, 99.5407, 180.155, 349.614", \
-            "17.6587, 24.8583, 29.9383, 38.3118, 51.0028, 71.0214, 107.18, 185.211, 351.621", \
-            "23.167, 32.1382, 38.452, 48.631, 63.7779, 86.8579, 124.059, 198.461, 359.333", \
-            "28.2141, 38.6918, 46.0397, 57.8393, 75.1959, 101.111, 141.287, 213.736, 369.551" \
+            "2.135, 4.35995, 6.82502, 12.2241, 23.0677, 44.7844, 88.2303, 175.131, 348.935", \
+            "3.3015, 5.204, 7.41604, 12.4885, 23.0859, 44.7867, 88.2305, 175.134, 348.935", \
+            "4.75467, 7.43332, 9.43036, 14.0086, 23.9467, 44.9698, 88.2308, 175.138, 348.94", \
+            "7.21953, 10.7783, 13.4999, 18.2378, 27.2757, 46.987, 88.7622, 175.177, 348.95", \
+            "11.2179, 16.2093, 19.8402, 26.002, 35.8565, 53.932, 93.0745, 176.374, 348.975", \
+            "14.6092, 20.7626, 25.1679, 32.4878, 43.8657, 62.2619, 99.5776, 180.029, 349.759", \
+            "17.6549, 24.8522, 29.9524, 38.3165, 51.0243, 71.0169, 107.183, 185.326, 351.412", \
+            "23.1655, 32.141, 38.4526, 48.6223, 63.7704, 86.8993, 124.053, 198.514, 359.314", \
+            "28.2132, 38.6907, 46.0391, 57.8313, 75.2059, 101.087, 141.363, 213.808, 369.517" \
           );
         }
       }
@@ -174,30 +174,30 @@ library (kupole_R_tt) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 3.06, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64");
           values ( \
-            "1.3582, 1.4524, 1.50228, 1.55096, 1.58406, 1.60255, 1.61032, 1.60969, 1.59998", \
-            "1.34359, 1.40057, 1.4443, 1.50114, 1.55054, 1.5828, 1.59952, 1.604, 1.59701", \
-            "1.3611, 1.37967, 1.40357, 1.44835, 1.50369, 1.55136, 1.58095, 1.59389, 1.59173", \
-            "1.43049, 1.41333, 1.41304, 1.42701, 1.4626, 1.51148, 1.55407, 1.57783, 1.583", \
-            "1.5981, 1.54407, 1.51711, 1.49019, 1.47912, 1.49434, 1.52849, 1.56006, 1.57193", \
-            "1.77688, 1.6995, 1.6549, 1.59963, 1.55067, 1.52613, 1.53289, 1.55596, 1.56885", \
-            "1.96026, 1.86522, 1.80689, 1.72898, 1.64829, 1.58609, 1.55945, 1.56347, 1.57353", \
-            "2.33395, 2.21226, 2.13253, 2.01857, 1.88557, 1.75568, 1.65913, 1.61014, 1.59369", \
-            "2.71285, 2.57078, 2.47427, 2.33143, 2.15533, 1.96638, 1.80135, 1.69058, 1.63338" \
+            "1.35822, 1.45246, 1.5024, 1.55114, 1.58423, 1.60271, 1.61047, 1.60985, 1.60013", \
+            "1.3436, 1.4006, 1.44436, 1.50129, 1.55079, 1.58303, 1.59974, 1.60421, 1.59722", \
+            "1.3611, 1.37969, 1.40369, 1.44842, 1.50386, 1.55168, 1.58126, 1.59419, 1.59203", \
+            "1.43049, 1.41334, 1.41306, 1.42705, 1.46269, 1.51169, 1.55445, 1.57821, 1.58337", \
+            "1.5981, 1.54408, 1.51712, 1.49022, 1.47917, 1.49445, 1.52876, 1.56055, 1.57236", \
+            "1.77689, 1.69951, 1.65492, 1.59965, 1.5507, 1.52621, 1.53307, 1.55612, 1.56903", \
+            "1.96026, 1.86523, 1.80686, 1.729, 1.64832, 1.58615, 1.55959, 1.56359, 1.57362", \
+            "2.33396, 2.21227, 2.13254, 2.01858, 1.88562, 1.75573, 1.65818, 1.60924, 1.59377", \
+            "2.71283, 2.5708, 2.47429, 2.33145, 2.15536, 1.96642, 1.80142, 1.69064, 1.63345" \
           );
         }
         fall_power (power_template_9x9) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 3.06, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64");
           values ( \
-            "-0.543512, -0.439017, -0.390578, -0.346503, -0.318148, -0.301902, -0.293226, -0.288753, -0.286497", \
-            "-0.57072, -0.497558, -0.448455, -0.391596, -0.346142, -0.317681, -0.301595, -0.293041, -0.288645", \
-            "-0.564809, -0.532962, -0.499474, -0.445943, -0.389014, -0.344651, -0.316348, -0.300813, -0.292563", \
-            "-0.506406, -0.516482, -0.508623, -0.481451, -0.433981, -0.381325, -0.339084, -0.313506, -0.299237", \
-            "-0.351099, -0.406075, -0.428923, -0.444683, -0.438274, -0.406548, -0.364695, -0.329608, -0.308526", \
-            "-0.180422, -0.264678, -0.308997, -0.356772, -0.388424, -0.390384, -0.366342, -0.335525, -0.311887", \
-            "-0.00315811, -0.109886, -0.171494, -0.246085, -0.311345, -0.348292, -0.349937, -0.331236, -0.309824", \
-            "0.361655, 0.220486, 0.131359, 0.0120406, -0.112038, -0.215649, -0.277386, -0.297437, -0.295133", \
-            "0.73413, 0.566406, 0.455446, 0.299055, 0.123489, -0.041906, -0.166523, -0.236114, -0.263798" \
+            "-0.54354, -0.439117, -0.390733, -0.346981, -0.318628, -0.302391, -0.29372, -0.289251, -0.286997", \
+            "-0.570739, -0.497617, -0.448569, -0.391866, -0.346821, -0.318453, -0.302372, -0.293822, -0.289427", \
+            "-0.564824, -0.533, -0.499543, -0.446095, -0.389392, -0.344997, -0.317458, -0.301925, -0.293677", \
+            "-0.506422, -0.516489, -0.50867, -0.481544, -0.434192, -0.381835, -0.340367, -0.314974, -0.300704", \
+            "-0.351118, -0.406098, -0.42896, -0.444746, -0.4384, -0.406831, -0.365355, -0.330506, -0.309658", \
+            "-0.180451, -0.264705, -0.309032, -0.356824, -0.388523, -0.390591, -0.366803, -0.335928, -0.312415", \
+            "-0.00317721, -0.109915, -0.171526, -0.246136, -0.311431, -0.348461, -0.350303, -0.331678, -0.310446", \
+            "0.361623, 0.220453, 0.131322, 0.0119926, -0.112112, -0.21578, -0.277651, -0.297739, -0.295438", \
+            "0.734093, 0.566369, 0.455407, 0.299007, 0.123421, -0.0420185, -0.166734, -0.236342, -0.263991" \
           );
         }
       }
@@ -239,18 +239,18 @@ library (kupole_R_tt) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 1.46886;
-      rise_capacitance : 1.46886;
-      fall_capacitance : 1.41769;
+      capacitance : 1.46936;
+      rise_capacitance : 1.46936;
+      fall_capacitance : 1.41846;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 1.50484;
-      rise_capacitance : 1.50481;
-      fall_capacitance : 1.50484;
+      capacitance : 1.50546;
+      rise_capacitance : 1.50534;
+      fall_capacitance : 1.50546;
     }
     pin (Y) {
       direction : output;
@@ -267,60 +267,60 @@ library (kupole_R_tt) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.26411, 8.23172, 10.1041, 13.7439, 20.8803, 35.0213, 63.2023", \
-            "8.73006, 9.70041, 11.5859, 15.2458, 22.4113, 36.5791, 64.7793", \
-            "11.7835, 12.8208, 14.699, 18.3652, 25.548, 39.7381, 67.9637", \
-            "16.4054, 17.8813, 20.4588, 24.7121, 31.9343, 46.1487, 74.3747", \
-            "22.9691, 25.091, 28.7964, 34.8777, 44.3159, 59.0578, 87.3178", \
-            "27.9791, 30.5977, 35.1836, 42.7317, 54.4253, 71.8196, 100.284", \
-            "32.2246, 35.2376, 40.5575, 49.343, 62.9954, 83.1881, 113.272", \
-            "39.4624, 43.1163, 49.5804, 60.3906, 77.3214, 102.437, 138.548", \
-            "45.7282, 49.8772, 57.2631, 69.7016, 89.3645, 118.686, 160.702" \
+            "7.2641, 8.23165, 10.1043, 13.744, 20.8804, 35.0214, 63.2024", \
+            "8.73006, 9.70043, 11.5858, 15.2446, 22.4116, 36.5793, 64.7795", \
+            "11.7854, 12.8209, 14.6992, 18.3651, 25.5477, 39.7385, 67.9641", \
+            "16.403, 17.8838, 20.4568, 24.711, 31.9347, 46.1477, 74.3763", \
+            "22.9643, 25.0888, 28.7998, 34.883, 44.3181, 59.0568, 87.319", \
+            "27.9844, 30.6023, 35.1805, 42.7348, 54.4298, 71.823, 100.283", \
+            "32.2285, 35.2415, 40.5495, 49.3373, 62.9896, 83.1942, 113.285", \
+            "39.4749, 43.1123, 49.5714, 60.3867, 77.3232, 102.427, 138.547", \
+            "45.7219, 49.8717, 57.2732, 69.707, 89.3712, 118.674, 160.7" \
           );
         }
         rise_transition (delay_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.87763, 9.80634, 13.6736, 21.4199, 36.9577, 68.0432, 130.202", \
-            "8.20547, 10.0359, 13.7714, 21.4438, 36.9702, 68.0497, 130.205", \
-            "10.0393, 11.6803, 15.1023, 22.2659, 37.2539, 68.0697, 130.213", \
-            "14.5096, 16.2922, 19.3061, 25.7555, 39.6281, 69.0796, 130.265", \
-            "21.2209, 23.6714, 27.9522, 34.9363, 47.3896, 74.5888, 132.913", \
-            "26.5408, 29.5939, 34.8331, 43.3434, 56.7173, 82.2142, 137.968", \
-            "31.0925, 34.6683, 40.7795, 50.6354, 65.8231, 90.9801, 144.519", \
-            "38.835, 43.2462, 50.8354, 62.9969, 81.6843, 109.572, 160.259", \
-            "45.5506, 50.721, 59.4583, 73.6486, 95.3067, 127.423, 178.046" \
+            "7.87773, 9.8064, 13.6736, 21.4199, 36.9577, 68.0432, 130.202", \
+            "8.20993, 10.0327, 13.7721, 21.4465, 36.9702, 68.0497, 130.205", \
+            "10.041, 11.6766, 15.1015, 22.2726, 37.2378, 68.0697, 130.213", \
+            "14.5037, 16.2972, 19.3083, 25.7658, 39.6036, 69.0225, 130.265", \
+            "21.2238, 23.6853, 27.9373, 34.9476, 47.4025, 74.6256, 132.912", \
+            "26.5398, 29.6149, 34.8567, 43.3302, 56.6983, 82.2534, 137.898", \
+            "31.0723, 34.6724, 40.7413, 50.6274, 65.8727, 91.0199, 144.597", \
+            "38.8711, 43.2926, 50.8766, 63.0388, 81.6595, 109.613, 160.332", \
+            "45.5484, 50.6734, 59.5135, 73.6833, 95.3292, 127.47, 178.073" \
           );
         }
         cell_fall (delay_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.96391, 6.75666, 8.29388, 11.3086, 17.2772, 29.1666, 52.9135", \
-            "7.19322, 7.99572, 9.55214, 12.596, 18.5935, 30.4949, 54.2528", \
-            "8.96523, 9.93577, 11.7152, 14.865, 20.8882, 32.8262, 56.6092", \
-            "11.4723, 12.7261, 14.9332, 18.7291, 25.3064, 37.2992, 61.1064", \
-            "14.5031, 16.3404, 19.4633, 24.5213, 32.6126, 46.0343, 70.0516", \
-            "16.2158, 18.5747, 22.538, 28.8248, 38.4814, 53.6363, 78.9597", \
-            "17.2398, 20.064, 24.7836, 32.2009, 43.3825, 60.299, 87.4915", \
-            "18.1973, 21.8207, 27.8455, 37.246, 51.2147, 71.6118, 102.541", \
-            "18.4396, 22.708, 29.8109, 40.8997, 57.3301, 80.9818, 115.666" \
+            "5.96388, 6.75668, 8.29526, 11.3112, 17.2798, 29.1692, 52.9161", \
+            "7.19318, 7.99575, 9.55218, 12.5953, 18.5889, 30.4903, 54.2464", \
+            "8.96501, 9.93487, 11.7166, 14.8652, 20.8886, 32.8267, 56.5934", \
+            "11.4723, 12.727, 14.9337, 18.7304, 25.3065, 37.2977, 61.1162", \
+            "14.5037, 16.3399, 19.463, 24.5201, 32.6132, 46.0314, 70.0545", \
+            "16.2177, 18.5752, 22.5385, 28.8247, 38.4829, 53.6354, 78.9583", \
+            "17.2408, 20.0631, 24.7845, 32.2036, 43.3828, 60.2975, 87.4842", \
+            "18.1979, 21.8199, 27.845, 37.2468, 51.2228, 71.6121, 102.538", \
+            "18.4429, 22.7081, 29.811, 40.9007, 57.3299, 80.9873, 115.672" \
           );
         }
         fall_transition (delay_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.22643, 6.76796, 9.8757, 16.0964, 28.5557, 53.4797, 103.336", \
-            "5.48142, 6.97006, 9.98289, 16.1265, 28.5698, 53.4877, 103.335", \
-            "6.68089, 7.98981, 10.8427, 16.7796, 28.9146, 53.5163, 103.335", \
-            "8.79459, 10.402, 13.4772, 19.0637, 30.6193, 54.621, 103.696", \
-            "12.9419, 14.8671, 18.3503, 24.6631, 36.1445, 58.6726, 106.155", \
-            "16.9697, 19.175, 23.0976, 29.9644, 42.0725, 64.2528, 109.928", \
-            "20.9219, 23.3645, 27.6615, 35.0522, 47.7972, 70.5992, 114.84", \
-            "28.7365, 31.509, 36.4601, 44.783, 58.7419, 82.7203, 126.694", \
-            "36.4185, 39.4687, 44.8276, 53.9394, 69.0399, 94.485, 139.472" \
+            "5.22643, 6.76816, 9.87558, 16.0963, 28.5557, 53.4797, 103.336", \
+            "5.48169, 6.96951, 9.98037, 16.1265, 28.5699, 53.4876, 103.335", \
+            "6.6787, 7.98921, 10.8451, 16.7855, 28.9171, 53.5161, 103.351", \
+            "8.79111, 10.4048, 13.4799, 19.0618, 30.6076, 54.5903, 103.694", \
+            "12.9448, 14.861, 18.3684, 24.6853, 36.1252, 58.6097, 106.059", \
+            "16.9641, 19.16, 23.1099, 29.9612, 42.0923, 64.2312, 110.034", \
+            "20.9288, 23.336, 27.6749, 35.0657, 47.7906, 70.5436, 114.916", \
+            "28.7208, 31.5448, 36.431, 44.7848, 58.6952, 82.7993, 126.77", \
+            "36.4278, 39.4404, 44.8096, 53.9515, 69.0235, 94.4954, 139.594" \
           );
         }
       }
@@ -332,60 +332,60 @@ library (kupole_R_tt) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.74064, 6.76876, 8.72861, 12.4471, 19.624, 33.7548, 61.8655", \
-            "7.20575, 8.19306, 10.1275, 13.8689, 21.1035, 35.2927, 63.445", \
-            "9.7838, 11.0778, 13.184, 16.8874, 24.1422, 38.3833, 66.5958", \
-            "13.3367, 15.1894, 18.2417, 22.9947, 30.4198, 44.6861, 72.9274", \
-            "18.3012, 20.9729, 25.3912, 32.2494, 42.3926, 57.492, 85.7875", \
-            "22.1073, 25.3738, 30.8329, 39.3555, 51.9568, 70.0665, 98.6913", \
-            "25.3471, 29.0953, 35.3951, 45.315, 60.0396, 81.1057, 111.605", \
-            "30.9012, 35.4245, 43.0717, 55.2502, 73.541, 99.7589, 136.667", \
-            "35.7258, 40.8793, 49.6206, 63.6147, 84.8372, 115.478, 158.494" \
+            "5.74061, 6.76888, 8.72861, 12.4473, 19.6242, 33.7549, 61.8656", \
+            "7.20589, 8.19338, 10.1274, 13.8686, 21.1038, 35.2929, 63.4452", \
+            "9.78366, 11.0777, 13.1839, 16.8873, 24.1418, 38.3837, 66.5962", \
+            "13.3367, 15.1894, 18.2409, 22.9951, 30.4195, 44.6882, 72.9296", \
+            "18.3016, 20.9714, 25.3906, 32.2477, 42.3945, 57.4923, 85.7852", \
+            "22.1052, 25.3728, 30.8302, 39.3549, 51.9591, 70.0659, 98.6914", \
+            "25.3456, 29.0969, 35.3987, 45.3118, 60.0363, 81.1074, 111.592", \
+            "30.9024, 35.4239, 43.0763, 55.2465, 73.5351, 99.7533, 136.678", \
+            "35.7284, 40.8778, 49.6154, 63.6121, 84.8344, 115.476, 158.484" \
           );
         }
         rise_transition (delay_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.75693, 7.67735, 11.522, 19.2198, 34.623, 65.4382, 127.072", \
-            "6.31451, 8.02191, 11.6383, 19.232, 34.6285, 65.4427, 127.073", \
-            "8.63229, 10.0547, 13.225, 20.1361, 34.8923, 65.4649, 127.075", \
-            "12.9547, 14.8734, 17.9157, 23.9479, 37.3928, 66.432, 127.087", \
-            "18.971, 21.7175, 26.2684, 33.5458, 45.571, 72.1333, 129.612", \
-            "23.7451, 27.164, 32.8164, 41.6843, 55.1411, 79.9916, 134.814", \
-            "27.8388, 31.8042, 38.4147, 48.7477, 64.1971, 88.8596, 141.746", \
-            "35.0115, 39.8782, 47.9746, 60.7811, 79.7954, 107.884, 157.694", \
-            "41.3537, 46.8879, 56.2952, 71.1485, 93.3247, 125.592, 175.689" \
+            "5.757, 7.67729, 11.5218, 19.2198, 34.623, 65.4382, 127.072", \
+            "6.31078, 8.02737, 11.6389, 19.2321, 34.6285, 65.4426, 127.073", \
+            "8.63003, 10.0547, 13.2268, 20.1318, 34.8905, 65.4649, 127.075", \
+            "12.9555, 14.8752, 17.9288, 23.9385, 37.4113, 66.468, 127.087", \
+            "18.9811, 21.722, 26.2886, 33.5524, 45.5832, 72.0928, 129.772", \
+            "23.7314, 27.168, 32.8196, 41.6686, 55.1323, 80.0008, 134.967", \
+            "27.8636, 31.8266, 38.4063, 48.7377, 64.2529, 88.8719, 141.625", \
+            "35.0231, 39.8378, 48.0214, 60.8128, 79.8328, 107.928, 157.72", \
+            "41.3471, 46.9054, 56.2818, 71.107, 93.3109, 125.535, 175.686" \
           );
         }
         cell_fall (delay_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.17322, 6.00631, 7.59818, 10.6576, 16.6575, 28.5655, 52.3226", \
-            "6.50844, 7.33709, 8.93733, 12.0281, 18.0528, 29.9887, 53.7613", \
-            "8.35705, 9.58954, 11.6357, 14.8507, 20.9095, 32.8647, 56.6572", \
-            "10.7648, 12.5068, 15.3931, 19.9066, 26.705, 38.6946, 62.4711", \
-            "13.7234, 16.1904, 20.3005, 26.7337, 36.349, 50.4058, 74.2653", \
-            "15.6482, 18.6612, 23.6964, 31.6131, 43.4654, 60.6507, 86.0482", \
-            "17.0468, 20.5105, 26.3142, 35.4749, 49.2239, 69.1531, 97.7567", \
-            "18.9497, 23.1613, 30.2296, 41.4421, 58.3617, 82.9658, 117.975", \
-            "20.138, 24.9558, 33.0871, 45.9983, 65.5668, 94.0914, 134.702" \
+            "5.17324, 6.00632, 7.59814, 10.6577, 16.6575, 28.5656, 52.3226", \
+            "6.50836, 7.33713, 8.93734, 12.0282, 18.0529, 29.9888, 53.7614", \
+            "8.35729, 9.58911, 11.6354, 14.8507, 20.9095, 32.865, 56.6574", \
+            "10.7646, 12.5071, 15.3925, 19.9054, 26.7046, 38.6951, 62.4889", \
+            "13.7237, 16.1899, 20.2995, 26.7369, 36.3417, 50.4058, 74.2648", \
+            "15.6494, 18.6634, 23.6943, 31.614, 43.4625, 60.6597, 86.0632", \
+            "17.0471, 20.5128, 26.3117, 35.4789, 49.226, 69.1546, 97.7487", \
+            "18.9485, 23.1662, 30.2267, 41.4479, 58.3646, 82.9538, 117.965", \
+            "20.1335, 24.9553, 33.0839, 45.9927, 65.5582, 94.1001, 134.738" \
           );
         }
         fall_transition (delay_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.20987, 6.75709, 9.87161, 16.0974, 28.5558, 53.4799, 103.336", \
-            "5.967, 7.31846, 10.1746, 16.1597, 28.5636, 53.4792, 103.339", \
-            "8.48351, 9.51128, 11.9877, 17.4452, 29.1231, 53.4952, 103.35", \
-            "11.431, 13.2643, 16.518, 21.5536, 32.2038, 55.2011, 103.578", \
-            "16.6118, 18.9431, 22.9739, 29.7417, 40.7371, 61.7457, 107.432", \
-            "21.0946, 23.8983, 28.6214, 36.3741, 49.1122, 70.205, 113.635", \
-            "25.1618, 28.3481, 33.7012, 42.4018, 56.3634, 79.0169, 121.076", \
-            "32.4743, 36.3909, 42.8931, 53.2944, 69.5535, 95.272, 138.034", \
-            "39.1191, 43.597, 51.1525, 63.0016, 81.3465, 109.863, 155.434" \
+            "5.20986, 6.757, 9.87165, 16.0974, 28.5558, 53.4799, 103.336", \
+            "5.96866, 7.31624, 10.1774, 16.1638, 28.5636, 53.4792, 103.339", \
+            "8.48359, 9.51203, 11.9839, 17.4548, 29.1413, 53.4954, 103.35", \
+            "11.4261, 13.2707, 16.5291, 21.5512, 32.2102, 55.1758, 103.721", \
+            "16.6042, 18.9328, 22.9605, 29.7288, 40.7409, 61.7777, 107.339", \
+            "21.0854, 23.8841, 28.6274, 36.4022, 49.0789, 70.2013, 113.601", \
+            "25.1824, 28.3311, 33.7168, 42.4275, 56.3584, 78.9948, 121.053", \
+            "32.4889, 36.4014, 42.9105, 53.274, 69.545, 95.254, 138.069", \
+            "39.142, 43.6122, 51.1479, 63.0208, 81.2945, 109.871, 155.482" \
           );
         }
       }
@@ -396,30 +396,30 @@ library (kupole_R_tt) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.791365, 0.796652, 0.803954, 0.813286, 0.822883, 0.831153, 0.83783", \
-            "0.771695, 0.777289, 0.786124, 0.798862, 0.812561, 0.824297, 0.833299", \
-            "0.758973, 0.762611, 0.76963, 0.782317, 0.798942, 0.814868, 0.827353", \
-            "0.761307, 0.762055, 0.764536, 0.77206, 0.785853, 0.803276, 0.819356", \
-            "0.790164, 0.787729, 0.784493, 0.783015, 0.786939, 0.797063, 0.811895", \
-            "0.828105, 0.823633, 0.816683, 0.808401, 0.803546, 0.804382, 0.812503", \
-            "0.869677, 0.86367, 0.85395, 0.84043, 0.827479, 0.819555, 0.819221", \
-            "0.95829, 0.95, 0.936005, 0.914702, 0.887955, 0.863511, 0.845608", \
-            "1.05117, 1.04107, 1.02361, 0.996201, 0.958493, 0.918706, 0.883862" \
+            "0.791413, 0.796718, 0.804037, 0.813369, 0.822964, 0.831231, 0.837907", \
+            "0.771785, 0.777323, 0.786177, 0.798902, 0.81266, 0.824393, 0.833392", \
+            "0.758989, 0.762631, 0.76966, 0.782365, 0.799029, 0.814976, 0.827458", \
+            "0.761318, 0.762031, 0.764553, 0.772087, 0.785899, 0.80336, 0.819467", \
+            "0.790172, 0.787737, 0.784504, 0.78303, 0.786943, 0.797107, 0.811979", \
+            "0.828113, 0.823639, 0.816726, 0.808414, 0.803564, 0.804414, 0.812565", \
+            "0.86967, 0.863681, 0.853959, 0.840439, 0.827578, 0.819583, 0.819228", \
+            "0.958304, 0.950035, 0.936015, 0.914711, 0.887968, 0.863532, 0.845642", \
+            "1.05117, 1.04107, 1.02362, 0.996207, 0.958504, 0.918625, 0.88386" \
           );
         }
         fall_power (power_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0823108, -0.07684, -0.0707302, -0.0649782, -0.0610477, -0.0586529, -0.0573229", \
-            "-0.0944665, -0.0885488, -0.0806483, -0.0723631, -0.0655724, -0.0611924, -0.0589827", \
-            "-0.104918, -0.100171, -0.0926741, -0.0829676, -0.0733256, -0.0658616, -0.0614092", \
-            "-0.10988, -0.107112, -0.102109, -0.0940305, -0.0835513, -0.0733753, -0.0656523", \
-            "-0.102845, -0.102412, -0.100981, -0.0974473, -0.0905706, -0.0809947, -0.0715628", \
-            "-0.0855968, -0.0871582, -0.0887579, -0.0892936, -0.0871498, -0.0813115, -0.0732753", \
-            "-0.0616792, -0.0652211, -0.0698573, -0.0745515, -0.0773413, -0.0763079, -0.0714988", \
-            "0.000358016, -0.00720749, -0.0181864, -0.031653, -0.0450303, -0.055004, -0.0594426", \
-            "0.0754989, 0.0639461, 0.0465793, 0.0239838, -0.000665633, -0.0228678, -0.0386157" \
+            "-0.0823744, -0.0769297, -0.07073, -0.0652123, -0.0612825, -0.0588885, -0.057559", \
+            "-0.0945034, -0.0886018, -0.0807395, -0.0725331, -0.0658925, -0.0615108, -0.0589674", \
+            "-0.104941, -0.100203, -0.0927263, -0.0830658, -0.0735108, -0.0662192, -0.0616153", \
+            "-0.109898, -0.107135, -0.102143, -0.0940861, -0.0836523, -0.0735754, -0.066002", \
+            "-0.102845, -0.102431, -0.101004, -0.0974456, -0.0906296, -0.0811216, -0.071762", \
+            "-0.0856122, -0.0871762, -0.0887788, -0.0893204, -0.0871954, -0.0813876, -0.0734183", \
+            "-0.0616952, -0.0652295, -0.0698825, -0.0745772, -0.0773792, -0.0763687, -0.0715772", \
+            "0.000340774, -0.00722369, -0.018205, -0.0316746, -0.0450436, -0.0550509, -0.0595415", \
+            "0.0754843, 0.0639313, 0.0465607, 0.0239795, -0.000692917, -0.0228767, -0.0386756" \
           );
         }
       }
@@ -430,30 +430,30 @@ library (kupole_R_tt) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.569301, 0.586192, 0.608937, 0.631745, 0.648943, 0.659353, 0.664592", \
-            "0.547101, 0.559863, 0.580517, 0.607169, 0.632272, 0.650003, 0.660205", \
-            "0.535937, 0.542684, 0.555924, 0.578285, 0.606865, 0.632815, 0.650311", \
-            "0.541906, 0.543283, 0.547651, 0.558776, 0.580163, 0.608452, 0.633782", \
-            "0.574555, 0.571445, 0.567814, 0.566032, 0.571082, 0.587684, 0.612793", \
-            "0.614285, 0.608576, 0.600395, 0.591005, 0.58461, 0.58805, 0.604649", \
-            "0.656759, 0.649126, 0.637585, 0.622598, 0.607468, 0.599362, 0.605136", \
-            "0.745805, 0.735228, 0.718578, 0.695125, 0.666656, 0.639579, 0.62411", \
-            "0.837859, 0.824977, 0.804329, 0.774261, 0.73537, 0.692833, 0.657909" \
+            "0.569336, 0.586242, 0.609022, 0.631833, 0.649029, 0.659437, 0.664673", \
+            "0.547151, 0.559838, 0.58056, 0.60725, 0.632377, 0.650102, 0.660299", \
+            "0.535948, 0.542688, 0.555947, 0.578325, 0.606946, 0.632927, 0.650417", \
+            "0.541915, 0.543293, 0.547603, 0.558799, 0.580204, 0.608533, 0.633899", \
+            "0.574579, 0.571453, 0.567823, 0.566016, 0.571106, 0.587847, 0.613052", \
+            "0.614292, 0.608582, 0.600403, 0.591017, 0.584627, 0.588083, 0.60471", \
+            "0.656763, 0.649132, 0.637585, 0.622608, 0.607483, 0.599383, 0.605343", \
+            "0.74581, 0.735234, 0.718585, 0.695132, 0.666667, 0.639597, 0.624141", \
+            "0.837864, 0.824984, 0.804334, 0.77427, 0.735379, 0.692848, 0.657924" \
           );
         }
         fall_power (power_template_9x7) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.10554, -0.0949841, -0.0827351, -0.0719266, -0.0644359, -0.059951, -0.0574962", \
-            "-0.123446, -0.113525, -0.0996952, -0.084748, -0.0724614, -0.0645085, -0.0599112", \
-            "-0.134922, -0.128356, -0.117088, -0.10142, -0.0851066, -0.0722481, -0.0642747", \
-            "-0.132317, -0.130342, -0.125334, -0.115071, -0.0997493, -0.0837098, -0.0711737", \
-            "-0.105094, -0.10812, -0.110996, -0.111224, -0.105548, -0.0935147, -0.0797566", \
-            "-0.0692935, -0.0756568, -0.0839469, -0.0920242, -0.0958872, -0.0920237, -0.0820027", \
-            "-0.02982, -0.0388231, -0.0514987, -0.0660854, -0.0784097, -0.0833537, -0.0794608", \
-            "0.0547686, 0.0416251, 0.0218822, -0.00358349, -0.0305989, -0.0525151, -0.0636118", \
-            "0.143512, 0.127133, 0.101722, 0.0671678, 0.0273279, -0.0102901, -0.0373668" \
+            "-0.105604, -0.0950776, -0.0828935, -0.0721474, -0.0646585, -0.0601752, -0.0577214", \
+            "-0.123483, -0.113578, -0.0997828, -0.0849094, -0.0727519, -0.0647981, -0.0602011", \
+            "-0.134932, -0.128388, -0.117138, -0.101511, -0.0852873, -0.0725954, -0.0646199", \
+            "-0.132316, -0.130366, -0.125367, -0.115126, -0.0998497, -0.083896, -0.0714489", \
+            "-0.10511, -0.108138, -0.111019, -0.111259, -0.105577, -0.0936209, -0.0799534", \
+            "-0.0693103, -0.0756748, -0.0839683, -0.0920539, -0.0959329, -0.0921028, -0.0821657", \
+            "-0.0298357, -0.0388409, -0.051518, -0.066112, -0.0784503, -0.0834201, -0.0795624", \
+            "0.0547508, 0.0416065, 0.0218627, -0.00360852, -0.0306315, -0.0525661, -0.0637029", \
+            "0.143496, 0.127116, 0.101703, 0.0671427, 0.027296, -0.0103334, -0.0374557" \
           );
         }
       }
