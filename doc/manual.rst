@@ -853,7 +853,7 @@ Results. In the run of ``make reduction-report`` at commit f69cf36 (``reports/re
 ngspice
 -------
 
-``kupole/spice.py`` loads libngspice through ctypes, one instance per worker process of a ``concurrent.futures`` pool (``KUPOLE_JOBS`` workers, by default as many as the CPUs the process may run on), each in its own folder ``build/runs/worker-N``. A worker starts with ``num_threads=1``, loads ``bsimcmg.osdi`` once, and sets ``optran 1 1 1 0 0 0``: the operating point starts with gmin stepping rather than plain Newton, and ngspice's pseudo-transient operating point is off, so that where gmin and source stepping both fail the operating point is an error rather than an unbounded pseudo-transient run or a state that has not settled. Plain Newton first finds no operating point for BUFx4_SL with its input low and leaves gmin and source stepping a start from which they fail as well. A deck is loaded once per worker and swept with ``alterparam`` and ``reset``; each run's vectors are freed with ``destroy all`` and only the measured nodes are saved.
+``kupole/spice.py`` loads libngspice through ctypes, one instance per worker process of a ``concurrent.futures`` pool (``KUPOLE_JOBS`` workers, by default as many as the CPUs the process may run on), each in its own folder ``build/runs/worker-N``. A worker starts with ``num_threads=1``, loads ``bsimcmg.osdi`` once, and sets ``optran 1 1 1 0 0 0``: the operating point starts with gmin stepping rather than plain Newton, and ngspice's pseudo-transient operating point is off, so that where gmin and source stepping both fail the operating point is an error rather than an unbounded pseudo-transient run or a state that has not settled. Plain Newton first finds no operating point for BUFx4_SL with its input low and leaves gmin and source stepping a start from which they fail as well. BUFx4_L with its input low has no operating point from a fresh start by any of the three (source stepping stops at 0.578 V of 0.7 V), although a worker sometimes found one after other decks; its A rise tables are therefore not measured and the cell stands on the pending list. A deck is loaded once per worker and swept with ``alterparam`` and ``reset``; each run's vectors are freed with ``destroy all`` and only the measured nodes are saved.
 
 The library is checked in the parent before any worker starts (the file exists, loads, and has ``ngSpice_Init``), and a worker that cannot start reports its reason from its first task. The workers end with their parent: each asks the kernel for SIGKILL at the parent's death (``PR_SET_PDEATHSIG``), workers ignore SIGINT, and on SIGINT or SIGTERM the parent terminates them and exits with one line, ``kupole: interrupted`` or ``kupole: stopped by SIGTERM``. An error inside a pool drops the work still queued rather than waiting for it. A worker that dies during a run is an error that stops the command, since no later run could be served. A cache entry that is not the JSON object of a measured point, or lacks a key that the other points of its procedure give, is an error that names the file.
 
@@ -862,7 +862,16 @@ Every stderr line of ngspice is an error, apart from notes, warnings, and the mo
 Liberty
 -------
 
-The header (units, thresholds, slew derate, nominal process, voltage and temperature, operating conditions, voltage map, input and output voltage groups) is read from the shipped ASAP7 Liberty of the same flavour and corner that holds the cell; no ``normalized_driver_waveform`` is written, so readers drive a straight ramp. Each cell has its area from the LEF, ``pg_pin`` groups, ``leakage_power`` per input state and ``cell_leakage_power`` (their mean), input pins with ``capacitance``, ``rise_capacitance`` and ``fall_capacitance``, and on its output the function, ``max_capacitance`` (the top of its load axis), one ``timing`` group per pin and sense with ``related_pin``, ``timing_sense`` and ``timing_type : combinational``, and ``internal_power`` tables in the header's energy unit (capacitance unit times voltage unit squared). ``doc/samples/kupole_R_tt.lib`` is the file that ``make`` writes for the CI sample; signoff's ``rebuilt`` check holds it equal, within 1% or 0.5 ps, to the one each CI run builds.
+The header (units, thresholds, slew derate, nominal process, voltage and temperature, operating conditions, voltage map, input and output voltage groups) is read from the shipped ASAP7 Liberty of the same flavour and corner that holds the cell; no ``normalized_driver_waveform`` is written, so readers drive a straight ramp. Each cell has its area from the LEF, ``pg_pin`` groups, ``leakage_power`` per input state and ``cell_leakage_power`` (their mean), input pins with ``capacitance``, ``rise_capacitance`` and ``fall_capacitance``, and on its output the function, ``max_capacitance`` (the top of its load axis), one ``timing`` group per pin and sense with ``related_pin``, ``timing_sense`` and ``timing_type : combinational``, and ``internal_power`` tables in the header's energy unit (capacitance unit times voltage unit squared). ``doc/samples/kupole_R_tt.lib``, ``kupole_L_tt.lib`` and ``kupole_SL_tt.lib`` are the files that ``make`` writes for the CI sample; signoff's ``rebuilt`` check holds them equal, within 1% or 0.5 ps, to the ones each CI run builds.
+
+Library
+-------
+
+``make library`` builds all eighteen cells: ``kupole char --config signoff/kupole.toml --refine`` refines each cell's index from the shipped one and commits it in ``tests/cases/index.toml``, writes the three flavours' Liberty files, then ``signoff run signoff/kupole.toml`` judges them and ``kupole report`` writes ``reports/library.md``. A cell whose refinement misses or whose runs fail is left out of its Liberty and stands on ``signoff/pending`` by name with its error; signoff's ``liberty`` check then reports it absent under that row, and the verdict is SIGNOFF OPEN.
+
+The CI sample, in ``signoff/ci.toml``, is INVx8 and NAND2x1p5 in the R flavour, XOR2xp5 (its ``when`` split) in L and AOI22xp5 (24 tables) in SL, measured on the committed index with ``--step-check``; BUFx4, MAJIxp5 and the other flavours of the four are built only by ``make library``.
+
+``reports/library.md`` names the characterisation command and commit, signoff's verdict and kit median, and for each cell and flavour the index size, the run time and two text histograms. The first holds signoff's arc items, the tables against its own ngspice runs at one grid point and one point between points a table: a delay against the slowest of the side states it simulated, as the table must hold, and a slew against the nearer of the least and greatest values over those states (signoff gives those two). The second holds every delay and slew entry within the kit's index against the shipped table of that flavour, from signoff's ``models/reference.tt.csv``. Errors are signed, (table - reference) / reference. The report names each cell's worst flavour on each, the flavour whose error of greatest magnitude is greatest. The same histograms are drawn, one PNG a cell, under ``build/reports/``. A missing or unreadable part of signoff's output (the arcs check, an item's values or name, the reference file, its columns or a number in it), a summary without its commit, or a written cell without an arc item stops the report with an error.
 
 Bounds
 ------
@@ -872,23 +881,46 @@ The limits are the specification's, in ``signoff/kupole.limits.toml``: each dela
 Results
 -------
 
-``make test`` under ``.ci/run`` in a clean clone at commit df57295, on two cores (``kupole char --config signoff/ci.toml``, then ``signoff run signoff/ci.toml``): verdict SIGNOFF PASS, kit median error 2.97%, characterisation 106 s, the whole run 197 s.
+``make library`` at commit 4cbfc7d, on six workers with an empty cache (``reports/library.md``): the characterisation took 741 s and wrote 17 of the 18 cells; ``signoff run signoff/kupole.toml`` passed all 466 arc items and its four planted faults were caught, and its verdict is SIGNOFF OPEN, since BUFx4_ASAP7_75t_L is left out and listed (no operating point with A low, section ngspice). The kit median error is 2.27%.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
-     - index (slews x loads)
-     - worst delay error against ngspice
-     - worst slew error against ngspice
-   * - INVx8_ASAP7_75t_R
-     - 9 x 9
-     - 0.55% (0.265 ps)
-     - 1.08% (0.147 ps)
-   * - NAND2x1p5_ASAP7_75t_R
-     - 9 x 7
-     - 1.64% (0.978 ps)
-     - 2.07% (1.341 ps)
+     - index R, L, SL (slews x loads)
+     - worst arc error against ngspice, R, L, SL
+     - worst flavour
+     - kit median error, R, L, SL
+   * - INVx8
+     - 9 x 9, 9 x 9, 9 x 8
+     - -1.04%, -1.85%, +1.16%
+     - L
+     - 2.62%, 2.03%, 1.78%
+   * - BUFx4
+     - 7 x 8, left out, 7 x 8
+     - -0.80%, left out, -0.89%
+     - SL
+     - 2.75%, left out, 1.72%
+   * - NAND2x1p5
+     - 9 x 7, 9 x 7, 9 x 7
+     - -1.98%, +1.05%, -2.07%
+     - SL
+     - 3.07%, 3.16%, 3.55%
+   * - AOI22xp5
+     - 9 x 7, 9 x 7, 8 x 7
+     - -1.87%, -1.97%, -1.51%
+     - L
+     - 2.32%, 1.98%, 2.15%
+   * - XOR2xp5
+     - 8 x 7, 8 x 7, 8 x 7
+     - -1.47%, -1.29%, -1.43%
+     - R
+     - 2.56%, 1.98%, 1.66%
+   * - MAJIxp5
+     - 8 x 7, 9 x 7, 8 x 7
+     - -2.41%, -1.17%, -2.47%
+     - SL
+     - 2.48%, 2.00%, 2.17%
 
 ``.ci/run`` in a clean clone at commit 5c7b0e0, with an empty HOME and pinned to two cores, ended green in 573 s: 373 tests passed; ``kupole char --config signoff/ci.toml --step-check`` took 102 s for INVx8 and 124 s for NAND2x1p5, the runs at a quarter of the step included, at 1.056 and 1.071 transients a table point; ``signoff run signoff/ci.toml`` gave SIGNOFF PASS with the planted faults ``sink_load_unit``, ``sink_load_unit_nets``, ``stehfest_sign`` and ``dropped_cluster`` caught (its faults check took 150 s); ``kupole check read`` read 28 of the 40 nets whole with no warning, the 12 RLC nets being the listed misses of the section Reading by OpenSTA; ``kupole check nets`` passed 177 items in 59 s, with 23 listed misses, the 12 sinks and 11 admittances of the section Reduced models that no order up to 8 meets; and ``make bench`` gave CharLib's policy 0.86 and 0.76 times our CPU seconds a point, the goal of 3 missed as in the run above.
 

@@ -299,6 +299,16 @@ class Cache:
 
 
 _worker = {}
+_default_hook = []
+
+
+def _quiet_cancelled(args):
+    """Python 3.11's pool manager thread, finding its workers terminated, sets an exception on every
+    pending future, a cancelled one too, and dies on InvalidStateError (mended in 3.12): that is no
+    error of the run's, which the stop has already reported."""
+    if issubclass(args.exc_type, concurrent.futures.InvalidStateError):
+        return
+    (_default_hook or [threading.__excepthook__])[0](args)
 
 
 def _start_worker(counter, osdi, runs, parent):
@@ -403,6 +413,9 @@ class Pool:
     """
 
     def __init__(self, osdi, models, workers=None, cache=None):
+        if threading.excepthook is not _quiet_cancelled:
+            _default_hook[:] = [threading.excepthook]
+            threading.excepthook = _quiet_cancelled
         self.workers = workers or jobs()
         load_library()
         self.osdi = [str(path) for path in osdi]

@@ -1,8 +1,10 @@
+import concurrent.futures
 import json
 import os
 import signal
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -222,3 +224,13 @@ def test_the_workers_end_with_their_parent(tmp_path, number, says):
     assert process.returncode != 0
     if says:
         assert errors == says + "\n"
+
+
+def test_only_the_pool_managers_invalid_state_is_kept_quiet(monkeypatch):
+    from kupole import spice
+
+    seen = []
+    monkeypatch.setattr(spice, "_default_hook", [lambda args: seen.append(args.exc_type)])
+    for kind in (concurrent.futures.InvalidStateError, RuntimeError):
+        spice._quiet_cancelled(threading.ExceptHookArgs((kind, kind("x"), None, None)))
+    assert seen == [RuntimeError]
