@@ -4,11 +4,11 @@ tables as text histograms, the index size, the run time and the worst flavour of
 import csv
 import json
 import math
-import re
 import statistics
 import subprocess
 from pathlib import Path
 
+from kupole.kit import Kit, KitError
 from kupole.spice import BUILD, ROOT
 
 FLAVOURS = ("R", "L", "SL")
@@ -35,10 +35,10 @@ def commit():
 
 
 def split_cell(cell):
-    found = re.fullmatch(r"(\w+?)_ASAP7_75t_(R|L|SL)", cell)
-    if not found:
-        raise ReportError(f"{cell} is not an ASAP7 7.5-track cell name")
-    return found.group(1), found.group(2)
+    try:
+        return Kit.flavour(cell)
+    except KitError as error:
+        raise ReportError(str(error)) from error
 
 
 def _number(value, where):
