@@ -13,9 +13,9 @@ Characterisation
 
 Flavours. A cell's flavour is its name's suffix: ``_R``, ``_L`` or ``_SL``. Its netlist comes from the kit's ``asap7sc7p5t_28_R.sp``, ``_L.sp`` or ``_SL.sp``, whose devices are the RVT, LVT or SLVT models of the corner's model file; its Liberty header from the shipped RVT, LVT or SLVT library of the corner that holds the cell; its area from the flavour's LEF. The function is taken from the RVT Verilog model, since the flavours share it. A test reads the header of an L cell from a copy of the platform whose LVT library alone states another voltage.
 
-Arcs. The function of each cell comes from the platform's Verilog model (gate primitives, evaluated for every input state). Every input is switched under every side state that sensitises it; each such (pin, side state, output edge) is one measured table. A pin whose side states share one sense gets one timing group without ``when``, holding at each table point the delay of the slowest side state and the largest transition of its side states; its internal energy is that of the slowest state's run. The slowest state's own transition jumps where another state becomes the slowest: on AOI22xp5_L and _SL the B1 and B2 fall tables jumped by up to 5% between neighbouring loads below 1.4 fF, and refinement could not hold them with 13 points on each axis. A pin with both senses (XOR2xp5) gets one group per sense with the ``when`` that selects it.
+Arcs. The function of each cell comes from the platform's Verilog model (gate primitives, evaluated for every input state). Every input is switched under every side state that sensitises it; each such (pin, side state, output edge) is one measured table. A pin whose side states share one sense gets one timing group without ``when``, holding at each table point the delay of the slowest side state and the largest transition of its side states; its internal energy is that of the slowest state's run. The slowest state's own transition jumps where another state becomes the slowest: on AOI22xp5_L and _SL the B1 and B2 fall tables jumped by up to 5% between neighbouring loads below 1.4 fF, and refinement could not hold them with 13 points on each axis (``make library`` at commit 78ddaec). A pin with both senses (XOR2xp5) gets one group per sense with the ``when`` that selects it.
 
-Deck. ``decks/arc.sp`` holds the kit's cell subcircuit (from ``asap7sc7p5t_28_FLAVOUR.sp``, devices renamed to start with N and without W, as the OSDI build of BSIM-CMG needs), the corner's model file, a straight input ramp from time 0 whose 0-100% time is the table slew over the header's slew share (slew / 0.8 with 10/90 thresholds and a derate of 1), side inputs tied to the rails, and the load capacitor. Temperature and supply are the shipped header's nominal values. The ramp starts at once because ngspice's step control stalled on a flat lead-in before it: with the input held for 10 ps, NAND2x1p5 with A rising and B high at 40 ps and 2.88 fF took 185186 time points, near 1e-17 s apart before the edge, at the step limit that its corners gave. In a scan of 41 step limits from 0.2 to 3 ps at eight points of NAND2x1p5, AOI22xp5 and BUFx4_SL, with the workers' operating point, 10 of the 328 runs stalled with the lead-in (at three NAND2x1p5 points and BUFx4_SL's rise at 5 ps and 0.36 fF) and none of 328 without it.
+Deck. ``decks/arc.sp`` holds the kit's cell subcircuit (from ``asap7sc7p5t_28_FLAVOUR.sp``, devices renamed to start with N and without W, as the OSDI build of BSIM-CMG needs), the corner's model file, a straight input ramp from time 0 whose 0-100% time is the table slew over the header's slew share (slew / 0.8 with 10/90 thresholds and a derate of 1), side inputs tied to the rails, and the load capacitor. Temperature and supply are the shipped header's nominal values. The ramp starts at once because ngspice's step control stalled on a flat lead-in before it: with the input held for 10 ps, NAND2x1p5 with A rising and B high at 40 ps and 2.88 fF took 185186 time points, near 1e-17 s apart before the edge, at the step limit that its corners gave. In a scan in batch ngspice of decks written at commit 78ddaec, 41 step limits from 0.2 to 3 ps at eight points of NAND2x1p5, AOI22xp5 and BUFx4_SL, with the workers' operating point, 10 of the 328 runs stalled with the lead-in (at three NAND2x1p5 points and BUFx4_SL's rise at 5 ps and 0.36 fF) and none of 328 without it.
 
 One transient a point. For each table, coarse runs of 200 steps, each at most a tenth of the input ramp, at its four corners find the output's 10-90% transition and the time from the input's middle until the output reaches 0.999 of its swing (doubling the stop time up to eight times, then failing). Each point then gets one measured transient: its step limit is a twentieth of the transition interpolated linearly in slew and in load from the corners (design review T2), and at most a tenth of the input ramp, through which the supply and input currents flow; its stop time is a quarter beyond the settling time interpolated linearly in slew and in the logarithm of load. A run that stops before the output reaches 0.999 and a quarter of its settling time beyond is run once more with its stop doubled, and is an error after that; a corner transition more than 1.5 times a point's measured one is an error, since its step was too coarse. The energies and the input charge are integrated up to that quarter beyond the output's 0.999 crossing, whatever the run's length, since some cells draw a slow tail of current long after their output has settled (NAND2x1p5 with A rising: 0.01 fJ a nanosecond). ``kupole char`` prints each cell's transients a table point, the corner runs and reruns counted; with ``--step-check`` (CI's ``make sample``) it also runs every table at a quarter of the step and prints the policy's worst delay and slew error. In the run at commit f227d6c (six workers) the CI sample took 1.056 (INVx8) and 1.071 (NAND2x1p5) transients a point, against two before, and the policy was within 0.10% of delay and 0.43% of slew of the finer runs on all six tables.
 
