@@ -17,9 +17,9 @@ import time
 
 from kupole.char import arcs, decks
 from kupole.char.decks import FEMTO, PICO
-from kupole.char.points import STOP_DOUBLINGS, corner_point, step_plan
+from kupole.char.points import STOP_DOUBLINGS, corner_point, edges, step_plan
 from kupole.kit import Kit
-from kupole.measure import MeasureError, crossing, level, transition
+from kupole.measure import MeasureError, crossing, level
 from kupole.spice import BUILD, NgSpice
 
 CELLS = ("INVx8_ASAP7_75t_R", "AOI22xp5_ASAP7_75t_R")
@@ -45,16 +45,9 @@ def children_cpu():
 
 def measure_edges(spice, context):
     """Delay and slew of the run just made."""
-    time_axis = spice.vector("time")
-    vin = spice.vector(context["input_node"])
-    vout = spice.vector(context["output_node"])
-    vdd, rising_in, rising_out = context["vdd"], context["input_rising"], context["output_rising"]
-    t_in = crossing(time_axis, vin, level(context["input_threshold"], rising_in, 0.0, vdd), rising_in)
-    t_out = crossing(time_axis, vout, level(context["output_threshold"], rising_out, 0.0, vdd), rising_out,
-                     context["start"])
-    slew = transition(time_axis, vout, context["slew_lower"], context["slew_upper"], rising_out, 0.0, vdd,
-                      context["slew_derate"], context["start"])
-    return {"delay": t_out - t_in, "slew": slew}
+    _, delay, slew = edges(spice.vector("time"), spice.vector(context["input_node"]),
+                           spice.vector(context["output_node"]), context)
+    return {"delay": delay, "slew": slew}
 
 
 def level_time(spice, context):

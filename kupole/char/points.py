@@ -123,32 +123,37 @@ def arc_point(spice, point, context):
                            f"than {STEP_FACTOR:g} times the measured {measured:.4g} s")
 
     time = waves["time"]
-    vin = waves[context["input_node"]]
     vout = waves[context["output_node"]]
-    input_rising = context["input_rising"]
     output_rising = context["output_rising"]
-    t_in = crossing(time, vin, level(context["input_threshold"], input_rising, 0.0, vdd), input_rising)
-    t_out = crossing(time, vout, level(context["output_threshold"], output_rising, 0.0, vdd),
-                     output_rising, start)
-    slew = transition(time, vout, context["slew_lower"], context["slew_upper"], output_rising,
-                      0.0, vdd, context["slew_derate"], start)
+    t_in, delay, slew = edges(time, waves[context["input_node"]], vout, context)
     crossings = [crossing(time, vout, level(fraction, output_rising, 0.0, vdd), output_rising, start)
                  - t_in for fraction in context["ecsm_fractions"]]
 
     supply = -vdd * waves["i(vdd)"]
     charge = -integral(time, waves["i(vin)"], stop=window)
     return {
-        "delay": t_out - t_in,
+        "delay": delay,
         "transition": slew,
         "crossings": crossings,
         "supply_energy": integral(time, supply, stop=window),
         "input_time": t_in,
-        "charge": charge if input_rising else -charge,
+        "charge": charge if context["input_rising"] else -charge,
         "stop": float(window),
         "step": step,
         "runs": runs,
         "samples": int(len(time)),
     }
+
+
+def edges(time, vin, vout, context):
+    """(the input's threshold crossing, the delay, the slew) of one run, by the header's thresholds."""
+    vdd, input_rising, output_rising = context["vdd"], context["input_rising"], context["output_rising"]
+    t_in = crossing(time, vin, level(context["input_threshold"], input_rising, 0.0, vdd), input_rising)
+    t_out = crossing(time, vout, level(context["output_threshold"], output_rising, 0.0, vdd), output_rising,
+                     context["start"])
+    slew = transition(time, vout, context["slew_lower"], context["slew_upper"], output_rising, 0.0, vdd,
+                      context["slew_derate"], context["start"])
+    return t_in, t_out - t_in, slew
 
 
 def _names(context):
