@@ -5,7 +5,7 @@ KUPOLE := $(BIN)/kupole
 export PIP_NO_CACHE_DIR := 1
 export TMPDIR ?= /tmp
 
-.PHONY: all sample library test unit nets check-read check-nets book-report reduction-report orders study bench report pending clean
+.PHONY: all sample library test unit nets unseen check-read check-nets book-report reduction-report orders study bench report pending clean
 
 all: sample
 
@@ -14,15 +14,17 @@ $(KUPOLE): pyproject.toml
 	$(BIN)/pip install --quiet --disable-pip-version-check -e ".[test]"
 	touch $@
 
-# the CI sample: characterise on the committed index, then sign off
+# the CI sample: characterise on the committed index, play the ECSM waveforms back, then sign off
 sample: $(KUPOLE)
 	$(KUPOLE) char --config signoff/ci.toml --step-check
+	$(KUPOLE) check ecsm --config signoff/ci.toml --figures build/reports
 	signoff run signoff/ci.toml
 	$(KUPOLE) report --signoff build/signoff/ci/report.json
 
-# every cell of the specification: refine, characterise, sign off, report
+# every cell of the specification: refine, characterise, play the ECSM waveforms back, sign off, report
 library: $(KUPOLE)
 	-$(KUPOLE) char --config signoff/kupole.toml --refine
+	$(KUPOLE) check ecsm --config signoff/kupole.toml --report reports/ecsm.md --figures build/reports
 	signoff run signoff/kupole.toml
 	$(KUPOLE) report --signoff build/signoff/kupole/report.json --output reports/library.md --figures build/reports
 
@@ -32,6 +34,10 @@ unit: $(KUPOLE)
 # the nets of tests/cases/nets.toml as SPICE and SPEF, and the drive matrix
 nets: $(KUPOLE)
 	$(KUPOLE) nets
+
+# the unseen points of tests/cases/unseen.toml, drawn from the committed index; redraw after refining
+unseen: $(KUPOLE)
+	$(KUPOLE) unseen
 
 # OpenSTA reads every SPEF with the sample's Liberty
 check-read: $(KUPOLE)
@@ -68,7 +74,7 @@ pending:
 test: $(KUPOLE)
 	@status=0; \
 	bash .ci/stage "unit tests" $(MAKE) --no-print-directory unit || status=1; \
-	bash .ci/stage "characterisation and signoff" $(MAKE) --no-print-directory sample || status=1; \
+	bash .ci/stage "characterisation, ECSM playback and signoff" $(MAKE) --no-print-directory sample || status=1; \
 	bash .ci/stage "OpenSTA reads the nets" $(MAKE) --no-print-directory check-read || status=1; \
 	bash .ci/stage "exact models of the nets" $(MAKE) --no-print-directory check-nets || status=1; \
 	bash .ci/stage "bench" $(MAKE) --no-print-directory bench || status=1; \

@@ -8,6 +8,9 @@ import tomllib
 from pathlib import Path
 
 from kupole.char.characterise import CharacterisationError
+from kupole.char.ecsm import EcsmError
+from kupole.char.playback import PlaybackError
+from kupole.char.unseen import UnseenError
 from kupole.kit import KitError
 from kupole.nets.net import NetError
 from kupole.pending import PendingError
@@ -69,7 +72,7 @@ def library_path(corner, flavour):
 
 def characterise(args):
     from kupole.char import characterise as char
-    from kupole.char import liberty
+    from kupole.char import ecsm, liberty
     from kupole.kit import Kit
     from kupole.report import commit
     from kupole.spice import Pool, PoolBroken
@@ -93,6 +96,7 @@ def characterise(args):
     # what this run replaces goes first, so that a failed run leaves nothing stale
     for flavour in flavours:
         library_path("tt", flavour).unlink(missing_ok=True)
+        ecsm.path_of("tt", flavour).unlink(missing_ok=True)
     (BUILD / "lib" / "summary.json").unlink(missing_ok=True)
     summary = {"cells": {}, "command": "kupole " + " ".join(sys.argv[1:]), "commit": commit()}
     started = time.time()
@@ -144,7 +148,11 @@ def characterise(args):
         path = library_path("tt", flavour)
         liberty.write(path, f"kupole_{flavour}_tt", chosen,
                       f"written by {summary['command']} (kupole/char/liberty.py)")
-        written.append(str(path.relative_to(ROOT) if path.is_relative_to(ROOT) else path))
+        waveforms = ecsm.path_of("tt", flavour)
+        ecsm.write(waveforms, f"kupole_{flavour}_tt_ecsm", chosen,
+                   f"written by {summary['command']} (kupole/char/ecsm.py)")
+        written += [str(path.relative_to(ROOT) if path.is_relative_to(ROOT) else path)
+                    for path in (path, waveforms)]
     summary["libraries"] = written
     summary["seconds"] = round(time.time() - started, 1)
     (BUILD / "lib").mkdir(parents=True, exist_ok=True)
@@ -182,6 +190,8 @@ def nets(args):
 def check(args):
     if args.what == "nets":
         return check_nets(args)
+    if args.what == "ecsm":
+        return check_ecsm(args)
     from kupole import sta
     status, lines = sta.check_read(args.liberty)
     passed = sum(line.startswith("pass ") for line in lines)
@@ -191,6 +201,59 @@ def check(args):
     print(f"kupole check read: {passed} nets read whole with no warning, {listed} listed misses, "
           f"{len(lines) - passed - listed} failures")
     return status
+
+
+def check_ecsm(args):
+    from kupole.char import playback
+    from kupole.kit import Kit
+    from kupole.report import write_ecsm_report
+    from kupole.spice import Pool
+
+    config = read_config(args.config)
+    cells = args.cells or config["cells"]
+    if not cells:
+        raise ConfigError(f"{args.config}: [library] cells is empty, so there is nothing to check")
+    unknown = [cell for cell in args.cells or [] if cell not in config["cells"]]
+    if unknown:
+        raise ConfigError(f"{args.config} does not list {', '.join(unknown)}")
+    kit = Kit(kit_name(config, None), "tt")
+    for cell in cells:
+        kit.netlist(cell)
+    started = time.time()
+    with Pool([kit.osdi], [kit.models]) as pool:
+        status, lines, checks, leave_out = playback.check_ecsm(pool, kit, cells, checked_all=not args.cells)
+    for line in lines:
+        print(line)
+    passed = sum(line.startswith("pass ") for line in lines)
+    listed = sum(line.startswith("listed miss ") for line in lines)
+    print(f"kupole check ecsm: {passed} items passed, {listed} listed misses, "
+          f"{len(lines) - passed - listed} failures; left out of the ECSM files: {', '.join(leave_out) or 'none'} "
+          f"({time.time() - started:.0f} s)")
+    text = write_ecsm_report(checks, leave_out, "kupole " + " ".join(sys.argv[1:]),
+                             Path(args.report) if args.report else None,
+                             Path(args.figures) if args.figures else None)
+    print(text if not args.report else f"wrote {args.report}")
+    return status
+
+
+def unseen_points(args):
+    from kupole.char import unseen
+    from kupole.char.characterise import read_index
+
+    path = unseen.write(unseen.draw(read_index()))
+    print(f"kupole unseen: wrote {path.relative_to(ROOT)}")
+    return 0
+
+
+def excerpt(args):
+    from kupole.char import ecsm
+    from kupole.kit import Kit
+
+    path = ecsm.path_of("tt", Kit.flavour(args.cell)[1])
+    output = Path(args.output)
+    ecsm.excerpt(path, args.cell, output, "kupole " + " ".join(sys.argv[1:]))
+    print(f"kupole excerpt: wrote {output}")
+    return 0
 
 
 def check_nets(args):
@@ -268,15 +331,27 @@ def main(argv=None):
                      help="compare the committed files with a fresh write and read them back")
     net.set_defaults(run=nets)
     chk = commands.add_parser("check", help="own checks of the written files")
-    chk.add_argument("what", choices=["read", "nets"],
+    chk.add_argument("what", choices=["read", "nets", "ecsm"],
                      help="read: OpenSTA reads every SPEF of tests/cases; nets: the exact and reduced "
-                          "models of every net against ngspice and each other")
+                          "models of every net against ngspice and each other; ecsm: the written ECSM "
+                          "waveforms played back at unseen points against the transistor-level cell")
+    chk.add_argument("--config", default="signoff/ci.toml", help="ecsm: signoff configuration naming the cells")
+    chk.add_argument("--cells", nargs="*", help="ecsm: only these cells of the configuration")
+    chk.add_argument("--report", help="ecsm: also write the report here")
+    chk.add_argument("--figures", help="ecsm: also draw each cell's histograms as a PNG in this folder")
     chk.add_argument("--liberty", default=str(library_path("tt", "R")), help="Liberty holding the driver")
     chk.add_argument("--book-report", help="nets: also write the book's T-tree report here")
     chk.add_argument("--reduction-report", help="nets: also write the reduced models' report here")
     chk.add_argument("--write-orders", action="store_true",
                      help="nets: first write the chosen orders to tests/cases/orders.csv")
     chk.set_defaults(run=check)
+    uns = commands.add_parser("unseen", help="draw the unseen points of tests/cases/unseen.toml from the "
+                                             "committed index")
+    uns.set_defaults(run=unseen_points)
+    exc = commands.add_parser("excerpt", help="one cell of the written ECSM file with its header, as a sample")
+    exc.add_argument("--cell", required=True)
+    exc.add_argument("--output", required=True)
+    exc.set_defaults(run=excerpt)
     stu = commands.add_parser("study", help="studies of the method")
     stu.add_argument("what", choices=["stehfest", "euler"],
                      help="stehfest: the number of Gaver-Stehfest terms M; euler: the Euler method's "
@@ -290,7 +365,7 @@ def main(argv=None):
     try:
         return args.run(args)
     except (SpiceError, KitError, NetError, ReadError, PendingError, ConfigError,
-            CharacterisationError, ReportError) as error:
+            CharacterisationError, ReportError, EcsmError, PlaybackError, UnseenError) as error:
         print(f"kupole: {error}", file=sys.stderr)
         return 2
     except KeyboardInterrupt:

@@ -1,5 +1,7 @@
 """Threshold crossings, transitions and integrals on sampled waveforms."""
 
+import math
+
 import numpy as np
 
 
@@ -74,3 +76,31 @@ def integral(time, value, start=None, stop=None):
         raise MeasureError(f"integral window {start:.6g} to {stop:.6g} s is outside the run")
     grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
     return float(np.trapezoid(np.interp(grid, time, value), grid))
+
+
+def tail_constant(time, value, start_fraction, rising, low, high, after=None, least=2):
+    """Time constant of the approach to the rail beyond the crossing of `start_fraction`.
+
+    The distance to the rail is fitted as an exponential, by least squares on its logarithm, over
+    the samples from that crossing until the distance has fallen by a factor e; both ends are
+    interpolated crossings, and at least `least` samples must lie between them.
+    """
+    time, value = check_waveform(time, value)
+    if not 0 < start_fraction < 1:
+        raise MeasureError(f"the tail starts at {start_fraction}, which is not a share of the swing")
+    swing = high - low
+    first = crossing(time, value, level(start_fraction, rising, low, high), rising, after)
+    last = crossing(time, value, level(1 - (1 - start_fraction) / math.e, rising, low, high), rising, first)
+    inner = (time > first) & (time < last)
+    if inner.sum() < least:
+        raise MeasureError(f"the tail beyond {start_fraction} of the swing falls by a factor e between "
+                           f"{first:.6g} and {last:.6g} s with {int(inner.sum())} samples between, "
+                           f"fewer than {least}")
+    distance = (high - value[inner]) if rising else (value[inner] - low)
+    start = (1 - start_fraction) * swing
+    samples = np.concatenate(([first], time[inner], [last]))
+    distances = np.concatenate(([start], distance, [start / math.e]))
+    slope = np.polyfit(samples - first, np.log(distances), 1)[0]
+    if not slope < 0:
+        raise MeasureError(f"the output does not approach the rail beyond {start_fraction} of its swing")
+    return float(-1 / slope)

@@ -276,3 +276,95 @@ def write_report(signoff_report, output=None, figures=None, summary_path=None):
     if output:
         Path(output).write_text(text)
     return text
+
+
+ECSM_EDGES = (-5.0, -2.0, -1.0, -0.5, 0.0, 0.5, 1.0, 2.0, 5.0)
+
+
+def _percent(compared):
+    return [100 * error for item in compared for error in item.errors()]
+
+
+def ecsm_figure(path, base, playback, interpolation):
+    """One PNG a cell: playback errors over interpolation errors, a column per flavour."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    flavours = [flavour for flavour in FLAVOURS if flavour in playback]
+    axes_grid = pyplot.subplots(2, len(flavours), figsize=(4 * len(flavours), 6), squeeze=False)[1]
+    for column, flavour in enumerate(flavours):
+        for row, (errors, what) in enumerate(((playback, "playback at unseen points"),
+                                              (interpolation, "interpolation at centres"))):
+            axes = axes_grid[row][column]
+            counts = histogram(errors.get(flavour, []), ECSM_EDGES)
+            axes.bar(range(len(counts)), counts)
+            axes.set_xticks(range(len(counts)), bin_labels(ECSM_EDGES), rotation=60, fontsize=7)
+            axes.set_title(f"{base} {flavour}: {what}", fontsize=9)
+    pyplot.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    pyplot.savefig(path, dpi=100)
+    pyplot.close("all")
+
+
+def write_ecsm_report(checks, leave_out, command, output=None, figures=None):
+    """The ECSM report's text: per cell and flavour the playback errors at unseen points and the
+    interpolation errors at grid-cell centres; written to `output` and its figures to `figures`."""
+    lines = ["# ECSM report", "",
+             f"Made by `{command}` at commit {commit()}. Playback errors are the delay and slew that "
+             "ngspice measures on the ECSM waveform interpolated from the written file at each unseen point "
+             "of tests/cases/unseen.toml, against the transistor-level cell at that point (its slowest "
+             "side state); the bound is 5% or 2 ps. Interpolation errors are the delay and slew of the "
+             "waveform interpolated at each grid-cell centre against the cell run there; their share is 1% "
+             "or 0.4 ps. Errors are signed, (model - ngspice) / ngspice. The crossing column is the largest "
+             "error of any fraction's crossing time; the tail column the largest error of the first time "
+             "constant beyond the last fraction, which the interpolated holding resistance sets.", ""]
+    by_base = {}
+    for check in checks:
+        base, flavour = split_cell(check.cell)
+        by_base.setdefault(base, {})[flavour] = check
+    order = [base for base in CELL_ORDER if base in by_base] + sorted(set(by_base) - set(CELL_ORDER))
+    for base in order:
+        lines += ["", f"## {base}", "",
+                  "| flavour | unseen points | worst delay | worst slew | worst crossing | worst tail | centres "
+                  "| worst delay at centres | worst slew at centres | centres missing the share | state |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|"]
+        playback, interpolation = {}, {}
+        for flavour in FLAVOURS:
+            check = by_base[base].get(flavour)
+            if check is None:
+                continue
+            if check.absent:
+                lines.append(f"| {flavour} | | | | | | | | | | left out: {check.absent} |")
+                continue
+            from kupole.char.playback import INTERPOLATION_FLOOR, INTERPOLATION_SHARE
+            playback[flavour] = _percent(check.playback)
+            interpolation[flavour] = _percent(check.interpolation)
+            delays = [item.errors()[0] * 100 for item in check.playback]
+            slews = [item.errors()[1] * 100 for item in check.playback]
+            centre_delays = [item.errors()[0] * 100 for item in check.interpolation]
+            centre_slews = [item.errors()[1] * 100 for item in check.interpolation]
+            crossing = max(item.crossing_error for item in check.playback) * 1e12
+            tail = worst([item.tail_error * 100 for item in check.playback])
+            missing = sum(item.misses(INTERPOLATION_SHARE, INTERPOLATION_FLOOR) for item in check.interpolation)
+            state = "left out: playback misses 5% or 2 ps" if check.cell in leave_out else "written"
+            lines.append(f"| {flavour} | {len(check.playback)} | {worst(delays):+.2f}% | {worst(slews):+.2f}% | "
+                         f"{crossing:.3f} ps | {tail:+.2f}% | {len(check.interpolation)} | "
+                         f"{worst(centre_delays):+.2f}% | {worst(centre_slews):+.2f}% | {missing} | {state} |")
+        if not playback:
+            lines += ["", "No flavour of this cell was checked."]
+            continue
+        lines += ["", f"Worst flavour in playback: {worst_flavour(playback)}; in interpolation: "
+                  f"{worst_flavour(interpolation)}.", "", "```"]
+        for flavour in playback:
+            lines += text_histogram(f"{base} {flavour}, playback error at unseen points", playback[flavour],
+                                    ECSM_EDGES)
+            lines += text_histogram(f"{base} {flavour}, interpolation error at centres", interpolation[flavour],
+                                    ECSM_EDGES)
+        lines.append("```")
+        if figures:
+            ecsm_figure(Path(figures) / f"{base}.ecsm.png", base, playback, interpolation)
+    text = "\n".join(lines) + "\n"
+    if output:
+        Path(output).write_text(text)
+    return text

@@ -4,7 +4,7 @@ import pytest
 
 from kupole import cli, spice
 from kupole.char import characterise as char
-from kupole.char import liberty
+from kupole.char import ecsm, liberty
 from kupole.kit import Kit, KitError
 from kupole.spice import SpiceError
 
@@ -174,17 +174,20 @@ def stand_in(project, monkeypatch):
     monkeypatch.setattr(spice, "Pool", Stand)
     monkeypatch.setattr(char, "Characteriser", Stand)
     monkeypatch.setattr(liberty, "write", write)
+    monkeypatch.setattr(ecsm, "write", write)
     return written
 
 
 def test_a_failed_run_leaves_no_stale_library(project, capsys, stand_in):
     library = cli.library_path("tt", "R")
+    waveforms = ecsm.path_of("tt", "R")
     library.parent.mkdir(parents=True)
-    library.write_text("from an earlier run")
+    for path in (library, waveforms):
+        path.write_text("from an earlier run")
     status, _ = run(["char", "--config", str(project / "config.toml"), "--cells", "NAND2x1p5_ASAP7_75t_R"],
                     capsys)
     assert status == 1
-    assert not library.exists()
+    assert not library.exists() and not waveforms.exists()
     summary = json.loads((project / "build" / "lib" / "summary.json").read_text())
     assert summary["libraries"] == []
     assert "ngspice stopped" in summary["cells"]["NAND2x1p5_ASAP7_75t_R"]["error"]
@@ -196,7 +199,8 @@ def test_a_cell_that_fails_is_left_out_and_the_others_are_written(project, capsy
     monkeypatch.setattr(Stand, "failure", failure)
     status, _ = run(["char", "--config", str(project / "config.toml")], capsys)
     assert status == 1
-    assert list(stand_in.values()) == [["INVx8_ASAP7_75t_R"]]
+    assert {path.name: models for path, models in stand_in.items()} == {
+        "kupole_R_tt.lib": ["INVx8_ASAP7_75t_R"], "kupole_R_tt.ecsm.lib": ["INVx8_ASAP7_75t_R"]}
     assert f"NAND2x1p5_ASAP7_75t_R: left out, {failure}" in run.out
 
 

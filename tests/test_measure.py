@@ -1,8 +1,9 @@
 import math
 
+import numpy as np
 import pytest
 
-from kupole.measure import MeasureError, crossing, integral, transition
+from kupole.measure import MeasureError, crossing, integral, tail_constant, transition
 
 PICO = 1e-12
 
@@ -104,3 +105,55 @@ def test_integral_window_outside_run(start, stop):
 def test_crossing_of_a_waveform_that_stays_beyond_raises():
     with pytest.raises(MeasureError, match="stays beyond"):
         crossing([0.0, 1.0, 2.0], [0.7, 0.7, 0.7], 0.35, rising=True)
+
+
+def exponential(tau, rising, samples, stop):
+    time = np.linspace(0.0, stop, samples)
+    tail = np.exp(-time / tau)
+    return time, (0.7 * (1 - tail) if rising else 0.7 * tail)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_tail_constant_of_an_exponential(rising):
+    time, value = exponential(20 * PICO, rising, 2001, 400 * PICO)
+    assert tail_constant(time, value, 0.999, rising, 0.0, 0.7) == pytest.approx(20 * PICO, rel=1e-4)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_tail_constant_by_hand(rising):
+    # distance to the rail of 0.7 mV at 1 ps falling to 0.7 mV / e at 4 ps: tau = 3 ps / ln(e)
+    time = [0.0] + [(1 + 0.75 * k) * PICO for k in range(5)] + [9 * PICO]
+    distance = [0.35] + [0.7e-3 * math.exp(-k / 4) for k in range(5)] + [0.1e-3]
+    value = [0.7 - d for d in distance] if rising else distance
+    assert tail_constant(time, value, 0.999, rising, 0.0, 0.7) == pytest.approx(3 * PICO, rel=1e-6)
+
+
+def test_tail_constant_needs_samples_within_the_tail():
+    time, value = exponential(20 * PICO, True, 2001, 400 * PICO)
+    first = np.searchsorted(time, 20 * PICO * math.log(1000))
+    inner = np.nonzero((time > time[first - 1]) & (value < 0.7 * (1 - 1e-3 / math.e)))[0]
+    assert tail_constant(time, value, 0.999, True, 0.0, 0.7, least=len(inner) - 1) > 0
+    with pytest.raises(MeasureError):
+        tail_constant(time, value, 0.999, True, 0.0, 0.7, least=len(inner) + 1)
+
+
+def test_tail_constant_of_a_run_that_ends_too_soon():
+    time, value = exponential(20 * PICO, True, 2001, 20 * PICO * (math.log(1000) + 0.9))
+    with pytest.raises(MeasureError):
+        tail_constant(time, value, 0.999, True, 0.0, 0.7)
+    time, value = exponential(20 * PICO, True, 2001, 20 * PICO * (math.log(1000) + 1.1))
+    assert tail_constant(time, value, 0.999, True, 0.0, 0.7) == pytest.approx(20 * PICO, rel=1e-3)
+
+
+@pytest.mark.parametrize("fraction", [0.0, 1.0, 1.2])
+def test_tail_constant_of_a_share_that_is_no_share(fraction):
+    time, value = exponential(20 * PICO, True, 101, 400 * PICO)
+    with pytest.raises(MeasureError):
+        tail_constant(time, value, fraction, True, 0.0, 0.7)
+
+
+def test_tail_constant_of_a_garbled_waveform():
+    time, value = exponential(20 * PICO, True, 101, 400 * PICO)
+    value[50] = math.nan
+    with pytest.raises(MeasureError):
+        tail_constant(time, value, 0.999, True, 0.0, 0.7)

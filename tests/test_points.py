@@ -135,3 +135,22 @@ def test_coarse_step_is_held_to_a_tenth_of_the_input_ramp(cload, share):
     expected = 2.5e-12 if share == "ramp" else float(stop) / 200
     assert float(step) == float(limit) == pytest.approx(expected, rel=1e-4)
     assert float(step) <= 2.5e-12 * (1 + 1e-4)
+
+
+def test_a_tail_that_no_sample_resolves_fails():
+    spice = falling()
+    output = np.asarray(spice.vectors["v(y)"])
+    spice.vectors["v(y)"] = np.where(output < 0.7e-3, 0.0, output)
+    with pytest.raises(MeasureError, match="in a rerun: the tail beyond 0.999 .* fewer than 1"):
+        arc_point(spice, {"slew": 20e-12, "cload": 1e-15}, with_corners(80e-12, 200e-12))
+    assert len(spice.analyses) == 2
+
+
+def test_the_holding_resistance_is_the_tail_over_the_load():
+    time = np.linspace(0, 1e-9, 10001)
+    # the output falls exponentially with a time constant of 30 ps from 20 ps on
+    output = 0.7 * np.exp(-np.clip(time - 20e-12, 0, None) / 30e-12)
+    spice = StoppingSpice({"time": time, "v(a)": np.clip((time - 10e-12) / 25e-12, 0, 1) * 0.7, "v(y)": output,
+                           "i(vdd)": np.zeros(time.size), "i(vin)": np.zeros(time.size)})
+    found = arc_point(spice, {"slew": 20e-12, "cload": 2e-15}, with_corners(66e-12, 300e-12))
+    assert found["holding_resistance"] == pytest.approx(30e-12 / 2e-15, rel=1e-3)

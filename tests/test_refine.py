@@ -5,10 +5,17 @@ import pytest
 
 from kupole.char import arcs
 from kupole.char.characterise import AXIS_LIMIT, Characteriser, _chosen, _largest, bilinear, within
+from kupole.char.decks import ECSM_FRACTIONS
 from kupole.kit import Function
 
 INVERTER = Function("Y", ["A"], "!A", {"Y": ("not", ["A"])})
 PICO = 1e-12
+
+
+def waveform(delay):
+    """ECSM crossings that scale with the delay, and a holding resistance."""
+    return {"crossings": [delay * (0.5 + fraction) for fraction in ECSM_FRACTIONS],
+            "holding_resistance": 1e3 * delay / PICO}
 
 
 class SyntheticKit:
@@ -39,7 +46,8 @@ class SyntheticCharacteriser(Characteriser):
             measured[table] = [
                 {"delay": self.kit.delay(slew, load) * PICO,
                  "transition": (2 + 0.5 * load) * PICO,
-                 "supply_energy": 0.0, "input_time": 1e-12, "stop": 2e-12, "charge": 1e-15}
+                 "supply_energy": 0.0, "input_time": 1e-12, "stop": 2e-12, "charge": 1e-15,
+                 **waveform(self.kit.delay(slew, load) * PICO)}
                 for slew, load in points]
         states = [({"A": False}, 0.0), ({"A": True}, 0.0)]
         return INVERTER, self.kit.header(cell), measured, states
@@ -95,7 +103,7 @@ def test_group_table_takes_the_slowest_side_state(first, second):
                 delay = first if (side.get("B"), side.get("C")) == (False, True) else second
                 measured[table] = [{"delay": delay * PICO, "transition": 10 * delay * PICO,
                                     "supply_energy": 0.0, "input_time": 1e-12, "stop": 2e-12,
-                                    "charge": 1e-15} for _ in points]
+                                    "charge": 1e-15, **waveform(delay * PICO)} for _ in points]
             states = [(dict(zip("ABC", bits)), 0.0) for bits in
                       [(a, b, c) for a in (False, True) for b in (False, True) for c in (False, True)]]
             return function, self.kit.header(cell), measured, states
@@ -106,6 +114,8 @@ def test_group_table_takes_the_slowest_side_state(first, second):
     slowest = max(first, second)
     assert pin_a.delay["rise"][1][1] == pytest.approx(slowest * PICO)
     assert pin_a.transition["fall"][0][1] == pytest.approx(10 * slowest * PICO)
+    assert list(pin_a.waveform["rise"][1][0]) == pytest.approx(waveform(slowest * PICO)["crossings"])
+    assert pin_a.holding["fall"][0][1] == pytest.approx(waveform(slowest * PICO)["holding_resistance"])
 
 
 @pytest.mark.parametrize("first, second", [((10.0, 7.0), (8.0, 9.0)), ((8.0, 9.0), (10.0, 7.0))])

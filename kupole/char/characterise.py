@@ -62,6 +62,8 @@ class GroupTables:
     transition: dict = field(default_factory=dict)
     energy: dict = field(default_factory=dict)
     side: dict = field(default_factory=dict)
+    waveform: dict = field(default_factory=dict)
+    holding: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -149,6 +151,9 @@ class Characteriser:
                 tables.delay[edge] = _chosen(measured, members, worst, "delay", shape)
                 tables.transition[edge] = _largest(measured, members, "transition", shape)
                 tables.side[edge] = worst.reshape(shape)
+                tables.waveform[edge] = np.array([measured[members[k]][n]["crossings"]
+                                                  for n, k in enumerate(worst)]).reshape(*shape, -1)
+                tables.holding[edge] = _chosen(measured, members, worst, "holding_resistance", shape)
                 energy = []
                 for n, k in enumerate(worst):
                     table = members[k]

@@ -65,7 +65,7 @@ def template_name(kind, slews, loads):
 
 
 def header_lines(name, header, models, generator,
-                 content="characterised by Kupole from the kit netlists in ngspice"):
+                 content="characterised by Kupole from the kit netlists in ngspice", declarations=()):
     attributes = dict(header.attributes)
     capacitive = attributes.pop("capacitive_load_unit")
     conditions = dict(header.operating_conditions)
@@ -90,6 +90,7 @@ def header_lines(name, header, models, generator,
         lines.append(f"  {kind} ({values.pop('name')}) {{")
         lines += [f"    {key} : {value};" for key, value in values.items()]
         lines.append("  }")
+    lines += declarations
     templates = {}
     for model in models:
         templates[template_name("delay", model.slews, model.loads)] = model
@@ -108,7 +109,9 @@ def header_lines(name, header, models, generator,
     return lines
 
 
-def cell_lines(model, units):
+def cell_lines(model, units, inside_transition=None):
+    """The cell's group; `inside_transition(tables, edge)` gives lines to close each transition table
+    with, as the ECSM file's waveform sets."""
     function = model.function
     input_group = model.header.input_voltage["name"]
     output_group = model.header.output_voltage["name"]
@@ -150,8 +153,11 @@ def cell_lines(model, units):
         for edge in ("rise", "fall"):
             lines += table(f"cell_{edge}", delay_template, slews, loads, tables.delay[edge],
                            units.time, 8)
-            lines += table(f"{edge}_transition", delay_template, slews, loads,
-                           tables.transition[edge], units.time, 8)
+            transition = table(f"{edge}_transition", delay_template, slews, loads,
+                               tables.transition[edge], units.time, 8)
+            if inside_transition:
+                transition[-1:-1] = inside_transition(tables, edge)
+            lines += transition
         lines.append("      }")
     for tables in model.groups:
         group = tables.group
@@ -176,16 +182,16 @@ def _sdf_condition(when):
     return when.replace("!", "~").replace("&", "&&").replace("|", "||")
 
 
-def write(path, name, models, generator):
+def write(path, name, models, generator, declarations=(), inside_transition=None):
     if not models:
         raise ValueError(f"{path}: no cell to write")
     header = models[0].header
     units = Units(header)
-    lines = header_lines(name, header, models, generator)
+    lines = header_lines(name, header, models, generator, declarations=declarations)
     for model in models:
         if model.header.source != header.source and model.header.attributes != header.attributes:
             raise ValueError(f"{model.cell}: its shipped header differs from {header.source}")
-        lines += cell_lines(model, units)
+        lines += cell_lines(model, units, inside_transition)
     lines.append("}")
     path.parent.mkdir(parents=True, exist_ok=True)
     write_whole(path, "\n".join(lines) + "\n")

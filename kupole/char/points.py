@@ -4,13 +4,16 @@ import math
 
 import numpy as np
 
-from kupole.measure import MeasureError, crossing, integral, level, transition
+from kupole.measure import MeasureError, crossing, integral, level, tail_constant, transition
 
 COARSE_STEPS = 200
 STOP_DOUBLINGS = 8
 RERUNS = 1
 # how much the corners' transition may exceed a point's measured one
 STEP_FACTOR = 1.5
+# samples that must lie within the first time constant of the tail beyond the last ECSM fraction: at
+# a slow input into a light load the output reaches the rail within about one step of the input's end
+TAIL_SAMPLES = 1
 # a point this share beyond the corners still counts as inside them
 EDGE = 1e-9
 
@@ -89,7 +92,8 @@ def step_plan(point, context):
 
 
 def arc_point(spice, point, context):
-    """Delay, slew, ECSM crossings, internal energy and input charge of one transient.
+    """Delay, slew, ECSM crossings, holding resistance, internal energy and input charge of one
+    transient.
 
     The step limit is a fixed share of the output transition and the stop time a quarter beyond the
     settling time, both estimated from the table's corners (corner_point). The energies are
@@ -97,7 +101,9 @@ def arc_point(spice, point, context):
     last ECSM fraction, whatever the run's length, since some cells draw a slow tail of current long
     after their output has settled. A run that stops before that window ends is run once more with
     its stop doubled, and is an error after that; a transition estimate more than STEP_FACTOR times
-    the measured transition is an error, since the step was then too coarse.
+    the measured transition is an error, since the step was then too coarse. The holding resistance
+    is the time constant of the output's tail beyond the last ECSM fraction (tail_constant) over the
+    load; a run that ends within that time constant is run again in the same way.
     """
     vdd = context["vdd"]
     start = context["start"]
@@ -106,17 +112,21 @@ def arc_point(spice, point, context):
     estimate, step, stop = step_plan(point, context)
     for runs in range(1, RERUNS + 2):
         waves = _run(spice, f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", _names(context), context["name"])
+        failure = ""
         try:
             settled = _edge(waves, context, last)
             window = settled + 0.25 * (settled - input_middle)
+            tail = tail_constant(waves["time"], waves[context["output_node"]], last, context["output_rising"],
+                                 0.0, vdd, start, TAIL_SAMPLES)
             if window <= waves["time"][-1]:
                 break
-        except MeasureError:
-            pass
+        except MeasureError as error:
+            failure = f": {error}"
         stop *= 2
     else:
-        raise MeasureError(f"the output does not reach {last} of its swing and a quarter of its settling "
-                           f"time beyond by {stop / 4:.6g} s, nor by {stop / 2:.6g} s in a rerun")
+        raise MeasureError(f"the output does not reach {last} of its swing, a quarter of its settling time "
+                           f"beyond and the first time constant of its tail by {stop / 4:.6g} s, nor by "
+                           f"{stop / 2:.6g} s in a rerun{failure}")
     measured = _edge(waves, context, context["slew_upper"]) - _edge(waves, context, context["slew_lower"])
     if estimate > STEP_FACTOR * measured:
         raise MeasureError(f"the step limit rests on a transition of {estimate:.4g} s from the corners, more "
@@ -135,6 +145,7 @@ def arc_point(spice, point, context):
         "delay": delay,
         "transition": slew,
         "crossings": crossings,
+        "holding_resistance": tail / point["cload"],
         "supply_energy": integral(time, supply, stop=window),
         "input_time": t_in,
         "charge": charge if context["input_rising"] else -charge,

@@ -1,0 +1,290 @@
+"""ECSM output waveforms in Liberty syntax beside the NLDM tables: the writer, the reader and the
+interpolation between table points.
+
+The waveform groups are Liberty user groups declared with define_group and define, as the ECSM
+timing extensions declare theirs, so that any Liberty reader parses the file.
+"""
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+from kupole.char import liberty
+from kupole.char.decks import ECSM_FRACTIONS
+from kupole.spice import BUILD, write_whole
+
+SET = "ecsm_waveform_set"
+HOLDING = "kupole_holding_resistance"
+EDGES = ("rise", "fall")
+COMMENT = """\
+  /* ecsm_waveform_set, in each rise_transition and fall_transition: index_1 holds the output's
+     voltage fractions; values holds, for each point of the transition table (slews outer, loads
+     inner), the time in the time unit from the input's delay threshold to the output's crossing of
+     each fraction. kupole_holding_resistance holds, for each point, the resistance in the pulling
+     resistance unit that holds the output to its rail beyond the last fraction: the time constant
+     of the run's tail beyond that fraction over the load. */"""
+
+
+class EcsmError(ValueError):
+    pass
+
+
+def path_of(corner, flavour, folder=None):
+    return Path(folder or BUILD / "lib" / corner) / f"kupole_{flavour}_{corner}.ecsm.lib"
+
+
+def declarations():
+    lines = COMMENT.splitlines()
+    for edge in EDGES:
+        lines.append(f"  define_group ({SET}, {edge}_transition);")
+    for attribute in ("index_1", "values", HOLDING):
+        lines.append(f"  define ({attribute}, {SET}, string);")
+    return lines
+
+
+def _numbers(values):
+    return ", ".join(f"{value:.6g}" for value in values)
+
+
+def _string(name, rows, pad):
+    """A string attribute of many numbers, a row to a line."""
+    if len(rows) == 1:
+        return [f'{pad}{name} : "{rows[0]}";']
+    lines = [f"{pad}{name} : \\", f'{pad}  "{rows[0]}, \\']
+    lines += [f"{pad}  {row}, \\" for row in rows[1:-1]]
+    lines.append(f'{pad}  {rows[-1]}";')
+    return lines
+
+
+def set_lines(tables, edge, units, indent=10):
+    """The waveform set of one timing group and output edge, in the library's units."""
+    pad = " " * indent
+    waveform = np.asarray(tables.waveform[edge])
+    holding = np.asarray(tables.holding[edge])
+    rows = [_numbers(waveform[i, j] / units.time) for i in range(waveform.shape[0])
+            for j in range(waveform.shape[1])]
+    resistances = [_numbers(row / units.resistance) for row in holding]
+    return ([f"{pad}{SET} () {{", f'{pad}  index_1 : "{_numbers(ECSM_FRACTIONS)}";']
+            + _string("values", rows, pad + "  ") + _string(HOLDING, resistances, pad + "  ")
+            + [f"{pad}}}"])
+
+
+def write(path, name, models, generator):
+    units = liberty.Units(models[0].header) if models else None
+    return liberty.write(path, name, models, generator, declarations(),
+                         lambda tables, edge: set_lines(tables, edge, units))
+
+
+@dataclass
+class WaveformSet:
+    """One timing group's waveforms of one output edge, in SI units."""
+
+    slews: np.ndarray
+    loads: np.ndarray
+    fractions: np.ndarray
+    times: np.ndarray
+    holding: np.ndarray
+
+    def at(self, slew, load):
+        """(crossing times, holding resistance) at a point within the grid, bilinear in slew and
+        load at each fraction, as a delay calculator interpolates a table."""
+        weights = {}
+        for name, axis, value in (("slew", self.slews, slew), ("load", self.loads, load)):
+            if not axis[0] <= value <= axis[-1]:
+                raise EcsmError(f"the {name} {value:.6g} lies outside the grid, {axis[0]:.6g} to {axis[-1]:.6g}")
+            index = int(min(np.searchsorted(axis, value, side="right") - 1, len(axis) - 2))
+            weights[name] = (index, (value - axis[index]) / (axis[index + 1] - axis[index]))
+        (i, u), (j, v) = weights["slew"], weights["load"]
+
+        def blend(table):
+            return ((1 - u) * (1 - v) * table[i, j] + u * (1 - v) * table[i + 1, j]
+                    + (1 - u) * v * table[i, j + 1] + u * v * table[i + 1, j + 1])
+
+        return blend(self.times), float(blend(self.holding))
+
+
+@dataclass
+class Arc:
+    """One timing group of the ECSM file: its pin, sense and `when`, and a set for each edge."""
+
+    pin: str
+    sense: str
+    when: str
+    sets: dict
+
+
+def _text(value):
+    text = str(value).strip()
+    if len(text) >= 2 and text[0] == text[-1] == '"':
+        text = text[1:-1]
+    return re.sub(r"\\\s*\n", " ", text)
+
+
+def _list(value, where):
+    items = [item.strip() for item in _text(value).replace("\\", " ").split(",")]
+    try:
+        numbers = np.array([float(item) for item in items])
+    except ValueError as error:
+        raise EcsmError(f"{where}: {error}") from error
+    if not np.all(np.isfinite(numbers)):
+        raise EcsmError(f"{where}: a value is not finite")
+    return numbers
+
+
+def _one(group, name, where):
+    found = group.get_groups(name)
+    if len(found) != 1:
+        raise EcsmError(f"{where}: {len(found)} {name} groups, where one is needed")
+    return found[0]
+
+
+def _attribute(group, name, where):
+    value = group.get(name)
+    if value is None:
+        raise EcsmError(f"{where}: no {name}")
+    return value
+
+
+def _axis(group, name, where):
+    arrays = group.get_array(name) if group.get(name) is not None else None
+    if arrays is None or len(arrays) != 1:
+        raise EcsmError(f"{where}: no {name}")
+    axis = np.asarray(arrays[0], dtype=float)
+    if len(axis) < 2 or np.any(np.diff(axis) <= 0):
+        raise EcsmError(f"{where}: {name} {list(axis)} is not increasing with two points or more")
+    return axis
+
+
+def read_set(transition, units, where):
+    slews = _axis(transition, "index_1", where) * units.time
+    loads = _axis(transition, "index_2", where) * units.capacitance
+    waveforms = _one(transition, SET, where)
+    inner = f"{where} {SET}"
+    fractions = _list(_attribute(waveforms, "index_1", inner), f"{inner} index_1")
+    if np.any(np.diff(fractions) <= 0) or not (0 < fractions[0] and fractions[-1] < 1):
+        raise EcsmError(f"{inner}: index_1 {list(fractions)} is not increasing within 0 and 1")
+    values = _list(_attribute(waveforms, "values", inner), f"{inner} values")
+    holding = _list(_attribute(waveforms, HOLDING, inner), f"{inner} {HOLDING}")
+    shape = (len(slews), len(loads))
+    if values.size != shape[0] * shape[1] * len(fractions):
+        raise EcsmError(f"{inner}: {values.size} values for {shape[0]} x {shape[1]} points of "
+                        f"{len(fractions)} fractions")
+    if holding.size != shape[0] * shape[1]:
+        raise EcsmError(f"{inner}: {holding.size} holding resistances for {shape[0]} x {shape[1]} points")
+    times = values.reshape(*shape, len(fractions)) * units.time
+    if np.any(np.diff(times, axis=2) <= 0):
+        raise EcsmError(f"{inner}: a waveform's times do not increase along its fractions")
+    if np.any(holding <= 0):
+        raise EcsmError(f"{inner}: a holding resistance is not above zero")
+    return WaveformSet(slews, loads, fractions, times, holding.reshape(shape) * units.resistance)
+
+
+@dataclass
+class EcsmLibrary:
+    path: Path
+    header: dict
+    cells: dict
+
+
+def read(path):
+    """The waveform sets of every cell of an ECSM file, read as a delay calculator reads them."""
+    path = Path(path)
+    if not path.exists():
+        raise EcsmError(f"missing ECSM file {path}")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise EcsmError(f"{path}: not Liberty: {error}") from error
+    try:
+        attributes = {name: library[name] for name in ("time_unit", "voltage_unit", "pulling_resistance_unit",
+                                                       "leakage_power_unit")}
+        attributes["capacitive_load_unit"] = library.get_attributes("capacitive_load_unit")[0]
+        for name in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+                     "output_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+                     "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_rise",
+                     "slew_upper_threshold_pct_fall", "slew_derate_from_library", "nom_voltage"):
+            attributes[name] = float(library[name])
+        units = liberty.Units(_Header(attributes))
+    except (KeyError, IndexError, TypeError, ValueError) as error:
+        raise EcsmError(f"{path}: the header lacks a unit or threshold: {error}") from error
+    cells = {}
+    for cell in library.get_groups("cell"):
+        name = str(cell.args[0]).strip('"')
+        arcs = []
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                where = f"{path.name}: {name} {str(timing.get('related_pin')).strip(chr(34))}"
+                sets = {edge: read_set(_one(timing, f"{edge}_transition", where), units,
+                                       f"{where} {edge}_transition") for edge in EDGES}
+                when = timing.get("when")
+                arcs.append(Arc(str(_attribute(timing, "related_pin", where)).strip('"'),
+                                str(_attribute(timing, "timing_sense", where)),
+                                str(when).strip('"') if when is not None else None, sets))
+        if not arcs:
+            raise EcsmError(f"{path}: {name} has no timing group")
+        cells[name] = arcs
+    return EcsmLibrary(path, attributes, cells)
+
+
+class _Header:
+    def __init__(self, attributes):
+        self.attributes = attributes
+
+
+def remove_cells(path, cells):
+    """Rewrite an ECSM file without the groups of `cells`."""
+    text = Path(path).read_text()
+    for cell in cells:
+        found = re.search(rf"^ *cell \({re.escape(cell)}\) {{\n", text, re.MULTILINE)
+        if not found:
+            raise EcsmError(f"{path}: no cell {cell} to leave out")
+        text = text[:found.start()] + text[_group_end(text, found.end()):].removeprefix("\n")
+    write_whole(path, text)
+
+
+def _group_end(text, start):
+    """The index just past the brace that closes a group whose body begins at `start`."""
+    depth, end = 1, start
+    while depth:
+        found = [index for index in (text.find("{", end), text.find("}", end)) if index >= 0]
+        if not found:
+            raise EcsmError("a group is not closed")
+        end = min(found)
+        depth += 1 if text[end] == "{" else -1
+        end += 1
+    return end
+
+
+def crossing_at(times, fractions, fraction):
+    """The time at which a waveform of crossing times passes `fraction`, linear between fractions."""
+    if not fractions[0] <= fraction <= fractions[-1]:
+        raise EcsmError(f"the fraction {fraction} lies outside the waveform's {fractions[0]} to {fractions[-1]}")
+    return float(np.interp(fraction, fractions, times))
+
+
+def delay_and_slew(times, fractions, header, rising):
+    """Delay and slew of a waveform of crossing times, by the library's thresholds."""
+    edge = "rise" if rising else "fall"
+    delay = crossing_at(times, fractions, header[f"output_threshold_pct_{edge}"] / 100)
+    lower = crossing_at(times, fractions, header[f"slew_lower_threshold_pct_{edge}"] / 100)
+    upper = crossing_at(times, fractions, header[f"slew_upper_threshold_pct_{edge}"] / 100)
+    return delay, (upper - lower) * header["slew_derate_from_library"]
+
+
+def excerpt(path, cell, output, generator):
+    """The ECSM file's header and one cell's group, as a sample that names its generator."""
+    path = Path(path)
+    if not path.exists():
+        raise EcsmError(f"missing ECSM file {path}")
+    text = path.read_text()
+    first = re.search(r"^  cell \(", text, re.MULTILINE)
+    found = re.search(rf"^  cell \({re.escape(cell)}\) {{\n", text, re.MULTILINE)
+    if not first or not found:
+        raise EcsmError(f"{path}: no cell {cell}")
+    end = _group_end(text, found.end())
+    header = text[:first.start()].split("\n", 1)[1]
+    write_whole(output, f"/* written by {generator} from {path.name} */\n{header}{text[found.start():end]}}}\n")
+    return output

@@ -1,0 +1,324 @@
+"""kupole check ecsm: the written ECSM waveforms, read back from disk and interpolated at unseen points,
+played back in ngspice and measured there against the transistor-level cell; and the share of the
+interpolation alone at the grid-cell centres."""
+
+import math
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from kupole import pending
+from kupole.char import arcs, ecsm, unseen
+from kupole.char.characterise import Characteriser, centre, read_index
+from kupole.char.decks import ECSM_FRACTIONS, FEMTO, OPTIONS, PICO, template
+from kupole.measure import level
+from kupole.spice import BUILD, Sweep
+
+PREFIX = "kupole-check:ecsm:"
+BOUND_SHARE = 0.05
+BOUND_FLOOR = 2e-12
+# the architecture's share of the 5% or 2 ps bound that interpolation between table points may take
+INTERPOLATION_SHARE = 0.01
+INTERPOLATION_FLOOR = 0.4e-12
+# time constants beyond the last fraction at which the played waveform follows the holding resistance
+TAIL_CONSTANTS = (1, 5)
+FOLDER = BUILD / "check" / "ecsm"
+
+
+class PlaybackError(ValueError):
+    pass
+
+
+def bound(reference, share=BOUND_SHARE, floor=BOUND_FLOOR):
+    return max(share * abs(reference), floor)
+
+
+def input_edge(sense, output_edge):
+    if sense == "positive_unate":
+        return output_edge
+    if sense == "negative_unate":
+        return "fall" if output_edge == "rise" else "rise"
+    raise PlaybackError(f"timing_sense {sense} is neither positive_unate nor negative_unate")
+
+
+def playback_sweep(cell, arc, edge, header, points):
+    """One deck for a timing group and output edge. Each point holds the slew, the load, the tail's
+    time constant and the crossing times c0, c1, ... of the interpolated waveform, in SI units."""
+    vdd = header["nom_voltage"]
+    rising = edge == "rise"
+    entering = input_edge(arc.sense, edge)
+    ramp_share = ((header[f"slew_upper_threshold_pct_{entering}"] - header[f"slew_lower_threshold_pct_{entering}"])
+                  / 100 / header["slew_derate_from_library"])
+    threshold = header[f"input_threshold_pct_{entering}"] / 100
+    middle = f"slew/{ramp_share:.6g}*{threshold:.6g}"
+    last = len(ECSM_FRACTIONS) - 1
+    corners = [f"{{{middle}+c{k}}} {level(fraction, rising, 0.0, vdd):.6g}"
+               for k, fraction in enumerate(ECSM_FRACTIONS)]
+    corners += [f"{{{middle}+c{last}+{count}*tail}} "
+                f"{level(1 - (1 - ECSM_FRACTIONS[-1]) * math.exp(-count), rising, 0.0, vdd):.9g}"
+                for count in TAIL_CONSTANTS]
+    first = points[0]
+    deck = template("playback.sp").format(
+        cell=cell, pin=arc.pin, output_edge=edge, when=arc.when or "no when",
+        slew=f"{first['slew']:.6g}", cload=f"{first['cload']:.6g}", tail=f"{first['tail']:.6g}",
+        crossings=" ".join(f"c{k}={first[f'c{k}']:.6g}" for k in range(len(ECSM_FRACTIONS))),
+        ramp_share=f"{ramp_share:.6g}", v_start=f"{vdd if entering == 'fall' else 0:g}",
+        v_end=f"{vdd if entering == 'rise' else 0:g}", out_start=f"{0 if rising else vdd:g}",
+        waveform=" ".join(corners), options=OPTIONS)
+    for point in points:
+        start = point["slew"] / ramp_share * threshold + point["c0"]
+        if start <= 0:
+            raise PlaybackError(f"{cell} {arc.pin} {edge}: the waveform at {point['slew']:.4g} s and "
+                                f"{point['cload']:.4g} F crosses {ECSM_FRACTIONS[0]} before the input starts")
+    context = {"vdd": vdd, "output_rising": rising, "input_rising": entering == "rise",
+               "input_level": threshold * vdd, "ramp_share": ramp_share, "threshold": threshold,
+               "output_threshold": header[f"output_threshold_pct_{edge}"] / 100,
+               "slew_lower": header[f"slew_lower_threshold_pct_{edge}"] / 100,
+               "slew_upper": header[f"slew_upper_threshold_pct_{edge}"] / 100,
+               "slew_derate": header["slew_derate_from_library"], "fractions": list(ECSM_FRACTIONS)}
+    return Sweep(f"{cell} {arc.pin} {arc.sense} {edge} playback", deck, "kupole.char.playback:playback_point",
+                 points, context)
+
+
+def playback_point(spice, point, context):
+    """The played waveform as ngspice measures it: delay, slew, each fraction's crossing time from the
+    input's threshold, and the time from the last fraction to the first time constant of the tail."""
+    vdd = context["vdd"]
+    rising = context["output_rising"]
+    fractions = context["fractions"]
+    last = len(fractions) - 1
+    stop = (point["slew"] / context["ramp_share"] * context["threshold"] + point[f"c{last}"]
+            + (TAIL_CONSTANTS[-1] + 1) * point["tail"])
+    where = context["name"]
+    spice.command("destroy all", where)
+    spice.command(f"tran {stop / 1000:.6g} {stop:.6g}", where)
+    direction = "rise" if rising else "fall"
+    trigger = (f"trig v(in) val={context['input_level']:.9g} "
+               f"{'rise' if context['input_rising'] else 'fall'}=1")
+
+    def measure(name, fraction, start=trigger):
+        spice.command(f"meas tran {name} {start} targ v(out) val={level(fraction, rising, 0.0, vdd):.9g} "
+                      f"{direction}=1", where)
+        return float(spice.vector(name)[0])
+
+    crossings = [measure(f"c{k}", fraction) for k, fraction in enumerate(fractions)]
+    lower = measure("lower", context["slew_lower"])
+    upper = measure("upper", context["slew_upper"])
+    from_last = f"trig v(out) val={level(fractions[-1], rising, 0.0, vdd):.9g} {direction}=1"
+    tail = measure("tail", 1 - (1 - fractions[-1]) / math.e, from_last)
+    return {"delay": measure("delay", context["output_threshold"]),
+            "transition": (upper - lower) * context["slew_derate"], "crossings": crossings, "tail": tail}
+
+
+def sta_read(path):
+    """What OpenSTA and Yosys print when they read a Liberty file, besides our own line: nothing, if
+    they read it whole."""
+    found = []
+    sta, yosys = shutil.which("sta"), shutil.which("yosys")
+    if sta is None or yosys is None:
+        raise PlaybackError("OpenSTA (sta) and Yosys must be on PATH to read the ECSM files")
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    script = FOLDER / f"read_{path.name}.tcl"
+    script.write_text(f"read_liberty {{{path}}}\nputs \"kupole: read {path.name}\"\n")
+    run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], text=True,
+                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, cwd=FOLDER)
+    lines = [line for line in run.stdout.splitlines() if line.strip()]
+    if run.returncode != 0:
+        found.append(f"OpenSTA exit status {run.returncode}")
+    if f"kupole: read {path.name}" not in lines:
+        found.append("OpenSTA did not finish reading")
+    found += [f"OpenSTA printed: {line}" for line in lines if line != f"kupole: read {path.name}"][:3]
+    run = subprocess.run([yosys, "-q", "-p", f"read_liberty -lib {path}"], text=True,
+                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, cwd=FOLDER)
+    if run.returncode != 0:
+        found.append(f"Yosys exit status {run.returncode}")
+    found += [f"Yosys printed: {line}" for line in run.stdout.splitlines() if line.strip()][:3]
+    return found
+
+
+@dataclass
+class Compared:
+    """One timing group, edge and point: the model's figures against the transistor-level cell's."""
+
+    arc: str
+    edge: str
+    slew: float
+    load: float
+    delay: float
+    reference_delay: float
+    transition: float
+    reference_transition: float
+    crossing_error: float = 0.0
+    tail_error: float = 0.0
+
+    def errors(self):
+        """(delay error, slew error), each signed and as a share of the reference."""
+        return ((self.delay - self.reference_delay) / abs(self.reference_delay),
+                (self.transition - self.reference_transition) / abs(self.reference_transition))
+
+    def misses(self, share, floor):
+        return (abs(self.delay - self.reference_delay) > bound(self.reference_delay, share, floor)
+                or abs(self.transition - self.reference_transition) > bound(self.reference_transition, share, floor))
+
+
+@dataclass
+class CellCheck:
+    cell: str
+    playback: list = field(default_factory=list)
+    interpolation: list = field(default_factory=list)
+    absent: str = None
+
+
+def worst_line(compared, share, floor):
+    """The point of greatest error against its bound, described in one line."""
+    def excess(item):
+        return max(abs(item.delay - item.reference_delay) / bound(item.reference_delay, share, floor),
+                   abs(item.transition - item.reference_transition) / bound(item.reference_transition, share, floor))
+
+    item = max(compared, key=excess)
+    delay, slew = item.errors()
+    return (f"worst at {item.arc} {item.edge}, {item.slew / PICO:.4g} ps and {item.load / FEMTO:.4g} fF: delay "
+            f"{100 * delay:+.3f}% ({(item.delay - item.reference_delay) / PICO:+.3f} ps of "
+            f"{item.reference_delay / PICO:.3f} ps), slew {100 * slew:+.3f}% "
+            f"({(item.transition - item.reference_transition) / PICO:+.3f} ps of {item.reference_transition / PICO:.3f} ps)")
+
+
+def reference(measured, group, edge, number):
+    """The transistor-level run that a timing group holds at a point: its slowest side state's."""
+    members = group.tables(edge)
+    delays = [measured[table][number]["delay"] for table in members]
+    return measured[members[arcs.slowest(delays)]][number]
+
+
+def label(group):
+    return f"{group.pin} {group.sense}" + (f" when {group.when}" if group.when else "")
+
+
+def matched(cell, groups, library):
+    """{group: the file's arc} for every timing group of the cell's function, one to one."""
+    found = {}
+    arcs_in_file = list(library.cells[cell])
+    for group in groups:
+        same = [arc for arc in arcs_in_file if (arc.pin, arc.sense, arc.when) == (group.pin, group.sense, group.when)]
+        if len(same) != 1:
+            raise PlaybackError(f"{library.path.name}: {cell} holds {len(same)} timing groups of {label(group)}")
+        found[group] = same[0]
+    if len(found) != len(arcs_in_file):
+        raise PlaybackError(f"{library.path.name}: {cell} holds timing groups that its function has not")
+    return found
+
+
+def check_cell(pool, kit, cell, library, index, points):
+    """Playback at the unseen points and interpolation at the grid-cell centres of one cell."""
+    result = CellCheck(cell)
+    if cell not in library.cells:
+        result.absent = f"{cell} is not in {library.path.name}"
+        return result
+    slews, loads = index[cell]
+    groups = matched(cell, arcs.groups(kit.function(cell)), library)
+    for group, arc in groups.items():
+        for edge in ecsm.EDGES:
+            waveforms = arc.sets[edge]
+            if not (np.allclose(waveforms.slews, np.array(slews) * PICO, rtol=1e-6)
+                    and np.allclose(waveforms.loads, np.array(loads) * FEMTO, rtol=1e-6)):
+                raise PlaybackError(f"{library.path.name}: {cell} {label(group)} {edge} is not indexed by the "
+                                    f"committed index of {cell}")
+            if not np.allclose(waveforms.fractions, ECSM_FRACTIONS):
+                raise PlaybackError(f"{library.path.name}: {cell} {label(group)} {edge} holds the fractions "
+                                    f"{list(waveforms.fractions)}, not {list(ECSM_FRACTIONS)}")
+    characteriser = Characteriser(pool, kit)
+    _, _, measured, _ = characteriser.measure(cell, points)
+    sweeps, plan = [], []
+    for group, arc in groups.items():
+        for edge in ecsm.EDGES:
+            played = []
+            for slew, load in points:
+                times, holding = arc.sets[edge].at(slew * PICO, load * FEMTO)
+                cload = load * FEMTO
+                played.append({"slew": slew * PICO, "cload": cload, "tail": holding * cload,
+                               **{f"c{k}": float(time) for k, time in enumerate(times)}})
+            sweeps.append(playback_sweep(cell, arc, edge, library.header, played))
+            plan.append((group, edge))
+    for (group, edge), results in zip(plan, pool.run(sweeps)):
+        for number, (played, (slew, load)) in enumerate(zip(results, points)):
+            truth = reference(measured, group, edge, number)
+            crossing = max(abs(a - b) for a, b in zip(played["crossings"], truth["crossings"]))
+            tail = truth["holding_resistance"] * load * FEMTO
+            result.playback.append(Compared(label(group), edge, slew * PICO, load * FEMTO, played["delay"],
+                                            truth["delay"], played["transition"], truth["transition"],
+                                            crossing, (played["tail"] - tail) / tail))
+    centres = [(centre(slews[i], slews[i + 1]), centre(loads[j], loads[j + 1]))
+               for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
+    _, _, measured, _ = characteriser.measure(cell, centres)
+    for group, arc in groups.items():
+        for edge in ecsm.EDGES:
+            for number, (slew, load) in enumerate(centres):
+                times, _ = arc.sets[edge].at(slew * PICO, load * FEMTO)
+                delay, transition = ecsm.delay_and_slew(times, arc.sets[edge].fractions, library.header,
+                                                        edge == "rise")
+                truth = reference(measured, group, edge, number)
+                crossing = max(abs(a - b) for a, b in zip(times, truth["crossings"]))
+                result.interpolation.append(Compared(label(group), edge, slew * PICO, load * FEMTO, delay,
+                                                     truth["delay"], transition, truth["transition"], crossing))
+    return result
+
+
+def judge(checks, reads, checked_all, path=pending.PENDING):
+    """(status, lines, cells to leave out of the ECSM files)."""
+    leave_out, found, failures = [], [], {}
+    for name, problems in reads.items():
+        found.append(f"read/{name}")
+        if problems:
+            failures[f"read/{name}"] = "; ".join(problems)
+    for check in checks:
+        if check.absent:
+            found.append(f"{check.cell}/present")
+            failures[f"{check.cell}/present"] = check.absent
+            continue
+        found += [f"{check.cell}/playback", f"{check.cell}/interpolation"]
+        if any(item.misses(BOUND_SHARE, BOUND_FLOOR) for item in check.playback):
+            failures[f"{check.cell}/playback"] = ("misses 5% or 2 ps; "
+                                                  + worst_line(check.playback, BOUND_SHARE, BOUND_FLOOR))
+            leave_out.append(check.cell)
+        if any(item.misses(INTERPOLATION_SHARE, INTERPOLATION_FLOOR) for item in check.interpolation):
+            failures[f"{check.cell}/interpolation"] = (
+                f"{sum(item.misses(INTERPOLATION_SHARE, INTERPOLATION_FLOOR) for item in check.interpolation)} "
+                f"of {len(check.interpolation)} grid-cell centres miss 1% or 0.4 ps; "
+                + worst_line(check.interpolation, INTERPOLATION_SHARE, INTERPOLATION_FLOOR))
+    figures = {}
+    for check in checks:
+        if check.playback:
+            figures[f"{check.cell}/playback"] = worst_line(check.playback, BOUND_SHARE, BOUND_FLOOR)
+        if check.interpolation:
+            figures[f"{check.cell}/interpolation"] = worst_line(check.interpolation, INTERPOLATION_SHARE,
+                                                                INTERPOLATION_FLOOR)
+    status, lines = pending.judge(PREFIX, found, failures, path, figures=figures)
+    if not checked_all:
+        # rows of cells and files that this run did not check name no item of it, and are not judged
+        checked = {item.split("/")[0] for item in found} | {"read"}
+        lines = [line for line in lines if not (line.startswith(f"FAIL {PREFIX}")
+                                                and line[len(f"FAIL {PREFIX}"):].split("/")[0] not in checked)]
+        status = int(any(line.startswith("FAIL ") for line in lines))
+    return status, lines, leave_out
+
+
+def check_ecsm(pool, kit, cells, corner="tt", folder=None, checked_all=True, path=pending.PENDING):
+    """(status, lines, checks): every cell of `cells` from the ECSM file of its flavour."""
+    flavours = {}
+    for cell in cells:
+        flavours.setdefault(kit.flavour(cell)[1], []).append(cell)
+    files = {flavour: ecsm.path_of(corner, flavour, folder) for flavour in flavours}
+    reads = {files[flavour].name: sta_read(files[flavour]) for flavour in flavours}
+    libraries = {flavour: ecsm.read(files[flavour]) for flavour in flavours}
+    index = read_index()
+    points = unseen.read(index=index, cells=cells)
+    checks = [check_cell(pool, kit, cell, libraries[kit.flavour(cell)[1]], index, points[cell])
+              for cell in cells]
+    status, lines, leave_out = judge(checks, reads, checked_all, path)
+    for flavour, chosen in flavours.items():
+        dropped = [cell for cell in chosen if cell in leave_out]
+        if dropped:
+            ecsm.remove_cells(files[flavour], dropped)
+    return status, lines, checks, leave_out

@@ -1,0 +1,123 @@
+"""Unseen points: slews and loads strictly inside the grid cells of each cell's committed index, drawn
+once with a fixed seed and committed in tests/cases/unseen.toml. No fit or refinement reads them."""
+
+import math
+import tomllib
+
+import numpy as np
+
+from kupole.char.characterise import INDEX_FILE, read_index
+from kupole.spice import ROOT, write_whole
+
+UNSEEN_FILE = ROOT / "tests" / "cases" / "unseen.toml"
+SEED = 20261220
+PER_CELL = 8
+# a point lies this share of its interval or more away from each grid line
+MARGIN = 0.2
+DIGITS = 4
+
+
+class UnseenError(ValueError):
+    pass
+
+
+def _rounded(value):
+    return float(f"{value:.{DIGITS}g}")
+
+
+def _inside(axis, value):
+    """The interval of `axis` that holds `value` at least MARGIN of its width from either end, or
+    None."""
+    for index, (low, high) in enumerate(zip(axis, axis[1:])):
+        share = (value - low) / (high - low)
+        if MARGIN <= share <= 1 - MARGIN:
+            return index
+    return None
+
+
+def draw(index, seed=SEED, per_cell=PER_CELL):
+    """{cell: [(slew ps, load fF)]}: per cell the last slew interval, the last load interval and
+    their corner, then grid cells drawn at random, each point at random within the middle of its
+    grid cell."""
+    if per_cell < 3:
+        raise UnseenError(f"{per_cell} points a cell cannot cover both last intervals and their corner")
+    generator = np.random.default_rng(seed)
+    found = {}
+    for cell in sorted(index):
+        slews, loads = index[cell]
+        last_slew, last_load = len(slews) - 2, len(loads) - 2
+        cells = [(last_slew, int(generator.integers(0, last_load))) if last_load else (last_slew, 0),
+                 (int(generator.integers(0, last_slew)) if last_slew else 0, last_load),
+                 (last_slew, last_load)]
+        while len(cells) < per_cell:
+            cells.append((int(generator.integers(0, last_slew + 1)), int(generator.integers(0, last_load + 1))))
+        points = []
+        for i, j in cells:
+            u, v = generator.uniform(MARGIN + 0.05, 1 - MARGIN - 0.05, 2)
+            slew = _rounded(slews[i] + u * (slews[i + 1] - slews[i]))
+            load = _rounded(loads[j] + v * (loads[j + 1] - loads[j]))
+            if (_inside(slews, slew), _inside(loads, load)) != (i, j):
+                raise UnseenError(f"{cell}: the point at {slew} ps and {load} fF left its grid cell when rounded")
+            points.append((slew, load))
+        found[cell] = points
+    return found
+
+
+def write(points, path=UNSEEN_FILE, seed=SEED):
+    lines = [f"# written by kupole unseen from {INDEX_FILE.relative_to(ROOT)} (kupole/char/unseen.py); "
+             "regenerate, do not edit",
+             "# slews in ps and loads in fF strictly inside the grid cells of each cell's index; no fit or "
+             "refinement reads them", "", f"seed = {seed}", ""]
+    for cell, found in points.items():
+        lines.append(f"[{cell}]")
+        lines.append("points = [" + ", ".join(f"[{slew:g}, {load:g}]" for slew, load in found) + "]")
+        lines.append("")
+    write_whole(path, "\n".join(lines))
+    return path
+
+
+def read(path=UNSEEN_FILE, index=None, cells=None):
+    """{cell: [(slew ps, load fF)]} of `cells` (every cell of the file if None), each checked against
+    the committed index: at least PER_CELL points, each strictly inside a grid cell, some in the last
+    interval of each axis."""
+    index = read_index() if index is None else index
+    if not path.exists():
+        raise UnseenError(f"missing {path}: kupole unseen draws the points")
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise UnseenError(f"{path}: {error}") from error
+    if not isinstance(data.get("seed"), int):
+        raise UnseenError(f"{path}: no whole-number seed")
+    entries = {name: entry for name, entry in data.items() if name != "seed"}
+    found = {}
+    for cell in entries if cells is None else cells:
+        if cell not in entries:
+            raise UnseenError(f"{path}: no [{cell}]; kupole unseen draws the points")
+        if cell not in index:
+            raise UnseenError(f"{path}: [{cell}] has no index in {INDEX_FILE.name}")
+        entry = entries[cell]
+        if not isinstance(entry, dict) or set(entry) != {"points"} or not isinstance(entry["points"], list):
+            raise UnseenError(f"{path}: [{cell}] must hold points and nothing else")
+        slews, loads = index[cell]
+        points = []
+        for point in entry["points"]:
+            if (not isinstance(point, list) or len(point) != 2
+                    or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                               and math.isfinite(value) for value in point)):
+                raise UnseenError(f"{path}: [{cell}] point {point!r} is not a slew and a load")
+            slew, load = map(float, point)
+            where = (_inside(slews, slew), _inside(loads, load))
+            if None in where:
+                raise UnseenError(f"{path}: [{cell}] point at {slew:g} ps and {load:g} fF is not within the "
+                                  f"middle of a grid cell of the index; kupole unseen draws the points again")
+            points.append((slew, load, where))
+        if len(points) < PER_CELL:
+            raise UnseenError(f"{path}: [{cell}] holds {len(points)} points, fewer than {PER_CELL}")
+        if not any(i == len(slews) - 2 for _, _, (i, _) in points):
+            raise UnseenError(f"{path}: [{cell}] has no point in the last slew interval")
+        if not any(j == len(loads) - 2 for _, _, (_, j) in points):
+            raise UnseenError(f"{path}: [{cell}] has no point in the last load interval")
+        found[cell] = [(slew, load) for slew, load, _ in points]
+    return found
