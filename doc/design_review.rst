@@ -39,12 +39,12 @@ First review
      - Planted faults that need not fail: a dropped cluster is hidden by a higher order; flipping the first Stehfest weight moves the response by 2e-5.
      - high
      - commit each sink's order and fail when it changes; flip the largest-magnitude weight.
-     - ``tests/cases/orders.csv`` and the ``[[fault]]`` entries ``stehfest_sign`` and ``dropped_cluster``; the ECSM fault waits for its part (``kupole-spec:fault:xor-ecsm-swap``).
+     - ``tests/cases/orders.csv`` and the ``[[fault]]`` entries ``stehfest_sign``, ``dropped_cluster`` and ``xor_ecsm_swap`` (XOR2xp5's ECSM rise and fall swapped, which ``kupole check ecsm`` must fail on).
    * - R6
      - Four of the six cells end their load axis at 23.04 fF while the nets they drive reach hundreds of fF; the ECSM record ends before the far sinks switch.
      - high
      - a drive matrix extends each cell's load axis to its nets; the ECSM record runs to 0.999 of the swing and a holding resistance continues it.
-     - the crossing times to 0.999 are measured in every characterisation run (``kupole/char/points.py``); ``tests/cases/drive.toml`` records each driven net's total and near-end capacitance, including the 1000 µm M4 T-tree at 324.15 fF driven by INVx8; the axis extension and the holding resistance wait for ``kupole-spec:char:load-axis-drive`` and ``kupole-spec:ecsm:holding-resistance``.
+     - the crossing times to 0.999 and the holding resistance fitted on each run's tail are measured in every characterisation run (``kupole/char/points.py``) and written in the ECSM files; the holding resistance is held against the device's resistance at the rail in ``tests/test_playback.py``; ``tests/cases/drive.toml`` records each driven net's total and near-end capacitance, including the 1000 µm M4 T-tree at 324.15 fF driven by INVx8; the axis extension waits for ``kupole-spec:char:load-axis-drive``.
    * - R7
      - One signoff configuration of 18 cells fails CI on the absent ones, and a 13-point index would take 53 minutes for one flavour.
      - high
@@ -54,7 +54,7 @@ First review
      - Without a split of the 5% drive bound, refinement at 2.5% and a reduced-rise allowance leave almost nothing for the driver model.
      - medium
      - the split is fixed: ECSM interpolation 1%, reduced tree 0.5%, driver current model 2.5%, convolution and time step 1%, each measured on its own.
-     - the drive check (``kupole-spec:check:drive``), which prints each share.
+     - the interpolation share at every grid-cell centre in ``kupole check ecsm``; the other shares wait for the drive check (``kupole-spec:check:drive``), which prints each share.
    * - R9
      - float64 cancellation in pole-residue sums at high order gives -262144 V at the Elmore time of a 1000 µm M2 line.
      - medium
@@ -87,7 +87,7 @@ Second review
      - ``make library`` runs signoff, which judges only the NLDM Liberty, so ECSM sets of cells outside the CI sample would be delivered unchecked.
      - high
      - ``make library`` runs the ECSM playback and drive checks on every cell, flavour and corner it writes, and a cell that fails or was not checked is left out of the ECSM file and listed.
-     - not built: ``kupole-spec:check:library-ecsm-drive``.
+     - ``make library`` runs ``kupole check ecsm`` on every cell it writes and leaves a cell that misses out of the ECSM file; the drive check is not built (``kupole-spec:check:library-drive``).
    * - S3
      - The SPEF holds the whole sink load at ``snkK:A``, and a delay calculator adds the receiver's pin capacitance on top, so a correct calculator appears wrong against ngspice.
      - medium

@@ -4,7 +4,7 @@ Kupole reference manual
 Design
 ------
 
-Kupole characterises ASAP7 cells in ngspice and delivers models and nets that a delay-calculator developer can trust to a stated bound: NLDM Liberty, RC and RLC nets as SPICE and SPEF, and exact and reduced models of each net now, and ECSM tables and sink delays as the later parts are built. Every number comes from the project's own ngspice runs of the kit's own netlists; nothing is copied from a shipped table. The methods follow the book Interconnect Technologies for Integrated Circuits and Flexible Electronics (Chapters 1, 2 and 5). Parts of the specification that are not built yet, and every figure not met yet, stand in ``signoff/pending``; the sections below describe what is built and, in short, the rules that the unbuilt parts must follow.
+Kupole characterises ASAP7 cells in ngspice and delivers models and nets that a delay-calculator developer can trust to a stated bound: NLDM Liberty, RC and RLC nets as SPICE and SPEF, exact and reduced models of each net and ECSM waveform tables now, and sink delays as the later parts are built. Every number comes from the project's own ngspice runs of the kit's own netlists; nothing is copied from a shipped table. The methods follow the book Interconnect Technologies for Integrated Circuits and Flexible Electronics (Chapters 1, 2 and 5). Parts of the specification that are not built yet, and every figure not met yet, stand in ``signoff/pending``; the sections below describe what is built and, in short, the rules that the unbuilt parts must follow.
 
 Characterisation
 ----------------
@@ -19,7 +19,7 @@ Deck. ``decks/arc.sp`` holds the kit's cell subcircuit (from ``asap7sc7p5t_28_FL
 
 One transient a point. For each table, coarse runs of 200 steps, each at most a tenth of the input ramp, at its four corners find the output's 10-90% transition and the time from the input's middle until the output reaches 0.999 of its swing (doubling the stop time up to eight times, then failing). Each point then gets one measured transient: its step limit is a twentieth of the transition interpolated linearly in slew and in load from the corners (design review T2), and at most a tenth of the input ramp, through which the supply and input currents flow; its stop time is a quarter beyond the settling time interpolated linearly in slew and in the logarithm of load. A run that stops before the output reaches 0.999 and a quarter of its settling time beyond is run once more with its stop doubled, and is an error after that; a corner transition more than 1.5 times a point's measured one is an error, since its step was too coarse. The energies and the input charge are integrated up to that quarter beyond the output's 0.999 crossing, whatever the run's length, since some cells draw a slow tail of current long after their output has settled (NAND2x1p5 with A rising: 0.01 fJ a nanosecond). ``kupole char`` prints each cell's transients a table point, the corner runs and reruns counted; with ``--step-check`` (CI's ``make sample``) it also runs every table at a quarter of the step and prints the policy's worst delay and slew error. In the run at commit f227d6c (six workers) the CI sample took 1.056 (INVx8) and 1.071 (NAND2x1p5) transients a point, against two before, and the policy was within 0.10% of delay and 0.43% of slew of the finer runs on all six tables.
 
-Measurements. From the measured run: delay from the input's 50% crossing to the output's, slew between the header's thresholds times its derate, the crossing times of the ECSM fractions 0.02 to 0.999 (cached, for the ECSM part), the supply energy, and the charge drawn through the switching input. The internal energy of a table point is the supply energy less the leakage of the state before and after the input's 50% crossing, and less C V² of the load on a rising output. Pin capacitance (rise and fall) is the median of charge over swing over the table points of the pin's own arcs; ``capacitance`` is the larger of the two. Leakage is the supply power at the operating point of each input state; the leakage deck loads the output with 1 fF, without which the operating point of NAND2x1p5 with A low and B high is not found.
+Measurements. From the measured run: delay from the input's 50% crossing to the output's, slew between the header's thresholds times its derate, the crossing times of the ECSM fractions 0.02 to 0.999 and the holding resistance beyond the last (section ECSM), the supply energy, and the charge drawn through the switching input. The internal energy of a table point is the supply energy less the leakage of the state before and after the input's 50% crossing, and less C V² of the load on a rising output. Pin capacitance (rise and fall) is the median of charge over swing over the table points of the pin's own arcs; ``capacitance`` is the larger of the two. Leakage is the supply power at the operating point of each input state; the leakage deck loads the output with 1 fF, without which the operating point of NAND2x1p5 with A low and B high is not found.
 
 Index. Each cell starts from the shipped library's index for that cell (slews 5 to 320 ps, the cell's own loads), extended at the bottom to 0.36 fF (design review R10). The top extension to the driven nets waits for the drive matrix. ``kupole char --refine`` (run by ``make library``) measures every grid cell's centre, compares it with OpenSTA's bilinear interpolation of the corners, and where a centre misses 2.5% or 1 ps, whichever is larger, measures the two edge midpoints of that cell and inserts the slew or the load midpoint whose edge misses more, until every centre holds or an axis holds 13 points. A cell that still misses is left out of the library and printed with its worst centre. The refined index is committed in ``tests/cases/index.toml``; CI measures it as it is.
 
@@ -864,6 +864,23 @@ Liberty
 
 The header (units, thresholds, slew derate, nominal process, voltage and temperature, operating conditions, voltage map, input and output voltage groups) is read from the shipped ASAP7 Liberty of the same flavour and corner that holds the cell; no ``normalized_driver_waveform`` is written, so readers drive a straight ramp. Each cell has its area from the LEF, ``pg_pin`` groups, ``leakage_power`` per input state and ``cell_leakage_power`` (their mean), input pins with ``capacitance``, ``rise_capacitance`` and ``fall_capacitance``, and on its output the function, ``max_capacitance`` (the top of its load axis), one ``timing`` group per pin and sense with ``related_pin``, ``timing_sense`` and ``timing_type : combinational``, and ``internal_power`` tables in the header's energy unit (capacitance unit times voltage unit squared). ``doc/samples/kupole_R_tt.lib``, ``kupole_L_tt.lib`` and ``kupole_SL_tt.lib`` are the files that ``make`` writes for the CI sample; signoff's ``rebuilt`` check holds them equal, within 1% or 0.5 ps, to the ones each CI run builds.
 
+ECSM
+----
+
+Beside each NLDM Liberty, ``kupole char`` writes ``build/lib/tt/kupole_FLAVOUR_tt.ecsm.lib``: the same library (header, cells, pins and NLDM tables, written by the same code) with one ``ecsm_waveform_set`` group closing each ``rise_transition`` and ``fall_transition`` table of every timing group, so a timing group carries the ``related_pin``, ``timing_sense``, ``timing_type`` and ``when`` of the NLDM file and its waveform sets are indexed by the slews and loads of its transition table. A set's ``index_1`` holds the 16 voltage fractions 0.02 to 0.999 of the output's swing; its ``values`` hold one row for each point of the table, slews outer and loads inner, of the times in the library's time unit from the input's delay threshold to the output's crossing of each fraction, so the 0.5 entry of a row is the ``cell_rise`` or ``cell_fall`` value of that point. At each point the waveform is the run of the side state whose delay the table holds, the slowest; the transition table holds the largest transition of the side states, so on a group of several side states the waveform's 10-90% time may be shorter than the table's transition. The times are measured in the characterisation run itself (section Characterisation), and none is interpolated or extrapolated when the file is written.
+
+The groups follow the ECSM timing extensions to Liberty (Effective Current Source Model, section ECSM Timing Extensions), which declare their groups and attributes as Liberty user groups and attributes (Liberty User Guide, sections C.1 and C.2): the file declares ``ecsm_waveform_set`` with ``define_group`` in both transition groups and its attributes ``index_1``, ``values`` and ``kupole_holding_resistance`` with ``define``, so any Liberty reader parses it. The ECSM specification itself could not be read here. The names ``ecsm_waveform_set``, ``index_1`` and ``values`` and the layout of one row a point were taken from a characteriser's published output and a published ECSM library header; the version of the extensions that introduced ``ecsm_waveform_set`` was not found, so the file states no ``ecsm_version``. ``doc/samples/INVx8_ASAP7_75t_R.ecsm.lib`` is INVx8_ASAP7_75t_R's group with the header, its comments explaining the groups, written by the command in its first line.
+
+Holding resistance. Beyond the last fraction the driver holds the output to its rail through a resistance, stored with the waveform as ``kupole_holding_resistance``, one value a point in the pulling resistance unit. It is fitted on the tail of the same run: the distance to the rail is fitted as an exponential, by least squares on its logarithm, over the samples from the 0.999 crossing until the distance has fallen by a factor e, and the resistance is that time constant over the load. The fit begins at the last record, not at the input's end: on XOR2xp5_L at 160 ps and 0.36 fF the output passes 0.999 at 163 ps while the input ramps until 200 ps, and by then it lies within microvolts of the rail, where the tail is no exponential but a slow drift. A run that ends within the first time constant is run again with its stop doubled, and one with no sample within that time constant is run again at a sixteenth of its step, since there the output meets the rail within a picosecond of the input's end (INVx8_SL at 160 ps and 0.36 fF); a point that still has none is an error. At light loads the cell's own output capacitance discharges through the same resistance, so the time constant over the load exceeds the device's resistance (2.39 kΩ for INVx8_R's pull-up at 0.36 fF, 0.396 kΩ at 368.64 fF); a reader that continues the waveform as an exponential of time constant R times the load reproduces the run's tail at that load. A test holds the fit against a second simulation: on INVx8_R at 20 ps and 368.64 fF the fitted resistance is 396.3 Ω for the rising output and 311.0 Ω for the falling one, and the device's resistance at the rail, the output held 0.5 mV from it by a voltage source at an operating point (``decks/forced_dc.sp``), is 394.8 Ω and 310.0 Ω; the 0.37% and 0.33% between them are the cell's own output capacitance against the load (test run at commit 488dd2b).
+
+Playback. ``kupole check ecsm`` (in ``make`` for the CI sample and in ``make library`` for every cell) first has OpenSTA and Yosys read each ECSM file; a file passes when neither prints anything, so any warning fails it. OpenSTA 3.1 parses the waveform sets and discards them, so this proves the syntax only; the content is proved by the playback and by the reader's own tests. It then reads each file back from disk, as a delay calculator would, and at each unseen point of ``tests/cases/unseen.toml`` interpolates every waveform set bilinearly in slew and load at each fraction, as OpenSTA interpolates a table. The interpolated waveform is played back in ngspice (``decks/playback.sp``) as a piecewise-linear voltage source into the same load, with the input ramp of the characterisation deck beside it, continued beyond 0.999 by the holding resistance for one and five time constants, and ngspice's own ``meas`` gives its delay, its slew and the crossing time of every fraction. The reference is the transistor-level cell run at the same point in the same deck and step policy as the tables, taken from the side state with the slowest delay there. Delay and slew must lie within 5% or 2 ps, whichever is larger; the largest error of any fraction's crossing, and that of the first time constant beyond 0.999 (the interpolated holding resistance), are reported. A cell whose playback misses is removed from its ECSM file and must stand on ``signoff/pending`` as ``kupole-check:ecsm:CELL/playback`` with its error; a cell that is not in its file (one that ``kupole char`` left out) stands there as ``CELL/present``.
+
+Unseen points. ``kupole unseen`` (``make unseen``) draws for every cell of ``tests/cases/index.toml``, with the fixed seed stated in the file, eight points: one in the last slew interval, one in the last load interval, one in both, and five in grid cells drawn at random, each point at random within the middle three fifths of its grid cell in both axes. No refinement, fit or table reads the file. The check refuses a file whose points do not lie within the middle of a grid cell of the committed index, or that has fewer than eight points a cell or no point in a last interval; a test holds the committed file equal to what ``kupole unseen`` draws from the committed index, so a refinement that moves a grid line asks for new points.
+
+Interpolation share. The 5% drive bound was split before anything was measured, and interpolation between table points has 1% of it (design review R8). At every grid-cell centre of each cell's index the same check measures the cell again and compares the delay and slew of the waveform interpolated there with the run's; the share is 1% or 0.4 ps, whichever is larger, the floor taking the same part of 2 ps. Refinement holds the NLDM tables to 2.5% or 1 ps at those centres, so a cell may miss the share and still pass the playback; such a cell stays in the file and stands on ``signoff/pending`` as ``kupole-check:ecsm:CELL/interpolation`` with its count of missing centres and its worst one.
+
+Fault. ``tests/faults/xor_ecsm_swap.patch`` makes the ECSM writer put XOR2xp5's rising-output waveforms into its ``fall_transition`` groups and the falling ones into its ``rise_transition`` groups. It is the ``[[fault]]`` entry ``xor_ecsm_swap`` of ``signoff/ci.toml`` and ``signoff/kupole.toml``: signoff plants it in a copy, rewrites the L Liberty files there with ``kupole char --cells XOR2xp5_ASAP7_75t_L`` and runs ``kupole check ecsm --cells XOR2xp5_ASAP7_75t_L``, which must print ``FAIL XOR2xp5_ASAP7_75t_L/playback``.
+
 Library
 -------
 
@@ -932,4 +949,4 @@ Parts not built yet
 Each has a ``kupole-spec`` row in ``signoff/pending``. The second review fixed these rules for them.
 
 - Driver model (S1): the driver current is also characterised with the output forced to fixed voltages, from below the slowest load waveform to beyond both rails, and used wherever a root waveform leaves the capacitive-load family, so that shielded RC nets and ringing RLC nets are delivered with overshoot within 10 mV.
-- Library checks (S2): ``make library`` runs ``kupole check ecsm`` and ``kupole check drive`` on every cell, flavour and corner it writes, and leaves out and lists any that fails or was not checked.
+- Library checks (S2): ``make library`` runs ``kupole check ecsm`` on every cell it writes (section ECSM), and will run ``kupole check drive`` on every cell, flavour and corner as well, leaving out and listing any that fails or was not checked.

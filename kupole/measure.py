@@ -9,6 +9,10 @@ class MeasureError(ValueError):
     pass
 
 
+class TailUnresolved(MeasureError):
+    """Too few samples lie within the tail's first time constant for a fit."""
+
+
 def check_waveform(time, value):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -93,7 +97,7 @@ def tail_constant(time, value, start_fraction, rising, low, high, after=None, le
     last = crossing(time, value, level(1 - (1 - start_fraction) / math.e, rising, low, high), rising, first)
     inner = (time > first) & (time < last)
     if inner.sum() < least:
-        raise MeasureError(f"the tail beyond {start_fraction} of the swing falls by a factor e between "
+        raise TailUnresolved(f"the tail beyond {start_fraction} of the swing falls by a factor e between "
                            f"{first:.6g} and {last:.6g} s with {int(inner.sum())} samples between, "
                            f"fewer than {least}")
     distance = (high - value[inner]) if rising else (value[inner] - low)

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from kupole.char.points import (STEP_FACTOR, STOP_DOUBLINGS, arc_point, corner_estimate, corner_point,
-                                leakage_point)
+from kupole.char.points import (STEP_FACTOR, STOP_DOUBLINGS, TAIL_STEP_DIVISOR, arc_point, corner_estimate,
+                                corner_point, leakage_point)
 from kupole.measure import MeasureError
 
 
@@ -89,7 +89,7 @@ def test_a_stop_too_short_is_run_once_more_with_its_stop_doubled():
 
 def test_a_stop_still_too_short_after_the_rerun_fails():
     spice = falling()
-    with pytest.raises(MeasureError, match="nor by .* in a rerun"):
+    with pytest.raises(MeasureError, match="by 1.05e-10 s at a step limit of 2.5e-12 s, in a run and a rerun"):
         arc_point(spice, {"slew": 20e-12, "cload": 1e-15}, with_corners(80e-12, 20e-12))
     assert len(spice.analyses) == 2
 
@@ -141,7 +141,7 @@ def test_a_tail_that_no_sample_resolves_fails():
     spice = falling()
     output = np.asarray(spice.vectors["v(y)"])
     spice.vectors["v(y)"] = np.where(output < 0.7e-3, 0.0, output)
-    with pytest.raises(MeasureError, match="in a rerun: the tail beyond 0.999 .* fewer than 1"):
+    with pytest.raises(MeasureError, match="of 1.5625e-13 s, in a run and a rerun: the tail beyond 0.999 .* fewer than 1"):
         arc_point(spice, {"slew": 20e-12, "cload": 1e-15}, with_corners(80e-12, 200e-12))
     assert len(spice.analyses) == 2
 
@@ -154,3 +154,49 @@ def test_the_holding_resistance_is_the_tail_over_the_load():
                            "i(vdd)": np.zeros(time.size), "i(vin)": np.zeros(time.size)})
     found = arc_point(spice, {"slew": 20e-12, "cload": 2e-15}, with_corners(66e-12, 300e-12))
     assert found["holding_resistance"] == pytest.approx(30e-12 / 2e-15, rel=1e-3)
+
+
+class SampledSpice(StoppingSpice):
+    """Answers each transient with the waveforms sampled at its step limit, up to its stop time."""
+
+    def vector(self, name):
+        step, stop = (float(value) for value in self.analyses[-1].split()[1:3])
+        time = np.asarray(self.vectors["time"])
+        grid = np.arange(0.0, stop, step)
+        return np.interp(grid, time, np.asarray(self.vectors[name], dtype=float))
+
+
+def test_a_tail_shorter_than_a_step_is_run_again_at_a_finer_step():
+    # the output falls linearly until 0.7 mV from the rail at 120.3 ps, between two steps of 2.5 ps,
+    # then with a time constant of 0.2 ps
+    spice = knee_spice()
+    found = arc_point(spice, {"slew": 20e-12, "cload": 1e-15}, with_corners(80e-12, 200e-12))
+    steps = [float(analysis.split()[1]) for analysis in spice.analyses]
+    assert steps == [2.5e-12, 2.5e-12 / TAIL_STEP_DIVISOR]
+    assert found["holding_resistance"] * 1e-15 == pytest.approx(0.2e-12, rel=0.3)
+
+
+def knee_spice():
+    time = np.linspace(0, 1e-9, 200001)
+    knee = 120.3e-12
+    linear = 0.7 * np.clip(1 - (time - 20e-12) / ((knee - 20e-12) / (1 - 1e-3)), 0, 1)
+    output = np.where(time < knee, linear, 0.7e-3 * np.exp(-np.clip(time - knee, 0, None) / 0.2e-12))
+    return SampledSpice({"time": time, "v(a)": np.clip((time - 10e-12) / 25e-12, 0, 1) * 0.7, "v(y)": output,
+                         "i(vdd)": np.zeros(time.size), "i(vin)": np.zeros(time.size)})
+
+
+def test_a_run_short_of_its_window_and_its_tail_is_run_again_finer_and_longer():
+    spice = knee_spice()
+    # stop 22.5 + 1.25 * 80 + 2 * 2.5 ps = 127.5 ps: past the tail, short of the window at 144.8 ps
+    arc_point(spice, {"slew": 20e-12, "cload": 1e-15}, with_corners(80e-12, 80e-12))
+    assert [analysis.split()[1:3] for analysis in spice.analyses] == [["2.5e-12", "1.275e-10"],
+                                                                      ["1.5625e-13", "2.55e-10"]]
+
+
+def test_a_tail_unresolved_in_the_rerun_fails():
+    spice = knee_spice()
+    # stop 102.5 ps, before the 0.999 crossing: the rerun doubles it and then finds the tail unresolved
+    with pytest.raises(MeasureError, match="at a step limit of 2.5e-12 s, in a run and a rerun: the tail"):
+        arc_point(spice, {"slew": 20e-12, "cload": 1e-15}, with_corners(80e-12, 60e-12))
+    assert [analysis.split()[1:3] for analysis in spice.analyses] == [["2.5e-12", "1.025e-10"],
+                                                                      ["2.5e-12", "2.05e-10"]]

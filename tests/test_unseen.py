@@ -128,3 +128,7 @@ def test_refuses_a_bad_file(tmp_path, content, says):
 def test_refuses_a_point_that_is_not_a_pair_of_numbers(tmp_path, point):
     with pytest.raises(unseen.UnseenError, match="is not a slew and a load"):
         read_text(tmp_path, text(GOOD[:1] + [point] + GOOD[1:]))
+
+
+def test_committed_points_are_the_generator_s(index, drawn):
+    assert unseen.read() == drawn

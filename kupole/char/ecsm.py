@@ -285,6 +285,8 @@ def excerpt(path, cell, output, generator):
     if not first or not found:
         raise EcsmError(f"{path}: no cell {cell}")
     end = _group_end(text, found.end())
-    header = text[:first.start()].split("\n", 1)[1]
-    write_whole(output, f"/* written by {generator} from {path.name} */\n{header}{text[found.start():end]}}}\n")
+    origin, header = text[:first.start()].split("\n", 1)
+    origin = origin.removeprefix("/* ").removesuffix(" */")
+    write_whole(output, f"/* written by {generator} from {path.name}, itself {origin} */\n"
+                        f"{header}{text[found.start():end]}}}\n")
     return output

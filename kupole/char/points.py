@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from kupole.measure import MeasureError, crossing, integral, level, tail_constant, transition
+from kupole.measure import MeasureError, TailUnresolved, crossing, integral, level, tail_constant, transition
 
 COARSE_STEPS = 200
 STOP_DOUBLINGS = 8
@@ -14,6 +14,9 @@ STEP_FACTOR = 1.5
 # samples that must lie within the first time constant of the tail beyond the last ECSM fraction: at
 # a slow input into a light load the output reaches the rail within about one step of the input's end
 TAIL_SAMPLES = 1
+# where it does not, the one rerun takes this share of the step: there the output meets the rail as
+# the input ends, within less than a picosecond
+TAIL_STEP_DIVISOR = 16
 # a point this share beyond the corners still counts as inside them
 EDGE = 1e-9
 
@@ -103,7 +106,9 @@ def arc_point(spice, point, context):
     its stop doubled, and is an error after that; a transition estimate more than STEP_FACTOR times
     the measured transition is an error, since the step was then too coarse. The holding resistance
     is the time constant of the output's tail beyond the last ECSM fraction (tail_constant) over the
-    load; a run that ends within that time constant is run again in the same way.
+    load; a run that ends within that time constant is run again in the same way, and one with too few
+    samples in that time constant is run again at a sixteenth of its step, with its stop doubled too if
+    it stopped short.
     """
     vdd = context["vdd"]
     start = context["start"]
@@ -112,21 +117,28 @@ def arc_point(spice, point, context):
     estimate, step, stop = step_plan(point, context)
     for runs in range(1, RERUNS + 2):
         waves = _run(spice, f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", _names(context), context["name"])
-        failure = ""
+        failure, finer, short = "", False, True
         try:
             settled = _edge(waves, context, last)
             window = settled + 0.25 * (settled - input_middle)
+            short = window > waves["time"][-1]
             tail = tail_constant(waves["time"], waves[context["output_node"]], last, context["output_rising"],
                                  0.0, vdd, start, TAIL_SAMPLES)
-            if window <= waves["time"][-1]:
+            if not short:
                 break
+        except TailUnresolved as error:
+            failure, finer = f": {error}", True
         except MeasureError as error:
-            failure = f": {error}"
-        stop *= 2
-    else:
-        raise MeasureError(f"the output does not reach {last} of its swing, a quarter of its settling time "
-                           f"beyond and the first time constant of its tail by {stop / 4:.6g} s, nor by "
-                           f"{stop / 2:.6g} s in a rerun{failure}")
+            failure, short = f": {error}", True
+        if runs > RERUNS:
+            raise MeasureError(f"the output does not reach {last} of its swing, a quarter of its settling time "
+                               f"beyond and the first time constant of its tail by {stop:.6g} s at a step limit "
+                               f"of {step:.6g} s, in a run and a rerun{failure}")
+        if finer:
+            step /= TAIL_STEP_DIVISOR
+        if short:
+            stop *= 2
+
     measured = _edge(waves, context, context["slew_upper"]) - _edge(waves, context, context["slew_lower"])
     if estimate > STEP_FACTOR * measured:
         raise MeasureError(f"the step limit rests on a transition of {estimate:.4g} s from the corners, more "

@@ -1,15 +1,15 @@
 # Kupole
 
-Kupole produces reference data on how ASAP7 cells drive RC and RLC wire trees, for developers who test a delay calculator. It writes RC and RLC nets as SPICE subcircuits and SPEF (`tests/cases`), models each net exactly in the frequency domain, characterises ASAP7 cells in ngspice into NLDM Liberty (and, as it grows, ECSM tables and sink delays), and every delivered number is held to a stated bound against ngspice. The reference manual is in `doc/manual.rst`; the review of the design is in `doc/design_review.rst`; what is not built or not met yet is listed in `signoff/pending`.
+Kupole produces reference data on how ASAP7 cells drive RC and RLC wire trees, for developers who test a delay calculator. It writes RC and RLC nets as SPICE subcircuits and SPEF (`tests/cases`), models each net exactly in the frequency domain, characterises ASAP7 cells in ngspice into NLDM Liberty and ECSM waveform tables (and, as it grows, sink delays), and every delivered number is held to a stated bound against ngspice. The reference manual is in `doc/manual.rst`; the review of the design is in `doc/design_review.rst`; what is not built or not met yet is listed in `signoff/pending`.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | sets up a virtual environment, characterises the CI sample at TT on the committed index (INVx8 and NAND2x1p5 in the R flavour, XOR2xp5 in L, AOI22xp5 in SL), writes `build/lib/tt/kupole_R_tt.lib`, `kupole_L_tt.lib` and `kupole_SL_tt.lib`, runs `signoff run signoff/ci.toml` on them and prints the error histograms of each cell |
-| `make test` | sets up the same environment and runs everything CI runs, each stage timed: the unit tests, the sample characterisation with its signoff run, `make check-read`, `make check-nets`, `make bench`, and the pending list |
+| `make` | sets up a virtual environment, characterises the CI sample at TT on the committed index (INVx8 and NAND2x1p5 in the R flavour, XOR2xp5 in L, AOI22xp5 in SL), writes `build/lib/tt/kupole_R_tt.lib`, `kupole_L_tt.lib` and `kupole_SL_tt.lib` and the ECSM files beside them (`kupole_R_tt.ecsm.lib` and so on), plays the ECSM waveforms back in ngspice at the unseen points of `tests/cases/unseen.toml` (`kupole check ecsm`, which leaves out a cell that misses), runs `signoff run signoff/ci.toml` and prints the error histograms of each cell |
+| `make test` | sets up the same environment and runs everything CI runs, each stage timed: the unit tests, the sample characterisation with its ECSM playback and signoff run, `make check-read`, `make check-nets`, `make bench`, and the pending list |
 
-Other targets: `make nets` writes every net of `tests/cases/nets.toml` as `tests/cases/NAME.sp` and `NAME.spef`, and `tests/cases/drive.toml`; `make check-read` has OpenSTA read every SPEF with the sample's Liberty and a zero-capacitance receiver, and fails on any warning, unannotated sink or missing capacitance that the pending list does not name; `make check-nets` holds the exact models of every net (ABCD chaining, the MNA pole-residue response, and Gaver-Stehfest inversion on RC nets and the Euler method on RLC nets and the distributed form, all read from the SPEF) against ngspice and each other, and the reduced model of every sink and driving-point admittance against the exact response at the order committed in `tests/cases/orders.csv`; `make book-report` also writes `reports/book_ttree.md`, the book's T-tree beside its printed figures; `make reduction-report` writes `reports/reduction.md`, the chosen orders and the book's Table 1.2 metrics of every sink, and the Chapter 1 example beside the book's figures; `make orders` rewrites `tests/cases/orders.csv` from the orders chosen now; `make study` runs the studies of the Gaver-Stehfest and Euler parameters whose tables stand in the manual; `make library` refines the index of all eighteen cells of `signoff/kupole.toml` (six cells in the R, L and SL flavours) into `tests/cases/index.toml`, characterises them, runs `signoff run signoff/kupole.toml` and writes `reports/library.md`, with each cell's histograms as a PNG under `build/reports/`; `make bench` compares CPU seconds a table point and worst error of our step policy and CharLib's on INVx8 and AOI22xp5, with a fresh `ngspice -b` process per point as its own row; `make pending` prints the pending list. `KUPOLE_JOBS` sets the number of ngspice worker processes (default: the CPUs this process may run on, so `taskset -c 6,7` gives two); `KUPOLE_LIBNGSPICE` names the libngspice to load instead of the one the system finds.
+Other targets: `make nets` writes every net of `tests/cases/nets.toml` as `tests/cases/NAME.sp` and `NAME.spef`, and `tests/cases/drive.toml`; `make check-read` has OpenSTA read every SPEF with the sample's Liberty and a zero-capacitance receiver, and fails on any warning, unannotated sink or missing capacitance that the pending list does not name; `make check-nets` holds the exact models of every net (ABCD chaining, the MNA pole-residue response, and Gaver-Stehfest inversion on RC nets and the Euler method on RLC nets and the distributed form, all read from the SPEF) against ngspice and each other, and the reduced model of every sink and driving-point admittance against the exact response at the order committed in `tests/cases/orders.csv`; `make book-report` also writes `reports/book_ttree.md`, the book's T-tree beside its printed figures; `make reduction-report` writes `reports/reduction.md`, the chosen orders and the book's Table 1.2 metrics of every sink, and the Chapter 1 example beside the book's figures; `make orders` rewrites `tests/cases/orders.csv` from the orders chosen now; `make study` runs the studies of the Gaver-Stehfest and Euler parameters whose tables stand in the manual; `make library` refines the index of all eighteen cells of `signoff/kupole.toml` (six cells in the R, L and SL flavours) into `tests/cases/index.toml`, characterises them, plays back their ECSM waveforms and writes `reports/ecsm.md`, runs `signoff run signoff/kupole.toml` and writes `reports/library.md`, with each cell's histograms as PNG files under `build/reports/`; `make unseen` draws the unseen points of `tests/cases/unseen.toml` from the committed index (after a refinement that moves a grid line, the check asks for it); `kupole excerpt --cell CELL --output FILE` writes one cell of the written ECSM file with its header, as `doc/samples/INVx8_ASAP7_75t_R.ecsm.lib` was written; `make bench` compares CPU seconds a table point and worst error of our step policy and CharLib's on INVx8 and AOI22xp5, with a fresh `ngspice -b` process per point as its own row; `make pending` prints the pending list. `KUPOLE_JOBS` sets the number of ngspice worker processes (default: the CPUs this process may run on, so `taskset -c 6,7` gives two); `KUPOLE_LIBNGSPICE` names the libngspice to load instead of the one the system finds.
 
 ## Required tools
 
@@ -18,7 +18,7 @@ Other targets: `make nets` writes every net of `tests/cases/nets.toml` as `tests
 | `signoff` | the project's sign-off of the written Liberty; its last line is the verdict, and only `SIGNOFF PASS` is signed off |
 | ngspice 45 with `libngspice.so` | every simulation, loaded through ctypes |
 | the ASAP7 kit under `$PDK_ROOT/asap7` and its platform under `$FLOW_HOME/platforms/asap7` | cell netlists, BSIM-CMG models and their OSDI build, Verilog models, LEF, shipped Liberty headers |
-| OpenSTA (`sta`) and Yosys | read the written Liberty in signoff; OpenSTA reads every SPEF in `make check-read`, and later times the nets and the mapped design |
+| OpenSTA (`sta`) and Yosys | read the written Liberty in signoff and the ECSM files in `kupole check ecsm`; OpenSTA reads every SPEF in `make check-read`, and later times the nets and the mapped design |
 | Python 3.11 | the package and its tests; numpy, scipy, liberty-parser, matplotlib and pytest come from PyPI into `build/venv` |
 
 `.ci/run` checks that these are present, then runs `make test`; it fails when any stage fails, a signoff verdict of FAIL among them. It passes with an empty HOME: the environment lives in `build/venv` and pip keeps no cache.
