@@ -173,17 +173,18 @@ def read_summary(path):
     return summary
 
 
-def figure(path, base, arcs, kits):
-    """One PNG a cell: arc errors over kit errors, a column per flavour."""
+def figure(path, base, rows):
+    """One PNG a cell: a row for each (errors by flavour, bin edges, title) of `rows`, a column per
+    flavour."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    flavours = [flavour for flavour in FLAVOURS if flavour in arcs or flavour in kits]
-    axes_grid = pyplot.subplots(2, len(flavours), figsize=(4 * len(flavours), 6), squeeze=False)[1]
+    flavours = [flavour for flavour in FLAVOURS if any(flavour in errors for errors, _, _ in rows)]
+    axes_grid = pyplot.subplots(len(rows), len(flavours), figsize=(4 * len(flavours), 3 * len(rows)),
+                                squeeze=False)[1]
     for column, flavour in enumerate(flavours):
-        for row, (errors, edges, what) in enumerate(((arcs, ARC_EDGES, "against ngspice"),
-                                                     (kits, KIT_EDGES, "against the kit"))):
+        for row, (errors, edges, what) in enumerate(rows):
             axes = axes_grid[row][column]
             counts = histogram(errors.get(flavour, []), edges)
             axes.bar(range(len(counts)), counts)
@@ -193,6 +194,16 @@ def figure(path, base, arcs, kits):
     path.parent.mkdir(parents=True, exist_ok=True)
     pyplot.savefig(path, dpi=100)
     pyplot.close("all")
+
+
+def histograms(base, rows):
+    """Text histograms of each flavour, for each (errors by flavour, bin edges, title) of `rows`, in
+    a fenced block."""
+    lines = ["```"]
+    for flavour in rows[0][0]:
+        for errors, edges, what in rows:
+            lines += text_histogram(f"{base} {flavour}, {what}", errors[flavour], edges)
+    return lines + ["```"]
 
 
 def write_report(signoff_report, output=None, figures=None, summary_path=None):
@@ -263,15 +274,12 @@ def write_report(signoff_report, output=None, figures=None, summary_path=None):
             lines += ["", "No flavour of this cell was written."]
             continue
         lines += ["", f"Worst flavour against ngspice: {worst_flavour(arc_by_flavour)}; against the kit: "
-                  f"{worst_flavour(kit_by_flavour)}.", "", "```"]
-        for flavour in arc_by_flavour:
-            lines += text_histogram(f"{base} {flavour}, arc error against ngspice", arc_by_flavour[flavour],
-                                    ARC_EDGES)
-            lines += text_histogram(f"{base} {flavour}, error against the kit", kit_by_flavour[flavour],
-                                    KIT_EDGES)
-        lines.append("```")
+                  f"{worst_flavour(kit_by_flavour)}.", ""]
+        lines += histograms(base, [(arc_by_flavour, ARC_EDGES, "arc error against ngspice"),
+                                   (kit_by_flavour, KIT_EDGES, "error against the kit")])
         if figures:
-            figure(Path(figures) / f"{base}.png", base, arc_by_flavour, kit_by_flavour)
+            figure(Path(figures) / f"{base}.png", base, [(arc_by_flavour, ARC_EDGES, "against ngspice"),
+                                                         (kit_by_flavour, KIT_EDGES, "against the kit")])
     text = "\n".join(lines) + "\n"
     if output:
         Path(output).write_text(text)
@@ -283,28 +291,6 @@ ECSM_EDGES = (-5.0, -2.0, -1.0, -0.5, 0.0, 0.5, 1.0, 2.0, 5.0)
 
 def _percent(compared):
     return [100 * error for item in compared for error in item.errors()]
-
-
-def ecsm_figure(path, base, playback, interpolation):
-    """One PNG a cell: playback errors over interpolation errors, a column per flavour."""
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
-    flavours = [flavour for flavour in FLAVOURS if flavour in playback]
-    axes_grid = pyplot.subplots(2, len(flavours), figsize=(4 * len(flavours), 6), squeeze=False)[1]
-    for column, flavour in enumerate(flavours):
-        for row, (errors, what) in enumerate(((playback, "playback at unseen points"),
-                                              (interpolation, "interpolation at centres"))):
-            axes = axes_grid[row][column]
-            counts = histogram(errors.get(flavour, []), ECSM_EDGES)
-            axes.bar(range(len(counts)), counts)
-            axes.set_xticks(range(len(counts)), bin_labels(ECSM_EDGES), rotation=60, fontsize=7)
-            axes.set_title(f"{base} {flavour}: {what}", fontsize=9)
-    pyplot.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    pyplot.savefig(path, dpi=100)
-    pyplot.close("all")
 
 
 def write_ecsm_report(checks, leave_out, command, output=None, figures=None):
@@ -355,15 +341,12 @@ def write_ecsm_report(checks, leave_out, command, output=None, figures=None):
             lines += ["", "No flavour of this cell was checked."]
             continue
         lines += ["", f"Worst flavour in playback: {worst_flavour(playback)}; in interpolation: "
-                  f"{worst_flavour(interpolation)}.", "", "```"]
-        for flavour in playback:
-            lines += text_histogram(f"{base} {flavour}, playback error at unseen points", playback[flavour],
-                                    ECSM_EDGES)
-            lines += text_histogram(f"{base} {flavour}, interpolation error at centres", interpolation[flavour],
-                                    ECSM_EDGES)
-        lines.append("```")
+                  f"{worst_flavour(interpolation)}.", ""]
+        rows = [(playback, ECSM_EDGES, "playback error at unseen points"),
+                (interpolation, ECSM_EDGES, "interpolation error at centres")]
+        lines += histograms(base, rows)
         if figures:
-            ecsm_figure(Path(figures) / f"{base}.ecsm.png", base, playback, interpolation)
+            figure(Path(figures) / f"{base}.ecsm.png", base, rows)
     text = "\n".join(lines) + "\n"
     if output:
         Path(output).write_text(text)

@@ -131,3 +131,34 @@ def test_summary_without_its_commit_fails(tmp_path):
     summary.write_text(json.dumps(data))
     with pytest.raises(ReportError, match="has no commit"):
         write_report(report, summary_path=summary)
+
+
+def ecsm_check(cell, delay, centre=100.0, absent=None):
+    from kupole.char.playback import CellCheck, Compared
+
+    def compared(value):
+        return Compared("A negative_unate", "rise", 20e-12, 5e-15, value * 1e-12, 100e-12, 100e-12, 100e-12,
+                        0.1e-12, 0.01)
+
+    if absent:
+        return CellCheck(cell, absent=absent)
+    return CellCheck(cell, playback=[compared(delay)], interpolation=[compared(centre)])
+
+
+@pytest.mark.parametrize("r_delay, l_delay, worst", [(103.0, 98.0, "R"), (98.0, 103.0, "L")])
+def test_ecsm_report_names_the_worst_flavour_in_either_order(tmp_path, r_delay, l_delay, worst):
+    from kupole.report import write_ecsm_report
+
+    checks = [ecsm_check("INVx8_ASAP7_75t_R", r_delay, 100.5), ecsm_check("INVx8_ASAP7_75t_L", l_delay, 99.0),
+              ecsm_check("INVx8_ASAP7_75t_SL", 0.0, absent="INVx8_ASAP7_75t_SL is not in x.lib")]
+    text = write_ecsm_report(checks, [], "kupole check ecsm", tmp_path / "ecsm.md", tmp_path)
+    assert f"Worst flavour in playback: {worst}; in interpolation: L." in text
+    assert "| SL | | | | | | | | | | left out: INVx8_ASAP7_75t_SL is not in x.lib |" in text
+    assert (tmp_path / "INVx8.ecsm.png").exists() and (tmp_path / "ecsm.md").read_text() == text
+
+
+def test_ecsm_report_marks_a_cell_left_out():
+    from kupole.report import write_ecsm_report
+
+    text = write_ecsm_report([ecsm_check("INVx8_ASAP7_75t_R", 110.0)], ["INVx8_ASAP7_75t_R"], "kupole check ecsm")
+    assert "| +10.00% | +0.00% |" in text and "left out: playback misses 5% or 2 ps |" in text
