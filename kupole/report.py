@@ -293,16 +293,27 @@ def _percent(compared):
     return [100 * error for item in compared for error in item.errors()]
 
 
+def _against_bound(compared, which, share, floor):
+    """The delay (0) or slew (1) error of greatest share of its bound, in % and ps."""
+    item = max(compared, key=lambda item: abs(item.shares(share, floor)[which]))
+    value, reference = ((item.delay, item.reference_delay), (item.transition, item.reference_transition))[which]
+    return f"{100 * (value - reference) / abs(reference):+.2f}% ({(value - reference) * 1e12:+.3f} ps)"
+
+
 def write_ecsm_report(checks, leave_out, command, output=None, figures=None):
     """The ECSM report's text: per cell and flavour the playback errors at unseen points and the
     interpolation errors at grid-cell centres; written to `output` and its figures to `figures`."""
+    from kupole.char.playback import BOUND_FLOOR, BOUND_SHARE, INTERPOLATION_FLOOR, INTERPOLATION_SHARE
+
     lines = ["# ECSM report", "",
              f"Made by `{command}` at commit {commit()}. Playback errors are the delay and slew that "
              "ngspice measures on the ECSM waveform interpolated from the written file at each unseen point "
              "of tests/cases/unseen.toml, against the transistor-level cell at that point (its slowest "
              "side state); the bound is 5% or 2 ps. Interpolation errors are the delay and slew of the "
              "waveform interpolated at each grid-cell centre against the cell run there; their share is 1% "
-             "or 0.4 ps. Errors are signed, (model - ngspice) / ngspice. The crossing column is the largest "
+             "or 0.4 ps. Errors are signed, (model - ngspice) / ngspice; the table gives at each the error of greatest "
+             "share of its bound, so a delay near zero within the 2 ps floor may show a large percentage, and the "
+             "histograms count such a point beyond 5%. The crossing column is the largest "
              "error of any fraction's crossing time; the tail column the largest error of the first time "
              "constant beyond the last fraction, which the interpolated holding resistance sets.", ""]
     by_base = {}
@@ -315,7 +326,7 @@ def write_ecsm_report(checks, leave_out, command, output=None, figures=None):
                   "| flavour | unseen points | worst delay | worst slew | worst crossing | worst tail | centres "
                   "| worst delay at centres | worst slew at centres | centres missing the share | state |",
                   "|---|---|---|---|---|---|---|---|---|---|---|"]
-        playback, interpolation = {}, {}
+        playback, interpolation, shares, centre_shares = {}, {}, {}, {}
         for flavour in FLAVOURS:
             check = by_base[base].get(flavour)
             if check is None:
@@ -323,25 +334,27 @@ def write_ecsm_report(checks, leave_out, command, output=None, figures=None):
             if check.absent:
                 lines.append(f"| {flavour} | | | | | | | | | | left out: {check.absent} |")
                 continue
-            from kupole.char.playback import INTERPOLATION_FLOOR, INTERPOLATION_SHARE
             playback[flavour] = _percent(check.playback)
             interpolation[flavour] = _percent(check.interpolation)
-            delays = [item.errors()[0] * 100 for item in check.playback]
-            slews = [item.errors()[1] * 100 for item in check.playback]
-            centre_delays = [item.errors()[0] * 100 for item in check.interpolation]
-            centre_slews = [item.errors()[1] * 100 for item in check.interpolation]
+            shares[flavour] = [value for item in check.playback for value in item.shares(BOUND_SHARE, BOUND_FLOOR)]
+            centre_shares[flavour] = [value for item in check.interpolation
+                                      for value in item.shares(INTERPOLATION_SHARE, INTERPOLATION_FLOOR)]
             crossing = max(item.crossing_error for item in check.playback) * 1e12
             tail = worst([item.tail_error * 100 for item in check.playback])
             missing = sum(item.misses(INTERPOLATION_SHARE, INTERPOLATION_FLOOR) for item in check.interpolation)
             state = "left out: playback misses 5% or 2 ps" if check.cell in leave_out else "written"
-            lines.append(f"| {flavour} | {len(check.playback)} | {worst(delays):+.2f}% | {worst(slews):+.2f}% | "
+            lines.append(f"| {flavour} | {len(check.playback)} | "
+                         f"{_against_bound(check.playback, 0, BOUND_SHARE, BOUND_FLOOR)} | "
+                         f"{_against_bound(check.playback, 1, BOUND_SHARE, BOUND_FLOOR)} | "
                          f"{crossing:.3f} ps | {tail:+.2f}% | {len(check.interpolation)} | "
-                         f"{worst(centre_delays):+.2f}% | {worst(centre_slews):+.2f}% | {missing} | {state} |")
+                         f"{_against_bound(check.interpolation, 0, INTERPOLATION_SHARE, INTERPOLATION_FLOOR)} | "
+                         f"{_against_bound(check.interpolation, 1, INTERPOLATION_SHARE, INTERPOLATION_FLOOR)} | "
+                         f"{missing} | {state} |")
         if not playback:
             lines += ["", "No flavour of this cell was checked."]
             continue
-        lines += ["", f"Worst flavour in playback: {worst_flavour(playback)}; in interpolation: "
-                  f"{worst_flavour(interpolation)}.", ""]
+        lines += ["", f"Worst flavour, by the error's share of its bound, in playback: {worst_flavour(shares)}; "
+                  f"in interpolation: {worst_flavour(centre_shares)}.", ""]
         rows = [(playback, ECSM_EDGES, "playback error at unseen points"),
                 (interpolation, ECSM_EDGES, "interpolation error at centres")]
         lines += histograms(base, rows)

@@ -152,7 +152,7 @@ def test_ecsm_report_names_the_worst_flavour_in_either_order(tmp_path, r_delay, 
     checks = [ecsm_check("INVx8_ASAP7_75t_R", r_delay, 100.5), ecsm_check("INVx8_ASAP7_75t_L", l_delay, 99.0),
               ecsm_check("INVx8_ASAP7_75t_SL", 0.0, absent="INVx8_ASAP7_75t_SL is not in x.lib")]
     text = write_ecsm_report(checks, [], "kupole check ecsm", tmp_path / "ecsm.md", tmp_path)
-    assert f"Worst flavour in playback: {worst}; in interpolation: L." in text
+    assert f"Worst flavour, by the error's share of its bound, in playback: {worst}; in interpolation: L." in text
     assert "| SL | | | | | | | | | | left out: INVx8_ASAP7_75t_SL is not in x.lib |" in text
     assert (tmp_path / "INVx8.ecsm.png").exists() and (tmp_path / "ecsm.md").read_text() == text
 
@@ -161,4 +161,4 @@ def test_ecsm_report_marks_a_cell_left_out():
     from kupole.report import write_ecsm_report
 
     text = write_ecsm_report([ecsm_check("INVx8_ASAP7_75t_R", 110.0)], ["INVx8_ASAP7_75t_R"], "kupole check ecsm")
-    assert "| +10.00% | +0.00% |" in text and "left out: playback misses 5% or 2 ps |" in text
+    assert "| +10.00% (+10.000 ps) | +0.00% (+0.000 ps) |" in text and "left out: playback misses 5% or 2 ps |" in text

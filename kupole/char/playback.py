@@ -158,9 +158,13 @@ class Compared:
         return ((self.delay - self.reference_delay) / abs(self.reference_delay),
                 (self.transition - self.reference_transition) / abs(self.reference_transition))
 
+    def shares(self, share, floor):
+        """(delay error, slew error), each signed and as a share of its bound."""
+        return ((self.delay - self.reference_delay) / bound(self.reference_delay, share, floor),
+                (self.transition - self.reference_transition) / bound(self.reference_transition, share, floor))
+
     def misses(self, share, floor):
-        return (abs(self.delay - self.reference_delay) > bound(self.reference_delay, share, floor)
-                or abs(self.transition - self.reference_transition) > bound(self.reference_transition, share, floor))
+        return any(abs(value) > 1 for value in self.shares(share, floor))
 
 
 @dataclass
@@ -173,11 +177,7 @@ class CellCheck:
 
 def worst_line(compared, share, floor):
     """The point of greatest error against its bound, described in one line."""
-    def excess(item):
-        return max(abs(item.delay - item.reference_delay) / bound(item.reference_delay, share, floor),
-                   abs(item.transition - item.reference_transition) / bound(item.reference_transition, share, floor))
-
-    item = max(compared, key=excess)
+    item = max(compared, key=lambda item: max(map(abs, item.shares(share, floor))))
     delay, slew = item.errors()
     return (f"worst at {item.arc} {item.edge}, {item.slew / PICO:.4g} ps and {item.load / FEMTO:.4g} fF: delay "
             f"{100 * delay:+.3f}% ({(item.delay - item.reference_delay) / PICO:+.3f} ps of "

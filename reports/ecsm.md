@@ -1,6 +1,6 @@
 # ECSM report
 
-Made by `kupole check ecsm --config signoff/kupole.toml --report reports/ecsm.md --figures build/reports` at commit 531c4c4 with uncommitted changes. Playback errors are the delay and slew that ngspice measures on the ECSM waveform interpolated from the written file at each unseen point of tests/cases/unseen.toml, against the transistor-level cell at that point (its slowest side state); the bound is 5% or 2 ps. Interpolation errors are the delay and slew of the waveform interpolated at each grid-cell centre against the cell run there; their share is 1% or 0.4 ps. Errors are signed, (model - ngspice) / ngspice. The crossing column is the largest error of any fraction's crossing time; the tail column the largest error of the first time constant beyond the last fraction, which the interpolated holding resistance sets.
+Made by `kupole check ecsm --config signoff/kupole.toml --report reports/ecsm.md --figures build/reports` at commit 087f911. Playback errors are the delay and slew that ngspice measures on the ECSM waveform interpolated from the written file at each unseen point of tests/cases/unseen.toml, against the transistor-level cell at that point (its slowest side state); the bound is 5% or 2 ps. Interpolation errors are the delay and slew of the waveform interpolated at each grid-cell centre against the cell run there; their share is 1% or 0.4 ps. Errors are signed, (model - ngspice) / ngspice. The crossing column is the largest error of any fraction's crossing time; the tail column the largest error of the first time constant beyond the last fraction, which the interpolated holding resistance sets.
 
 
 ## INVx8
