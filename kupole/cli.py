@@ -219,9 +219,11 @@ def check_ecsm(args):
     kit = Kit(kit_name(config, None), "tt")
     for cell in cells:
         kit.netlist(cell)
+    # the library's cells, whose rows another configuration's run judges
+    known = read_config(ROOT / "signoff" / "kupole.toml")["cells"]
     started = time.time()
     with Pool([kit.osdi], [kit.models]) as pool:
-        status, lines, checks, leave_out = playback.check_ecsm(pool, kit, cells, checked_all=not args.cells)
+        status, lines, checks, leave_out = playback.check_ecsm(pool, kit, cells, known)
     for line in lines:
         print(line)
     passed = sum(line.startswith("pass ") for line in lines)

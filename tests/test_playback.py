@@ -128,7 +128,7 @@ def cell_check(name, delay, centre_delay=100.0):
 def test_judge_leaves_out_a_cell_whose_playback_misses(tmp_path):
     path = write_pending(tmp_path, [("kupole-check:ecsm:B/playback", "misses")])
     checks = [cell_check("A", 106.0), cell_check("B", 106.0), cell_check("C", 100.0, 100.5)]
-    status, lines, leave_out = playback.judge(checks, {"x.lib": []}, True, path)
+    status, lines, leave_out = playback.judge(checks, {"x.lib": []}, [], path)
     assert status == 1 and leave_out == ["A", "B"]
     assert any(line.startswith("FAIL A/playback") for line in lines)
     assert any(line.startswith("listed miss B/playback") for line in lines)
@@ -137,32 +137,39 @@ def test_judge_leaves_out_a_cell_whose_playback_misses(tmp_path):
 
 def test_judge_of_an_interpolation_miss_keeps_the_cell(tmp_path):
     path = write_pending(tmp_path, [("kupole-check:ecsm:A/interpolation", "misses")])
-    status, lines, leave_out = playback.judge([cell_check("A", 100.0, 101.5)], {}, True, path)
+    status, lines, leave_out = playback.judge([cell_check("A", 100.0, 101.5)], {}, [], path)
     assert status == 0 and leave_out == []
 
 
 def test_judge_of_a_file_read_with_a_warning(tmp_path):
     path = write_pending(tmp_path, [])
-    status, lines, _ = playback.judge([cell_check("A", 100.0)], {"x.lib": ["OpenSTA printed: Warning"]}, True, path)
+    status, lines, _ = playback.judge([cell_check("A", 100.0)], {"x.lib": ["OpenSTA printed: Warning"]}, [], path)
     assert status == 1 and any(line.startswith("FAIL read/x.lib") for line in lines)
 
 
-@pytest.mark.parametrize("checked_all, status", [(True, 1), (False, 0)])
-def test_judge_of_rows_for_cells_not_checked(tmp_path, checked_all, status):
+@pytest.mark.parametrize("known, status", [(["A", "Z"], 0), (["A"], 1)])
+def test_judge_of_rows_for_cells_not_checked(tmp_path, known, status):
     path = write_pending(tmp_path, [("kupole-check:ecsm:Z/interpolation", "misses")])
-    assert playback.judge([cell_check("A", 100.0)], {}, checked_all, path)[0] == status
+    assert playback.judge([cell_check("A", 100.0)], {}, known, path)[0] == status
+
+
+def test_judge_of_a_row_for_a_checked_cell_that_names_no_item(tmp_path):
+    path = write_pending(tmp_path, [("kupole-check:ecsm:A/interpolations", "misses")])
+    status, lines, _ = playback.judge([cell_check("A", 100.0)], {}, ["A"], path)
+    assert status == 1 and any("A/interpolations stands on the pending list but names no item" in line
+                               for line in lines)
 
 
 def test_an_absent_cell_fails(tmp_path):
     path = write_pending(tmp_path, [])
-    status, lines, leave_out = playback.judge([CellCheck("A", absent="A is not in x.lib")], {}, True, path)
+    status, lines, leave_out = playback.judge([CellCheck("A", absent="A is not in x.lib")], {}, [], path)
     assert status == 1 and leave_out == []
     assert [line for line in lines if line.startswith("FAIL A/")] == ["FAIL A/present: A is not in x.lib"]
 
 
 def test_a_row_for_a_cell_present_again_fails(tmp_path):
     path = write_pending(tmp_path, [("kupole-check:ecsm:A/present", "not written")])
-    assert playback.judge([cell_check("A", 100.0)], {}, True, path)[0] == 1
+    assert playback.judge([cell_check("A", 100.0)], {}, ["A"], path)[0] == 1
 
 
 def test_the_ecsm_file_reads_with_no_warning(small_library):

@@ -265,8 +265,9 @@ def check_cell(pool, kit, cell, library, index, points):
     return result
 
 
-def judge(checks, reads, checked_all, path=pending.PENDING):
-    """(status, lines, cells to leave out of the ECSM files)."""
+def judge(checks, reads, known, path=pending.PENDING):
+    """(status, lines, cells to leave out of the ECSM files). Rows of cells and files that this run
+    did not check are left to the run that checks them, but must name a cell of `known`."""
     leave_out, found, failures = [], [], {}
     for name, problems in reads.items():
         found.append(f"read/{name}")
@@ -295,17 +296,21 @@ def judge(checks, reads, checked_all, path=pending.PENDING):
             figures[f"{check.cell}/interpolation"] = worst_line(check.interpolation, INTERPOLATION_SHARE,
                                                                 INTERPOLATION_FLOOR)
     status, lines = pending.judge(PREFIX, found, failures, path, figures=figures)
-    if not checked_all:
-        # rows of cells and files that this run did not check name no item of it, and are not judged
-        checked = {item.split("/")[0] for item in found} | {"read"}
-        lines = [line for line in lines if not (line.startswith(f"FAIL {PREFIX}")
-                                                and line[len(f"FAIL {PREFIX}"):].split("/")[0] not in checked)]
-        status = int(any(line.startswith("FAIL ") for line in lines))
-    return status, lines, leave_out
+    checked = {item.split("/")[0] for item in found}
+    unchecked = f"FAIL {PREFIX}"
+    kept = []
+    for line in lines:
+        if line.startswith(unchecked):
+            name = line[len(unchecked):].split("/")[0]
+            if name not in checked and name in {*known, "read"}:
+                continue
+        kept.append(line)
+    return int(any(line.startswith("FAIL ") for line in kept)), kept, leave_out
 
 
-def check_ecsm(pool, kit, cells, corner="tt", folder=None, checked_all=True, path=pending.PENDING):
-    """(status, lines, checks): every cell of `cells` from the ECSM file of its flavour."""
+def check_ecsm(pool, kit, cells, known, corner="tt", folder=None, path=pending.PENDING):
+    """(status, lines, checks, cells left out): every cell of `cells` from the ECSM file of its flavour;
+    `known` names every cell that a pending row may name."""
     flavours = {}
     for cell in cells:
         flavours.setdefault(kit.flavour(cell)[1], []).append(cell)
@@ -316,7 +321,7 @@ def check_ecsm(pool, kit, cells, corner="tt", folder=None, checked_all=True, pat
     points = unseen.read(index=index, cells=cells)
     checks = [check_cell(pool, kit, cell, libraries[kit.flavour(cell)[1]], index, points[cell])
               for cell in cells]
-    status, lines, leave_out = judge(checks, reads, checked_all, path)
+    status, lines, leave_out = judge(checks, reads, known, path)
     for flavour, chosen in flavours.items():
         dropped = [cell for cell in chosen if cell in leave_out]
         if dropped:
