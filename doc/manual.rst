@@ -871,7 +871,7 @@ Beside each NLDM Liberty, ``kupole char`` writes ``build/lib/tt/kupole_FLAVOUR_t
 
 The groups follow the ECSM timing extensions to Liberty (Effective Current Source Model, section ECSM Timing Extensions), which declare their groups and attributes as Liberty user groups and attributes (Liberty User Guide, sections C.1 and C.2): the file declares ``ecsm_waveform_set`` with ``define_group`` in both transition groups and its attributes ``index_1``, ``values`` and ``kupole_holding_resistance`` with ``define``, so any Liberty reader parses it. The ECSM specification itself could not be read here. The names ``ecsm_waveform_set``, ``index_1`` and ``values`` and the layout of one row a point were taken from a characteriser's published output and a published ECSM library header; the version of the extensions that introduced ``ecsm_waveform_set`` was not found, so the file states no ``ecsm_version``. ``doc/samples/INVx8_ASAP7_75t_R.ecsm.lib`` is INVx8_ASAP7_75t_R's group with the header, its comments explaining the groups, written by the command in its first line.
 
-Holding resistance. Beyond the last fraction the driver holds the output to its rail through a resistance, stored with the waveform as ``kupole_holding_resistance``, one value a point in the pulling resistance unit. It is fitted on the tail of the same run: the distance to the rail is fitted as an exponential, by least squares on its logarithm, over the samples from the 0.999 crossing until the distance has fallen by a factor e, and the resistance is that time constant over the load. The fit begins at the last record, not at the input's end: on XOR2xp5_L at 160 ps and 0.36 fF with B low, the falling output passes 0.999 at 153 ps while the input ramps until 200 ps, lies 2.6 µV beyond the rail when the input ends and 5.2 µV beyond it 42 ps later, and drifts back over hundreds of picoseconds, no exponential to fit (a one-off run at commit ce20f15). A run that ends within the first time constant is run again with its stop doubled, and one with no sample within that time constant is run again at a sixteenth of its step, since there the output meets the rail within a picosecond of the input's end (INVx8_SL at 160 ps and 0.36 fF, whose first time constant lay between two samples 1.7 ps apart in ``make library``'s characterisation at commit 488dd2b); a point that still has none is an error. At light loads the cell's own output capacitance discharges through the same resistance, so the time constant over the load exceeds the device's resistance (2.39 kΩ for INVx8_R's pull-up at 5 ps and 0.36 fF, 0.396 kΩ at 368.64 fF, in ``make library`` at commit 531c4c4); a reader that continues the waveform as an exponential of time constant R times the load reproduces the run's tail at that load. A test holds the fit against a second simulation: on INVx8_R at 20 ps and 368.64 fF the fitted resistance is 396.3 Ω for the rising output and 311.0 Ω for the falling one, and the device's resistance at the rail, the output held 0.5 mV from it by a voltage source at an operating point (``decks/forced_dc.sp``), is 394.8 Ω and 310.0 Ω; the 0.37% and 0.33% between them are the cell's own output capacitance against the load (test run at commit 488dd2b).
+Holding resistance. Beyond the last fraction the driver holds the output to its rail through a resistance, stored with the waveform as ``kupole_holding_resistance``, one value a point in the pulling resistance unit. It is fitted on the tail of the same run: the distance to the rail is fitted as an exponential, by least squares on its logarithm, over the samples from the 0.999 crossing until the distance has fallen by a factor e, and the resistance is that time constant over the load. The fit begins at the last record, not at the input's end: on XOR2xp5_L at 160 ps and 0.36 fF with B low, the falling output passes 0.999 at 153 ps while the input ramps until 200 ps, lies 2.6 µV beyond the rail when the input ends and 5.2 µV beyond it 42 ps later, and drifts back over hundreds of picoseconds, no exponential to fit (a one-off run at commit ce20f15). A run that ends within the first time constant is run again with its stop doubled, and one with no sample within that time constant is run again at a sixteenth of its step, since there the output meets the rail within a picosecond of the input's end (INVx8_SL at 160 ps and 0.36 fF, whose first time constant lay between two samples 1.7 ps apart in ``make library``'s characterisation at commit 488dd2b); a point that still has none is an error. At light loads the cell's own output capacitance discharges through the same resistance, so the time constant over the load exceeds the device's resistance (2.39 kΩ for INVx8_R's pull-up at 5 ps and 0.36 fF, 0.396 kΩ at 368.64 fF, in ``make library`` at commit 531c4c4); a reader that continues the waveform as an exponential of time constant R times the load reproduces the run's tail at that load. A test holds the fit against a second simulation: on INVx8_R at 20 ps and 368.64 fF the fitted resistance is 396.3 Ω for the rising output and 311.0 Ω for the falling one, and the device's resistance at the rail, the output held 0.5 mV from it by a voltage source at an operating point (``decks/forced_dc.sp``), is 394.8 Ω and 310.0 Ω; the 0.37% and 0.33% between them are the cell's own output capacitance against the load (a one-off run of the same comparison at commit 00c8213; the test holds them within 1%).
 
 Playback. ``kupole check ecsm`` (in ``make`` for the CI sample and in ``make library`` for every cell) first has OpenSTA and Yosys read each ECSM file; a file passes when neither prints anything, so any warning fails it. OpenSTA 3.1 parses the waveform sets and discards them, so this proves the syntax only; the content is proved by the playback and by the reader's own tests. It then reads each file back from disk, as a delay calculator would, and at each unseen point of ``tests/cases/unseen.toml`` interpolates every waveform set bilinearly in slew and load at each fraction, as OpenSTA interpolates a table. The interpolated waveform is played back in ngspice (``decks/playback.sp``) as a piecewise-linear voltage source into the same load, with the input ramp of the characterisation deck beside it, continued beyond 0.999 by the holding resistance for one and five time constants, and ngspice's own ``meas`` gives its delay, its slew and the crossing time of every fraction. The reference is the transistor-level cell run at the same point in the same deck and step policy as the tables, taken from the side state with the slowest delay there. Delay and slew must lie within 5% or 2 ps, whichever is larger; the largest error of any fraction's crossing, and that of the first time constant beyond 0.999 (the interpolated holding resistance), are reported. A cell whose playback misses is removed from its ECSM file and must stand on ``signoff/pending`` as ``kupole-check:ecsm:CELL/playback`` with its error; a cell that is not in its file (one that ``kupole char`` left out) stands there as ``CELL/present``.
 
@@ -879,7 +879,7 @@ Unseen points. ``kupole unseen`` (``make unseen``) draws for every cell of ``tes
 
 Interpolation share. The 5% drive bound was split before anything was measured, and interpolation between table points has 1% of it (design review R8). At every grid-cell centre of each cell's index the same check measures the cell again and compares the delay and slew of the waveform interpolated there with the run's; the share is 1% or 0.4 ps, whichever is larger, the floor taking the same part of 2 ps. Refinement holds the NLDM tables to 2.5% or 1 ps at those centres, so a cell may miss the share and still pass the playback; such a cell stays in the file and stands on ``signoff/pending`` as ``kupole-check:ecsm:CELL/interpolation`` with its count of missing centres and its worst one.
 
-Results. In ``make library``, the characterisation at commit 531c4c4 on seven workers wrote 17 of the 18 cells (BUFx4_ASAP7_75t_L is left out, section ngspice) and ``kupole check ecsm --config signoff/kupole.toml`` at commit 1e9b9bd (``reports/ecsm.md``) read the three ECSM files with no line from OpenSTA or Yosys. Every written cell passes the playback at its eight unseen points (704 delays and as many slews over 88 timing groups and edges): the error closest to its bound is AOI22xp5_L's B2 fall at 277.7 ps and 1.179 fF, a slew 2.87% (1.76 ps of 61.4 ps) long, 57% of its bound, and the delay error closest to its bound is NAND2x1p5_SL's, 0.84 ps short of 37.2 ps, 42% of the 2 ps floor. The crossing times of the fractions agree within 18.4 ps; on the two cells of largest error, AOI22xp5_R (18.4 ps) and NAND2x1p5_SL (10.3 ps), the largest lie at the 0.995 and 0.999 crossings, where a slow tail meets the interpolation, and those of the fractions up to 0.98 lie within 2.1 ps and 1.1 ps (a one-off run at commit 1e9b9bd). The tail's first time constant, set by the interpolated holding resistance, is up to 29 times the run's on INVx8_SL at the lightest loads, where the resistance grows as one over the load; within 0.7 mV of the rail this moves no reported figure, and it has no bound. All 17 cells miss the interpolation share: 818 of 4016 grid-cell centres lie beyond 1% or 0.4 ps, the worst MAJIxp5_R's C rise at 200 ps and 0.54 fF, a slew 4.36% (2.00 ps) short; each cell stands on the pending list with its count and worst centre. The check took 70 s on eight workers with the tables' centres already measured by refinement.
+Results. In ``make library``, the characterisation at commit 531c4c4 on seven workers wrote 17 of the 18 cells (BUFx4_ASAP7_75t_L is left out, section ngspice) and ``kupole check ecsm --config signoff/kupole.toml`` at commit 1e9b9bd (``reports/ecsm.md``) read the three ECSM files with no line from OpenSTA or Yosys. Every written cell passes the playback at its eight unseen points (704 delays and as many slews over 88 timing groups and edges): the error closest to its bound is AOI22xp5_L's B2 fall at 277.7 ps and 1.179 fF, a slew 2.87% (1.76 ps of 61.4 ps) long, 57% of its bound, and the delay error closest to its bound is NAND2x1p5_SL's, 0.84 ps short of 37.2 ps, 42% of the 2 ps floor. The crossing times of the fractions agree within 18.4 ps; on the two cells of largest error, AOI22xp5_R (18.4 ps) and NAND2x1p5_SL (10.3 ps), the largest lie at the 0.995 and 0.999 crossings, where a slow tail meets the interpolation, and those of the fractions up to 0.98 lie within 2.1 ps and 1.1 ps (a one-off run at commit 1e9b9bd). The tail's first time constant, set by the interpolated holding resistance, is up to 29.6 times the run's on INVx8_SL at the lightest loads, where the resistance grows as one over the load; within 0.7 mV of the rail this moves no reported figure, and it has no bound. All 17 cells miss the interpolation share: 818 of 4016 grid-cell centres lie beyond 1% or 0.4 ps, the worst MAJIxp5_R's C rise at 200 ps and 0.54 fF, a slew 4.36% (2.00 ps) short; each cell stands on the pending list with its count and worst centre. The check took 70 s on eight workers at commit 087f911, with the tables' centres already measured by refinement, and 15 s at commit 1e9b9bd with every run cached.
 
 .. list-table::
    :header-rows: 1

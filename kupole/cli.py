@@ -221,9 +221,10 @@ def check_ecsm(args):
         kit.netlist(cell)
     # the library's cells, whose rows another configuration's run judges
     known = read_config(ROOT / "signoff" / "kupole.toml")["cells"]
+    inputs = playback.read_inputs(kit, cells)
     started = time.time()
     with Pool([kit.osdi], [kit.models]) as pool:
-        status, lines, checks, leave_out = playback.check_ecsm(pool, kit, cells, known)
+        status, lines, checks, leave_out = playback.check_ecsm(pool, kit, inputs, known)
     for line in lines:
         print(line)
     passed = sum(line.startswith("pass ") for line in lines)

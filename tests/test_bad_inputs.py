@@ -28,6 +28,7 @@ def project(tmp_path, monkeypatch):
     (tmp_path / "index.toml").write_text(INDEX)
     monkeypatch.setattr(cli, "ROOT", tmp_path)
     monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(ecsm, "BUILD", tmp_path / "build")
     monkeypatch.setattr(char, "INDEX_FILE", tmp_path / "index.toml")
     return tmp_path
 
@@ -219,3 +220,27 @@ def test_ctrl_c_before_any_pool_is_one_line(project, capsys, monkeypatch):
     monkeypatch.setattr(cli, "read_config", interrupt)
     status, lines = run(["char", "--config", str(project / "config.toml")], capsys)
     assert status == 130 and lines == ["kupole: interrupted"]
+
+
+@pytest.fixture
+def ecsm_project(project):
+    (project / "signoff").mkdir()
+    (project / "signoff" / "kupole.toml").write_text((project / "config.toml").read_text())
+    return project
+
+
+def test_ecsm_check_of_a_cell_the_configuration_lacks(ecsm_project, capsys):
+    status, lines = run(["check", "ecsm", "--config", str(ecsm_project / "config.toml"),
+                         "--cells", "XOR2xp5_ASAP7_75t_L"], capsys)
+    one_line(status, lines, "does not list XOR2xp5_ASAP7_75t_L")
+
+
+def test_ecsm_check_without_its_file_fails_before_any_run(ecsm_project, capsys, monkeypatch):
+    monkeypatch.setattr(spice, "Pool", None)
+    status, lines = run(["check", "ecsm", "--config", str(ecsm_project / "config.toml")], capsys)
+    one_line(status, lines, "missing ECSM file", ecsm_project / "build" / "lib" / "tt" / "kupole_R_tt.ecsm.lib")
+
+
+def test_ecsm_check_without_the_library_configuration(project, capsys):
+    status, lines = run(["check", "ecsm", "--config", str(project / "config.toml")], capsys)
+    one_line(status, lines, "missing configuration", project / "signoff" / "kupole.toml")

@@ -308,22 +308,36 @@ def judge(checks, reads, known, path=pending.PENDING):
     return int(any(line.startswith("FAIL ") for line in kept)), kept, leave_out
 
 
-def check_ecsm(pool, kit, cells, known, corner="tt", folder=None, path=pending.PENDING):
-    """(status, lines, checks, cells left out): every cell of `cells` from the ECSM file of its flavour;
-    `known` names every cell that a pending row may name."""
+@dataclass
+class Inputs:
+    """What the check reads before any run: each flavour's ECSM file and cells, and the unseen points."""
+
+    files: dict
+    cells: dict
+    libraries: dict
+    index: dict
+    points: dict
+
+
+def read_inputs(kit, cells, corner="tt", folder=None):
     flavours = {}
     for cell in cells:
         flavours.setdefault(kit.flavour(cell)[1], []).append(cell)
     files = {flavour: ecsm.path_of(corner, flavour, folder) for flavour in flavours}
-    reads = {files[flavour].name: sta_read(files[flavour]) for flavour in flavours}
-    libraries = {flavour: ecsm.read(files[flavour]) for flavour in flavours}
+    libraries = {flavour: ecsm.read(path) for flavour, path in files.items()}
     index = read_index()
-    points = unseen.read(index=index, cells=cells)
-    checks = [check_cell(pool, kit, cell, libraries[kit.flavour(cell)[1]], index, points[cell])
-              for cell in cells]
+    return Inputs(files, flavours, libraries, index, unseen.read(index=index, cells=cells))
+
+
+def check_ecsm(pool, kit, inputs, known, path=pending.PENDING):
+    """(status, lines, checks, cells left out): every cell of the inputs from the ECSM file of its
+    flavour; `known` names every cell that a pending row may name."""
+    reads = {inputs.files[flavour].name: sta_read(inputs.files[flavour]) for flavour in inputs.files}
+    checks = [check_cell(pool, kit, cell, inputs.libraries[flavour], inputs.index, inputs.points[cell])
+              for flavour, cells in inputs.cells.items() for cell in cells]
     status, lines, leave_out = judge(checks, reads, known, path)
-    for flavour, chosen in flavours.items():
+    for flavour, chosen in inputs.cells.items():
         dropped = [cell for cell in chosen if cell in leave_out]
         if dropped:
-            ecsm.remove_cells(files[flavour], dropped)
+            ecsm.remove_cells(inputs.files[flavour], dropped)
     return status, lines, checks, leave_out
