@@ -932,7 +932,7 @@ The limits are the specification's, in ``signoff/kupole.limits.toml``: each dela
 Results
 -------
 
-``make library`` with its characterisation at commit 531c4c4, on seven workers with an empty cache (``reports/library.md``): the characterisation took 837 s and wrote 17 of the 18 cells, with the same worst arc errors and kit medians as the run at commit 4cbfc7d; ``signoff run signoff/kupole.toml`` at commit 1e9b9bd passed all 466 arc items and caught its five planted faults, and its verdict is SIGNOFF OPEN, since BUFx4_ASAP7_75t_L is left out and listed (no operating point with A low, section ngspice). The kit median error is 2.27%.
+``make library`` with its characterisation at commit 531c4c4, on seven workers with an empty cache (``reports/library.md``): the characterisation took 837 s and wrote 17 of the 18 cells, with the same worst arc errors and kit medians as the run at commit 4cbfc7d; ``signoff run signoff/kupole.toml``, started at commit 087f911 with the pending rows that commit 1e9b9bd holds, passed all 466 arc items and caught its five planted faults, and its verdict is SIGNOFF OPEN, since BUFx4_ASAP7_75t_L is left out and listed (no operating point with A low, section ngspice). The kit median error is 2.27%.
 
 .. list-table::
    :header-rows: 1
