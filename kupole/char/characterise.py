@@ -55,6 +55,19 @@ def centre(a, b):
     return float(f"{(a + b) / 2:.4g}")
 
 
+def grid_centres(slews, loads):
+    """The centre of every grid cell of an index, slews outer."""
+    return [(centre(slews[i], slews[i + 1]), centre(loads[j], loads[j + 1]))
+            for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
+
+
+def slowest_run(measured, group, edge, number):
+    """The run that a timing group holds at a point: that of its side state with the slowest delay."""
+    members = group.tables(edge)
+    delays = [measured[table][number]["delay"] for table in members]
+    return measured[members[arcs.slowest(delays)]][number]
+
+
 @dataclass
 class GroupTables:
     group: arcs.Group
@@ -167,8 +180,7 @@ class Characteriser:
 
     def centre_misses(self, cell, slews, loads, model):
         """Grid cells whose centre misses the refinement bound, one entry a table and quantity."""
-        centres = [(centre(slews[i], slews[i + 1]), centre(loads[j], loads[j + 1]))
-                   for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
+        centres = grid_centres(slews, loads)
         probe = CentreProbe(self, cell, centres)
         misses = []
         for number, tables in enumerate(model.groups):
@@ -270,11 +282,9 @@ class CentreProbe:
 
     def value(self, group, edge, quantity, slew, load):
         n = self.points.index((slew, load))
-        members = group.tables(edge)
         if quantity == "transition":
-            return max(self.measured[table][n]["transition"] for table in members)
-        delays = [self.measured[table][n]["delay"] for table in members]
-        return self.measured[members[arcs.slowest(delays)]][n][quantity]
+            return max(self.measured[table][n]["transition"] for table in group.tables(edge))
+        return slowest_run(self.measured, group, edge, n)[quantity]
 
 
 def internal_energy(result, table, power, vdd, cload):

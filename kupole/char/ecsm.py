@@ -8,11 +8,13 @@ timing extensions declare theirs, so that any Liberty reader parses the file.
 import re
 from dataclasses import dataclass
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 from liberty.parser import parse_liberty
 
 from kupole.char import liberty
+from kupole.char.characterise import bilinear
 from kupole.char.decks import ECSM_FRACTIONS
 from kupole.spice import BUILD, write_whole
 
@@ -90,20 +92,13 @@ class WaveformSet:
 
     def at(self, slew, load):
         """(crossing times, holding resistance) at a point within the grid, bilinear in slew and
-        load at each fraction, as a delay calculator interpolates a table."""
-        weights = {}
+        load at each fraction, as OpenSTA interpolates a table."""
         for name, axis, value in (("slew", self.slews, slew), ("load", self.loads, load)):
             if not axis[0] <= value <= axis[-1]:
                 raise EcsmError(f"the {name} {value:.6g} lies outside the grid, {axis[0]:.6g} to {axis[-1]:.6g}")
-            index = int(min(np.searchsorted(axis, value, side="right") - 1, len(axis) - 2))
-            weights[name] = (index, (value - axis[index]) / (axis[index + 1] - axis[index]))
-        (i, u), (j, v) = weights["slew"], weights["load"]
-
-        def blend(table):
-            return ((1 - u) * (1 - v) * table[i, j] + u * (1 - v) * table[i + 1, j]
-                    + (1 - u) * v * table[i, j + 1] + u * v * table[i + 1, j + 1])
-
-        return blend(self.times), float(blend(self.holding))
+        times = np.array([bilinear(self.slews, self.loads, self.times[:, :, k], slew, load)
+                          for k in range(self.times.shape[2])])
+        return times, bilinear(self.slews, self.loads, self.holding, slew, load)
 
 
 @dataclass
@@ -207,7 +202,7 @@ def read(path):
                      "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_rise",
                      "slew_upper_threshold_pct_fall", "slew_derate_from_library", "nom_voltage"):
             attributes[name] = float(library[name])
-        units = liberty.Units(_Header(attributes))
+        units = liberty.Units(SimpleNamespace(attributes=attributes))
     except (KeyError, IndexError, TypeError, ValueError) as error:
         raise EcsmError(f"{path}: the header lacks a unit or threshold: {error}") from error
     cells = {}
@@ -227,11 +222,6 @@ def read(path):
             raise EcsmError(f"{path}: {name} has no timing group")
         cells[name] = arcs
     return EcsmLibrary(path, attributes, cells)
-
-
-class _Header:
-    def __init__(self, attributes):
-        self.attributes = attributes
 
 
 def remove_cells(path, cells):

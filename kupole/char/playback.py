@@ -11,7 +11,7 @@ import numpy as np
 
 from kupole import pending
 from kupole.char import arcs, ecsm, unseen
-from kupole.char.characterise import Characteriser, centre, read_index
+from kupole.char.characterise import Characteriser, grid_centres, read_index, slowest_run
 from kupole.char.decks import ECSM_FRACTIONS, FEMTO, OPTIONS, PICO, template
 from kupole.measure import level
 from kupole.spice import BUILD, Sweep
@@ -185,13 +185,6 @@ def worst_line(compared, share, floor):
             f"({(item.transition - item.reference_transition) / PICO:+.3f} ps of {item.reference_transition / PICO:.3f} ps)")
 
 
-def reference(measured, group, edge, number):
-    """The transistor-level run that a timing group holds at a point: its slowest side state's."""
-    members = group.tables(edge)
-    delays = [measured[table][number]["delay"] for table in members]
-    return measured[members[arcs.slowest(delays)]][number]
-
-
 def label(group):
     return f"{group.pin} {group.sense}" + (f" when {group.when}" if group.when else "")
 
@@ -243,14 +236,13 @@ def check_cell(pool, kit, cell, library, index, points):
             plan.append((group, edge))
     for (group, edge), results in zip(plan, pool.run(sweeps)):
         for number, (played, (slew, load)) in enumerate(zip(results, points)):
-            truth = reference(measured, group, edge, number)
+            truth = slowest_run(measured, group, edge, number)
             crossing = max(abs(a - b) for a, b in zip(played["crossings"], truth["crossings"]))
             tail = truth["holding_resistance"] * load * FEMTO
             result.playback.append(Compared(label(group), edge, slew * PICO, load * FEMTO, played["delay"],
                                             truth["delay"], played["transition"], truth["transition"],
                                             crossing, (played["tail"] - tail) / tail))
-    centres = [(centre(slews[i], slews[i + 1]), centre(loads[j], loads[j + 1]))
-               for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
+    centres = grid_centres(slews, loads)
     _, _, measured, _ = characteriser.measure(cell, centres)
     for group, arc in groups.items():
         for edge in ecsm.EDGES:
@@ -258,7 +250,7 @@ def check_cell(pool, kit, cell, library, index, points):
                 times, _ = arc.sets[edge].at(slew * PICO, load * FEMTO)
                 delay, transition = ecsm.delay_and_slew(times, arc.sets[edge].fractions, library.header,
                                                         edge == "rise")
-                truth = reference(measured, group, edge, number)
+                truth = slowest_run(measured, group, edge, number)
                 crossing = max(abs(a - b) for a, b in zip(times, truth["crossings"]))
                 result.interpolation.append(Compared(label(group), edge, slew * PICO, load * FEMTO, delay,
                                                      truth["delay"], transition, truth["transition"], crossing))
