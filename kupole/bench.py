@@ -74,18 +74,23 @@ def run_point(spice, point, context, step, stop, trtol=None, until=False):
         spice.command("destroy all")
 
 
+def bench_sweep(kit, cell):
+    """The first table of `cell`, its kit grid, its points in seconds and farads, and its corners' sweep."""
+    function = kit.function(cell)
+    table = arcs.tables(function)[0]
+    slews, loads = kit.index(cell)
+    points = [{"slew": slew * PICO, "cload": load * FEMTO} for slew in slews for load in loads]
+    corner_list = decks.corner_points(points)
+    sweep = decks.arc_sweep(kit, cell, function, kit.header(cell), table, corner_list)
+    return table, slews, loads, points, corner_list, sweep
+
+
 def bench_cell(spice, cell, kit, folder):
     """Figures of both policies and the fresh-process row on the first table of `cell`, in `spice`.
 
     The reference run of each point finds when its output reaches the last ECSM fraction; both
     policies then run to that time, as a tool that stops at its last measurement does."""
-    function = kit.function(cell)
-    header = kit.header(cell)
-    table = arcs.tables(function)[0]
-    slews, loads = kit.index(cell)
-    points = [{"slew": slew * PICO, "cload": load * FEMTO} for slew in slews for load in loads]
-    corner_list = decks.corner_points(points)
-    sweep = decks.arc_sweep(kit, cell, function, header, table, corner_list)
+    table, slews, loads, points, corner_list, sweep = bench_sweep(kit, cell)
     context = {**sweep.context, "name": f"bench {cell} {table.name}: "}
     spice.circuit(sweep.deck.splitlines())
 

@@ -144,6 +144,9 @@ class Stand:
     failure = SpiceError("NAND2x1p5_ASAP7_75t_R: ngspice stopped")
     transients = 0
     points = 0
+    clock = 1.8e9
+    spent = 0.0
+    misses = []
 
     def __init__(self, *args, **keywords):
         pass
@@ -158,9 +161,13 @@ class Stand:
         return False
 
     def model(self, cell, slews, loads):
+        Stand.clock += self.spent
         if cell.startswith("NAND2"):
             raise self.failure
         return cell
+
+    def refine(self, cell):
+        return [5, 10], [0.36, 0.72], self.misses
 
 
 @pytest.fixture
@@ -244,3 +251,29 @@ def test_ecsm_check_without_its_file_fails_before_any_run(ecsm_project, capsys, 
 def test_ecsm_check_without_the_library_configuration(project, capsys):
     status, lines = run(["check", "ecsm", "--config", str(project / "config.toml")], capsys)
     one_line(status, lines, "missing configuration", project / "signoff" / "kupole.toml")
+
+
+def test_the_summary_holds_the_time_each_cell_and_the_run_took(project, capsys, stand_in, monkeypatch):
+    monkeypatch.setattr(cli, "time", type("Clock", (), {"time": staticmethod(lambda: Stand.clock)}))
+    monkeypatch.setattr(Stand, "clock", 1.8e9)
+    monkeypatch.setattr(Stand, "spent", 7.5)
+    run(["char", "--config", str(project / "config.toml")], capsys)
+    summary = json.loads((project / "build" / "lib" / "summary.json").read_text())
+    assert summary["cells"]["INVx8_ASAP7_75t_R"]["seconds"] == 7.5
+    assert summary["seconds"] == 15.0
+
+
+# (label, edge, quantity, slew ps, load fF, measured, estimate, number)
+SMALL_MISS = ("A-Y", "rise", "delay", 10, 0.72, 10e-12, 10.5e-12, 1)
+LARGE_MISS = ("A-Y", "fall", "slew", 20, 1.44, 10e-12, 9e-12, 2)
+
+
+@pytest.mark.parametrize("misses", [[SMALL_MISS, LARGE_MISS], [LARGE_MISS, SMALL_MISS]])
+def test_refinement_names_the_worst_relative_miss_whichever_comes_first(project, capsys, stand_in, monkeypatch,
+                                                                      misses):
+    monkeypatch.setattr(Stand, "misses", misses)
+    status, _ = run(["char", "--config", str(project / "config.toml"), "--cells", "INVx8_ASAP7_75t_R",
+                     "--refine"], capsys)
+    assert status == 1
+    assert ("INVx8_ASAP7_75t_R: left out, 2 grid-cell centres miss 2.5% or 1 ps; worst slew fall of A-Y, "
+            "at 20 ps and 1.44 fF: 9.000 ps against 10.000 ps") in run.out

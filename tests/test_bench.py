@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from kupole.bench import GOAL, BenchError, judge
+from kupole.bench import GOAL, BenchError, bench_sweep, fresh_processes, judge
 
 
 def figures(ours_cpu=0.01, charlib_cpu=0.03, ours_error=0.001, charlib_error=0.002):
@@ -36,3 +36,22 @@ def test_a_missing_or_garbled_figure_fails_the_bench(damage):
     damage(found)
     with pytest.raises(BenchError):
         judge(found)
+
+
+def test_the_bench_sweeps_the_kit_grid_in_seconds_and_farads(kit):
+    table, slews, loads, points, _, sweep = bench_sweep(kit, "INVx8_ASAP7_75t_R")
+    assert (slews, loads) == kit.index("INVx8_ASAP7_75t_R")
+    assert len(points) == len(slews) * len(loads)
+    assert points[0] == pytest.approx({"slew": slews[0] * 1e-12, "cload": loads[0] * 1e-15})
+    assert points[-1] == pytest.approx({"slew": slews[-1] * 1e-12, "cload": loads[-1] * 1e-15})
+    assert f".param slew={slews[0] * 1e-12:.6g} cload={loads[0] * 1e-15:.6g}" in sweep.deck
+
+
+def test_a_fresh_process_runs_each_point_and_a_failed_one_fails_the_bench(kit, tmp_path):
+    _, _, _, points, _, sweep = bench_sweep(kit, "INVx8_ASAP7_75t_R")
+    spent = fresh_processes(sweep.deck, points[:1], [(1e-12, 100e-12)], tmp_path, kit)
+    assert math.isfinite(spent) and spent >= 0
+    assert "tran 1e-12 1e-10 0 1e-12" in (tmp_path / "point0.sp").read_text()
+    garbled = sweep.deck.replace(".param slew=", ".include nofile.sp\n.param slew=", 1)
+    with pytest.raises(BenchError, match="ngspice -b"):
+        fresh_processes(garbled, points[:1], [(1e-12, 100e-12)], tmp_path, kit)

@@ -41,6 +41,23 @@ def test_crossing_never_reached():
         crossing([0.0, 1 * PICO], [0.7, 0.5], 0.35, rising=False)
 
 
+def test_crossing_names_the_span_it_never_leaves():
+    with pytest.raises(MeasureError, match="spans 0.05 to 0.2 V"):
+        crossing([0.0, 1 * PICO, 2 * PICO], [0.05, 0.2, 0.1], 0.35, rising=True)
+
+
+def test_crossing_of_two_samples():
+    assert crossing([0.0, 10 * PICO], [0.0, 0.7], 0.35, rising=True) == pytest.approx(5 * PICO)
+
+
+# np.nonzero(...)[-1] for [0] is the same index array on a one-dimensional waveform: not observable
+def test_crossing_of_a_ringing_sink_takes_the_first_crossing_after_it_comes_back():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    value = [0.7, 0.0, 0.7, 0.0, 0.7, 0.0]
+    assert crossing(time, value, 0.35, rising=True) == pytest.approx(1.5)
+    assert crossing(time, [0.7 - v for v in value], 0.35, rising=False) == pytest.approx(1.5)
+
+
 @pytest.mark.parametrize("time, value", [
     ([0.0, 1.0, 2.0], [0.0, 1.0]),
     ([0.0, 1.0, 2.0], [0.0, math.nan, 1.0]),

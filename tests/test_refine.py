@@ -134,3 +134,12 @@ def test_delay_of_the_slowest_state_and_the_largest_transition(first, second):
     transition = _largest(measured, members, "transition", (1, 2))[0] / PICO
     assert list(delay) == pytest.approx([max(first[0], 9.0), max(second[0], 9.5)])
     assert list(transition) == pytest.approx([max(first[1], 8.5), max(second[1], 8.5)])
+
+
+@pytest.mark.parametrize("loads, first", [
+    ((0.36, 1.44, 5.76), [0.36, 1.44, 5.76]),
+    ((0.3601, 0.72, 1.44), [0.36, 0.3601, 0.72, 1.44]),
+])
+def test_the_initial_index_starts_at_the_lowest_load_only_when_its_first_load_is_above(loads, first):
+    kit = SyntheticKit(lambda slew, load: 1.0, loads=loads)
+    assert Characteriser(None, kit).initial_index("INV")[1] == first
