@@ -4,13 +4,13 @@ import argparse
 import json
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 from kupole.char.characterise import CharacterisationError
 from kupole.char.ecsm import EcsmError
 from kupole.char.playback import PlaybackError
 from kupole.char.unseen import UnseenError
+from kupole.files import read_toml
 from kupole.kit import KitError
 from kupole.nets.net import NetError
 from kupole.pending import PendingError
@@ -23,20 +23,10 @@ class ConfigError(ValueError):
     pass
 
 
-def read_toml(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise ConfigError(f"{path}: {error}") from error
-
-
 def read_config(path):
     """Cells, corners and kit names of a signoff configuration, with the files it includes."""
     path = Path(path)
-    if not path.exists():
-        raise ConfigError(f"missing configuration {path}")
-    data = read_toml(path)
+    data = read_toml(path, ConfigError, f"missing configuration {path}")
     corners = list(data.get("corner", []))
     kits = [(path, data["kit"])] if "kit" in data else []
     cells = data.get("library", {}).get("cells", [])

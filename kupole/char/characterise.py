@@ -1,13 +1,13 @@
 """Characterisation of a cell: table sweeps, the slowest side state, grid refinement."""
 
 import math
-import tomllib
 from dataclasses import dataclass, field
 
 import numpy as np
 
 from kupole.char import arcs, decks
 from kupole.char.decks import FEMTO, PICO
+from kupole.files import read_toml
 from kupole.spice import ROOT, write_whole
 
 INDEX_FILE = ROOT / "tests" / "cases" / "index.toml"
@@ -318,13 +318,7 @@ def pin_capacitance(function, measured, vdd):
 
 def read_index(path=INDEX_FILE):
     """{cell: (slews in ps, loads in fF)}; every entry is checked, asked for or not."""
-    if not path.exists():
-        raise CharacterisationError(f"missing {path}: run make library to refine the index")
-    try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise CharacterisationError(f"{path}: {error}") from error
+    data = read_toml(path, CharacterisationError, f"missing {path}: run make library to refine the index")
     found = {}
     for cell, entry in data.items():
         if not isinstance(entry, dict):

@@ -2,11 +2,11 @@
 once with a fixed seed and committed in tests/cases/unseen.toml. No fit or refinement reads them."""
 
 import math
-import tomllib
 
 import numpy as np
 
 from kupole.char.characterise import INDEX_FILE, read_index
+from kupole.files import read_toml
 from kupole.spice import ROOT, write_whole
 
 UNSEEN_FILE = ROOT / "tests" / "cases" / "unseen.toml"
@@ -81,13 +81,7 @@ def read(path=UNSEEN_FILE, index=None, cells=None):
     the committed index: at least PER_CELL points, each strictly inside a grid cell, some in the last
     interval of each axis."""
     index = read_index() if index is None else index
-    if not path.exists():
-        raise UnseenError(f"missing {path}: kupole unseen draws the points")
-    try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise UnseenError(f"{path}: {error}") from error
+    data = read_toml(path, UnseenError, f"missing {path}: kupole unseen draws the points")
     if not isinstance(data.get("seed"), int):
         raise UnseenError(f"{path}: no whole-number seed")
     entries = {name: entry for name, entry in data.items() if name != "seed"}

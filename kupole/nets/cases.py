@@ -1,9 +1,9 @@
 """The case list tests/cases/nets.toml: the book's T-trees, the asap7 nets and the drive matrix."""
 
-import tomllib
 from pathlib import Path
 
 from kupole.char.decks import FEMTO, PICO
+from kupole.files import read_toml
 from kupole.kit import MICRON, Kit, KitError
 from kupole.nets.net import KINDS, Line, Net, NetError
 from kupole.spice import ROOT
@@ -23,13 +23,7 @@ NET_KEYS = {"topology", "kind", "layer", "length_um", "segments", "load_ff"}
 def read(path=CASE_LIST, kit=None):
     """Every net of the case list, in order, and the drive matrix {cell: [net names]}."""
     path = Path(path)
-    if not path.exists():
-        raise NetError(f"missing case list {path}")
-    try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise NetError(f"{path}: {error}") from error
+    data = read_toml(path, NetError, f"missing case list {path}")
     _known(path, "the case list", data, {"book", "asap7", "drive"})
     nets = book_nets(path, data.get("book")) + asap7_nets(path, data.get("asap7"), kit or Kit())
     names = [net.name for net in nets]
