@@ -120,6 +120,12 @@ def problems(report, name, sinks, capacitance):
     return found
 
 
+def run_script(sta, script, folder):
+    """OpenSTA's run of one Tcl script, its output and errors merged."""
+    return subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], cwd=folder, text=True,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+
+
 def read_net(sta, liberty_path, receiver, folder, net_name, spef_path, sinks):
     verilog = folder / f"{net_name}.v"
     verilog.write_text(wrapper(net_name, sinks, f"written by kupole check read for {spef_path.name}"))
@@ -127,8 +133,7 @@ def read_net(sta, liberty_path, receiver, folder, net_name, spef_path, sinks):
     script.write_text(f"source {{{SCRIPT}}}\n"
                       f"kupole_read_spef {{{liberty_path}}} {{{receiver}}} {{{verilog}}} {net_name} "
                       f"{{{spef_path}}}\n")
-    run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], cwd=folder, text=True,
-                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    run = run_script(sta, script, folder)
     (folder / f"{net_name}.log").write_text(run.stdout)
     report = parse(run.stdout.splitlines())
     if run.returncode != 0:

@@ -228,11 +228,17 @@ def remove_cells(path, cells):
     """Rewrite an ECSM file without the groups of `cells`."""
     text = Path(path).read_text()
     for cell in cells:
-        found = re.search(rf"^ *cell \({re.escape(cell)}\) {{\n", text, re.MULTILINE)
-        if not found:
-            raise EcsmError(f"{path}: no cell {cell} to leave out")
-        text = text[:found.start()] + text[_group_end(text, found.end()):].removeprefix("\n")
+        start, end = _cell_span(text, cell, path)
+        text = text[:start] + text[end:].removeprefix("\n")
     write_whole(path, text)
+
+
+def _cell_span(text, cell, path):
+    """Where the group of `cell` begins and ends in the text of a library."""
+    found = re.search(rf"^ *cell \({re.escape(cell)}\) {{\n", text, re.MULTILINE)
+    if not found:
+        raise EcsmError(f"{path}: no cell {cell}")
+    return found.start(), _group_end(text, found.end())
 
 
 def _group_end(text, start):
@@ -270,13 +276,10 @@ def excerpt(path, cell, output, generator):
     if not path.exists():
         raise EcsmError(f"missing ECSM file {path}")
     text = path.read_text()
-    first = re.search(r"^  cell \(", text, re.MULTILINE)
-    found = re.search(rf"^  cell \({re.escape(cell)}\) {{\n", text, re.MULTILINE)
-    if not first or not found:
-        raise EcsmError(f"{path}: no cell {cell}")
-    end = _group_end(text, found.end())
+    start, end = _cell_span(text, cell, path)
+    first = re.search(r"^ *cell \(", text, re.MULTILINE)
     origin, header = text[:first.start()].split("\n", 1)
     origin = origin.removeprefix("/* ").removesuffix(" */")
     write_whole(output, f"/* written by {generator} from {path.name}, itself {origin} */\n"
-                        f"{header}{text[found.start():end]}}}\n")
+                        f"{header}{text[start:end]}}}\n")
     return output

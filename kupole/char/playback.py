@@ -15,6 +15,7 @@ from kupole.char.characterise import Characteriser, grid_centres, read_index, sl
 from kupole.char.decks import ECSM_FRACTIONS, FEMTO, OPTIONS, PICO, template
 from kupole.measure import level
 from kupole.spice import BUILD, Sweep
+from kupole.sta import run_script
 
 PREFIX = "kupole-check:ecsm:"
 BOUND_SHARE = 0.05
@@ -122,8 +123,7 @@ def sta_read(path):
     FOLDER.mkdir(parents=True, exist_ok=True)
     script = FOLDER / f"read_{path.name}.tcl"
     script.write_text(f"read_liberty {{{path}}}\nputs \"kupole: read {path.name}\"\n")
-    run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], text=True,
-                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, cwd=FOLDER)
+    run = run_script(sta, script, FOLDER)
     lines = [line for line in run.stdout.splitlines() if line.strip()]
     if run.returncode != 0:
         found.append(f"OpenSTA exit status {run.returncode}")
