@@ -56,6 +56,19 @@ def kit_name(config, asked):
     return named[0][1] if named else "asap7"
 
 
+def command_line():
+    return "kupole " + " ".join(sys.argv[1:])
+
+
+def tally(lines):
+    """Print a check's lines; (passed, listed misses, failures) among them."""
+    for line in lines:
+        print(line)
+    passed = sum(line.startswith("pass ") for line in lines)
+    listed = sum(line.startswith("listed miss ") for line in lines)
+    return passed, listed, len(lines) - passed - listed
+
+
 def library_path(corner, flavour):
     return BUILD / "lib" / corner / f"kupole_{flavour}_{corner}.lib"
 
@@ -88,7 +101,7 @@ def characterise(args):
         library_path("tt", flavour).unlink(missing_ok=True)
         ecsm.path_of("tt", flavour).unlink(missing_ok=True)
     (BUILD / "lib" / "summary.json").unlink(missing_ok=True)
-    summary = {"cells": {}, "command": "kupole " + " ".join(sys.argv[1:]), "commit": commit()}
+    summary = {"cells": {}, "command": command_line(), "commit": commit()}
     started = time.time()
     with Pool([kit.osdi], [kit.models]) as pool:
         characteriser = char.Characteriser(pool, kit)
@@ -184,12 +197,9 @@ def check(args):
         return check_ecsm(args)
     from kupole import sta
     status, lines = sta.check_read(args.liberty)
-    passed = sum(line.startswith("pass ") for line in lines)
-    listed = sum(line.startswith("listed miss ") for line in lines)
-    for line in lines:
-        print(line)
+    passed, listed, failed = tally(lines)
     print(f"kupole check read: {passed} nets read whole with no warning, {listed} listed misses, "
-          f"{len(lines) - passed - listed} failures")
+          f"{failed} failures")
     return status
 
 
@@ -215,14 +225,11 @@ def check_ecsm(args):
     started = time.time()
     with Pool([kit.osdi], [kit.models]) as pool:
         status, lines, checks, leave_out = playback.check_ecsm(pool, kit, inputs, known)
-    for line in lines:
-        print(line)
-    passed = sum(line.startswith("pass ") for line in lines)
-    listed = sum(line.startswith("listed miss ") for line in lines)
+    passed, listed, failed = tally(lines)
     print(f"kupole check ecsm: {passed} items passed, {listed} listed misses, "
-          f"{len(lines) - passed - listed} failures; left out of the ECSM files: {', '.join(leave_out) or 'none'} "
+          f"{failed} failures; left out of the ECSM files: {', '.join(leave_out) or 'none'} "
           f"({time.time() - started:.0f} s)")
-    text = write_ecsm_report(checks, leave_out, "kupole " + " ".join(sys.argv[1:]),
+    text = write_ecsm_report(checks, leave_out, command_line(),
                              Path(args.report) if args.report else None,
                              Path(args.figures) if args.figures else None)
     print(text if not args.report else f"wrote {args.report}")
@@ -244,7 +251,7 @@ def excerpt(args):
 
     path = ecsm.path_of("tt", Kit.flavour(args.cell)[1])
     output = Path(args.output)
-    ecsm.excerpt(path, args.cell, output, "kupole " + " ".join(sys.argv[1:]))
+    ecsm.excerpt(path, args.cell, output, command_line())
     print(f"kupole excerpt: wrote {output}")
     return 0
 
@@ -260,21 +267,18 @@ def check_nets(args):
     with Pool([kit.osdi], [kit.models]) as pool:
         status, lines, results = run(pool, nets, write_orders=args.write_orders,
                                      variants=bool(args.reduction_report))
-    for line in lines:
-        print(line)
+    passed, listed, failed = tally(lines)
     print(f"kupole check nets: {results.pop('reduced summary')}")
-    passed = sum(line.startswith("pass ") for line in lines)
-    listed = sum(line.startswith("listed miss ") for line in lines)
     failed_nets = len({net.name for net in nets for line in lines if line.startswith(f"FAIL {net.name}/")})
     print(f"kupole check nets: {passed} items passed, {listed} listed misses, "
-          f"{len(lines) - passed - listed} failures; nets failed: {failed_nets} of {len(nets)}")
+          f"{failed} failures; nets failed: {failed_nets} of {len(nets)}")
     if args.book_report:
         from kupole.tline.book import write_report
-        write_report(Path(args.book_report), nets, results, "kupole " + " ".join(sys.argv[1:]))
+        write_report(Path(args.book_report), nets, results, command_line())
         print(f"wrote {args.book_report}")
     if args.reduction_report:
         from kupole.reduce.report import write_report as write_reduction
-        write_reduction(Path(args.reduction_report), nets, results, "kupole " + " ".join(sys.argv[1:]))
+        write_reduction(Path(args.reduction_report), nets, results, command_line())
         print(f"wrote {args.reduction_report}")
     return status
 

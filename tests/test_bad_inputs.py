@@ -277,3 +277,11 @@ def test_refinement_names_the_worst_relative_miss_whichever_comes_first(project,
     assert status == 1
     assert ("INVx8_ASAP7_75t_R: left out, 2 grid-cell centres miss 2.5% or 1 ps; worst slew fall of A-Y, "
             "at 20 ps and 1.44 fF: 9.000 ps against 10.000 ps") in run.out
+
+
+def test_a_check_line_that_is_neither_a_pass_nor_a_listed_miss_counts_as_a_failure(capsys):
+    lines = ["pass INVx8_ASAP7_75t_R/playback", "listed miss INVx8_ASAP7_75t_R/interpolation: 3 of 8",
+             "FAIL read/kupole_R_tt.ecsm.lib: OpenSTA printed a warning", "passed INVx8", ""]
+    assert cli.tally(lines) == (1, 1, 3)
+    assert capsys.readouterr().out.splitlines() == lines
+    assert cli.tally([]) == (0, 0, 0)
