@@ -973,7 +973,7 @@ Results
      - SL
      - 2.48%, 2.00%, 2.17%
 
-``.ci/run`` in a clean clone at commit 7925bb3, with an empty HOME and pinned to two cores, ended green in 1315 s: set-up 59 s; 533 tests passed in 35 s; ``kupole char --config signoff/ci.toml --step-check`` took 639 s for the four sample cells (INVx8_R 123 s, NAND2x1p5_R 62 s, XOR2xp5_L 151 s, AOI22xp5_SL 303 s, the runs at a quarter of the step included, at 1.049 to 1.163 transients a table point); ``kupole check ecsm`` read the three ECSM files with no line from OpenSTA or Yosys, passed the playback of all four cells and listed their interpolation misses (150 s); and ``signoff run signoff/ci.toml`` gave SIGNOFF PASS with 116 of 116 arc items and the three sample Liberty files rebuilt, the planted faults ``sink_load_unit``, ``sink_load_unit_nets``, ``stehfest_sign``, ``dropped_cluster`` and ``xor_ecsm_swap`` caught (214 s), the stage 1027 s in all; ``kupole check read`` read 28 of the 40 nets whole with no warning, the 12 RLC nets being the listed misses of the section Reading by OpenSTA (6 s); ``kupole check nets`` passed 177 items with 23 listed misses, the 12 sinks and 11 admittances of the section Reduced models that no order up to 8 meets (91 s); and ``make bench`` gave CharLib's policy 0.69 and 0.74 times our CPU seconds a point (94 s), the goal of 3 missed. The step policy was within 0.44% of slew of the finer runs on all 38 tables; its delay error was within 0.6% on all but seven AOI22xp5_SL fall tables, whose worst, 6.3%, is 0.05 ps on a delay of -0.77 ps (B1 falling at 320 ps and 0.72 fF).
+``.ci/run`` in a clean clone at commit 36d77db, with an empty HOME and pinned to two cores, ended green in 1186 s: set-up 71 s; 534 tests passed in 36 s; ``kupole char --config signoff/ci.toml --step-check`` took 574 s for the four sample cells (INVx8_R 103 s, NAND2x1p5_R 50 s, XOR2xp5_L 158 s, AOI22xp5_SL 261 s, the runs at a quarter of the step included, at 1.049 to 1.163 transients a table point); ``kupole check ecsm`` read the three ECSM files with no line from OpenSTA or Yosys, passed the playback of all four cells and listed their interpolation misses (122 s); and ``signoff run signoff/ci.toml`` gave SIGNOFF PASS with 116 of 116 arc items and the three sample Liberty files rebuilt, the planted faults ``sink_load_unit``, ``sink_load_unit_nets``, ``stehfest_sign``, ``dropped_cluster`` and ``xor_ecsm_swap`` caught (233 s), the stage 947 s in all; ``kupole check read`` read 28 of the 40 nets whole with no warning, the 12 RLC nets being the listed misses of the section Reading by OpenSTA (5 s); ``kupole check nets`` passed 177 items with 23 listed misses, the 12 sinks and 11 admittances of the section Reduced models that no order up to 8 meets (58 s); and ``make bench`` gave CharLib's policy 0.68 and 0.64 times our CPU seconds a point (65 s), the goal of 3 missed. The step policy was within 0.44% of slew of the finer runs on all 38 tables; its delay error was within 0.6% on all but seven AOI22xp5_SL fall tables, whose worst, 6.3%, is 0.05 ps on a delay of -0.77 ps (B1 falling at 320 ps and 0.72 fF).
 
 ``make bench`` runs one table of INVx8_ASAP7_75t_R and of AOI22xp5_ASAP7_75t_R at the kit grid (7 x 7) through one in-process ngspice, with two step policies: ours (the corner runs charged to it) and CharLib's documented one (step slew/8, ``trtol=1``, an end time of 1000 slews cut at its last measurement), both stopped when the output reaches 0.999 of its swing, and both held against a run at a quarter of the smaller step. A fresh ``ngspice -b`` per point with our policy is its own row. In the run at commit f227d6c (one core): ours took 0.087 and 0.076 CPU seconds a point on INVx8 and AOI22xp5, CharLib's policy 0.063 and 0.054, and a fresh process a point 0.20 and 0.11. Ours was within 0.091% and 0.047% of delay and 0.23% and 0.30% of slew; CharLib's missed by 0.34% and 6.4% of delay and 2.5% and 39% of slew. The goal, three times fewer CPU seconds a point than CharLib's policy at an equal or smaller worst error, is missed: CharLib's policy costs 0.73 and 0.71 times ours, at up to a hundred times our error. The miss stands on the pending list.
 
