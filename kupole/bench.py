@@ -28,8 +28,6 @@ POLICIES = ("ours", "charlib")
 CHARLIB_STEPS_PER_SLEW = 8
 CHARLIB_END = 1000
 CHARLIB_TRTOL = 1
-# ngspice's default, restored after each CharLib run
-TRTOL = 7
 REFERENCE_STEP = 0.25
 FIELDS = ("cpu_per_point", "worst_delay", "worst_slew")
 
@@ -61,16 +59,12 @@ def run_point(spice, point, context, step, stop, trtol=None, until=False):
     """Edges of one run, and with `until` also the time its output reaches the last ECSM fraction."""
     for name, value in point.items():
         spice.command(f"alterparam {name}={value!r}")
-    spice.command("reset")
-    if trtol is not None:
-        spice.command(f"option trtol={trtol}")
+    settings = () if trtol is None else (f"option trtol={trtol}",)
     try:
-        spice.command(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", context["name"])
+        spice.analysis(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", context["name"], settings)
         edges = measure_edges(spice, context)
         return (edges, level_time(spice, context)) if until else edges
     finally:
-        if trtol is not None:
-            spice.command(f"option trtol={TRTOL}")
         spice.command("destroy all")
 
 

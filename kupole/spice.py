@@ -25,10 +25,18 @@ NOTE = re.compile(r"^Note: ")
 WARNING_DETAIL = re.compile(r"^(\.model \S+ .*|unrecognized parameter \(\w+\) - ignored)$", re.IGNORECASE)
 
 
-# the operating point starts with gmin stepping, since plain Newton fails on BUFx4_SL with its input
-# low and leaves gmin stepping a start it cannot recover from; an operating point that gmin and
-# source stepping cannot find is an error, not a pseudo-transient
-WORKER_COMMANDS = ("set num_threads=1", "optran 1 1 1 0 0 0")
+WORKER_COMMANDS = ("set num_threads=1",)
+
+# ways to an operating point, each tried from a reset circuit until one converges; optran's fields are
+# no first Newton iteration, gmin stepping, source stepping, and the step and stop of a
+# pseudo-transient, which stay 0, since ngspice ends that with no DC solve
+OPERATING_POINT_METHODS = (
+    ("newton", "optran 0 1 0 0 0 0"),
+    ("gmin", "optran 1 1 0 0 0 0"),
+    ("source", "optran 1 0 1 0 0 0"),
+)
+# ngspice's CKTop prints this when its methods are spent
+NO_OPERATING_POINT = "The operating point could not be simulated successfully"
 
 PR_SET_PDEATHSIG = 1
 
@@ -175,6 +183,23 @@ class NgSpice:
             raise SpiceError(f"{context}ngspice '{text}': {message}")
         return lines
 
+    def analysis(self, text, context="", settings=()):
+        """Run the analysis `text` from the first of OPERATING_POINT_METHODS that finds its operating
+        point, each on a reset circuit with `settings` (commands that a reset drops) given again.
+        Returns the output lines and the method's name."""
+        failed = []
+        for method, setting in OPERATING_POINT_METHODS:
+            for command in ("reset", setting, *settings):
+                self.command(command, context)
+            try:
+                return self.command(text, context), method
+            except SpiceError as error:
+                if NO_OPERATING_POINT not in str(error):
+                    raise
+                failed.append(method)
+            self.lib.ngSpice_Command(b"destroy all")
+        raise SpiceError(f"{context}ngspice '{text}': no operating point by {', '.join(failed)}")
+
     def circuit(self, lines, context=""):
         self.output = []
         array = (ctypes.c_char_p * (len(lines) + 1))()
@@ -229,7 +254,7 @@ def procedure(name):
 def procedure_digest(name):
     """Digest of the procedure's module and of every kupole module it reaches through its names,
     so that a change in the measuring code is a cache miss; this runner's own module is left out,
-    as the worker commands stand in the key themselves."""
+    as its worker commands and operating-point methods stand in the key themselves."""
     first = importlib.import_module(name.rpartition(":")[0])
     seen, frontier = {first.__name__: first}, [first]
     while frontier:
@@ -255,6 +280,7 @@ def cache_key(sweep, point, model_digests, version):
             "models": model_digests,
             "ngspice": version,
             "commands": WORKER_COMMANDS,
+            "operating_point": OPERATING_POINT_METHODS,
             "procedure": [sweep.procedure, procedure_digest(sweep.procedure)],
         },
         sort_keys=True,

@@ -7,7 +7,7 @@ import pytest
 from kupole.char import arcs, decks
 from kupole.char.characterise import arc_sweeps, internal_energy
 from kupole.char.decks import FEMTO, PICO
-from kupole.spice import WORKER_COMMANDS, SpiceError
+from kupole.spice import OPERATING_POINT_METHODS, WORKER_COMMANDS, SpiceError
 
 CELL = "INVx8_ASAP7_75t_R"
 
@@ -88,7 +88,8 @@ def test_nand2_run_at_a_step_that_stalled_after_a_lead_in(kit, tmp_path, step):
     table = next(table for table in arcs.tables(function) if table.name == "A-B1-fall")
     deck = decks.arc_sweep(kit, cell, function, kit.header(cell), table,
                            [{"slew": 40 * PICO, "cload": 2.88 * FEMTO}]).deck
-    control = [".control", f"pre_osdi {kit.osdi}", *WORKER_COMMANDS, "stop after 5000",
+    control = [".control", f"pre_osdi {kit.osdi}", *WORKER_COMMANDS, OPERATING_POINT_METHODS[0][1],
+               "stop after 5000",
                f"tran {step} 1.03287e-10 0 {step}",
                "print length(time) time[length(time)-1]", ".endc", ".end"]
     path = tmp_path / "nand2.cir"

@@ -17,6 +17,10 @@ class FakeSpice:
         if not text.startswith("destroy"):
             self.analyses.append(text)
 
+    def analysis(self, text, context="", settings=()):
+        self.analyses.append(text)
+        return [], "newton"
+
     def vector(self, name):
         return np.asarray(self.vectors[name], dtype=float)
 

@@ -22,9 +22,9 @@ def forced_sweep(kit, cell, function, header, state, levels):
 def forced_point(spice, point, context):
     """The current into the cell's output, in A, at the operating point."""
     spice.command("destroy all", context["name"])
-    spice.command("op", context["name"])
+    _, method = spice.analysis("op", context["name"])
     current = float(spice.vector("i(vforce)")[0])
     if not np.isfinite(current):
         raise MeasureError("the forced output's current is not finite")
     # ngspice counts a source's current from its positive node through the source
-    return {"current": -current}
+    return {"current": -current, "operating_point": method}

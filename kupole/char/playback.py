@@ -94,7 +94,7 @@ def playback_point(spice, point, context):
             + (TAIL_CONSTANTS[-1] + 1) * point["tail"])
     where = context["name"]
     spice.command("destroy all", where)
-    spice.command(f"tran {stop / 1000:.6g} {stop:.6g}", where)
+    _, method = spice.analysis(f"tran {stop / 1000:.6g} {stop:.6g}", where)
     direction = "rise" if rising else "fall"
     trigger = (f"trig v(in) val={context['input_level']:.9g} "
                f"{'rise' if context['input_rising'] else 'fall'}=1")
@@ -110,7 +110,8 @@ def playback_point(spice, point, context):
     from_last = f"trig v(out) val={level(fractions[-1], rising, 0.0, vdd):.9g} {direction}=1"
     tail = measure("tail", 1 - (1 - fractions[-1]) / math.e, from_last)
     return {"delay": measure("delay", context["output_threshold"]),
-            "transition": (upper - lower) * context["slew_derate"], "crossings": crossings, "tail": tail}
+            "transition": (upper - lower) * context["slew_derate"], "crossings": crossings, "tail": tail,
+            "operating_point": method}
 
 
 def sta_read(path):

@@ -22,9 +22,10 @@ EDGE = 1e-9
 
 
 def _run(spice, command, names, context):
+    """The named vectors of one analysis, and the method that found its operating point."""
     spice.command("destroy all", context)
-    spice.command(command, context)
-    return {name: spice.vector(name) for name in names}
+    _, method = spice.analysis(command, context)
+    return {name: spice.vector(name) for name in names}, method
 
 
 def _edge(waves, context, fraction):
@@ -48,7 +49,8 @@ def corner_point(spice, point, context):
     stop = input_end + context["settle_guess"] + context["resistance_guess"] * point["cload"]
     for runs in range(1, STOP_DOUBLINGS + 1):
         step = min(stop / COARSE_STEPS, ramp / context["steps_per_input"])
-        waves = _run(spice, f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", _names(context), context["name"])
+        waves, method = _run(spice, f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", _names(context),
+                             context["name"])
         try:
             settled = _edge(waves, context, last)
             break
@@ -58,7 +60,8 @@ def corner_point(spice, point, context):
         raise MeasureError(f"the output does not reach {last} of its swing within {stop / 2:.6g} s")
     lower = _edge(waves, context, context["slew_lower"])
     upper = _edge(waves, context, context["slew_upper"])
-    return {"transition": upper - lower, "settle": settled - input_middle, "runs": runs}
+    return {"transition": upper - lower, "settle": settled - input_middle, "runs": runs,
+            "operating_point": method}
 
 
 def corner_estimate(corners, slew, load):
@@ -116,7 +119,8 @@ def arc_point(spice, point, context):
     last = context["ecsm_fractions"][-1]
     estimate, step, stop = step_plan(point, context)
     for runs in range(1, RERUNS + 2):
-        waves = _run(spice, f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", _names(context), context["name"])
+        waves, method = _run(spice, f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", _names(context),
+                             context["name"])
         failure, finer, short = "", False, True
         try:
             settled = _edge(waves, context, last)
@@ -165,6 +169,7 @@ def arc_point(spice, point, context):
         "step": step,
         "runs": runs,
         "samples": int(len(time)),
+        "operating_point": method,
     }
 
 
@@ -185,12 +190,12 @@ def _names(context):
 
 def leakage_point(spice, point, context):
     """Supply power and output level at one input state, from an operating point."""
-    waves = _run(spice, "op", ["i(vdd)", context["output_node"]], context["name"])
+    waves, method = _run(spice, "op", ["i(vdd)", context["output_node"]], context["name"])
     output = float(waves[context["output_node"]][0])
     expected = context["vdd"] if point_output(point, context) else 0.0
     if abs(output - expected) > 0.1 * context["vdd"]:
         raise MeasureError(f"output at {output:.4g} V where the function gives {expected:.4g} V")
-    return {"power": float(-context["vdd"] * waves["i(vdd)"][0]), "output": output}
+    return {"power": float(-context["vdd"] * waves["i(vdd)"][0]), "output": output, "operating_point": method}
 
 
 def point_output(point, context):
@@ -203,9 +208,9 @@ def point_output(point, context):
 def pin_ac_point(spice, point, context):
     """Small-signal capacitance of an input pin at its DC level."""
     frequency = context["frequency"]
-    waves = _run(spice, f"ac lin 1 {frequency:.6g} {frequency:.6g}", ["i(vin)"], context["name"])
+    waves, method = _run(spice, f"ac lin 1 {frequency:.6g} {frequency:.6g}", ["i(vin)"], context["name"])
     current = complex(waves["i(vin)"][0])
     capacitance = -current.imag / (2 * math.pi * frequency)
     if not np.isfinite(capacitance):
         raise MeasureError("the small-signal capacitance is not finite")
-    return {"capacitance": capacitance}
+    return {"capacitance": capacitance, "operating_point": method}

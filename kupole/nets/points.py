@@ -44,13 +44,13 @@ def ramp_sweep(net, subcircuit, stop, steps=1000, swing=1.0):
 
 
 def resistance_point(spice, point, context):
-    spice.command("op", context["name"])
+    spice.analysis("op", context["name"])
     return {"resistance": float(spice.vector("v(root)")[0]) / context["current"]}
 
 
 def capacitance_point(spice, point, context):
     frequency = context["frequency"]
-    spice.command(f"ac lin 1 {frequency:.6g} {frequency:.6g}", context["name"])
+    spice.analysis(f"ac lin 1 {frequency:.6g} {frequency:.6g}", context["name"])
     current = complex(spice.vector("i(vroot)")[0])
     capacitance = -current.imag / (2 * math.pi * frequency)
     if not math.isfinite(capacitance) or capacitance <= 0:
@@ -61,7 +61,7 @@ def capacitance_point(spice, point, context):
 def ramp_point(spice, point, context):
     """Each sink's first 50% crossing from the start of the ramp, its peak, and its edges."""
     step = context["stop"] / context["steps"]
-    spice.command(f"tran {step:.6g} {context['stop']:.6g} 0 {step:.6g}", context["name"])
+    spice.analysis(f"tran {step:.6g} {context['stop']:.6g} 0 {step:.6g}", context["name"])
     time = spice.vector("time")
     ramp = context["ramp"]
     found = []
