@@ -109,6 +109,7 @@ def characterise(args):
         for cell in cells:
             begun = time.time()
             counted = (characteriser.transients, characteriser.points)
+            methods = dict(pool.methods)
             try:
                 if args.refine:
                     slews, loads, misses = characteriser.refine(cell)
@@ -128,6 +129,7 @@ def characterise(args):
             transients = (characteriser.transients - counted[0]) / max(characteriser.points - counted[1], 1)
             entry = {"slews": len(slews), "loads": len(loads), "seconds": round(time.time() - begun, 1),
                      "transients_per_point": round(transients, 3),
+                     "operating_points": {name: count - methods[name] for name, count in pool.methods.items()},
                      "misses": [list(map(_jsonable, miss)) for miss in misses],
                      "step_errors": {table.name: list(pair) for table, pair in errors.items()}}
             summary["cells"][cell] = entry
@@ -138,8 +140,9 @@ def characterise(args):
                       f"{worst[6] * 1e12:.3f} ps against {worst[5] * 1e12:.3f} ps")
                 continue
             models[cell] = model
+            found = ", ".join(f"{name} {count}" for name, count in entry["operating_points"].items() if count)
             print(f"{cell}: {len(slews)} x {len(loads)} index, {entry['seconds']} s, "
-                  f"{transients:.3f} transients a table point")
+                  f"{transients:.3f} transients a table point, operating points by {found}")
             for table, (delay, slew) in errors.items():
                 print(f"  {table.name}: step policy against a quarter of its step, worst delay "
                       f"{100 * delay:.4f}%, worst slew {100 * slew:.4f}%")

@@ -454,6 +454,8 @@ class Pool:
             initargs=(counter, self.osdi, str(BUILD / "runs"), os.getpid()),
         )
         self.handlers = {}
+        # points found by each operating-point method, cached ones too
+        self.methods = dict.fromkeys((name for name, _ in OPERATING_POINT_METHODS), 0)
         try:
             self._handle_signals()
             self.version = self._start()
@@ -557,6 +559,11 @@ class Pool:
             for _, _, future in pending:
                 future.cancel()
         self._check_keys(sweeps, results, cached)
+        for value in results.values():
+            if "operating_point" in value:
+                if value["operating_point"] not in self.methods:
+                    raise SpiceError(f"unknown operating-point method {value['operating_point']!r}")
+                self.methods[value["operating_point"]] += 1
         return [[results[number, index] for index in range(len(sweep.points))]
                 for number, sweep in enumerate(sweeps)]
 

@@ -147,6 +147,7 @@ class Stand:
     clock = 1.8e9
     spent = 0.0
     misses = []
+    methods = {"newton": 0, "gmin": 0, "source": 0}
 
     def __init__(self, *args, **keywords):
         pass
@@ -162,6 +163,8 @@ class Stand:
 
     def model(self, cell, slews, loads):
         Stand.clock += self.spent
+        Stand.methods = {**Stand.methods, "newton": Stand.methods["newton"] + 40,
+                         "gmin": Stand.methods["gmin"] + 2}
         if cell.startswith("NAND2"):
             raise self.failure
         return cell
@@ -180,6 +183,7 @@ def stand_in(project, monkeypatch):
         written[path] = models
 
     monkeypatch.setattr(spice, "Pool", Stand)
+    monkeypatch.setattr(Stand, "methods", {"newton": 0, "gmin": 0, "source": 0})
     monkeypatch.setattr(char, "Characteriser", Stand)
     monkeypatch.setattr(liberty, "write", write)
     monkeypatch.setattr(ecsm, "write", write)
@@ -261,6 +265,8 @@ def test_the_summary_holds_the_time_each_cell_and_the_run_took(project, capsys, 
     summary = json.loads((project / "build" / "lib" / "summary.json").read_text())
     assert summary["cells"]["INVx8_ASAP7_75t_R"]["seconds"] == 7.5
     assert summary["seconds"] == 15.0
+    assert summary["cells"]["INVx8_ASAP7_75t_R"]["operating_points"] == {"newton": 40, "gmin": 2, "source": 0}
+    assert "operating points by newton 40, gmin 2" in run.out
 
 
 # (label, edge, quantity, slew ps, load fF, measured, estimate, number)
