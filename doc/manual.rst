@@ -853,11 +853,13 @@ Results. In the run of ``make reduction-report`` at commit f69cf36 (``reports/re
 ngspice
 -------
 
-``kupole/spice.py`` loads libngspice through ctypes, one instance per worker process of a ``concurrent.futures`` pool (``KUPOLE_JOBS`` workers, by default as many as the CPUs the process may run on), each in its own folder ``build/runs/worker-N``. A worker starts with ``num_threads=1``, loads ``bsimcmg.osdi`` once, and sets ``optran 1 1 1 0 0 0``: the operating point starts with gmin stepping rather than plain Newton, and ngspice's pseudo-transient operating point is off, so that where gmin and source stepping both fail the operating point is an error rather than an unbounded pseudo-transient run or a state that has not settled. Plain Newton first finds no operating point for BUFx4_SL with its input low and leaves gmin and source stepping a start from which they fail as well. BUFx4_L with its input low has no operating point from a fresh start by any of the three (source stepping stops at 0.578 V of 0.7 V), although a worker sometimes found one after other decks; its A rise tables are therefore not measured and the cell stands on the pending list. A deck is loaded once per worker and swept with ``alterparam`` and ``reset``; each run's vectors are freed with ``destroy all`` and only the measured nodes are saved.
+``kupole/spice.py`` loads libngspice through ctypes, one instance per worker process of a ``concurrent.futures`` pool (``KUPOLE_JOBS`` workers, by default as many as the CPUs the process may run on), each in its own folder ``build/runs/worker-N``. A worker starts with ``num_threads=1`` and loads ``bsimcmg.osdi`` once. A deck is loaded once per worker and swept with ``alterparam`` and ``reset``; each run's vectors are freed with ``destroy all`` and only the measured nodes are saved.
+
+Every analysis finds its operating point by a fixed list of methods, each from a reset circuit, and takes the first that converges to a DC solve: Newton, with ngspice's dynamic and true gmin stepping after it in the same solve (``optran 0 1 0 0 0 0``); gmin stepping first (``optran 1 1 0 0 0 0``); source stepping (``optran 1 0 1 0 0 0``). A deck that none of them solves is an error. No tolerance is loosened for it, and ngspice's pseudo-transient operating point is not used: it ends with no DC solve, and on the two cases below a Newton solve seeded from its state (every node set by ``.nodeset``) failed in the same way, in a one-off run that is not kept as a test. The method that found a point is recorded with its result, and the characterisation summary (``build/lib/summary.json``) counts the points each method found, cell by cell. The order matters: BUFx4_L with A low is found only by Newton, while BUFx4_SL with A low is found by gmin stepping first but not by Newton, nor by the gmin stepping that follows a failed Newton in the same solve. Since each method starts from a reset circuit, the point a deck gets does not depend on what the worker ran before. ``tests/test_operating_point.py`` surveys BUFx4 in R, L and SL, with A low and high, its output free and held at 0 V, 0.35 V and 0.7 V by a voltage source: first in a fresh worker and again after decks of other cells, every method that converges agrees with the others within 1 µV on every node, and the same methods converge both times. Two held outputs have no operating point by any method and stand on the pending list: BUFx4_L with A low held at 0 V and BUFx4_SL with A low held at 0.7 V, each an output held at the level it drives. In both the Newton iterations end in a two-cycle of the supply's current, a few picoamperes apart on some 2.5 nA, where ``reltol=1e-4`` and ngspice's ``abstol`` of 1 pA allow about 1.25 pA. The characterisation never holds an output; the forced-output sweep of step 5 will.
 
 The library is checked in the parent before any worker starts (the file exists, loads, and has ``ngSpice_Init``), and a worker that cannot start reports its reason from its first task. The workers end with their parent: each asks the kernel for SIGKILL at the parent's death (``PR_SET_PDEATHSIG``), workers ignore SIGINT, and on SIGINT or SIGTERM the parent terminates them and exits with one line, ``kupole: interrupted`` or ``kupole: stopped by SIGTERM``. An error inside a pool drops the work still queued rather than waiting for it. A worker that dies during a run is an error that stops the command, since no later run could be served. A cache entry that is not the JSON object of a measured point, or lacks a key that the other points of its procedure give, is an error that names the file.
 
-Every stderr line of ngspice is an error, apart from notes, warnings, and the model lines and ignored model parameters that a warning names. An error names the deck, the point and ngspice's message, and nothing is defaulted in its place. Results are cached in ``build/cache`` under the SHA-256 of the deck text, the point, the model and OSDI file contents, the ngspice version, the worker's set-up commands and the source of the measuring procedure; an unreadable entry is an error.
+Every stderr line of ngspice is an error, apart from notes, warnings, and the model lines and ignored model parameters that a warning names. An error names the deck, the point and ngspice's message, and nothing is defaulted in its place. Results are cached in ``build/cache`` under the SHA-256 of the deck text, the point, the model and OSDI file contents, the ngspice version, the worker's set-up commands, the operating-point methods and the source of the measuring procedure; an unreadable entry is an error.
 
 Liberty
 -------
@@ -927,7 +929,7 @@ The CI sample, in ``signoff/ci.toml``, is INVx8 and NAND2x1p5 in the R flavour, 
 Bounds
 ------
 
-The limits are the specification's, in ``signoff/kupole.limits.toml``: each delay and slew within 5% or 2 ps of ngspice at and between grid points, and the median error against the kit's own tables at most 25%. No bound is widened for any cell, arc or class of arcs, and no configuration sets signoff's ``wider`` key: a cell, arc or corner that misses is left out of the written library and stands on ``signoff/pending`` by name with its measured error until it passes (design review S5). Signoff re-simulates capacitance, leakage and energy only roughly; the project's own tests hold the pin capacitance of INVx8 to 5% of a second simulation (the low-frequency small-signal capacitance integrated over the swing, 71 levels) and its internal energy at 368.64 fF to a tenth of the load's C V². The small-signal comparison uses INVx8 because ngspice finds no operating point for NAND2x1p5 with A at 0.1 V and B high.
+The limits are the specification's, in ``signoff/kupole.limits.toml``: each delay and slew within 5% or 2 ps of ngspice at and between grid points, and the median error against the kit's own tables at most 10%. That is the specification's bound for extracted netlists: the kit's ``.sp`` netlists are Calibre xACT 3D extractions (the L netlist holds 34,965 capacitors, and BUFx4_L has coupling capacitors and RC subcircuits). Signoff holds ASAP7's netlists to its bound for plain ones, 25%, so the limits file tightens ``reference_plain_pct`` to 10 (design review V2), and a unit test reads each netlist's header and the configured bound. No bound is widened for any cell, arc or class of arcs, and no configuration sets signoff's ``wider`` key: a cell, arc or corner that misses is left out of the written library and stands on ``signoff/pending`` by name with its measured error until it passes (design review S5). Signoff re-simulates capacitance, leakage and energy only roughly; the project's own tests hold the pin capacitance of INVx8 to 5% of a second simulation (the low-frequency small-signal capacitance integrated over the swing, 71 levels) and its internal energy at 368.64 fF to a tenth of the load's C V². The small-signal comparison uses INVx8 because ngspice finds no operating point for NAND2x1p5 with A at 0.1 V and B high.
 
 Results
 -------

@@ -6,6 +6,7 @@ import json
 import math
 import statistics
 import subprocess
+import tomllib
 from pathlib import Path
 
 from kupole.kit import Kit, KitError
@@ -21,6 +22,14 @@ KIT_COLUMNS = ("cell", "arc", "table", "index", "own_ps", "kit_ps")
 
 class ReportError(RuntimeError):
     pass
+
+
+def kit_bound(path=ROOT / "signoff" / "kupole.limits.toml"):
+    """The median bound against the kit's tables, in percent, from the limits file."""
+    try:
+        return tomllib.loads(Path(path).read_text())["limits"]["reference_plain_pct"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise ReportError(f"no kit bound in {path}: {error}") from error
 
 
 def commit():
@@ -233,7 +242,8 @@ def write_report(signoff_report, output=None, figures=None, summary_path=None):
              "point on the grid and one between points a table, signed; a delay against the slowest side "
              "state, a slew against the nearer of the side states' least and greatest); the bound is 5% or 2 ps. Kit errors are every delay and slew entry within "
              "the kit's index against the shipped table of the same flavour (signoff's "
-             "`models/reference.CORNER.csv`); the bound is a median of 25%.", ""]
+             "`models/reference.CORNER.csv`); the bound is a median of "
+             f"{kit_bound()}%.", ""]
     for figure_name, value in sorted(report.get("figures", {}).items()):
         lines.append(f"- {figure_name}: {value:.4g}" if isinstance(value, (int, float))
                      else f"- {figure_name}: {value}")

@@ -45,6 +45,10 @@ class SpiceError(RuntimeError):
     pass
 
 
+class NoOperatingPoint(SpiceError):
+    """An analysis that stopped because its operating-point method did not converge."""
+
+
 class PoolBroken(SpiceError):
     """The worker processes have ended, so no later run can be served."""
 
@@ -183,22 +187,37 @@ class NgSpice:
             raise SpiceError(f"{context}ngspice '{text}': {message}")
         return lines
 
-    def analysis(self, text, context="", settings=()):
-        """Run the analysis `text` from the first of OPERATING_POINT_METHODS that finds its operating
-        point, each on a reset circuit with `settings` (commands that a reset drops) given again.
-        Returns the output lines and the method's name."""
-        failed = []
-        for method, setting in OPERATING_POINT_METHODS:
-            for command in ("reset", setting, *settings):
-                self.command(command, context)
-            try:
-                return self.command(text, context), method
-            except SpiceError as error:
-                if NO_OPERATING_POINT not in str(error):
-                    raise
-                failed.append(method)
+    def attempt(self, text, setting, context="", settings=()):
+        """Output lines of the analysis `text` on a reset circuit, its operating point found by one
+        method's `setting`, with `settings` (commands that a reset drops) given again."""
+        for command in ("reset", setting, *settings):
+            self.command(command, context)
+        try:
+            return self.command(text, context)
+        except SpiceError as error:
+            if NO_OPERATING_POINT not in str(error):
+                raise
             self.lib.ngSpice_Command(b"destroy all")
-        raise SpiceError(f"{context}ngspice '{text}': no operating point by {', '.join(failed)}")
+            raise NoOperatingPoint(str(error)) from error
+
+    def analysis(self, text, context="", settings=()):
+        """(output lines, method) of the analysis `text` run from the first of OPERATING_POINT_METHODS
+        that finds its operating point."""
+        for method, setting in OPERATING_POINT_METHODS:
+            try:
+                return self.attempt(text, setting, context, settings), method
+            except NoOperatingPoint:
+                continue
+        names = ", ".join(name for name, _ in OPERATING_POINT_METHODS)
+        raise SpiceError(f"{context}ngspice '{text}': no operating point by {names}")
+
+    def plot_vectors(self):
+        """Names of the vectors of the current plot."""
+        names = self.lib.ngSpice_AllVecs(self.lib.ngSpice_CurPlot())
+        found = []
+        while names and names[len(found)]:
+            found.append(names[len(found)].decode())
+        return found
 
     def circuit(self, lines, context=""):
         self.output = []

@@ -7,6 +7,7 @@ import pytest
 from kupole.char import arcs, decks
 from kupole.char.characterise import arc_sweeps, internal_energy
 from kupole.char.decks import FEMTO, PICO
+from kupole.char.forced import forced_sweep
 from kupole.spice import OPERATING_POINT_METHODS, WORKER_COMMANDS, SpiceError
 
 CELL = "INVx8_ASAP7_75t_R"
@@ -102,13 +103,21 @@ def test_nand2_run_at_a_step_that_stalled_after_a_lead_in(kit, tmp_path, step):
     assert float(points.group(1)) < 1000
 
 
-def test_bufx4_sl_rise_at_the_lowest_corner_is_measured(kit, pool):
-    """BUFx4_SL's corner at 5 ps and 0.36 fF: plain Newton finds no operating point there and leaves
-    gmin stepping a start it cannot recover from, so the workers start with gmin stepping."""
-    cell = "BUFx4_ASAP7_75t_SL"
+@pytest.mark.parametrize("cell, method", [("BUFx4_ASAP7_75t_SL", "gmin"), ("BUFx4_ASAP7_75t_L", "newton")])
+def test_bufx4_rise_at_the_lowest_corner_is_measured(kit, pool, cell, method):
+    """BUFx4 with A low at 5 ps and 0.36 fF: Newton, with gmin stepping after it, finds no operating
+    point in SL, where gmin stepping from a reset circuit does; in L only Newton finds it."""
     function = kit.function(cell)
     tables = [table for table in arcs.tables(function) if table.output_edge == "rise"]
     sweeps, _ = arc_sweeps(pool, kit, cell, function, kit.header(cell), tables,
                            [{"slew": 5 * PICO, "cload": 0.36 * FEMTO}])
     result = pool.run(sweeps)[0][0]
     assert 1 * PICO < result["delay"] < 30 * PICO
+    assert result["operating_point"] == method
+
+
+def test_a_deck_whose_operating_point_no_method_finds_is_an_error(kit, pool):
+    cell = "BUFx4_ASAP7_75t_L"
+    sweep = forced_sweep(kit, cell, kit.function(cell), kit.header(cell), {"A": False}, [0.0])
+    with pytest.raises(SpiceError, match="no operating point by newton, gmin, source"):
+        pool.run([sweep])

@@ -1,11 +1,13 @@
 import gzip
 import itertools
 import re
+import tomllib
 
 import pytest
 
 from kupole.char.liberty import unit
 from kupole.kit import Kit, KitError
+from kupole.spice import ROOT
 
 
 def truth_table(function):
@@ -103,3 +105,16 @@ def test_netlist_of_each_flavour_from_its_own_spice_file(flavour, device):
     netlist = Kit().netlist(f"AOI22xp5_ASAP7_75t_{flavour}")
     models = set(re.findall(r"\b[np]mos_(\w+)", netlist))
     assert models == {device}
+
+
+# the specification's median bound against the kit's tables for extracted netlists
+EXTRACTED_MEDIAN_PCT = 10
+
+
+@pytest.mark.parametrize("flavour", ["R", "L", "SL"])
+def test_the_kit_netlists_are_extractions_held_to_the_bound_for_extracted_netlists(kit, flavour):
+    with open(kit.spice_file(flavour)) as handle:
+        header = [next(handle) for _ in range(60)]
+    assert any(re.fullmatch(r'\* Program:\s+"Calibre xACT 3D"\s*', line) for line in header)
+    limits = tomllib.loads((ROOT / "signoff" / "kupole.limits.toml").read_text())["limits"]
+    assert limits["reference_plain_pct"] == EXTRACTED_MEDIAN_PCT

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from kupole.report import (ReportError, arc_items, histogram, kit_errors, text_histogram, worst,
+from kupole.report import (ReportError, arc_items, histogram, kit_bound, kit_errors, text_histogram, worst,
                            worst_flavour, write_report)
 
 HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
@@ -162,3 +162,18 @@ def test_ecsm_report_marks_a_cell_left_out():
 
     text = write_ecsm_report([ecsm_check("INVx8_ASAP7_75t_R", 110.0)], ["INVx8_ASAP7_75t_R"], "kupole check ecsm")
     assert "| +10.00% (+10.000 ps) | +0.00% (+0.000 ps) |" in text and "left out: playback misses 5% or 2 ps |" in text
+
+
+def test_the_kit_bound_comes_from_the_limits_file(tmp_path):
+    assert kit_bound() == 10
+    limits = tmp_path / "limits.toml"
+    limits.write_text("[limits]\nreference_plain_pct = 7\n")
+    assert kit_bound(limits) == 7
+    limits.write_text("[limits]\narc_error_pct = 5\n")
+    with pytest.raises(ReportError, match="no kit bound"):
+        kit_bound(limits)
+    limits.write_text("[limits\n")
+    with pytest.raises(ReportError, match="no kit bound"):
+        kit_bound(limits)
+    with pytest.raises(ReportError, match="no kit bound"):
+        kit_bound(tmp_path / "missing.toml")

@@ -12,7 +12,8 @@ import pytest
 
 from kupole.char import arcs, decks
 from kupole.char.decks import FEMTO, PICO
-from kupole.spice import Cache, Pool, SpiceError, Sweep, cache_key, jobs
+from kupole.spice import (NO_OPERATING_POINT, Cache, NgSpice, NoOperatingPoint, Pool, SpiceError, Sweep, cache_key,
+                          jobs)
 
 CELL = "INVx8_ASAP7_75t_R"
 
@@ -234,3 +235,42 @@ def test_only_the_pool_managers_invalid_state_is_kept_quiet(monkeypatch):
     for kind in (concurrent.futures.InvalidStateError, RuntimeError):
         spice._quiet_cancelled(threading.ExceptHookArgs((kind, kind("x"), None, None)))
     assert seen == [RuntimeError]
+
+
+class Scripted(NgSpice):
+    """ngspice's answers to the analysis, one a method in turn; "" runs, other text is its error."""
+
+    def __init__(self, answers):
+        self.answers = list(answers)
+        self.commands = []
+        self.lib = type("Library", (), {"ngSpice_Command": staticmethod(lambda text: 0)})()
+
+    def command(self, text, context=""):
+        self.commands.append(text)
+        if text.split()[0] in ("op", "tran"):
+            answer = self.answers.pop(0)
+            if answer:
+                raise SpiceError(f"{context}ngspice '{text}': {answer}")
+        return []
+
+
+def test_an_analysis_takes_the_first_method_that_finds_its_operating_point():
+    spice = Scripted([f"Error: {NO_OPERATING_POINT}.; op simulation(s) aborted", ""])
+    assert spice.analysis("op", settings=["option trtol=1"]) == ([], "gmin")
+    assert spice.commands == ["reset", "optran 0 1 0 0 0 0", "option trtol=1", "op",
+                              "reset", "optran 1 1 0 0 0 0", "option trtol=1", "op"]
+
+
+def test_an_analysis_that_fails_after_its_operating_point_tries_no_other_method():
+    spice = Scripted(["doAnalyses: TRAN:  Timestep too small"])
+    with pytest.raises(SpiceError, match="Timestep too small") as raised:
+        spice.analysis("tran 1p 1n")
+    assert not isinstance(raised.value, NoOperatingPoint)
+    assert spice.commands.count("tran 1p 1n") == 1
+
+
+def test_an_analysis_with_no_operating_point_by_any_method_is_an_error():
+    spice = Scripted([f"Error: {NO_OPERATING_POINT}."] * 3)
+    with pytest.raises(SpiceError, match="no operating point by newton, gmin, source"):
+        spice.analysis("op", "deck: ")
+    assert spice.commands.count("reset") == 3

@@ -4,7 +4,7 @@ import numpy as np
 
 from kupole.char.decks import common_fields, template
 from kupole.measure import MeasureError
-from kupole.spice import Sweep
+from kupole.spice import OPERATING_POINT_METHODS, NoOperatingPoint, Sweep
 
 
 def forced_sweep(kit, cell, function, header, state, levels):
@@ -28,3 +28,19 @@ def forced_point(spice, point, context):
         raise MeasureError("the forced output's current is not finite")
     # ngspice counts a source's current from its positive node through the source
     return {"current": -current, "operating_point": method}
+
+
+def method_survey(spice, point, context):
+    """Every node voltage of the operating point by each method that finds it, and why each other
+    method found none."""
+    found, failures = {}, {}
+    for method, setting in OPERATING_POINT_METHODS:
+        spice.command("destroy all", context["name"])
+        try:
+            spice.attempt("op", setting, context["name"])
+        except NoOperatingPoint as error:
+            failures[method] = str(error)
+            continue
+        found[method] = {name: float(spice.vector(name)[0].real) for name in spice.plot_vectors()
+                         if "#" not in name and not name.startswith("i(")}
+    return {"voltages": found, "failures": failures}
