@@ -75,7 +75,7 @@ The per-centimetre reading of Table 2.1 is the one that reproduces the book's ow
 
 Names carry the topology, element kind, family or layer, lengths and section count: ``line_rc_m4_200um_n20``, ``ttree_rc_m4_150x60x100um_n15`` (input line, then the first and second branch), ``ttree_rlc_book_in0p5cm``. The SPEF holds the whole sink load, so a delay calculator must give each receiver pin zero capacitance; ``kupole_sink`` (below) is such a receiver.
 
-``kupole.nets.spef.read`` reads these files back as a delay calculator does: it applies the header's units once and returns SI values. A unit it does not know, a line it cannot parse, a coupling capacitance, a node that no resistor or inductor connects to the driver, a ``*D_NET`` total that is not the sum of its ``*CAP`` entries, and a file that ends without ``*END`` are errors that name the file and line. ``kupole nets --check`` regenerates every file into a temporary folder and compares it byte for byte with the committed one, flags a committed net that the case list no longer names, and reads every SPEF and subcircuit back and compares it element by element with its net to 1e-9. A test runs the subcircuit of ``ttree_rlc_m4_150x60x100um_n15`` in ngspice: the DC resistance from the root to each sink equals the sum of the series resistances on its path and 20.3083 Ω/µm times its length, and the capacitance at 1 kHz equals its wire and load capacitance, each to 1e-6.
+``kupole.nets.spef.read`` reads these files back as a delay calculator does, and files of the same form from other tools: it applies the header's units once and returns SI values. Other tools write numbers to fewer digits, and the rounding of many equal entries adds up in one direction, so a ``*D_NET`` total may differ from the sum of its ``*CAP`` entries by half a unit in the total's last written digit plus half a unit in the last written digit of each entry: a total of 10.3691 fF over entries of 0.184542 and 10.1845 fF may differ by 0.0001005 fF, and differs by 0.000058 fF. Names given through a ``*NAME_MAP`` (entries ``*1 NAME``, referred to as ``*1`` or ``*1:2``) are read in the ``*D_NET`` line and in the ``*CONN``, ``*CAP``, ``*RES`` and ``*INDUC`` sections. ``*CONN`` takes only ``*I PIN O`` and ``*I PIN I`` lines, without coordinates, loads or cell names. A unit it does not know, a line it cannot parse, a coupling capacitance, a node that no resistor or inductor connects to the driver, a total that differs from the sum of its entries by more than the rounding allows, an index that the name map does not hold, and a file that ends without ``*END`` are errors that name the file and line. A test rewrites the total and every ``*CAP`` entry of each committed net with six significant digits (``%.6g``) and with four decimals (``%.4f``) and reads every file. ``kupole nets --check`` regenerates every file into a temporary folder and compares it byte for byte with the committed one, flags a committed net that the case list no longer names, and reads every SPEF and subcircuit back and compares it element by element with its net to 1e-9. A test runs the subcircuit of ``ttree_rlc_m4_150x60x100um_n15`` in ngspice: the DC resistance from the root to each sink equals the sum of the series resistances on its path and 20.3083 Ω/µm times its length, and the capacitance at 1 kHz equals its wire and load capacitance, each to 1e-6.
 
 The drive matrix names, for each cell in every flavour, the asap7 nets it drives; small cells drive short nets. ``drive.toml`` records each pair's total capacitance (wire and loads) and near-end capacitance (at the root node), which the cell's load axis must cover.
 

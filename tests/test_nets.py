@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from kupole.kit import Kit, KitError
@@ -197,7 +199,8 @@ def test_spef_units_apply_once(tmp_path):
     ("*RES\n", "*RES\n1 ttree_test:7 ttree_test:8 100\n", r"x.spef:\d+: node ttree_test:7 is never connected"),
     ("*RES\n", "*RES\nwhat is this\n", r"x.spef:\d+: unparsed line: what is this"),
     ("*CAP\n", "*CAP\n0 ttree_test:1 snk1:A 0.1\n", r"x.spef:\d+: a coupling capacitance"),
-    ("*D_NET ttree_test 51", "*D_NET ttree_test 52", r"x.spef:18: total capacitance"),
+    ("*D_NET ttree_test 51", "*D_NET ttree_test", r"x.spef:18: expected \*D_NET NAME TOTAL"),
+    ("*D_NET ttree_test 51", "*D_NET ttree_test 5l", r"x.spef:18: 5l is not a number"),
     ("*I snk1:A I", "*I snk1:A X", r"x.spef:21: expected \*I PIN I or \*I PIN O"),
     ("*DELIMITER :", "*DELIMITER .", r"x.spef:11: only the delimiter"),
     ("*T_UNIT 1 PS\n", "", r"x.spef:\d+: \*D_NET before the header's \*T_UNIT"),
@@ -211,3 +214,100 @@ def test_garbled_spef_fails_with_file_and_line(tmp_path, old, new, message):
 def test_missing_spef(tmp_path):
     with pytest.raises(NetError, match="missing SPEF"):
         spef.read(tmp_path / "none.spef")
+
+
+def rounded(text, form):
+    """`text` with its *D_NET total and every *CAP value rewritten in the format `form`."""
+    lines, section = [], None
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("*"):
+            section = fields[0]
+        if fields[:1] == ["*D_NET"] or (section == "*CAP" and fields[:1] and fields[0].isdigit()):
+            line = " ".join([*fields[:-1], format(float(fields[-1]), form)])
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("form, changed, past_old_limit", [(".6g", 11, 11), (".4f", 40, 25)])
+def test_committed_nets_written_to_fewer_digits_are_read(tmp_path, form, changed, past_old_limit):
+    nets, _ = cases.read()
+    assert len(nets) == 40
+    written, gaps = 0, 0
+    for net in nets:
+        committed = (cases.CASES / f"{net.name}.spef").read_text()
+        path = tmp_path / f"{net.name}.spef"
+        path.write_text(rounded(committed, form))
+        written += path.read_text() != committed
+        elements = spef.read(path)
+        assert [node for node, _ in elements.capacitors] == [node for node, _ in net.parasitics().capacitors]
+        total = float(re.search(r"^\*D_NET \S+ (\S+)$", path.read_text(), re.M).group(1)) * FEMTO
+        gaps += abs(elements.total_capacitance - total) > 1e-9 * total
+    # nets rewritten, and of them those that a limit of 1e-9 of the total refused
+    assert (written, gaps) == (changed, past_old_limit)
+
+
+@pytest.mark.parametrize("total, refused", [
+    ("55.50", False), ("55.51", True), ("46.50", False), ("46.49", True),
+    ("5.55e1", False), ("5.56e1", True), ("4.65E+1", False), ("4.64E+1", True), ("55", False), ("57", True),
+])
+def test_total_is_held_to_half_a_unit_in_each_written_last_digit(tmp_path, total, refused):
+    # nine whole-femtofarad entries summing to 51 fF allow 4.5 fF, and the total half its last digit
+    path = write_spef(tmp_path, "*D_NET ttree_test 51", f"*D_NET ttree_test {total}")
+    if refused:
+        with pytest.raises(NetError, match=r"x.spef:18: total capacitance .* differs from the sum of \*CAP"):
+            spef.read(path)
+    else:
+        assert spef.read(path).total_capacitance == pytest.approx(51 * FEMTO)
+
+
+@pytest.mark.parametrize("total, refused", [("10.3691", False), ("10.3690", False), ("10.3692", True)])
+def test_line_into_ten_femtofarads_written_to_six_digits(tmp_path, total, refused):
+    # line_rc_m2_2um_n1 into 10 fF written with %.6g: 0.184542 + 10.1845 = 10.369042
+    committed = (cases.CASES / "line_rc_m2_2um_n1.spef").read_text()
+    text = committed.replace("50.369084", total).replace("2 snk1:A 0.184542\n3 snk1:A 50\n",
+                                                         "2 snk1:A 10.1845\n")
+    path = edited(tmp_path / "x.spef", text)
+    if refused:
+        with pytest.raises(NetError, match=r"x.spef:18: .* by 1.58e-19 F, more than the 1.005e-19 F"):
+            spef.read(path)
+    else:
+        assert spef.read(path).total_capacitance == pytest.approx(10.369042 * FEMTO)
+
+
+NAMES = {"ttree_test": 1, "drv": 2, "snk1": 3, "snk2": 4}
+
+
+def name_mapped(text):
+    """`text` with its instance and net names given through a *NAME_MAP."""
+    header, body = text.split("\n*D_NET", 1)
+    body = re.sub(r"\b(ttree_test|drv|snk1|snk2)(?=[:\s])", lambda name: f"*{NAMES[name.group(1)]}", body)
+    entries = "".join(f"*{index} {name}\n" for name, index in NAMES.items())
+    return f"{header}\n*NAME_MAP\n{entries}\n*D_NET{body}"
+
+
+def test_name_map_is_read(tmp_path):
+    net = ttree("rlc")
+    text = name_mapped(spef.text(net, "test"))
+    assert "*D_NET *1 " in text and "*2:Y" in text and "*1:3 *1:4" in text and "drv:" not in text
+    found = spef.read(edited(tmp_path / "x.spef", text))
+    assert generate.compare(net.parasitics(), found, "x.spef") == []
+    assert len(found.inductors) == 6
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("*4 snk2\n", "", r"x.spef:\d+: \*4:A: \*4 is not in the \*NAME_MAP"),
+    ("*4 snk2\n", "*4 snk2\n*1 other\n", r"x.spef:23: \*1 is named twice, first as ttree_test on line 19"),
+    ("*2 drv\n", "*2 drv Y\n", r"x.spef:20: expected \*INDEX NAME: \*2 drv Y"),
+    ("*NAME_MAP\n", "*5 early\n*NAME_MAP\n", r"x.spef:18: a name-map entry outside \*NAME_MAP"),
+    ("*NAME_MAP\n", "*NAME_MAP\n*NAME_MAP\n", r"x.spef:19: a second \*NAME_MAP"),
+])
+def test_garbled_name_map_fails_with_file_and_line(tmp_path, old, new, message):
+    path = edited(tmp_path / "x.spef", name_mapped(spef.text(ttree(), "test")), old, new)
+    with pytest.raises(NetError, match=message):
+        spef.read(path)
+
+
+def test_name_map_index_without_a_name_map_fails(tmp_path):
+    with pytest.raises(NetError, match=r"x.spef:18: \*1: \*1 is not in the \*NAME_MAP"):
+        spef.read(write_spef(tmp_path, "*D_NET ttree_test", "*D_NET *1"))

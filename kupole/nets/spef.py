@@ -1,10 +1,13 @@
 """SPEF of one net, written and read back as a delay calculator reads it.
 
-The reader takes the files that `text` writes: one *D_NET of ground capacitances, resistors and
-inductors. It applies the header's units once and returns SI values; anything else is an error
-that names the file and line.
+The reader takes the files that `text` writes, and files of the same shape from other tools: *D_NET
+groups of ground capacitances, resistors and inductors, numbers to any number of digits, names
+given directly or through a *NAME_MAP. It applies the header's units once and returns SI values;
+anything else is an error that names the file and line.
 """
 
+import re
+from decimal import Decimal
 from pathlib import Path
 
 from kupole import __version__
@@ -20,8 +23,8 @@ WRITTEN_UNITS = {"*T_UNIT": "PS", "*C_UNIT": "FF", "*R_UNIT": "OHM", "*L_UNIT": 
 HEADER = ("*SPEF", "*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION", "*DESIGN_FLOW",
           "*DIVIDER", "*DELIMITER", "*BUS_DELIMITER")
 SECTIONS = ("*CONN", "*CAP", "*RES", "*INDUC")
-# totals are written to 12 significant digits
-TOTAL_TOLERANCE = 1e-9
+INDEX = re.compile(r"\*(\d+)")
+REFERENCE = re.compile(r"\*(\d+)(:.*)?")
 
 
 class SpefError(NetError):
@@ -30,6 +33,11 @@ class SpefError(NetError):
 
 def _value(value, unit):
     return f"{value / unit:.12g}"
+
+
+def _half_unit(text):
+    """Half a unit in the last written digit of a number: 0.05 for 51.3, 5e-17 for 5.13e-14."""
+    return 0.5 * 10.0 ** Decimal(text).as_tuple().exponent
 
 
 def text(net, generator):
@@ -86,6 +94,7 @@ class _Reader:
         self.path = path
         self.units = {}
         self.header = {}
+        self.names = None
         self.nets = []
         self.net = None
         self.section = None
@@ -108,7 +117,9 @@ class _Reader:
         key = fields[0]
         if self.net is None:
             self.outside(number, key, fields)
-        elif key in SECTIONS:
+            return
+        fields = [key, *(self.named(number, field) for field in fields[1:])]
+        if key in SECTIONS:
             self.section = key
         elif key == "*END":
             self.nets.append(self.net)
@@ -121,6 +132,10 @@ class _Reader:
             self.fail(number, f"unparsed line: {' '.join(fields)}")
 
     def outside(self, number, key, fields):
+        if INDEX.fullmatch(key):
+            self.name_entry(number, fields)
+            return
+        self.section = None
         if key in UNITS:
             if len(fields) != 3 or fields[2].upper() not in UNITS[key]:
                 self.fail(number, f"unknown unit {' '.join(fields[1:])} for {key}: "
@@ -128,6 +143,11 @@ class _Reader:
             self.units[key] = self.positive(number, fields[1]) * UNITS[key][fields[2].upper()]
         elif key in HEADER:
             self.header[key] = (number, fields[1:])
+        elif key == "*NAME_MAP":
+            if self.names is not None:
+                self.fail(number, "a second *NAME_MAP")
+            self.names = {}
+            self.section = key
         elif key == "*D_NET":
             missing = [name for name in [*HEADER, *UNITS] if name not in self.header
                        and name not in self.units]
@@ -137,11 +157,33 @@ class _Reader:
                 self.fail(self.header["*DELIMITER"][0], "only the delimiter : is read")
             if len(fields) != 3:
                 self.fail(number, "expected *D_NET NAME TOTAL")
-            elements = Parasitics(fields[1], None, [])
-            total = self.positive(number, fields[2]) * self.units["*C_UNIT"]
-            self.net = {"elements": elements, "total": (number, total), "seen": {}}
+            elements = Parasitics(self.named(number, fields[1]), None, [])
+            scale = self.units["*C_UNIT"]
+            total = self.positive(number, fields[2]) * scale
+            self.net = {"elements": elements, "total": (number, total), "seen": {},
+                        "rounding": _half_unit(fields[2]) * scale}
         else:
             self.fail(number, f"unparsed line: {' '.join(fields)}")
+
+    def name_entry(self, number, fields):
+        if self.section != "*NAME_MAP":
+            self.fail(number, f"a name-map entry outside *NAME_MAP: {' '.join(fields)}")
+        if len(fields) != 2:
+            self.fail(number, f"expected *INDEX NAME: {' '.join(fields)}")
+        index = int(INDEX.fullmatch(fields[0]).group(1))
+        if index in self.names:
+            self.fail(number, f"*{index} is named twice, first as {self.names[index][1]} "
+                              f"on line {self.names[index][0]}")
+        self.names[index] = (number, fields[1])
+
+    def named(self, number, field):
+        reference = REFERENCE.fullmatch(field)
+        if reference is None:
+            return field
+        index = int(reference.group(1))
+        if index not in (self.names or {}):
+            self.fail(number, f"{field}: *{index} is not in the *NAME_MAP")
+        return self.names[index][1] + (reference.group(2) or "")
 
     def connection(self, number, fields):
         if len(fields) != 3 or fields[0] != "*I" or fields[2] not in ("I", "O"):
@@ -166,6 +208,7 @@ class _Reader:
                 self.fail(number, f"expected ID NODE VALUE: {' '.join(fields)}")
             value = self.positive(number, fields[2]) * self.units["*C_UNIT"]
             elements.capacitors.append((fields[1], value))
+            self.net["rounding"] += _half_unit(fields[2]) * self.units["*C_UNIT"]
             self.net["seen"].setdefault(fields[1], number)
             return
         if len(fields) != 4:
@@ -200,9 +243,12 @@ class _Reader:
             if node not in reached:
                 self.fail(number, f"node {node} is never connected to the driver {elements.root}")
         number, total = net["total"]
-        if abs(elements.total_capacitance - total) > TOTAL_TOLERANCE * total:
+        gap = abs(elements.total_capacitance - total)
+        if gap > net["rounding"]:
             self.fail(number, f"total capacitance {total:.12g} F differs from the sum of *CAP, "
-                              f"{elements.total_capacitance:.12g} F")
+                              f"{elements.total_capacitance:.12g} F, by {gap:.6g} F, more than the "
+                              f"{net['rounding']:.6g} F of half a unit in the last written digit "
+                              "of the total and of each entry")
         return elements
 
 
