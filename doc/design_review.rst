@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design was reviewed three times before it was built. The first review found R1 to R10, each with a worked case; the second, by reading the plan and the specification, found S1 to S5; the third, with small ngspice decks of its own, found T1 to T5. Faults found while building stand as B rows. Each row gives the failing case in short, the fix or the reason for none, and the test or run that covers it. Where the cover belongs to a part that is not built yet, the row names that part, and the part stands on ``signoff/pending``.
+The design was reviewed three times before it was built and once more after its first steps had landed. The first review found R1 to R10, each with a worked case; the second, by reading the plan and the specification, found S1 to S5; the third, with small ngspice decks of its own, found T1 to T5; the fourth measured the landed work against nets, tables and a peer's step policy that the project never saw and found U1 to U5, and one more reading of the plan as changed for them found V1 to V4. Faults found while building stand as B rows. Each row gives the failing case in short, the fix or the reason for none, and the test or run that covers it. Where the cover belongs to a part that is not built yet, the row names that part, and the part stands on ``signoff/pending``.
 
 First review
 ------------
@@ -143,6 +143,66 @@ The second review's answer to S1 and the changes of the same revision were revie
      - medium
      - run both step policies through the same in-process ngspice, stopped at the same measured level; print the start-up cost as its own row.
      - ``make bench`` (``kupole/bench.py``) and ``tests/test_bench.py``; the missed goal stands on ``signoff/pending`` as ``kupole-spec:check:bench-ratio``.
+
+Fourth review
+-------------
+
+U1, U2 and V4 concern step 5, the driver model and its evaluator, which is not built; their rows name the pending parts that must answer them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - The evaluator's load was the reduced Y(s)/s. Behind 500 Ω and a 20 ps ramp, moment matching at s = 0 leaves the root delay of ``ttree_rc_m4_1000x300x200um_n50`` 6.7% off at order 7 and ``line_rc_m4_1000um_n50`` 0.8% off; equation 1.13 with Markov parameters gives unstable root responses from order 4. Both nets are in the drive matrix.
+     - high
+     - the driver's load is the exact Y(s)/s with every pole; the reduced Y(s)/s stays a gated study in ``kupole check nets``.
+     - the study: ``kupole check nets``, the ``NAME/admittance`` items and their ``kupole-check:nets`` rows. The fix: not built, ``kupole-spec:evaluate:driver`` and ``kupole-spec:check:drive``.
+   * - U2
+     - Sink transfers taken from the root voltage need a forced-root pencil, which ``mna.pencil`` refuses (Rs = 0); held through 1 Ω every even order is refused on the book's T-trees, and no order up to 8 meets 5% or 2 ps on any of their twelve sinks under a 50 ps root ramp. On the 28 nets of the drive matrix the reducer met 0.5% and 10 mV at order 2 or 3.
+     - high
+     - a forced-root pencil; the order search offers every order, the tail cluster taking one pole or a pair; forced-root orders committed and gated per sink; the book's ringing nets are a study.
+     - not built: ``kupole-spec:evaluate:driver`` (step 5, the evaluator with forced-root reduced transfers).
+   * - U3
+     - A SPEF from another tool, its ``*D_NET`` total written to six significant digits, is refused at a tolerance of 1e-9, so no external net can be read.
+     - medium
+     - the total is checked to half a unit in its last written digit, with V3's addition.
+     - ``tests/test_nets.py``: ``test_total_is_held_to_half_a_unit_in_each_written_last_digit`` (just inside and just past the bound, in decimal, exponent and integer forms, the refusal naming its line), ``test_committed_nets_written_to_fewer_digits_are_read``; a ``*NAME_MAP`` is read (``test_name_map_is_read`` and its garbled cases).
+   * - U4
+     - The bench compared the step policies at CharLib's own step, where CharLib's runs cost 0.61 to 0.62 times ours at ten to a hundred times our error, so the goal, three times less CPU at an equal or smaller error, was never measured at an equal error.
+     - medium
+     - the bench halves CharLib's step from slew/8 until its worst delay and slew errors are both no larger than ours, to at most slew/512, and reports the CPU ratio there.
+     - BENCH_COVER
+   * - U5
+     - BUFx4_L with A low: gmin and source stepping fail from a fresh start, and the workers had switched ngspice's transient operating point off, so the cell was left out; in one run a worker found the point after other decks, so the library depended on a worker's history.
+     - high
+     - as V1.
+     - ``tests/test_char.py``: ``test_bufx4_rise_at_the_lowest_corner_is_measured`` (BUFx4_L found by Newton, BUFx4_SL by gmin stepping first); ``make library`` writes all eighteen cells (reference manual, section Results).
+   * - V1
+     - U5's fallback as first written (gmin stepping, source stepping, the transient operating point, then a final Newton solve) drops BUFx4_L again: the transient operating point ends with no DC solve, and a Newton solve seeded from its state fails at an internal node of the output stage. Newton first finds BUFx4_L with A low and its output free, but not with its output held at 0 V.
+     - high
+     - a fixed list of methods, each from a reset circuit: Newton with gmin stepping after it, gmin stepping first, source stepping; the first converged DC solve is taken and its method recorded with the result; the transient operating point is not used, and a deck that no method solves is an error.
+     - ``tests/test_operating_point.py``: BUFx4 in R, L and SL, A low and high, the output free and held at 0 V, 0.35 V and 0.7 V, first in a fresh worker and after decks of other cells, every two methods that converge within 1 µV on every node. Two held outputs, each at the level the cell drives, have no operating point by any method (a two-cycle of the supply's current) and stand on ``signoff/pending`` as ``kupole-test:operating-point`` rows. ``tests/test_spice.py`` holds the order of the methods, a failure after the operating point tried by one method only, and a deck with none an error.
+   * - V2
+     - The kit comparison was held to the 25% bound for plain netlists, but the kit's ``.sp`` netlists are Calibre xACT 3D extractions (34,965 capacitors in the L netlist), and the specification holds extracted netlists to 10%.
+     - high
+     - ``signoff/kupole.limits.toml`` tightens ``reference_plain_pct``, which signoff applies to ASAP7, to 10.
+     - ``signoff run`` on the CI sample and the library; ``tests/test_kit.py``: ``test_the_kit_netlists_are_extractions_held_to_the_bound_for_extracted_netlists``.
+   * - V3
+     - U3's tolerance ignored the rounding of the ``*CAP`` entries: nets written with ``%.6g`` were refused in 388 of 2598 cases (``line_rc_m2_2um_n1`` into 10 fF: a gap of 5.8e-5 against 5e-5), and with ``%.4f`` in 1951.
+     - medium
+     - half a unit of the total's last digit plus half a unit of each entry's.
+     - ``tests/test_nets.py``: ``test_committed_nets_written_to_fewer_digits_are_read`` (every committed net in ``%.6g`` and ``%.4f``), ``test_line_into_ten_femtofarads_written_to_six_digits`` (read at the review's figures, refused just past the combined bound).
+   * - V4
+     - The CI time sum left out the driver gate's runs at slew midpoints (2160 to 3744 a flavour) and the forced sweep's inserted slews (810 runs each), so a sample sized at 45 minutes could end past 60.
+     - medium
+     - both stages counted; the sample sized on measured stage times.
+     - not built: ``kupole-spec:evaluate:forced-output-current`` and ``kupole-spec:check:drive``; ``.ci/run`` prints each stage's time.
 
 Found while building
 --------------------
