@@ -142,7 +142,7 @@ The second review's answer to S1 and the changes of the same revision were revie
      - The bench charged CharLib's policy with a process start per point, while CharLib runs ngspice in process and stops at its last measurement, so its ratio measured start-up.
      - medium
      - run both step policies through the same in-process ngspice, stopped at the same measured level; print the start-up cost as its own row.
-     - ``make bench`` (``kupole/bench.py``) and ``tests/test_bench.py``; the missed goal stands on ``signoff/pending`` as ``kupole-spec:check:bench-ratio``.
+     - ``make bench`` (``kupole/bench.py``) and ``tests/test_bench.py``.
 
 Found while building
 --------------------
