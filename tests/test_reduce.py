@@ -5,10 +5,11 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import scipy.optimize
 
 from kupole.nets import cases, spef
 from kupole.nets.net import Line, Net
-from kupole.reduce import admittance, cluster, metrics, moments, pade
+from kupole.reduce import admittance, cluster, metrics, moments, pade, report
 from kupole.reduce import check as reduced_check
 from kupole.reduce.check import ADMITTANCE
 from kupole.reduce.moments import ReductionError
@@ -555,3 +556,98 @@ def test_stale_rows_are_those_of_no_checked_model():
     committed = {("net", "snk1"): 2, ("net", ADMITTANCE): 3, ("gone", "snk1"): None}
     assert reduced_check.stale(committed, {("net", "snk1"), ("net", ADMITTANCE)}) == [("gone", "snk1")]
     assert reduced_check.stale(committed, set(committed)) == []
+
+
+def overshooting(late):
+    """1 + late e^-t - (1 + late) e^-10t as a step response: it starts at zero and, for |late| of 3, moves
+    more than its final value away from it before it settles on the e^-t term."""
+    early = -(1 + late)
+    return model_of([-1.0, -10.0], [-late, -10 * early]), early
+
+
+@pytest.mark.parametrize("late", [3.0, -3.0])
+def test_settling_by_the_largest_error_in_closed_form(late):
+    model, early = overshooting(late)
+    # the extreme where late e^-t + 10 early e^-10t = 0
+    when = np.log(-10 * early / late) / 9
+    largest = abs(late * np.exp(-when) + early * np.exp(-10 * when))
+    assert largest > 2
+    found = metrics.step_metrics(model)
+    assert found.settling == pytest.approx(np.log(abs(late) / 0.02), rel=1e-9)
+    assert found.settling_largest_error == pytest.approx(np.log(abs(late) / (0.02 * largest)), rel=1e-9)
+
+
+def test_settling_by_the_largest_error_is_that_of_the_final_value_on_a_single_pole():
+    found = metrics.step_metrics(single_pole(20e-12))
+    assert found.settling_largest_error == found.settling == pytest.approx(20e-12 * np.log(50), rel=1e-9)
+
+
+def test_book_settling_times_by_the_largest_error():
+    # Table 1.2: 4.8201, 4.5992 and 4.5781 s
+    _, ours, _ = report.example()
+    table = BOOK["table"]
+    row = table["rows"].index("settling time (s)")
+    for key in ("original", "timing", "markov"):
+        assert round(ours[key]["settling_largest_error"], 4) == table[key][row]
+        assert abs(ours[key]["settling"] - table[key][row]) > 0.1
+
+
+def test_book_settling_row_of_the_report():
+    lines = report.example_lines()
+    assert ("| settling time, 2% of the largest error (s) | 4.8201 | 4.8201 | 4.5992 | 4.5992 | 4.5781 "
+            "| 4.5781 |") in lines
+    assert any("reproduces the book's three settling times to four decimals" in line for line in lines)
+
+
+def test_book_peak_times_at_the_zero_of_the_impulse_response():
+    _, ours, models = report.example()
+    for key, model in models.items():
+        def impulse(t):
+            return float(np.real(np.sum(model.residues * np.exp(model.poles * t))))
+        assert ours[key]["peak"] == pytest.approx(scipy.optimize.brentq(impulse, 0.3, 0.7, xtol=1e-14), rel=1e-7)
+
+
+def pair_model(natural, zeta):
+    damped = natural * np.sqrt(1 - zeta ** 2)
+    pole = complex(-zeta * natural, damped)
+    residue = natural ** 2 / (2j * damped)
+    return model_of([pole, pole.conjugate()], [residue, np.conj(residue)]), damped
+
+
+def row_cells(row):
+    return [cell.strip() for cell in row.split("|")[1:-1]]
+
+
+def test_sink_row_gives_the_peak_time_in_picoseconds_and_its_error():
+    exact, damped = pair_model(1e10, 0.3)
+    reduced, other = pair_model(1.1e10, 0.3)
+    row, _ = report.sink_row("net", "snk1", {"dominant": reduced_check.Choice(2, reduced, exact=exact)})
+    cells = row_cells(row)
+    assert cells[2] == "2, not run, not run"
+    peak = np.pi / damped
+    assert cells[4] == f"{peak / 1e-12:.4g} ({100 * (np.pi / other / peak - 1):+.3f}%)"
+    assert cells[4] == "329.3 (-9.091%)"
+
+
+def test_sink_row_without_a_peak_gives_a_dash():
+    row, _ = report.sink_row("net", "snk1", {"dominant": reduced_check.Choice(1, single_pole(2e-11),
+                                                                                exact=single_pole(1e-11))})
+    assert row_cells(row)[4] == "—"
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_sink_row_gives_the_larger_share_by_which_the_two_settling_times_differ(swap):
+    late, _ = overshooting(3.0)
+    plain = model_of([-1.0], [1.0])
+    exact, reduced = (plain, late) if swap else (late, plain)
+    _, earlier = report.sink_row("net", "snk1", {"dominant": reduced_check.Choice(1, reduced, exact=exact)})
+    found = metrics.step_metrics(late)
+    assert earlier == pytest.approx(1 - found.settling_largest_error / found.settling, rel=1e-9)
+    assert earlier > 0.1
+
+
+def test_sink_row_of_a_response_settling_at_zero_is_not_measured():
+    row, earlier = report.sink_row("net", "snk1", {"dominant": reduced_check.Choice(
+        None, None, exact=model_of([-1.0, -2.0], [1.0, -2.0]))})
+    assert "not measured: the step response settles at" in row and earlier is None
+    assert len(row_cells(row)) == 10

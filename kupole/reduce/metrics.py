@@ -1,10 +1,14 @@
-"""The step-response metrics of the book's Table 1.2 for an exact or reduced transfer.
+"""Step-response metrics of an exact or reduced transfer: those of the book's Table 1.2 (rise, peak
+time, settling, bandwidth, integral square error) and the 50% delay and overshoot beside them.
 
-Delay is the 50% time and rise the 10-90% time, both of the final value; settling is the last
-time the response leaves the band of 2% of the final value; overshoot is the peak above the final
-value as a share of it, at its peak time; bandwidth is the first frequency at which |H| falls
-3 dB below |H(0)|, in hertz. The integral square error of two step responses is summed in closed
-form over their poles.
+Delay is the 50% time and rise the 10-90% time, both of the final value. Settling has two
+definitions: the last time the error |y - y_final| exceeds 2% of the final value (`settling`), and
+the last time it exceeds 2% of its own largest value (`settling_largest_error`), which gives the
+book's figures; they differ only where that largest value exceeds the final value, on a response
+that first dips below zero or overshoots by more than its final value.
+Overshoot is the peak above the final value as a share of it, at its peak time; bandwidth is the
+first frequency at which |H| falls 3 dB below |H(0)|, in hertz. The integral square error of two
+step responses is summed in closed form over their poles.
 """
 
 from dataclasses import asdict, dataclass
@@ -31,6 +35,7 @@ class Metrics:
     delay: float
     rise: float
     settling: float
+    settling_largest_error: float
     overshoot: float
     peak: float
     bandwidth: float
@@ -56,15 +61,9 @@ def step_metrics(model):
 
     t10, t50 = first(0.1), first(0.5)
     t90 = first(0.9, t10)
-    outside = np.nonzero(np.abs(value - final) > BAND * final)[0]
-    if len(outside) and outside[-1] == len(time) - 1:
-        raise MeasureError(f"the step response has not settled within {stop:.4g} s")
-    settling = 0.0
-    if len(outside):
-        last = outside[-1]
-        level = final * (1 + BAND) if value[last] > final else final * (1 - BAND)
-        settling = scipy.optimize.brentq(lambda t: response(t) - level, time[last], time[last + 1],
-                                         xtol=1e-22, rtol=4 * np.finfo(float).eps)
+    settling = _settling(response, time, value, final, BAND * final)
+    largest = _largest_error(response, time, value, final)
+    settling_largest_error = _settling(response, time, value, final, BAND * largest)
     top = int(np.argmax(value))
     overshoot, peak = 0.0, float("nan")
     if value[top] > final * (1 + ROUNDING) and 0 < top < len(time) - 1:
@@ -73,7 +72,33 @@ def step_metrics(model):
                                                options={"xatol": (time[1] - time[0]) * 1e-9})
         peak = float(found.x)
         overshoot = (max(-found.fun, value[top]) - final) / final
-    return Metrics(t50, t90 - t10, float(settling), float(overshoot), peak, bandwidth(model))
+    return Metrics(t50, t90 - t10, settling, settling_largest_error, float(overshoot), peak, bandwidth(model))
+
+
+def _settling(function, time, value, final, band):
+    """The last time |y - final| exceeds `band`, found again on the function; 0 when it never does."""
+    outside = np.nonzero(np.abs(value - final) > band)[0]
+    if not len(outside):
+        return 0.0
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise MeasureError(f"the step response has not settled within {time[-1]:.4g} s")
+    level = final + band if value[last] > final else final - band
+    return float(scipy.optimize.brentq(lambda t: function(t) - level, time[last], time[last + 1],
+                                       xtol=1e-22, rtol=4 * np.finfo(float).eps))
+
+
+def _largest_error(function, time, value, final):
+    """The largest |y - final|, found again on the function near its largest sample."""
+    error = np.abs(value - final)
+    index = int(np.argmax(error))
+    if index == 0 or index == len(time) - 1:
+        return float(error[index])
+    sign = 1.0 if value[index] > final else -1.0
+    found = scipy.optimize.minimize_scalar(lambda t: -sign * (function(t) - final),
+                                           bounds=(time[index - 1], time[index + 1]), method="bounded",
+                                           options={"xatol": (time[1] - time[0]) * 1e-9})
+    return float(max(-found.fun, error[index]))
 
 
 def _refine(function, time, found, level):
