@@ -49,7 +49,7 @@ Nets
      - 0.5 fF to 50 fF
      - 20 ps ramp through 500 Ω
 
-The per-centimetre reading of Table 2.1 is the one that reproduces the book's own SPICE figures: ``tests/test_nets_spice.py`` runs ``ttree_rlc_book_in0p2cm`` in ngspice through 50 Ω under the 0.1 ns ramp, and its sinks cross 50% at 139.2 ps and 159.6 ps from the start of the ramp, where Tables 2.2 and 2.4 give 139.74 ps and 159.86 ps; the test holds both within 1%. The book's overshoots (Tables 2.3 and 2.5) are not compared.
+The per-centimetre reading of Table 2.1 is the one that reproduces the book's own SPICE figures: ``tests/test_nets_spice.py`` runs ``ttree_rlc_book_in0p2cm`` in ngspice through 50 Ω under the 0.1 ns ramp, and its sinks cross 50% at 139.2 ps and 159.6 ps from the start of the ramp, where Tables 2.2 and 2.4 give 139.74 ps and 159.86 ps; the test holds both within 1%. It holds no bound on the peaks of Tables 2.3 and 2.5, which section Book T-tree compares: in the ngspice run of ``make book-report`` at commit c55cbcd the same net peaks at 1.0873 V and 1.0829 V, overshoots of 87.3 mV and 82.9 mV above the final 1 V, 10.3 mV and 21.9 mV more than the book's 77 mV and 61 mV.
 
 .. list-table::
    :header-rows: 1
@@ -781,9 +781,9 @@ The study ran at commit e16956f (``kupole study euler``, six workers); ``euler.p
 Book T-tree
 ~~~~~~~~~~~
 
-``make book-report`` writes ``reports/book_ttree.md``: the Table 2.2 to 2.5 cases (RLC, input line 0.2 to 1 cm) through the pole-residue response and ngspice of the 20-section nets, the distributed form by Gaver-Stehfest and ngspice's LTRA lines, beside the book's printed LTspice and model figures.
+``make book-report`` writes ``reports/book_ttree.md``: the Table 2.2 to 2.5 cases (RLC, input line 0.2 to 1 cm) through the pole-residue response and ngspice of the 20-section nets, the distributed form by Gaver-Stehfest and by the Euler method, and ngspice's LTRA lines, beside the book's printed LTspice and model figures; then each model's largest error against the LTRA lines on the six RLC and the six RC book nets. Beside the book, delays are counted from the start of the ramp, as in its tables, and each peak is given with its overshoot above the final 1 V in mV, since the peak's share hides the overshoot's difference. Between our models, delays are counted from the input's 50% crossing, 50 ps later, as ``kupole check nets`` counts them, so a difference in ps is a larger share of delay there; the figures against the LTRA lines below are of that kind.
 
-In the run at commit c3bef43 the pole-residue response and ngspice of the 20-section nets agree to 0.1 ps and 0.2 mV, and both lie within 1.7% of the book's SPICE delays for input lines up to 0.6 cm and within 2.1% of its peaks. At 1 cm they are 2.7% and 4.7% early on the two output lines; ngspice's LTRA lines of the same values are 0.3% and 5.3% early, so the 20 sections explain part of the first and none of the second. The distributed form by Gaver-Stehfest (M = 7) misses the LTRA lines by up to 2.9% of delay, 15% of slew and 36 mV of overshoot, the ringing of design review R2; on the six RC book nets it is within 0.03% of delay and 0.11% of slew of LTRA. The distributed form by the Euler method, the delivered one, is within 0.09% of delay, 0.09% of slew and 0.4 mV of the extremes of the LTRA lines on the six RLC book nets, and within 0.021% of delay and 0.12% of slew on the RC ones (``kupole check nets --book-report`` at commit c7e0ce6, which wrote the report's Euler column).
+In the run at commit c55cbcd (``make book-report``) the pole-residue response and ngspice of the 20-section nets agree to 0.1 ps and 0.2 mV, and both lie within 1.7% of the book's SPICE delays for input lines up to 0.6 cm and within 2.1% of its peaks. Their overshoots lie 3.6 mV below to 21.9 mV above the book's; the largest difference is the second line at 0.2 cm, 82.9 mV against 61 mV, a peak 2.1% high. At 1 cm they are 2.7% and 4.7% early on the two output lines; ngspice's LTRA lines of the same values are 0.3% and 5.3% early, so the 20 sections explain part of the first and none of the second. The distributed form by Gaver-Stehfest (M = 7) misses the LTRA lines by up to 2.95% of delay (3.82 ps, second line at 0.3 cm; the report's delay tables, counted from the start of the ramp, show the same 3.82 ps as 2.13%), 15.4% of slew and 36.3 mV of overshoot, the ringing of design review R2; on the six RC book nets it is within 0.03% of delay and 0.10% of slew of LTRA. The distributed form by the Euler method, the delivered one, is within 0.09% of delay, 0.09% of slew and 0.37 mV of the extremes of the LTRA lines on the six RLC book nets, and within 0.02% of delay and 0.11% of slew on the RC ones.
 
 Reduced models
 --------------
@@ -804,7 +804,7 @@ Reduced models
    * - ``admittance.py``
      - Y(s)/s of the net seen from its root, its moments, and the root voltage behind a resistive source
    * - ``metrics.py``
-     - the step-response metrics of Table 1.2 and the integral square error
+     - the step-response metrics of Table 1.2 with the 50% delay and overshoot beside them, and the integral square error
    * - ``check.py``, ``report.py``
      - the order search and items of ``kupole check nets``; ``reports/reduction.md``
 
@@ -844,11 +844,11 @@ Admittance. Y(0) = 0, so equation 1.12 on Y gives a zero model (design review R4
 
 A missing or garbled ``orders.csv`` fails every reduced item with the file named. The fault ``dropped_cluster`` (``tests/faults/dropped_cluster.patch``) drops the most dominant cluster from the denominator; ``signoff run`` requires it to fail the reduced item of every model whose committed order is 2 or more.
 
-Metrics. For each sink, ``reports/reduction.md`` gives the metrics of Table 1.2 on the unit step response of the exact and the reduced model: 50% delay, 10-90% rise, the last exit from a band of 2% of the final value, the overshoot above the final value with its peak time, the frequency 3 dB below the DC gain, and the integral square error of the reduced step response, summed in closed form over the poles of both (a test holds it to a quadrature).
+Metrics. For each sink, ``reports/reduction.md`` gives on the unit step response of the exact and the reduced model the figures that Table 1.2 holds: 10-90% rise, peak time, settling, the frequency 3 dB below the DC gain, and the integral square error of the reduced step response, summed in closed form over the poles of both (a test holds it to a quadrature). Beside them it gives two that Table 1.2 does not hold, the 50% delay and the overshoot above the final value. Settling has two definitions, both computed in ``metrics.py``: the last time the error |y - y_final| exceeds 2% of the final value, the definition of the sink tables, and the last time it exceeds 2% of the error's own largest value, the definition that gives the book's figures. They differ only where the largest error exceeds the final value, on a response that first dips below zero or overshoots by more than its final value. In the run below they differ on 47 of the 62 sinks, by up to 1.26% of the settling time; all 47 are reduced responses that first dip below zero, by 0.08% to 36% of their final value (a one-off run on the check's results at commit c55cbcd).
 
-Chapter 1 example. The fixture ``tests/fixtures/book_chapter1_example.toml`` holds equation 1.6 with the denominator (s+1)(s+2)…(s+8) that its text describes, in place of the printed one with two faulty coefficients. The equal split gives the book's centres -1.0186 and -4.5606 and, from those centres rounded to four decimals, its numerators 14.3557 s + 4.6454 and 18 s + 4.6454. Of Table 1.2, the rise times and bandwidths are reproduced, the bandwidths in rad/s where the book labels them Hz; the peak times lie about 1% later and the settling times are not reproduced by a band of 2% of the final value or of the peak. Our integral square errors are 0.0095 for the model of equation 1.12 and 0.299 with Markov parameters, the book's two figures in the other order.
+Chapter 1 example. The fixture ``tests/fixtures/book_chapter1_example.toml`` holds equation 1.6 with the denominator (s+1)(s+2)…(s+8) that its text describes, in place of the printed one with two faulty coefficients. The equal split gives the book's centres -1.0186 and -4.5606 and, from those centres rounded to four decimals, its numerators 14.3557 s + 4.6454 and 18 s + 4.6454. Of Table 1.2, the rise times and bandwidths are reproduced, the bandwidths in rad/s where the book labels them Hz, and the peak times lie 0.94% to 1.08% later than the book's. The settling times are reproduced to four decimals, 4.8201, 4.5992 and 4.5781 s, by 2% of the largest error, and ``tests/test_reduce.py`` holds them; by 2% of the final value they are 5.0063, 4.8393 and 5.1499 s. These three responses overshoot their final value by 120% to 179%, so their largest error is the overshoot. Our integral square errors are 0.0095 for the model of equation 1.12 and 0.299 with Markov parameters, the book's two figures in the other order (``make reduction-report`` at commit c55cbcd).
 
-Results. In the run of ``make reduction-report`` at commit f69cf36 (``reports/reduction.md``), every sink of the RC nets and of the six asap7 RLC nets meets its bounds at order 2 or 3 (50 sinks). With the numerator of equation 1.13 the same 50 sinks need orders 2 to 5, median 3; the equal split meets the bounds on 19 of them. The 12 sinks of the ringing book RLC nets meet no order up to 8: their closest models miss delay by 0.1% to 9% and overshoot by up to 42 mV, and they stand on the pending list with those errors. The admittance meets its bounds at orders 1 to 8 on 29 of the 40 nets. It misses on the six book RLC nets and on five long asap7 nets (the three 1000 µm lines, ``ttree_rc_m4_1000x300x200um_n50`` and ``ttree_rlc_m6_500x200x300um_n25``), by up to 6.7% of delay at the root. Moment matching at s = 0 keeps the slow modes, while the root's edge under a 20 ps ramp is set by the fast ones; on ``line_rc_m4_1000um_n50``, a one-off run at commit e4d12ae tried orders 9 to 20: 9 and 10 give an unstable root, and 11 to 20 exceed the conditioning limit. These 11 admittances stand on the pending list with their closest errors.
+Results. In the run of ``make reduction-report`` at commit c55cbcd (``reports/reduction.md``), every sink of the RC nets and of the six asap7 RLC nets meets its bounds at order 2 or 3 (50 sinks). With the numerator of equation 1.13 the same 50 sinks need orders 2 to 5, median 3; the equal split meets the bounds on 19 of them. The 12 sinks of the ringing book RLC nets meet no order up to 8: their closest models miss delay by 0.1% to 9% and overshoot by up to 42 mV, and they stand on the pending list with those errors. The admittance meets its bounds at orders 1 to 8 on 29 of the 40 nets. It misses on the six book RLC nets and on five long asap7 nets (the three 1000 µm lines, ``ttree_rc_m4_1000x300x200um_n50`` and ``ttree_rlc_m6_500x200x300um_n25``), by up to 6.7% of delay at the root. Moment matching at s = 0 keeps the slow modes, while the root's edge under a 20 ps ramp is set by the fast ones; on ``line_rc_m4_1000um_n50``, a one-off run at commit e4d12ae tried orders 9 to 20: 9 and 10 give an unstable root, and 11 to 20 exceed the conditioning limit. These 11 admittances stand on the pending list with their closest errors.
 
 ngspice
 -------
