@@ -1,14 +1,17 @@
 """make bench: CPU seconds per table point of two step policies at an equal worst error.
 
 Both policies run through the same in-process ngspice on the kit grid of one table of each bench
-cell, and both stop when the output reaches the last ECSM fraction, found by a reference run at a
-quarter of the smaller of our step and slew/8 that they are held against. Ours takes its step
-limit from the table's corners (kupole.char.points), whose coarse runs are charged to it;
+cell, and both stop when the output reaches the last ECSM fraction, found by a first reference run
+at a quarter of the smaller of our step and slew/8. Ours takes its step limit from the table's
+corners (kupole.char.points), whose coarse runs are charged to it; it is run and timed once.
 CharLib's documented policy takes a step of slew/8 with trtol=1 and an end time of 1000 times the
-slew, which its autostop cuts at its last measurement. CharLib's step is halved from slew/8 until
-its worst delay and slew errors are both no larger than ours, to at most slew/512, and the CPU
-ratio is taken at the first step that gets there. The cost of a fresh `ngspice -b` process per
-point, with our policy's analysis to its own stop time, is its own row.
+slew, which its autostop cuts at its last measurement. CharLib's step is halved from slew/8, to at
+most slew/512. At each of its steps slew/count, both policies' runs are held against references at
+a quarter of the smaller of our step and slew/count at each point, so the reference is finer than
+both; a reference run is made once a point and step. The CPU ratio is taken at the first step
+where CharLib's worst delay and slew errors are both no larger than ours against that step's
+references. The cost of a fresh `ngspice -b` process per point, with our policy's analysis to its
+own stop time, is its own row.
 """
 
 import json
@@ -30,7 +33,8 @@ CHARLIB_STEPS_PER_SLEW = (8, 16, 32, 64, 128, 256, 512)
 CHARLIB_END = 1000
 CHARLIB_TRTOL = 1
 REFERENCE_STEP = 0.25
-FIELDS = ("cpu_per_point", "worst_delay", "worst_slew")
+ROW_FIELDS = ("cpu_per_point", "worst_delay", "worst_slew", "our_worst_delay", "our_worst_slew",
+              "reference_per_slew", "reference_share")
 
 
 class BenchError(RuntimeError):
@@ -84,8 +88,9 @@ def bench_cell(spice, cell, kit, folder):
     """Figures of our policy, of CharLib's at each step it is refined to, and the fresh-process row
     on the first table of `cell`, in `spice`.
 
-    The reference run of each point finds when its output reaches the last ECSM fraction; both
-    policies then run to that time, as a tool that stops at its last measurement does."""
+    The first reference run of each point finds when its output reaches the last ECSM fraction; both
+    policies then run to that time, as a tool that stops at its last measurement does. Each CharLib
+    step is held, with our runs, against references at a quarter of the smaller step at each point."""
     table, slews, loads, points, corner_list, sweep = bench_sweep(kit, cell)
     context = {**sweep.context, "name": f"bench {cell} {table.name}: "}
     spice.circuit(sweep.deck.splitlines())
@@ -103,48 +108,94 @@ def bench_cell(spice, cell, kit, folder):
     measured = {**context, "corners": corners}
     plans = [step_plan(point, measured)[1:] for point in points]
     steps = [step for step, _ in plans]
-    reference, ends = [], []
-    for point, step in zip(points, steps):
-        stop = step_plan(point, measured)[2]
-        charlib_step = point["slew"] / CHARLIB_STEPS_PER_SLEW[0]
+
+    # first reference: the stop times
+    kept = {}
+    ends, stops = [], []
+    first_steps = reference_steps(steps, charlib_steps(points, CHARLIB_STEPS_PER_SLEW[0]))
+    for index, (point, step) in enumerate(zip(points, first_steps)):
+        stop = plans[index][1]
         for _ in range(STOP_DOUBLINGS):
             try:
-                edges, end = run_point(spice, point, context, REFERENCE_STEP * min(step, charlib_step), stop,
-                                       until=True)
+                edges, end = run_point(spice, point, context, step, stop, until=True)
                 break
             except MeasureError:
                 stop *= 2
         else:
             raise BenchError(f"{cell} at {point}: the reference run does not reach the last ECSM fraction")
-        reference.append(edges)
+        kept[index, step] = edges
         ends.append(end)
-    ours = time_policy(spice, points, steps, ends, context, reference, None)
-    ours["cpu_per_point"] += corner_cpu / len(points)
+        stops.append(stop)
+
+    def reference_run(index, step):
+        return run_point(spice, points[index], context, step, stops[index])
+
+    our_runs, our_cpu = time_policy(spice, points, steps, ends, context, None)
+    ours = {"cpu_per_point": our_cpu + corner_cpu / len(points)}
 
     def charlib(steps_per_slew):
-        charlib_steps = [point["slew"] / steps_per_slew for point in points]
-        return time_policy(spice, points, charlib_steps, ends, context, reference, CHARLIB_TRTOL)
+        policy_steps = charlib_steps(points, steps_per_slew)
+        reference = references(reference_run, steps, policy_steps, kept)
+        runs, cpu = time_policy(spice, points, policy_steps, ends, context, CHARLIB_TRTOL)
+        return {"cpu_per_point": cpu, **worst_errors(runs, reference),
+                **worst_errors(our_runs, reference, "our_"), **reference_figures(points, steps, policy_steps)}
 
     figures = {"cell": cell, "table": table.name, "points": len(points), "grid": [len(slews), len(loads)],
                "ours": ours, "charlib": refine(charlib, ours)}
+    figures["reference_runs"] = len(kept)
     figures["fresh_cpu_per_point"] = fresh_processes(sweep.deck, points, plans, folder / cell, kit)
     return figures
 
 
-def time_policy(spice, points, steps, ends, context, reference, trtol):
-    """CPU seconds a point and worst delay and slew errors of one step policy against the reference."""
+def charlib_steps(points, steps_per_slew):
+    return [point["slew"] / steps_per_slew for point in points]
+
+
+def reference_steps(our_steps, policy_steps):
+    """The reference step of each point: a quarter of the smaller of our step and CharLib's."""
+    return [REFERENCE_STEP * min(ours, theirs) for ours, theirs in zip(our_steps, policy_steps)]
+
+
+def references(run, our_steps, policy_steps, kept):
+    """Reference edges of each point for one CharLib step; `run(index, step)` makes a reference run,
+    and `kept`, keyed by point index and step, holds those made so far, so a point whose reference
+    step is unchanged is not run again."""
+    found = []
+    for index, step in enumerate(reference_steps(our_steps, policy_steps)):
+        if (index, step) not in kept:
+            kept[index, step] = run(index, step)
+        found.append(kept[index, step])
+    return found
+
+
+def reference_figures(points, our_steps, policy_steps):
+    """The coarsest reference step as slew over a count, and the largest share of the smaller
+    policy step that a reference step takes."""
+    steps = reference_steps(our_steps, policy_steps)
+    return {"reference_per_slew": min(point["slew"] / step for point, step in zip(points, steps)),
+            "reference_share": max(step / min(ours, theirs)
+                                   for step, ours, theirs in zip(steps, our_steps, policy_steps))}
+
+
+def time_policy(spice, points, steps, ends, context, trtol):
+    """Edges of each point under one step policy, and its CPU seconds a point."""
     begun = time.process_time()
     found = [run_point(spice, point, context, step, end, trtol) for point, step, end in zip(points, steps, ends)]
-    spent = time.process_time() - begun
-    return {"cpu_per_point": spent / len(points),
-            "worst_delay": max(abs(run["delay"] - ref["delay"]) / ref["delay"] for run, ref in zip(found, reference)),
-            "worst_slew": max(abs(run["slew"] - ref["slew"]) / ref["slew"] for run, ref in zip(found, reference))}
+    return found, (time.process_time() - begun) / len(points)
 
 
-def usable(row, who):
+def worst_errors(found, reference, prefix=""):
+    """Worst relative delay and slew errors of runs `found` against `reference`, point by point."""
+    if len(found) != len(reference) or not found:
+        raise BenchError(f"{len(found)} runs held against {len(reference)} references")
+    return {f"{prefix}worst_{edge}": max(abs(run[edge] - ref[edge]) / ref[edge] for run, ref in zip(found, reference))
+            for edge in ("delay", "slew")}
+
+
+def usable(row, who, fields=ROW_FIELDS):
     """The figures of one row as floats; a missing or garbled figure is a BenchError."""
     try:
-        values = {field: float(row[field]) for field in FIELDS}
+        values = {field: float(row[field]) for field in fields}
     except (KeyError, TypeError, ValueError) as error:
         raise BenchError(f"bench figures of {who} are incomplete: {error!r}") from error
     if not all(math.isfinite(value) and value >= 0 for value in values.values()) or not values["cpu_per_point"] > 0:
@@ -163,15 +214,21 @@ def reaches(ours, theirs):
     return theirs[0] <= ours[0] and theirs[1] <= ours[1]
 
 
+def row_reaches(row):
+    """Whether CharLib's worst errors in `row` reach ours against the same reference."""
+    return reaches((row["our_worst_delay"], row["our_worst_slew"]), (row["worst_delay"], row["worst_slew"]))
+
+
 def refine(measure, ours, counts=CHARLIB_STEPS_PER_SLEW):
     """CharLib's rows, one a step of slew/count for each of `counts` in turn, up to the first whose
-    worst delay and slew errors reach ours; `measure(count)` gives a row's figures."""
-    ours = usable(ours, "ours")
+    worst delay and slew errors reach ours against that row's reference; `measure(count)` gives a
+    row's figures, ours among them."""
+    ours = usable(ours, "ours", ("cpu_per_point",))
     rows = []
     for count in counts:
         row = {"steps_per_slew": count, **usable(measure(count), f"CharLib at slew/{count}")}
         row["ratio"] = row["cpu_per_point"] / ours["cpu_per_point"]
-        row["reaches"] = reaches((ours["worst_delay"], ours["worst_slew"]), (row["worst_delay"], row["worst_slew"]))
+        row["reaches"] = row_reaches(row)
         rows.append(row)
         if row["reaches"]:
             break
@@ -180,19 +237,23 @@ def refine(measure, ours, counts=CHARLIB_STEPS_PER_SLEW):
 
 def judge(figures):
     """(ratio, reached, met) of one cell's figures: the CPU ratio at CharLib's last step, whether that
-    step reaches our worst errors (else the ratio is only a lower bound), and whether the goal is met.
-    A missing or garbled figure is a BenchError."""
+    step reaches our worst errors against its reference (else the ratio is only a lower bound), and
+    whether the goal is met. A missing or garbled figure, or a reference no finer than a quarter of
+    both policies' steps, is a BenchError."""
     cell = figures.get("cell", "a cell")
-    ours = usable(figures.get("ours", {}), f"{cell} ours")
+    ours = usable(figures.get("ours", {}), f"{cell} ours", ("cpu_per_point",))
     rows = figures.get("charlib")
     if not isinstance(rows, list) or not rows:
         raise BenchError(f"bench figures of {cell} have no CharLib row")
-    ours_errors = (ours["worst_delay"], ours["worst_slew"])
+    counts = [row.get("steps_per_slew") if isinstance(row, dict) else None for row in rows]
+    if counts != list(CHARLIB_STEPS_PER_SLEW[:len(rows)]):
+        raise BenchError(f"bench figures of {cell}: CharLib's steps are not slew/8 halved in turn: {counts}")
     for row in rows:
-        if row.get("steps_per_slew") not in CHARLIB_STEPS_PER_SLEW:
-            raise BenchError(f"bench figures of {cell}: a CharLib row has no known step: {row}")
-        usable(row, f"{cell} CharLib at slew/{row['steps_per_slew']}")
-    reached = [reaches(ours_errors, (row["worst_delay"], row["worst_slew"])) for row in rows]
+        values = usable(row, f"{cell} CharLib at slew/{row['steps_per_slew']}")
+        if values["reference_share"] > REFERENCE_STEP:
+            raise BenchError(f"bench figures of {cell}: at CharLib's slew/{row['steps_per_slew']} a reference step "
+                             f"is {values['reference_share']:g} of the smaller policy step, over {REFERENCE_STEP:g}")
+    reached = [row_reaches(row) for row in rows]
     if any(reached[:-1]):
         raise BenchError(f"bench figures of {cell}: CharLib's steps go on past the first that reaches our error")
     if not reached[-1] and rows[-1]["steps_per_slew"] != CHARLIB_STEPS_PER_SLEW[-1]:
@@ -225,6 +286,39 @@ def fresh_processes(deck, points, plans, folder, kit):
     return spent / len(points)
 
 
+def report_lines(figures):
+    """The printed table of one cell's judged figures."""
+    width = (20, 15, 11, 15, 14, 11, 10)
+
+    def line(*cells):
+        return "  " + "".join(f"{cell:<{size}}" for cell, size in zip(cells, width + (0,))).rstrip()
+
+    def share(value):
+        return f"{100 * value:.4f}%"
+
+    lines = [f"{figures['cell']} {figures['table']}, {figures['points']} points "
+             f"({figures['grid'][0]} x {figures['grid'][1]}), worst errors over the table against each row's "
+             f"reference, a run at a quarter of the smaller step at each point:",
+             line("policy", "CPU s a point", "over ours", "CharLib delay", "CharLib slew", "our delay", "our slew",
+                  "reference"),
+             line("ours", f"{figures['ours']['cpu_per_point']:.4f}", "1.00")]
+    for row in figures["charlib"]:
+        lines.append(line(f"CharLib slew/{row['steps_per_slew']}", f"{row['cpu_per_point']:.4f}",
+                          f"{row['ratio']:.2f}", share(row["worst_delay"]), share(row["worst_slew"]),
+                          share(row["our_worst_delay"]), share(row["our_worst_slew"]),
+                          f"slew/{row['reference_per_slew']:.0f} or finer"))
+    lines.append(line("ngspice -b a point", f"{figures['fresh_cpu_per_point']:.4f}",
+                      "(our policy, a process each)"))
+    last = figures["charlib"][-1]["steps_per_slew"]
+    if figures["reached"]:
+        lines.append(f"  CharLib reaches our worst errors at slew/{last}: {figures['ratio']:.2f} times our CPU "
+                     f"(goal {GOAL:g}): {'met' if figures['met'] else 'missed'}")
+    else:
+        lines.append(f"  CharLib does not reach our worst errors by slew/{last}: at least {figures['ratio']:.2f} "
+                     f"times our CPU there (goal {GOAL:g}): not measured at an equal error")
+    return lines
+
+
 def run_bench(cells=CELLS):
     kit = Kit()
     folder = BUILD / "bench"
@@ -244,21 +338,6 @@ def run_bench(cells=CELLS):
         ratio, reached, met = judge(figures)
         figures.update(ratio=ratio, reached=reached, met=met, goal=GOAL)
         results.append(figures)
-        print(f"{cell} {figures['table']}, {figures['points']} points ({figures['grid'][0]} x {figures['grid'][1]}):")
-        print("  policy              CPU s a point   over ours   worst delay   worst slew")
-        rows = [("ours", figures["ours"], 1.0)]
-        rows += [(f"CharLib slew/{row['steps_per_slew']}", row, row["ratio"]) for row in figures["charlib"]]
-        for label, row, over in rows:
-            delay = f"{100 * row['worst_delay']:.4f}%"
-            print(f"  {label:<19} {row['cpu_per_point']:<15.4f} {over:<11.2f} {delay:<13} "
-                  f"{100 * row['worst_slew']:.4f}%")
-        print(f"  ngspice -b a point  {figures['fresh_cpu_per_point']:.4f} (our policy, a process each)")
-        last = figures["charlib"][-1]["steps_per_slew"]
-        if reached:
-            print(f"  CharLib reaches our worst errors at slew/{last}: {ratio:.2f} times our CPU "
-                  f"(goal {GOAL:g}): {'met' if met else 'missed'}")
-        else:
-            print(f"  CharLib does not reach our worst errors by slew/{last}: at least {ratio:.2f} times our CPU "
-                  f"there (goal {GOAL:g}): not measured at an equal error")
+        print("\n".join(report_lines(figures)))
     (BUILD / "bench.json").write_text(json.dumps(results, indent=1))
     return 0

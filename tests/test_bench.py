@@ -2,15 +2,17 @@ import math
 
 import pytest
 
-from kupole.bench import (CHARLIB_STEPS_PER_SLEW, GOAL, BenchError, bench_sweep, fresh_processes, judge,
-                          reaches, refine)
+from kupole.bench import (CHARLIB_STEPS_PER_SLEW, GOAL, REFERENCE_STEP, BenchError, bench_sweep, charlib_steps,
+                          fresh_processes, judge, reaches, reference_figures, references, refine, report_lines,
+                          worst_errors)
 
 
-OURS = {"cpu_per_point": 0.01, "worst_delay": 0.001, "worst_slew": 0.003}
+OURS = {"cpu_per_point": 0.01}
 
 
-def row(cpu, delay, slew):
-    return {"cpu_per_point": cpu, "worst_delay": delay, "worst_slew": slew}
+def row(cpu, delay, slew, ours=(0.001, 0.003), share=REFERENCE_STEP):
+    return {"cpu_per_point": cpu, "worst_delay": delay, "worst_slew": slew, "our_worst_delay": ours[0],
+            "our_worst_slew": ours[1], "reference_per_slew": 64.0, "reference_share": share}
 
 
 def stand_in(rows):
@@ -59,6 +61,22 @@ def test_the_search_halves_the_step_until_both_errors_reach_ours_and_stops_there
     assert ratio == pytest.approx(1.7) and reached and not met
 
 
+@pytest.mark.parametrize("past", [(0.001 * (1 + 1e-9), 0.003), (0.001, 0.003 * (1 + 1e-9))])
+def test_a_step_just_past_our_error_on_delay_or_slew_goes_on_halving(past):
+    measure, asked = stand_in({8: row(0.006, *past), 16: row(0.009, 0.001, 0.003)})
+    rows = refine(measure, OURS)
+    assert asked == [8, 16] and [found["reaches"] for found in rows] == [False, True]
+
+
+def test_each_step_is_held_against_our_errors_at_its_own_reference():
+    measure, asked = stand_in({8: row(0.006, 0.0008, 0.002, ours=(0.0005, 0.003)),
+                               16: row(0.009, 0.0008, 0.002, ours=(0.0009, 0.0019)),
+                               32: row(0.017, 0.0008, 0.002, ours=(0.0008, 0.002))})
+    rows = refine(measure, OURS)
+    assert asked == [8, 16, 32] and [found["reaches"] for found in rows] == [False, False, True]
+    assert judge({"cell": "INVx8_ASAP7_75t_R", "ours": OURS, "charlib": rows})[1]
+
+
 def test_the_search_stops_at_slew_over_512_and_reports_a_lower_bound():
     measure, asked = stand_in({count: row(0.004 * count / 8, 0.0005, 0.0031) for count in CHARLIB_STEPS_PER_SLEW})
     rows = refine(measure, OURS)
@@ -77,10 +95,13 @@ def test_goal_just_met_and_just_missed_at_the_equal_error_step(charlib_cpu, met)
 
 @pytest.mark.parametrize("damage", [
     lambda found: found.pop("worst_slew"),
+    lambda found: found.pop("our_worst_delay"),
     lambda found: found.update(cpu_per_point="fast"),
     lambda found: found.update(worst_delay=math.nan),
+    lambda found: found.update(our_worst_slew=math.inf),
     lambda found: found.update(cpu_per_point=0.0),
     lambda found: found.update(worst_slew=-0.1),
+    lambda found: found.update(reference_share=None),
 ])
 def test_a_missing_or_garbled_measurement_fails_the_search(damage):
     damaged = row(0.009, 0.002, 0.002)
@@ -89,8 +110,12 @@ def test_a_missing_or_garbled_measurement_fails_the_search(damage):
     with pytest.raises(BenchError, match="slew/16"):
         refine(measure, OURS)
     assert asked == [8, 16]
+
+
+@pytest.mark.parametrize("ours", [{}, {"cpu_per_point": 0.0}, {"cpu_per_point": "fast"}])
+def test_a_missing_or_garbled_cpu_of_ours_fails_the_search(ours):
     with pytest.raises(BenchError, match="ours"):
-        refine(stand_in({8: row(0.006, 0.002, 0.03)})[0], damaged)
+        refine(stand_in({8: row(0.006, 0.002, 0.03)})[0], ours)
 
 
 def judged_rows():
@@ -101,11 +126,19 @@ def judged_rows():
 @pytest.mark.parametrize("damage", [
     lambda found: found.pop("charlib"),
     lambda found: found.update(charlib=[]),
-    lambda found: found["ours"].pop("worst_delay"),
+    lambda found: found["ours"].pop("cpu_per_point"),
     lambda found: found["charlib"][0].update(worst_slew=math.inf),
+    lambda found: found["charlib"][1].pop("our_worst_slew"),
     lambda found: found["charlib"][0].update(steps_per_slew=12),
     lambda found: found["charlib"].pop(),
+    lambda found: found["charlib"].pop(0),
+    lambda found: found["charlib"].reverse(),
     lambda found: found["charlib"][0].update(worst_delay=0.0005, worst_slew=0.002),
+    lambda found: found["charlib"][0].update(our_worst_delay=0.002, our_worst_slew=0.03),
+    lambda found: found["charlib"][1].update(our_worst_delay=0.001 * (1 - 1e-9)),
+    lambda found: found["charlib"][1].pop("reference_share"),
+    lambda found: found["charlib"][1].update(reference_share=REFERENCE_STEP * (1 + 1e-9)),
+    lambda found: found["charlib"][0].update(reference_per_slew="fine"),
 ])
 def test_missing_garbled_or_unfinished_figures_fail_the_verdict(damage):
     assert judge(judged_rows())[1:] == (True, True)
@@ -113,6 +146,72 @@ def test_missing_garbled_or_unfinished_figures_fail_the_verdict(damage):
     damage(found)
     with pytest.raises(BenchError):
         judge(found)
+
+
+POINTS = [{"slew": 5e-12}, {"slew": 40e-12}, {"slew": 320e-12}]
+OUR_STEPS = [0.1e-12, 0.4e-12, 2e-12]
+
+
+def counting_run():
+    made = []
+
+    def run(index, step):
+        made.append((index, step))
+        return {"delay": index + step, "slew": index - step}
+    return run, made
+
+
+def test_each_row_is_held_against_a_quarter_of_the_smaller_step_at_each_point():
+    run, made = counting_run()
+    kept = {}
+    for count in CHARLIB_STEPS_PER_SLEW:
+        policy_steps = charlib_steps(POINTS, count)
+        before = len(made)
+        found = references(run, OUR_STEPS, policy_steps, kept)
+        steps = [REFERENCE_STEP * min(ours, point["slew"] / count) for ours, point in zip(OUR_STEPS, POINTS)]
+        assert found == [{"delay": index + step, "slew": index - step} for index, step in enumerate(steps)]
+        assert all(step <= REFERENCE_STEP * ours and step <= REFERENCE_STEP * point["slew"] / count
+                   for step, ours, point in zip(steps, OUR_STEPS, POINTS))
+        assert sorted(made[before:]) == sorted({(index, step) for index, step in enumerate(steps)} - set(made[:before]))
+        figures = reference_figures(POINTS, OUR_STEPS, policy_steps)
+        assert figures["reference_share"] == REFERENCE_STEP
+        assert figures["reference_per_slew"] == pytest.approx(min(point["slew"] / step
+                                                                  for point, step in zip(POINTS, steps)))
+    assert len(made) == len(set(made)) == len(kept)
+
+
+def test_a_reference_is_run_again_only_where_its_step_changes():
+    run, made = counting_run()
+    kept = {}
+    # slew/count falls below our step from slew/64, slew/128 and slew/256 on
+    for count, runs in ((8, [0, 1, 2]), (16, []), (32, []), (64, [0]), (128, [0, 1]), (256, [0, 1, 2]),
+                        (512, [0, 1, 2]), (256, [])):
+        before = len(made)
+        references(run, OUR_STEPS, charlib_steps(POINTS, count), kept)
+        assert [index for index, _ in made[before:]] == runs, count
+    assert len(made) == len(kept) == 12
+
+
+def test_worst_errors_take_the_greatest_of_either_edge_wherever_it_falls():
+    reference = [{"delay": 10.0, "slew": 20.0}, {"delay": 20.0, "slew": 10.0}]
+    found = [{"delay": 10.5, "slew": 20.2}, {"delay": 20.2, "slew": 9.0}]
+    assert worst_errors(found, reference) == pytest.approx({"worst_delay": 0.05, "worst_slew": 0.1})
+    assert worst_errors(found[::-1], reference[::-1], "our_") == pytest.approx({"our_worst_delay": 0.05,
+                                                                                "our_worst_slew": 0.1})
+    with pytest.raises(BenchError):
+        worst_errors(found[:1], reference)
+    with pytest.raises(BenchError):
+        worst_errors([], [])
+
+
+def test_the_printed_table_sets_our_errors_beside_charlibs_in_each_row():
+    figures = {**judged_rows(), "table": "A-none-rise", "points": 49, "grid": [7, 7], "fresh_cpu_per_point": 0.02}
+    ratio, reached, met = judge(figures)
+    figures.update(ratio=ratio, reached=reached, met=met)
+    lines = report_lines(figures)
+    assert lines[3].split() == ["CharLib", "slew/8", "0.0060", "0.60", "0.2000%", "3.0000%", "0.1000%", "0.3000%",
+                                "slew/64", "or", "finer"]
+    assert lines[-1] == "  CharLib reaches our worst errors at slew/16: 4.00 times our CPU (goal 3): met"
 
 
 def test_the_bench_sweeps_the_kit_grid_in_seconds_and_farads(kit):
