@@ -177,7 +177,7 @@ U1, U2 and V4 concern step 5, the driver model and its evaluator, which is not b
      - The bench compared the step policies at CharLib's own step, where CharLib's runs cost 0.61 to 0.62 times ours at ten to a hundred times our error, so the goal, three times less CPU at an equal or smaller error, was never measured at an equal error.
      - medium
      - the bench halves CharLib's step from slew/8 until its worst delay and slew errors are both no larger than ours, to at most slew/512, and reports the CPU ratio there.
-     - BENCH_COVER
+     - ``tests/test_bench.py``: ``test_the_search_halves_the_step_until_both_errors_reach_ours_and_stops_there``, ``test_a_step_just_past_our_error_on_delay_or_slew_goes_on_halving``, ``test_the_search_stops_at_slew_over_512_and_reports_a_lower_bound``, ``test_each_row_is_held_against_a_quarter_of_the_smaller_step_at_each_point``, ``test_a_reference_is_run_again_only_where_its_step_changes`` and the garbled cases; ``make bench`` at commit f68dae0 (reference manual, section Results).
    * - U5
      - BUFx4_L with A low: gmin and source stepping fail from a fresh start, and the workers had switched ngspice's transient operating point off, so the cell was left out; in one run a worker found the point after other decks, so the library depended on a worker's history.
      - high

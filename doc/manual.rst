@@ -977,9 +977,9 @@ Results
 
 ``.ci/run`` in a clean clone at commit 36d77db, with an empty HOME and pinned to two cores, ended green in 1186 s: set-up 71 s; 534 tests passed in 36 s; ``kupole char --config signoff/ci.toml --step-check`` took 574 s for the four sample cells (INVx8_R 103 s, NAND2x1p5_R 50 s, XOR2xp5_L 158 s, AOI22xp5_SL 261 s, the runs at a quarter of the step included, at 1.049 to 1.163 transients a table point); ``kupole check ecsm`` read the three ECSM files with no line from OpenSTA or Yosys, passed the playback of all four cells and listed their interpolation misses (122 s); and ``signoff run signoff/ci.toml`` gave SIGNOFF PASS with 116 of 116 arc items and the three sample Liberty files rebuilt, the planted faults ``sink_load_unit``, ``sink_load_unit_nets``, ``stehfest_sign``, ``dropped_cluster`` and ``xor_ecsm_swap`` caught (233 s), the stage 947 s in all; ``kupole check read`` read 28 of the 40 nets whole with no warning, the 12 RLC nets being the listed misses of the section Reading by OpenSTA (5 s); ``kupole check nets`` passed 177 items with 23 listed misses, the 12 sinks and 11 admittances of the section Reduced models that no order up to 8 meets (58 s); and ``make bench`` gave CharLib's policy 0.68 and 0.64 times our CPU seconds a point (65 s), the goal of 3 missed. The step policy was within 0.44% of slew of the finer runs on all 38 tables; its delay error was within 0.6% on all but seven AOI22xp5_SL fall tables, whose worst, 6.3%, is 0.05 ps on a delay of -0.77 ps (B1 falling at 320 ps and 0.72 fF).
 
-``make bench`` runs one table of INVx8_ASAP7_75t_R and of AOI22xp5_ASAP7_75t_R at the kit grid (7 x 7) through one in-process ngspice, with two step policies: ours (the corner runs charged to it) and CharLib's documented one (step slew/8, ``trtol=1``, an end time of 1000 slews cut at its last measurement). Both stop when the output reaches 0.999 of its swing, and both are held against a reference run at a quarter of the smaller of our step and slew/8, so the reference step is at most slew/32 and CharLib's finer steps are compared with a reference coarser than themselves. CharLib's step is halved from slew/8 until its worst delay and slew errors over the table are both no larger than ours, to at most slew/512; the bench prints a row for each step and takes the CPU ratio at the first step that reaches our error. If no step up to slew/512 reaches it, the bench says so, and the ratio at slew/512 is a lower bound only. A fresh ``ngspice -b`` per point with our policy is its own row. The goal is CharLib's policy at three times our CPU seconds a point or more, at an equal or smaller worst error.
+``make bench`` runs one table of INVx8_ASAP7_75t_R and of AOI22xp5_ASAP7_75t_R at the kit grid (7 x 7) through one in-process ngspice, with two step policies: ours (the corner runs charged to it) and CharLib's documented one (step slew/8, ``trtol=1``, an end time of 1000 slews cut at its last measurement). Both stop when the output reaches 0.999 of its swing, as found by a first reference run at a quarter of the smaller of our step and slew/8. Our policy is run and timed once. CharLib's step is halved from slew/8, to at most slew/512, and at each of its steps slew/n both policies' runs are held against references at a quarter of the smaller of our step and slew/n at each point, so the reference is finer than both policies wherever they are compared; a reference run is made once a point and step and used again where its step is unchanged. The bench prints a row for each CharLib step, with CharLib's worst delay and slew errors over the table and ours against the same references, and takes the CPU ratio at the first step where CharLib's worst delay and slew errors are both no larger than ours. If no step up to slew/512 gets there, the bench says so, and the ratio at slew/512 is a lower bound only. A fresh ``ngspice -b`` per point with our policy is its own row. The goal is CharLib's policy at three times our CPU seconds a point or more, at an equal or smaller worst error.
 
-The run of ``kupole bench`` (the command of ``make bench``) at commit 044e7b7, pinned to one core, took 248 s:
+The run of ``kupole bench`` (the command of ``make bench``) at commit f68dae0, pinned to one core, took 1134 s, 201 (INVx8_R) and 198 (AOI22xp5_R) reference runs of the 245 that a run a point and step would take. Errors are worst over the table against the row's references; the reference column gives the coarsest reference step as a share of the slew:
 
 .. list-table::
    :header-rows: 1
@@ -988,94 +988,139 @@ The run of ``kupole bench`` (the command of ``make bench``) at commit 044e7b7, p
      - policy
      - CPU s a point
      - over ours
-     - worst delay error
-     - worst slew error
+     - CharLib worst delay error
+     - CharLib worst slew error
+     - our worst delay error
+     - our worst slew error
+     - reference
    * - INVx8_R, A-none-rise
      - ours
-     - 0.1933
+     - 0.1684
      - 1.00
-     - 0.090%
-     - 0.303%
+     -
+     -
+     -
+     -
+     -
    * -
      - CharLib slew/8
-     - 0.1272
-     - 0.66
-     - 0.970%
-     - 3.116%
+     - 0.0834
+     - 0.50
+     - 0.9696%
+     - 3.1155%
+     - 0.0902%
+     - 0.3029%
+     - slew/32
    * -
      - CharLib slew/16
-     - 0.2015
-     - 1.04
-     - 1.131%
-     - 3.451%
+     - 0.1489
+     - 0.88
+     - 1.1312%
+     - 3.4514%
+     - 0.0948%
+     - 0.3029%
+     - slew/64
    * -
      - CharLib slew/32
-     - 0.3309
-     - 1.71
-     - 0.516%
-     - 2.589%
+     - 0.3163
+     - 1.88
+     - 0.5162%
+     - 2.5893%
+     - 0.0955%
+     - 0.3029%
+     - slew/128
    * -
      - CharLib slew/64
-     - 0.6530
-     - 3.38
-     - 0.161%
-     - 1.240%
+     - 0.4969
+     - 2.95
+     - 0.1607%
+     - 1.2395%
+     - 0.0958%
+     - 0.3029%
+     - slew/256
    * -
      - CharLib slew/128
-     - 1.1568
-     - 5.98
-     - 0.020%
-     - 0.239%
+     - 1.1150
+     - 6.62
+     - 0.0207%
+     - 0.2351%
+     - 0.0958%
+     - 0.2991%
+     - slew/512
    * -
      - ``ngspice -b``, ours
-     - 0.2098
+     - 0.3169
+     -
+     -
+     -
      -
      -
      -
    * - AOI22xp5_R, A1-A21B10B20-rise
      - ours
-     - 0.0755
+     - 0.0938
      - 1.00
-     - 0.044%
-     - 0.268%
+     -
+     -
+     -
+     -
+     -
    * -
      - CharLib slew/8
-     - 0.0358
-     - 0.47
-     - 3.703%
-     - 31.080%
+     - 0.0495
+     - 0.53
+     - 3.7028%
+     - 31.0796%
+     - 0.0443%
+     - 0.2680%
+     - slew/32
    * -
      - CharLib slew/16
-     - 0.0596
-     - 0.79
-     - 1.367%
-     - 15.931%
+     - 0.0551
+     - 0.59
+     - 1.3667%
+     - 15.9305%
+     - 0.0464%
+     - 0.2680%
+     - slew/64
    * -
      - CharLib slew/32
-     - 0.1151
-     - 1.52
-     - 0.304%
-     - 3.335%
+     - 0.0907
+     - 0.97
+     - 0.3043%
+     - 3.3351%
+     - 0.0468%
+     - 0.2680%
+     - slew/128
    * -
      - CharLib slew/64
-     - 0.2199
-     - 2.91
-     - 0.097%
-     - 0.656%
+     - 0.2257
+     - 2.41
+     - 0.0971%
+     - 0.6559%
+     - 0.0485%
+     - 0.2680%
+     - slew/256
    * -
      - CharLib slew/128
-     - 0.4026
-     - 5.33
-     - 0.024%
-     - 0.229%
+     - 0.3277
+     - 3.49
+     - 0.0243%
+     - 0.2258%
+     - 0.0486%
+     - 0.2757%
+     - slew/512
    * -
      - ``ngspice -b``, ours
-     - 0.0926
+     - 0.0942
+     -
+     -
+     -
      -
      -
      -
 
-CharLib's policy first reaches our worst delay and slew errors at slew/128 on both cells, where it takes 5.98 (INVx8_R) and 5.33 (AOI22xp5_R) times our CPU seconds a point: the goal of three times is met in this run. At its own step of slew/8 it costs 0.66 and 0.47 times ours at ten to a hundred times our worst slew error.
+CharLib's policy first reaches our worst delay and slew errors at slew/128 on both cells, against references at slew/512 or finer, where it takes 6.62 (INVx8_R) and 3.49 (AOI22xp5_R) times our CPU seconds a point: the goal of three times is met in this run. At slew/64 it takes 2.95 and 2.41 times ours, with worst slew errors of 1.24% and 0.66% against our 0.30% and 0.27%. At its own step of slew/8 it costs 0.50 and 0.53 times ours at ten and a hundred times our worst slew error. Our worst errors move little as the references get finer (INVx8_R's delay error from 0.090% to 0.096%). The timed runs are the same as in the run at commit 044e7b7, whose references were not refined with CharLib's step and are not timed, yet their CPU seconds a point differ from it by -34% to +38% a policy row and by +51% for the fresh processes on INVx8_R; AOI22xp5_R's ratio at slew/128 went from 5.33 to 3.49 with ours 24% higher and CharLib's 19% lower, so its margin over the goal lies within that spread. Other jobs shared the machine during both runs.
 
 Parts not built yet
 -------------------
