@@ -1,18 +1,18 @@
 # Library report: kupole
 
-Characterised by `kupole char --config signoff/kupole.toml --refine` at commit 531c4c4 in 836.7 s, and judged by `signoff run signoff/kupole.toml`: SIGNOFF OPEN. Written by `kupole report` at commit f18e220.
+Characterised by `kupole char --config signoff/kupole.toml --refine` at commit 7c4771e in 1174.9 s, and judged by `signoff run signoff/kupole.toml`: SIGNOFF PASS. Written by `kupole report` at commit 13cd9d8 with uncommitted changes.
 
-Arc errors are signoff's own re-simulated items (`table_ps` against `ngspice_ps`: one point on the grid and one between points a table, signed; a delay against the slowest side state, a slew against the nearer of the side states' least and greatest); the bound is 5% or 2 ps. Kit errors are every delay and slew entry within the kit's index against the shipped table of the same flavour (signoff's `models/reference.CORNER.csv`); the bound is a median of 25%.
+Arc errors are signoff's own re-simulated items (`table_ps` against `ngspice_ps`: one point on the grid and one between points a table, signed; a delay against the slowest side state, a slew against the nearer of the side states' least and greatest); the bound is 5% or 2 ps. Kit errors are every delay and slew entry within the kit's index against the shipped table of the same flavour (signoff's `models/reference.CORNER.csv`); the bound is a median of 10%.
 
-- kit_median_error_tt_plain_pct: 2.266
+- kit_median_error_tt_plain_pct: 2.264
 
 ## INVx8
 
 | flavour | index | seconds | arc items | worst arc error | kit entries | kit median | state |
 |---|---|---|---|---|---|---|---|
-| R | 9 x 9 | 24.5 | 8 | -1.04% | 252 | 2.62% | written |
-| L | 9 x 9 | 27.0 | 8 | -1.85% | 252 | 2.03% | written |
-| SL | 9 x 8 | 16.7 | 8 | +1.16% | 252 | 1.78% | written |
+| R | 9 x 9 | 32.4 | 8 | -1.04% | 252 | 2.62% | written |
+| L | 9 x 9 | 25.0 | 8 | -1.85% | 252 | 2.03% | written |
+| SL | 9 x 8 | 21.8 | 8 | +1.16% | 252 | 1.78% | written |
 
 Worst flavour against ngspice: L; against the kit: SL.
 
@@ -89,11 +89,11 @@ INVx8 SL, error against the kit (252)
 
 | flavour | index | seconds | arc items | worst arc error | kit entries | kit median | state |
 |---|---|---|---|---|---|---|---|
-| R | 7 x 8 | 124.6 | 8 | -0.80% | 196 | 2.75% | written |
-| L | | | | | | | left out: BUFx4_ASAP7_75t_L A-none-rise corners at {'slew': 5e-12, 'cload': 3.6000000000000003e-16}: ngspice 'tran 2.9925e-13 5.985e-11 0 2.9925e-13': Error: The operating point could not be simulated successfully.; Any of the following steps may fail.!; doAnalyses: Too many iterations without convergence; tran simulation(s) aborted |
-| SL | 7 x 8 | 228.2 | 8 | -0.89% | 196 | 1.72% | written |
+| R | 7 x 8 | 350.1 | 8 | -0.80% | 196 | 2.75% | written |
+| L | 7 x 8 | 35.2 | 8 | -1.14% | 196 | 2.04% | written |
+| SL | 7 x 8 | 82.6 | 8 | -0.89% | 196 | 1.72% | written |
 
-Worst flavour against ngspice: SL; against the kit: SL.
+Worst flavour against ngspice: L; against the kit: SL.
 
 ```
 BUFx4 R, arc error against ngspice (8)
@@ -117,6 +117,28 @@ BUFx4 R, error against the kit (196)
     +2 to +5% | ######################################## 127
    +5 to +10% | ###                                      8
   +10 to +25% | #                                        1
+      >= +25% |                                          0
+BUFx4 L, arc error against ngspice (8)
+        < -5% |                                          0
+    -5 to -2% |                                          0
+    -2 to -1% | ##############                           2
+  -1 to -0.5% |                                          0
+   -0.5 to 0% | ######################################## 6
+   0 to +0.5% |                                          0
+  +0.5 to +1% |                                          0
+    +1 to +2% |                                          0
+    +2 to +5% |                                          0
+       >= +5% |                                          0
+BUFx4 L, error against the kit (196)
+       < -25% |                                          0
+  -25 to -10% |                                          0
+   -10 to -5% | #                                        1
+    -5 to -2% | #####                                    9
+     -2 to 0% | ########                                 15
+     0 to +2% | ######################################   77
+    +2 to +5% | ######################################## 83
+   +5 to +10% | ####                                     8
+  +10 to +25% | ##                                       3
       >= +25% |                                          0
 BUFx4 SL, arc error against ngspice (8)
         < -5% |                                          0
@@ -146,9 +168,9 @@ BUFx4 SL, error against the kit (196)
 
 | flavour | index | seconds | arc items | worst arc error | kit entries | kit median | state |
 |---|---|---|---|---|---|---|---|
-| R | 9 x 7 | 12.8 | 16 | -1.98% | 504 | 3.07% | written |
-| L | 9 x 7 | 11.8 | 16 | +1.05% | 504 | 3.16% | written |
-| SL | 9 x 7 | 9.2 | 16 | -2.07% | 504 | 3.55% | written |
+| R | 9 x 7 | 27.5 | 16 | -1.98% | 504 | 3.07% | written |
+| L | 9 x 7 | 17.4 | 16 | +1.05% | 504 | 3.16% | written |
+| SL | 9 x 7 | 16.4 | 16 | -2.07% | 504 | 3.55% | written |
 
 Worst flavour against ngspice: SL; against the kit: L.
 
@@ -225,9 +247,9 @@ NAND2x1p5 SL, error against the kit (504)
 
 | flavour | index | seconds | arc items | worst arc error | kit entries | kit median | state |
 |---|---|---|---|---|---|---|---|
-| R | 9 x 7 | 66.0 | 32 | -1.87% | 1008 | 2.32% | written |
-| L | 9 x 7 | 55.7 | 32 | -1.97% | 1008 | 1.98% | written |
-| SL | 8 x 7 | 47.1 | 32 | -1.51% | 896 | 2.15% | written |
+| R | 9 x 7 | 96.3 | 32 | -1.87% | 1008 | 2.32% | written |
+| L | 9 x 7 | 75.7 | 32 | -1.97% | 1008 | 1.98% | written |
+| SL | 8 x 7 | 86.7 | 32 | -1.51% | 896 | 2.15% | written |
 
 Worst flavour against ngspice: L; against the kit: SL.
 
@@ -304,9 +326,9 @@ AOI22xp5 SL, error against the kit (896)
 
 | flavour | index | seconds | arc items | worst arc error | kit entries | kit median | state |
 |---|---|---|---|---|---|---|---|
-| R | 8 x 7 | 30.2 | 32 | -1.47% | 896 | 2.56% | written |
-| L | 8 x 7 | 27.2 | 32 | -1.29% | 896 | 1.98% | written |
-| SL | 8 x 7 | 26.7 | 32 | -1.43% | 896 | 1.66% | written |
+| R | 8 x 7 | 43.1 | 32 | -1.47% | 896 | 2.56% | written |
+| L | 8 x 7 | 38.1 | 32 | -1.29% | 896 | 1.98% | written |
+| SL | 8 x 7 | 42.0 | 32 | -1.43% | 896 | 1.66% | written |
 
 Worst flavour against ngspice: R; against the kit: SL.
 
@@ -383,9 +405,9 @@ XOR2xp5 SL, error against the kit (896)
 
 | flavour | index | seconds | arc items | worst arc error | kit entries | kit median | state |
 |---|---|---|---|---|---|---|---|
-| R | 8 x 7 | 42.1 | 24 | -2.41% | 672 | 2.48% | written |
-| L | 9 x 7 | 43.3 | 24 | -1.17% | 756 | 2.00% | written |
-| SL | 8 x 7 | 40.8 | 24 | -2.47% | 672 | 2.17% | written |
+| R | 8 x 7 | 65.7 | 24 | -2.41% | 672 | 2.48% | written |
+| L | 9 x 7 | 59.0 | 24 | -1.17% | 756 | 2.00% | written |
+| SL | 8 x 7 | 58.4 | 24 | -2.47% | 672 | 2.17% | written |
 
 Worst flavour against ngspice: SL; against the kit: SL.
 
