@@ -129,7 +129,8 @@ def characterise(args):
             transients = (characteriser.transients - counted[0]) / max(characteriser.points - counted[1], 1)
             entry = {"slews": len(slews), "loads": len(loads), "seconds": round(time.time() - begun, 1),
                      "transients_per_point": round(transients, 3),
-                     "operating_points": {name: count - methods[name] for name, count in pool.methods.items()},
+                     "operating_points": {label: count - methods.get(label, 0)
+                                          for label, count in pool.methods.items() if count > methods.get(label, 0)},
                      "misses": [list(map(_jsonable, miss)) for miss in misses],
                      "step_errors": {table.name: list(pair) for table, pair in errors.items()}}
             summary["cells"][cell] = entry
@@ -140,7 +141,7 @@ def characterise(args):
                       f"{worst[6] * 1e12:.3f} ps against {worst[5] * 1e12:.3f} ps")
                 continue
             models[cell] = model
-            found = ", ".join(f"{name} {count}" for name, count in entry["operating_points"].items() if count)
+            found = ", ".join(f"{label} {count}" for label, count in entry["operating_points"].items())
             print(f"{cell}: {len(slews)} x {len(loads)} index, {entry['seconds']} s, "
                   f"{transients:.3f} transients a table point, operating points by {found}")
             for table, (delay, slew) in errors.items():

@@ -37,6 +37,12 @@ OPERATING_POINT_METHODS = (
 )
 # ngspice's CKTop prints this when its methods are spent
 NO_OPERATING_POINT = "The operating point could not be simulated successfully"
+# the notes by which ngspice names the stepping that converged
+STAGES = (("Dynamic gmin stepping completed", "dynamic gmin"), ("True gmin stepping completed", "true gmin"),
+          ("Source stepping completed", "source stepping"))
+# what found a point, as recorded with it
+OPERATING_POINT_LABELS = ("newton", "dynamic gmin after newton", "true gmin after newton", "dynamic gmin",
+                          "true gmin", "source stepping")
 
 PR_SET_PDEATHSIG = 1
 
@@ -201,13 +207,14 @@ class NgSpice:
             raise NoOperatingPoint(str(error)) from error
 
     def analysis(self, text, context="", settings=()):
-        """(output lines, method) of the analysis `text` run from the first of OPERATING_POINT_METHODS
-        that finds its operating point."""
+        """(output lines, what found the point) of the analysis `text` run from the first of
+        OPERATING_POINT_METHODS that finds its operating point."""
         for method, setting in OPERATING_POINT_METHODS:
             try:
-                return self.attempt(text, setting, context, settings), method
+                lines = self.attempt(text, setting, context, settings)
             except NoOperatingPoint:
                 continue
+            return lines, converged_by(method, lines, f"{context}ngspice '{text}': ")
         names = ", ".join(name for name, _ in OPERATING_POINT_METHODS)
         raise SpiceError(f"{context}ngspice '{text}': no operating point by {names}")
 
@@ -243,6 +250,20 @@ class NgSpice:
             ctypes.cast(info.v_compdata, ctypes.POINTER(ctypes.c_double)), (info.v_length * 2,)
         ).copy()
         return data[0::2] + 1j * data[1::2]
+
+
+def converged_by(method, lines, context=""):
+    """What found an operating point by `method`: the stepping whose completion ngspice notes in
+    `lines`, after Newton for the first method, or Newton itself where none is noted."""
+    stages = [name for note, name in STAGES if any(note in line for line in lines)]
+    if len(stages) > 1:
+        raise SpiceError(f"{context}the {method} method notes more than one stepping completed: "
+                         f"{', '.join(stages)}")
+    if not stages:
+        if method != OPERATING_POINT_METHODS[0][0]:
+            raise SpiceError(f"{context}the {method} method converged with no note of the stepping that did")
+        return method
+    return f"{stages[0]} after {method}" if method == OPERATING_POINT_METHODS[0][0] else stages[0]
 
 
 @dataclass
@@ -299,7 +320,7 @@ def cache_key(sweep, point, model_digests, version):
             "models": model_digests,
             "ngspice": version,
             "commands": WORKER_COMMANDS,
-            "operating_point": OPERATING_POINT_METHODS,
+            "operating_point": [OPERATING_POINT_METHODS, STAGES],
             "procedure": [sweep.procedure, procedure_digest(sweep.procedure)],
         },
         sort_keys=True,
@@ -473,8 +494,8 @@ class Pool:
             initargs=(counter, self.osdi, str(BUILD / "runs"), os.getpid()),
         )
         self.handlers = {}
-        # points found by each operating-point method, cached ones too
-        self.methods = dict.fromkeys((name for name, _ in OPERATING_POINT_METHODS), 0)
+        # points by what found their operating point, cached ones too
+        self.methods = {}
         try:
             self._handle_signals()
             self.version = self._start()
@@ -580,9 +601,11 @@ class Pool:
         self._check_keys(sweeps, results, cached)
         for value in results.values():
             if "operating_point" in value:
-                if value["operating_point"] not in self.methods:
-                    raise SpiceError(f"unknown operating-point method {value['operating_point']!r}")
-                self.methods[value["operating_point"]] += 1
+                label = value["operating_point"]
+                if label not in OPERATING_POINT_LABELS:
+                    raise SpiceError(f"a result found its operating point by {label!r}, which is none of "
+                                     f"{', '.join(OPERATING_POINT_LABELS)}")
+                self.methods[label] = self.methods.get(label, 0) + 1
         return [[results[number, index] for index in range(len(sweep.points))]
                 for number, sweep in enumerate(sweeps)]
 

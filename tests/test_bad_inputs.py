@@ -147,7 +147,7 @@ class Stand:
     clock = 1.8e9
     spent = 0.0
     misses = []
-    methods = {"newton": 0, "gmin": 0, "source": 0}
+    methods = {}
 
     def __init__(self, *args, **keywords):
         pass
@@ -163,8 +163,9 @@ class Stand:
 
     def model(self, cell, slews, loads):
         Stand.clock += self.spent
-        Stand.methods = {**Stand.methods, "newton": Stand.methods["newton"] + 40,
-                         "gmin": Stand.methods["gmin"] + 2}
+        found = {"dynamic gmin after newton": 40, "true gmin": 2}
+        Stand.methods = {**Stand.methods, **{label: Stand.methods.get(label, 0) + count
+                                             for label, count in found.items()}}
         if cell.startswith("NAND2"):
             raise self.failure
         return cell
@@ -183,7 +184,7 @@ def stand_in(project, monkeypatch):
         written[path] = models
 
     monkeypatch.setattr(spice, "Pool", Stand)
-    monkeypatch.setattr(Stand, "methods", {"newton": 0, "gmin": 0, "source": 0})
+    monkeypatch.setattr(Stand, "methods", {"source stepping": 3})
     monkeypatch.setattr(char, "Characteriser", Stand)
     monkeypatch.setattr(liberty, "write", write)
     monkeypatch.setattr(ecsm, "write", write)
@@ -265,8 +266,9 @@ def test_the_summary_holds_the_time_each_cell_and_the_run_took(project, capsys, 
     summary = json.loads((project / "build" / "lib" / "summary.json").read_text())
     assert summary["cells"]["INVx8_ASAP7_75t_R"]["seconds"] == 7.5
     assert summary["seconds"] == 15.0
-    assert summary["cells"]["INVx8_ASAP7_75t_R"]["operating_points"] == {"newton": 40, "gmin": 2, "source": 0}
-    assert "operating points by newton 40, gmin 2" in run.out
+    assert summary["cells"]["INVx8_ASAP7_75t_R"]["operating_points"] == {"dynamic gmin after newton": 40,
+                                                                          "true gmin": 2}
+    assert "operating points by dynamic gmin after newton 40, true gmin 2" in run.out
 
 
 # (label, edge, quantity, slew ps, load fF, measured, estimate, number)

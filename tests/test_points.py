@@ -19,7 +19,7 @@ class FakeSpice:
 
     def analysis(self, text, context="", settings=()):
         self.analyses.append(text)
-        return [], "newton"
+        return [], "dynamic gmin after newton"
 
     def vector(self, name):
         return np.asarray(self.vectors[name], dtype=float)

@@ -13,7 +13,7 @@ import pytest
 from kupole.char import arcs, decks
 from kupole.char.decks import FEMTO, PICO
 from kupole.spice import (NO_OPERATING_POINT, Cache, NgSpice, NoOperatingPoint, Pool, SpiceError, Sweep, cache_key,
-                          jobs)
+                          converged_by, jobs)
 
 CELL = "INVx8_ASAP7_75t_R"
 
@@ -238,7 +238,8 @@ def test_only_the_pool_managers_invalid_state_is_kept_quiet(monkeypatch):
 
 
 class Scripted(NgSpice):
-    """ngspice's answers to the analysis, one a method in turn; "" runs, other text is its error."""
+    """ngspice's answers to the analysis, one a method in turn: an error, or with "stderr " the note
+    it prints as it converges, or "" for none."""
 
     def __init__(self, answers):
         self.answers = list(answers)
@@ -249,14 +250,16 @@ class Scripted(NgSpice):
         self.commands.append(text)
         if text.split()[0] in ("op", "tran"):
             answer = self.answers.pop(0)
-            if answer:
-                raise SpiceError(f"{context}ngspice '{text}': {answer}")
+            if answer.startswith("stderr ") or not answer:
+                return [answer] if answer else []
+            raise SpiceError(f"{context}ngspice '{text}': {answer}")
         return []
 
 
 def test_an_analysis_takes_the_first_method_that_finds_its_operating_point():
-    spice = Scripted([f"Error: {NO_OPERATING_POINT}.; op simulation(s) aborted", ""])
-    assert spice.analysis("op", settings=["option trtol=1"]) == ([], "gmin")
+    note = "stderr Note: Dynamic gmin stepping completed"
+    spice = Scripted([f"Error: {NO_OPERATING_POINT}.; op simulation(s) aborted", note])
+    assert spice.analysis("op", settings=["option trtol=1"]) == ([note], "dynamic gmin")
     assert spice.commands == ["reset", "optran 0 1 0 0 0 0", "option trtol=1", "op",
                               "reset", "optran 1 1 0 0 0 0", "option trtol=1", "op"]
 
@@ -274,3 +277,24 @@ def test_an_analysis_with_no_operating_point_by_any_method_is_an_error():
     with pytest.raises(SpiceError, match="no operating point by newton, gmin, source"):
         spice.analysis("op", "deck: ")
     assert spice.commands.count("reset") == 3
+
+
+@pytest.mark.parametrize("method, notes, label", [
+    ("newton", [], "newton"),
+    ("newton", ["stderr Warning: Dynamic gmin stepping failed", "stderr Note: True gmin stepping completed"],
+     "true gmin after newton"),
+    ("newton", ["stderr Note: Dynamic gmin stepping completed"], "dynamic gmin after newton"),
+    ("gmin", ["stderr Note: Dynamic gmin stepping completed"], "dynamic gmin"),
+    ("gmin", ["stderr Note: True gmin stepping completed"], "true gmin"),
+    ("source", ["stderr Note: Source stepping completed"], "source stepping"),
+])
+def test_the_stepping_that_converged_is_recorded(method, notes, label):
+    assert converged_by(method, ["stdout Doing analysis at TEMP = 25.000000", *notes]) == label
+
+
+def test_a_stepping_method_with_no_note_or_two_is_an_error():
+    with pytest.raises(SpiceError, match="the gmin method converged with no note"):
+        converged_by("gmin", ["stdout Doing analysis at TEMP = 25.000000"])
+    with pytest.raises(SpiceError, match="more than one stepping completed: dynamic gmin, source stepping"):
+        converged_by("source", ["stderr Note: Source stepping completed",
+                                "stderr Note: Dynamic gmin stepping completed"])
