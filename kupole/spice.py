@@ -27,14 +27,15 @@ WARNING_DETAIL = re.compile(r"^(\.model \S+ .*|unrecognized parameter \(\w+\) - 
 
 WORKER_COMMANDS = ("set num_threads=1",)
 
-# ways to an operating point, each tried from a reset circuit until one converges; optran's fields are
-# no first Newton iteration, gmin stepping, source stepping, and the step and stop of a
+# ways to an operating point, each tried from a reset circuit until one converges; optran's fields turn
+# on the first Newton iteration, gmin stepping and source stepping, then give the step and stop of a
 # pseudo-transient, which stay 0, since ngspice ends that with no DC solve
 OPERATING_POINT_METHODS = (
-    ("newton", "optran 0 1 0 0 0 0"),
-    ("gmin", "optran 1 1 0 0 0 0"),
-    ("source", "optran 1 0 1 0 0 0"),
+    ("newton", "optran 1 1 0 0 0 0"),
+    ("gmin", "optran 0 1 0 0 0 0"),
+    ("source", "optran 0 0 1 0 0 0"),
 )
+NEWTON = "newton"
 # ngspice's CKTop prints this when its methods are spent
 NO_OPERATING_POINT = "The operating point could not be simulated successfully"
 # the notes by which ngspice names the stepping that converged
@@ -254,16 +255,16 @@ class NgSpice:
 
 def converged_by(method, lines, context=""):
     """What found an operating point by `method`: the stepping whose completion ngspice notes in
-    `lines`, after Newton for the first method, or Newton itself where none is noted."""
+    `lines`, after Newton for the Newton method, or Newton itself where none is noted."""
     stages = [name for note, name in STAGES if any(note in line for line in lines)]
     if len(stages) > 1:
         raise SpiceError(f"{context}the {method} method notes more than one stepping completed: "
                          f"{', '.join(stages)}")
     if not stages:
-        if method != OPERATING_POINT_METHODS[0][0]:
+        if method != NEWTON:
             raise SpiceError(f"{context}the {method} method converged with no note of the stepping that did")
         return method
-    return f"{stages[0]} after {method}" if method == OPERATING_POINT_METHODS[0][0] else stages[0]
+    return f"{stages[0]} after {method}" if method == NEWTON else stages[0]
 
 
 @dataclass

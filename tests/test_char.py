@@ -103,12 +103,12 @@ def test_nand2_run_at_a_step_that_stalled_after_a_lead_in(kit, tmp_path, step):
     assert float(points.group(1)) < 1000
 
 
-@pytest.mark.parametrize("cell, method", [("BUFx4_ASAP7_75t_SL", "dynamic gmin"),
-                                          ("BUFx4_ASAP7_75t_L", "dynamic gmin after newton")])
+@pytest.mark.parametrize("cell, method", [("BUFx4_ASAP7_75t_SL", "dynamic gmin after newton"),
+                                          ("BUFx4_ASAP7_75t_L", "dynamic gmin")])
 def test_bufx4_rise_at_the_lowest_corner_is_measured(kit, pool, cell, method):
-    """BUFx4 with A low at 5 ps and 0.36 fF: Newton, with gmin stepping after it, finds no operating
-    point in SL, where gmin stepping from a reset circuit does; in L only the gmin stepping that
-    follows a failed Newton finds it."""
+    """BUFx4 with A low at 5 ps and 0.36 fF: Newton fails in both, the gmin stepping after it finds
+    the operating point in SL, and in L only gmin stepping from a reset circuit, with no Newton
+    before it, finds it."""
     function = kit.function(cell)
     tables = [table for table in arcs.tables(function) if table.output_edge == "rise"]
     sweeps, _ = arc_sweeps(pool, kit, cell, function, kit.header(cell), tables,

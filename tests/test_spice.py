@@ -260,8 +260,8 @@ def test_an_analysis_takes_the_first_method_that_finds_its_operating_point():
     note = "stderr Note: Dynamic gmin stepping completed"
     spice = Scripted([f"Error: {NO_OPERATING_POINT}.; op simulation(s) aborted", note])
     assert spice.analysis("op", settings=["option trtol=1"]) == ([note], "dynamic gmin")
-    assert spice.commands == ["reset", "optran 0 1 0 0 0 0", "option trtol=1", "op",
-                              "reset", "optran 1 1 0 0 0 0", "option trtol=1", "op"]
+    assert spice.commands == ["reset", "optran 1 1 0 0 0 0", "option trtol=1", "op",
+                              "reset", "optran 0 1 0 0 0 0", "option trtol=1", "op"]
 
 
 def test_an_analysis_that_fails_after_its_operating_point_tries_no_other_method():
