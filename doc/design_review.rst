@@ -181,13 +181,13 @@ U1, U2 and V4 concern step 5, the driver model and its evaluator, which is not b
    * - U5
      - BUFx4_L with A low: gmin and source stepping fail from a fresh start, and the workers had switched ngspice's transient operating point off, so the cell was left out; in one run a worker found the point after other decks, so the library depended on a worker's history.
      - high
-     - as V1.
-     - ``tests/test_char.py``: ``test_bufx4_rise_at_the_lowest_corner_is_measured`` (BUFx4_L found by Newton, BUFx4_SL by gmin stepping first); ``make library`` writes all eighteen cells (reference manual, section Results).
+     - as V1. ``optran``'s first field turns the first Newton iteration on, so the workers' ``optran 1 1 1 0 0 0`` was Newton first, then gmin and source stepping in one solve.
+     - ``tests/test_char.py``: ``test_bufx4_rise_at_the_lowest_corner_is_measured`` (BUFx4_L found by gmin stepping alone, BUFx4_SL by the gmin stepping after a failed Newton); ``make library`` writes all eighteen cells (reference manual, section Results).
    * - V1
      - U5's fallback as first written (gmin stepping, source stepping, the transient operating point, then a final Newton solve) drops BUFx4_L again: the transient operating point ends with no DC solve, and a Newton solve seeded from its state fails at an internal node of the output stage. Newton first finds BUFx4_L with A low and its output free, but not with its output held at 0 V.
      - high
-     - a fixed list of methods, each from a reset circuit: Newton with gmin stepping after it, gmin stepping first, source stepping; the first converged DC solve is taken and its method recorded with the result; the transient operating point is not used, and a deck that no method solves is an error.
-     - ``tests/test_operating_point.py``: BUFx4 in R, L and SL, A low and high, the output free and held at 0 V, 0.35 V and 0.7 V, first in a fresh worker and after decks of other cells, every two methods that converge within 1 µV on every node. Two held outputs, each at the level the cell drives, have no operating point by any method (a two-cycle of the supply's current) and stand on ``signoff/pending`` as ``kupole-test:operating-point`` rows. ``tests/test_spice.py`` holds the order of the methods, a failure after the operating point tried by one method only, and a deck with none an error.
+     - a fixed list of methods, each from a reset circuit: Newton with gmin stepping after it (``optran 1 1 0 0 0 0``), gmin stepping alone (``optran 0 1 0 0 0 0``), source stepping alone (``optran 0 0 1 0 0 0``); the first converged DC solve is taken and the stepping that found it recorded with the result; the transient operating point is not used, and a deck that no method solves is an error. The review's "Newton first", ``optran 0 1 1 0 0 0``, is gmin stepping with no Newton before it, and that is what finds BUFx4_L.
+     - ``tests/test_operating_point.py``: BUFx4 in R, L and SL, A low and high, the output free and held at 0 V, 0.35 V and 0.7 V, first in a fresh worker and after decks of other cells, every two methods that converge within 1 µV on every node. Two held outputs, each at the level the cell drives, have no operating point by any method (the last two iterates of the supply's current stay apart) and stand on ``signoff/pending`` as ``kupole-test:operating-point`` rows. ``tests/test_spice.py`` holds the order of the methods, a failure after the operating point tried by one method only, and a deck with none an error.
    * - V2
      - The kit comparison was held to the 25% bound for plain netlists, but the kit's ``.sp`` netlists are Calibre xACT 3D extractions (34,965 capacitors in the L netlist), and the specification holds extracted netlists to 10%.
      - high

@@ -855,7 +855,7 @@ ngspice
 
 ``kupole/spice.py`` loads libngspice through ctypes, one instance per worker process of a ``concurrent.futures`` pool (``KUPOLE_JOBS`` workers, by default as many as the CPUs the process may run on), each in its own folder ``build/runs/worker-N``. A worker starts with ``num_threads=1`` and loads ``bsimcmg.osdi`` once. A deck is loaded once per worker and swept with ``alterparam`` and ``reset``; each run's vectors are freed with ``destroy all`` and only the measured nodes are saved.
 
-Every analysis finds its operating point by a fixed list of methods, each from a reset circuit, and takes the first that converges to a DC solve: Newton, with ngspice's dynamic and true gmin stepping after it in the same solve (``optran 0 1 0 0 0 0``); gmin stepping first (``optran 1 1 0 0 0 0``); source stepping (``optran 1 0 1 0 0 0``). A deck that none of them solves is an error. No tolerance is loosened for it, and ngspice's pseudo-transient operating point is not used: it ends with no DC solve, and on the two cases below a Newton solve seeded from its state (every node set by ``.nodeset``) failed in the same way, in a one-off run that is not kept as a test. The method that found a point is recorded with its result, and the characterisation summary (``build/lib/summary.json``) counts the points each method found, cell by cell. The order matters: BUFx4_L with A low is found only by Newton, while BUFx4_SL with A low is found by gmin stepping first but not by Newton, nor by the gmin stepping that follows a failed Newton in the same solve. Since each method starts from a reset circuit, the point a deck gets does not depend on what the worker ran before. ``tests/test_operating_point.py`` surveys BUFx4 in R, L and SL, with A low and high, its output free and held at 0 V, 0.35 V and 0.7 V by a voltage source: first in a fresh worker and again after decks of other cells, every method that converges agrees with the others within 1 µV on every node, and the same methods converge both times. Two held outputs have no operating point by any method and stand on the pending list: BUFx4_L with A low held at 0 V and BUFx4_SL with A low held at 0.7 V, each an output held at the level it drives. In both the Newton iterations end in a two-cycle of the supply's current, a few picoamperes apart on some 2.5 nA, where ``reltol=1e-4`` and ngspice's ``abstol`` of 1 pA allow about 1.25 pA. The characterisation never holds an output; the forced-output sweep of step 5 will.
+Every analysis finds its operating point by a fixed list of methods, each from a reset circuit, and takes the first that converges to a DC solve: Newton, with ngspice's dynamic and true gmin stepping after it in the same solve (``optran 1 1 0 0 0 0``); gmin stepping alone, with no Newton iteration before it (``optran 0 1 0 0 0 0``); source stepping alone (``optran 0 0 1 0 0 0``). ``optran``'s first field turns the first Newton iteration on, so the workers' former ``optran 1 1 1 0 0 0`` was Newton first, then gmin and source stepping in one solve, not gmin stepping first as the code's comment and the fourth review read it; the first method keeps each point that solve found. A deck that none of the methods solves is an error. No tolerance is loosened for it, and ngspice's pseudo-transient operating point is not used: it ends with no DC solve, and on the two cases below a Newton solve seeded from its state (every node set by ``.nodeset``) failed in the same way as the methods, in a one-off run that is not kept as a test. What found a point is recorded with its result, from ngspice's note of the stepping that completed: Newton alone, dynamic or true gmin stepping after Newton, dynamic or true gmin stepping alone, or source stepping; a stepping method that converges with no such note, or with two, is an error. The characterisation summary (``build/lib/summary.json``) counts them cell by cell. Separate methods from a reset circuit matter: BUFx4_L with A low fails under Newton and the gmin stepping after it, and is found by gmin stepping alone, while BUFx4_SL with A low is found by the gmin stepping after a failed Newton and not by gmin stepping alone. Since each method starts from a reset circuit, the point a deck gets does not depend on what the worker ran before. ``tests/test_operating_point.py`` surveys BUFx4 in R, L and SL, with A low and high, its output free and held at 0 V, 0.35 V and 0.7 V by a voltage source: first in a fresh worker and again after decks of other cells, every method that converges agrees with the others within 1 µV on every node, and the same methods converge both times. Two held outputs have no operating point by any method and stand on the pending list: BUFx4_L with A low held at 0 V and BUFx4_SL with A low held at 0.7 V, each an output held at the level it drives. In both, the last two iterates of the supply's current stay a few picoamperes apart on some 2.5 nA, where ``reltol=1e-4`` and ngspice's ``abstol`` of 1 pA allow about 1.25 pA. The characterisation never holds an output; the forced-output sweep of step 5 will.
 
 The library is checked in the parent before any worker starts (the file exists, loads, and has ``ngSpice_Init``), and a worker that cannot start reports its reason from its first task. The workers end with their parent: each asks the kernel for SIGKILL at the parent's death (``PR_SET_PDEATHSIG``), workers ignore SIGINT, and on SIGINT or SIGTERM the parent terminates them and exits with one line, ``kupole: interrupted`` or ``kupole: stopped by SIGTERM``. An error inside a pool drops the work still queued rather than waiting for it. A worker that dies during a run is an error that stops the command, since no later run could be served. A cache entry that is not the JSON object of a measured point, or lacks a key that the other points of its procedure give, is an error that names the file.
 
