@@ -929,7 +929,7 @@ The CI sample, in ``signoff/ci.toml``, is INVx8 and NAND2x1p5 in the R flavour, 
 Bounds
 ------
 
-The limits are the specification's, in ``signoff/kupole.limits.toml``: each delay and slew within 5% or 2 ps of ngspice at and between grid points, and the median error against the kit's own tables at most 10%. That is the specification's bound for extracted netlists: the kit's ``.sp`` netlists are Calibre xACT 3D extractions (the L netlist holds 34,965 capacitors, and BUFx4_L has coupling capacitors and RC subcircuits). Signoff holds ASAP7's netlists to its bound for plain ones, 25%, so the limits file tightens ``reference_plain_pct`` to 10 (design review V2), and a unit test reads each netlist's header and the configured bound. No bound is widened for any cell, arc or class of arcs, and no configuration sets signoff's ``wider`` key: a cell, arc or corner that misses is left out of the written library and stands on ``signoff/pending`` by name with its measured error until it passes (design review S5). Signoff re-simulates capacitance, leakage and energy only roughly; the project's own tests hold the pin capacitance of INVx8 to 5% of a second simulation (the low-frequency small-signal capacitance integrated over the swing, 71 levels) and its internal energy at 368.64 fF to a tenth of the load's C V². The small-signal comparison uses INVx8 because ngspice finds no operating point for NAND2x1p5 with A at 0.1 V and B high.
+The limits are the specification's, in ``signoff/kupole.limits.toml``: each delay and slew within 5% or 2 ps of ngspice at and between grid points, and the median error against the kit's own tables at most 10%. That is the specification's bound for extracted netlists: the kit's ``.sp`` netlists are Calibre xACT 3D extractions (the L netlist holds 34,965 capacitors, and BUFx4_L has coupling capacitors and RC subcircuits). Signoff holds ASAP7's netlists to its bound for plain ones, 25%, so the limits file tightens ``reference_plain_pct`` to 10 (design review V2), and a unit test reads each netlist's header and the configured bound. No bound is widened for any cell, arc or class of arcs, and no configuration sets signoff's ``wider`` key: a cell, arc or corner that misses is left out of the written library and stands on ``signoff/pending`` by name with its measured error until it passes (design review S5). Signoff re-simulates capacitance, leakage and energy only roughly; the project's own tests hold the pin capacitance of INVx8, and of NAND2x1p5_R's pin A with B high, to 5% of a second simulation (the low-frequency small-signal capacitance integrated over the swing, 71 levels) and INVx8's internal energy at 368.64 fF to a tenth of the load's C V². For NAND2x1p5_R no method finds the operating point with A at 0.01 V or 0.04 V, 2 of the 71 levels, which stand on the pending list; its integral runs over the other 69.
 
 Results
 -------

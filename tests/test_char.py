@@ -4,6 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
+from kupole import pending
 from kupole.char import arcs, decks
 from kupole.char.characterise import arc_sweeps, internal_energy
 from kupole.char.decks import FEMTO, PICO
@@ -13,28 +14,50 @@ from kupole.spice import OPERATING_POINT_METHODS, WORKER_COMMANDS, SpiceError
 CELL = "INVx8_ASAP7_75t_R"
 
 
-def measure(kit, pool, points):
-    function = kit.function(CELL)
-    header = kit.header(CELL)
+def measure(kit, pool, points, cell=CELL):
+    function = kit.function(cell)
+    header = kit.header(cell)
     tables = arcs.tables(function)
-    sweeps, _ = arc_sweeps(pool, kit, CELL, function, header, tables, points)
-    sweeps.append(decks.leakage_sweep(kit, CELL, function, header))
+    sweeps, _ = arc_sweeps(pool, kit, cell, function, header, tables, points)
+    sweeps.append(decks.leakage_sweep(kit, cell, function, header))
     results = pool.run(sweeps)
     power = {tuple(sorted(state.items())): value["power"]
              for state, value in zip(decks.input_states(function), results[-1])}
     return header, dict(zip(tables, results[:-1])), power
 
 
-def test_pin_capacitance_against_small_signal(kit, pool):
-    header, measured, _ = measure(kit, pool, [{"slew": 320 * PICO, "cload": 5.76 * FEMTO}])
-    function = kit.function(CELL)
+def small_signal(pool, sweeps, levels):
+    """(levels, capacitances) where an operating point is found, and the levels where none is."""
+    found, missing = [], []
+    for level, sweep in zip(levels, sweeps):
+        try:
+            found.append((level, pool.run([sweep])[0][0]["capacitance"]))
+        except SpiceError as error:
+            if "no operating point" not in str(error):
+                raise
+            missing.append(float(level))
+    return np.array(found).T, missing
+
+
+@pytest.mark.parametrize("cell, side", [(CELL, ()), ("NAND2x1p5_ASAP7_75t_R", (("B", True),))])
+def test_pin_capacitance_against_small_signal(kit, pool, cell, side):
+    header, measured, _ = measure(kit, pool, [{"slew": 320 * PICO, "cload": 5.76 * FEMTO}], cell)
+    function = kit.function(cell)
     levels = np.linspace(0.0, header.vdd, 71)
-    sweeps = decks.pin_ac_sweeps(kit, CELL, function, header, "A", (), levels, 5.76 * FEMTO)
-    small = np.array([value[0]["capacitance"] for value in pool.run(sweeps)])
+    sweeps = decks.pin_ac_sweeps(kit, cell, function, header, "A", side, levels, 5.76 * FEMTO)
+    (found, small), missing = small_signal(pool, sweeps, levels)
+    key = f"kupole-test:small-signal:{cell}/A"
+    if key in pending.rows():
+        assert missing, f"{key} stands on the pending list, yet every level has an operating point"
+    else:
+        assert not missing, f"no operating point at {missing} V"
+    assert found[0] == 0.0 and found[-1] == pytest.approx(header.vdd)
     # low-frequency capacitance along the transfer curve, integrated over the swing
-    quasi_static = np.trapezoid(small, levels) / header.vdd
-    for results in measured.values():
-        assert abs(results[0]["charge"]) / header.vdd == pytest.approx(quasi_static, rel=0.05)
+    quasi_static = np.trapezoid(small, found) / header.vdd
+    tables = [table for table in measured if table.pin == "A" and tuple(table.side) == side]
+    assert tables
+    for table in tables:
+        assert abs(measured[table][0]["charge"]) / header.vdd == pytest.approx(quasi_static, rel=0.05)
 
 
 def test_internal_energy_leaves_out_the_load(kit, pool):
