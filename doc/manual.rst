@@ -881,7 +881,7 @@ Unseen points. ``kupole unseen`` (``make unseen``) draws for every cell of ``tes
 
 Interpolation share. The 5% drive bound was split before anything was measured, and interpolation between table points has 1% of it (design review R8). At every grid-cell centre of each cell's index the same check measures the cell again and compares the delay and slew of the waveform interpolated there with the run's; the share is 1% or 0.4 ps, whichever is larger, the floor taking the same part of 2 ps. Refinement holds the NLDM tables to 2.5% or 1 ps at those centres, so a cell may miss the share and still pass the playback; such a cell stays in the file and stands on ``signoff/pending`` as ``kupole-check:ecsm:CELL/interpolation`` with its count of missing centres and its worst one.
 
-Results. In ``make library``, the characterisation at commit 7c4771e on four workers wrote all 18 cells and ``kupole check ecsm --config signoff/kupole.toml`` at commit c09c16c (``reports/ecsm.md``) read the three ECSM files with no line from OpenSTA or Yosys. Every cell passes the playback at its eight unseen points (720 delays and as many slews over 90 timing groups and edges); BUFx4_L's worst is a delay 1.78% (0.87 ps) short at 240.4 ps and 1.547 fF. The figures below, first measured on the 17 cells of the run at commits 531c4c4 and 1e9b9bd, came out the same in this run: the error closest to its bound is AOI22xp5_L's B2 fall at 277.7 ps and 1.179 fF, a slew 2.87% (1.76 ps of 61.4 ps) long, 57% of its bound, and the delay error closest to its bound is NAND2x1p5_SL's, 0.84 ps short of 37.2 ps, 42% of the 2 ps floor. The crossing times of the fractions agree within 18.4 ps; on the two cells of largest error, AOI22xp5_R (18.4 ps) and NAND2x1p5_SL (10.3 ps), the largest lie at the 0.995 and 0.999 crossings, where a slow tail meets the interpolation, and those of the fractions up to 0.98 lie within 2.1 ps and 1.1 ps (a one-off run at commit 1e9b9bd). The tail's first time constant, set by the interpolated holding resistance, is up to 29.6 times the run's on INVx8_SL at the lightest loads, where the resistance grows as one over the load; within 0.7 mV of the rail this moves no reported figure, and it has no bound. All 18 cells miss the interpolation share: 840 of 4100 grid-cell centres lie beyond 1% or 0.4 ps (BUFx4_L 22 of 84), the worst MAJIxp5_R's C rise at 200 ps and 0.54 fF, a slew 4.36% (2.00 ps) short; each cell stands on the pending list with its count and worst centre. The check took 118 s on four workers in ``make library``, with the tables' centres already measured by refinement, and 13 s at commit c09c16c with every run cached.
+Results. In ``make library``, the characterisation at commit 759f01c on four workers wrote all 18 cells and ``kupole check ecsm --config signoff/kupole.toml`` at commit a85d06d (``reports/ecsm.md``) read the three ECSM files with no line from OpenSTA or Yosys. Every cell passes the playback at its eight unseen points (720 delays and as many slews over 90 timing groups and edges); BUFx4_L's worst is a delay 1.78% (0.87 ps) short at 240.4 ps and 1.547 fF. The figures below, first measured on the 17 cells of the run at commits 531c4c4 and 1e9b9bd, came out the same in this run: the error closest to its bound is AOI22xp5_L's B2 fall at 277.7 ps and 1.179 fF, a slew 2.87% (1.76 ps of 61.4 ps) long, 57% of its bound, and the delay error closest to its bound is NAND2x1p5_SL's, 0.84 ps short of 37.2 ps, 42% of the 2 ps floor. The crossing times of the fractions agree within 18.4 ps; on the two cells of largest error, AOI22xp5_R (18.4 ps) and NAND2x1p5_SL (10.3 ps), the largest lie at the 0.995 and 0.999 crossings, where a slow tail meets the interpolation, and those of the fractions up to 0.98 lie within 2.1 ps and 1.1 ps (a one-off run at commit 1e9b9bd). The tail's first time constant, set by the interpolated holding resistance, is up to 29.6 times the run's on INVx8_SL at the lightest loads, where the resistance grows as one over the load; within 0.7 mV of the rail this moves no reported figure, and it has no bound. All 18 cells miss the interpolation share: 840 of 4100 grid-cell centres lie beyond 1% or 0.4 ps (BUFx4_L 22 of 84), the worst MAJIxp5_R's C rise at 200 ps and 0.54 fF, a slew 4.36% (2.00 ps) short; each cell stands on the pending list with its count and worst centre. The check took 97 s on four workers in ``make library``, with the tables' centres already measured by refinement.
 
 .. list-table::
    :header-rows: 1
@@ -934,7 +934,7 @@ The limits are the specification's, in ``signoff/kupole.limits.toml``: each dela
 Results
 -------
 
-``make library`` with its characterisation at commit 7c4771e, on four workers with an empty cache (``reports/library.md``): the characterisation took 1175 s and wrote all 18 cells, with the grids of the committed index unchanged; every point's operating point was found by Newton but for BUFx4_SL, where gmin stepping found 169 of its 338 points, those with A low at the start. ``kupole check ecsm`` passed the playback of all 18 cells and listed their interpolation misses, BUFx4_L's among them. ``signoff run signoff/kupole.toml``, run at commit c09c16c, passed all 479 arc items and caught its five planted faults, and its verdict is SIGNOFF PASS. The kit median error is 2.26%, against the bound of 10%.
+``make library`` with its characterisation at commit 759f01c (the working tree differed from it only in this manual), on four workers with an empty cache (``reports/library.md``): the characterisation took 1855 s and wrote all 18 cells, with the grids of the committed index unchanged. Newton alone, or the dynamic gmin stepping after a failed Newton, found every operating point but those of BUFx4_L's 169 points with A low at the start, which gmin stepping alone found; BUFx4_L took 793 s, since each of those points fails under the first method before the second finds it. ``kupole check ecsm`` passed the playback of all 18 cells and listed their interpolation misses, BUFx4_L's among them. ``signoff run signoff/kupole.toml``, run at commit a85d06d, passed all 479 arc items and caught its five planted faults, and its verdict is SIGNOFF PASS. The kit median error is 2.26%, against the bound of 10%.
 
 .. list-table::
    :header-rows: 1

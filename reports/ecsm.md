@@ -1,6 +1,6 @@
 # ECSM report
 
-Made by `kupole check ecsm --config signoff/kupole.toml --report reports/ecsm.md --figures build/reports` at commit c09c16c. Playback errors are the delay and slew that ngspice measures on the ECSM waveform interpolated from the written file at each unseen point of tests/cases/unseen.toml, against the transistor-level cell at that point (its slowest side state); the bound is 5% or 2 ps. Interpolation errors are the delay and slew of the waveform interpolated at each grid-cell centre against the cell run there; their share is 1% or 0.4 ps. Errors are signed, (model - ngspice) / ngspice; the table gives at each the error of greatest share of its bound, so a delay near zero within the 2 ps floor may show a large percentage, and the histograms count such a point beyond 5%. The crossing column is the largest error of any fraction's crossing time; the tail column the largest error of the first time constant beyond the last fraction, which the interpolated holding resistance sets.
+Made by `kupole check ecsm --config signoff/kupole.toml --report reports/ecsm.md --figures build/reports` at commit a85d06d. Playback errors are the delay and slew that ngspice measures on the ECSM waveform interpolated from the written file at each unseen point of tests/cases/unseen.toml, against the transistor-level cell at that point (its slowest side state); the bound is 5% or 2 ps. Interpolation errors are the delay and slew of the waveform interpolated at each grid-cell centre against the cell run there; their share is 1% or 0.4 ps. Errors are signed, (model - ngspice) / ngspice; the table gives at each the error of greatest share of its bound, so a delay near zero within the 2 ps floor may show a large percentage, and the histograms count such a point beyond 5%. The crossing column is the largest error of any fraction's crossing time; the tail column the largest error of the first time constant beyond the last fraction, which the interpolated holding resistance sets.
 
 
 ## INVx8
@@ -8,7 +8,7 @@ Made by `kupole check ecsm --config signoff/kupole.toml --report reports/ecsm.md
 | flavour | unseen points | worst delay | worst slew | worst crossing | worst tail | centres | worst delay at centres | worst slew at centres | centres missing the share | state |
 |---|---|---|---|---|---|---|---|---|---|---|
 | R | 16 | -2.62% (-0.468 ps) | -2.32% (-0.530 ps) | 2.596 ps | +106.19% | 128 | -1.98% (-1.419 ps) | -2.23% (-0.744 ps) | 50 | written |
-| L | 16 | -1.41% (-1.744 ps) | -0.81% (-1.086 ps) | 4.524 ps | +75.80% | 128 | -2.00% (-1.335 ps) | -1.29% (-0.961 ps) | 33 | written |
+| L | 16 | -1.41% (-1.744 ps) | -0.81% (-1.086 ps) | 4.523 ps | +75.80% | 128 | -2.00% (-1.335 ps) | -1.29% (-0.961 ps) | 33 | written |
 | SL | 16 | -3.21% (-0.482 ps) | +1.45% (+0.805 ps) | 4.969 ps | +2862.71% | 112 | -1.98% (-1.021 ps) | +1.94% (+1.116 ps) | 39 | written |
 
 Worst flavour, by the error's share of its bound, in playback: SL; in interpolation: L.
@@ -73,9 +73,9 @@ INVx8 SL, interpolation error at centres (224)
         < -5% | #####                                    8
     -5 to -2% | #############                            21
     -2 to -1% | ###########################              45
-  -1 to -0.5% | #################                        27
-   -0.5 to 0% | #################                        28
-   0 to +0.5% | ######################################## 67
+  -1 to -0.5% | ################                         27
+   -0.5 to 0% | ################                         27
+   0 to +0.5% | ######################################## 68
   +0.5 to +1% | #############                            21
     +1 to +2% | ####                                     6
     +2 to +5% | #                                        1
@@ -86,8 +86,8 @@ INVx8 SL, interpolation error at centres (224)
 
 | flavour | unseen points | worst delay | worst slew | worst crossing | worst tail | centres | worst delay at centres | worst slew at centres | centres missing the share | state |
 |---|---|---|---|---|---|---|---|---|---|---|
-| R | 16 | -1.06% (-1.232 ps) | +0.76% (+0.165 ps) | 1.573 ps | +142.88% | 84 | -2.06% (-1.093 ps) | -1.83% (-0.348 ps) | 19 | written |
-| L | 16 | -1.78% (-0.873 ps) | +0.39% (+0.174 ps) | 1.061 ps | +153.38% | 84 | -1.78% (-0.874 ps) | +0.51% (+0.300 ps) | 22 | written |
+| R | 16 | -1.06% (-1.232 ps) | +0.76% (+0.165 ps) | 1.573 ps | +142.87% | 84 | -2.06% (-1.486 ps) | -1.83% (-0.348 ps) | 19 | written |
+| L | 16 | -1.78% (-0.873 ps) | +0.39% (+0.174 ps) | 1.061 ps | +153.38% | 84 | -1.78% (-0.874 ps) | +0.52% (+0.301 ps) | 22 | written |
 | SL | 16 | -1.84% (-0.683 ps) | +0.49% (+0.545 ps) | 1.046 ps | +148.31% | 84 | -1.86% (-0.696 ps) | +2.79% (+0.271 ps) | 15 | written |
 
 Worst flavour, by the error's share of its bound, in playback: L; in interpolation: R.
@@ -346,8 +346,8 @@ XOR2xp5 R, interpolation error at centres (672)
     -5 to -2% | #                                        4
     -2 to -1% | ############                             71
   -1 to -0.5% | ###############                          92
-   -0.5 to 0% | ######################################## 254
-   0 to +0.5% | #################################        206
+   -0.5 to 0% | ######################################## 255
+   0 to +0.5% | #################################        205
   +0.5 to +1% | #######                                  42
     +1 to +2% | #                                        3
     +2 to +5% |                                          0
