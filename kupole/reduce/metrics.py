@@ -67,11 +67,8 @@ def step_metrics(model):
     top = int(np.argmax(value))
     overshoot, peak = 0.0, float("nan")
     if value[top] > final * (1 + ROUNDING) and 0 < top < len(time) - 1:
-        found = scipy.optimize.minimize_scalar(lambda t: -response(t), bounds=(time[top - 1], time[top + 1]),
-                                               method="bounded",
-                                               options={"xatol": (time[1] - time[0]) * 1e-9})
-        peak = float(found.x)
-        overshoot = (max(-found.fun, value[top]) - final) / final
+        peak, highest = _extremum(response, time, top, 1.0)
+        overshoot = (max(highest, value[top]) - final) / final
     return Metrics(t50, t90 - t10, settling, settling_largest_error, float(overshoot), peak, bandwidth(model))
 
 
@@ -95,10 +92,17 @@ def _largest_error(function, time, value, final):
     if index == 0 or index == len(time) - 1:
         return float(error[index])
     sign = 1.0 if value[index] > final else -1.0
-    found = scipy.optimize.minimize_scalar(lambda t: -sign * (function(t) - final),
+    _, extreme = _extremum(function, time, index, sign)
+    return float(max(sign * (extreme - final), error[index]))
+
+
+def _extremum(function, time, index, sign):
+    """(time, value) of the maximum of the function, or with `sign` -1 its minimum, between the samples
+    either side of sample `index`."""
+    found = scipy.optimize.minimize_scalar(lambda t: -sign * function(t),
                                            bounds=(time[index - 1], time[index + 1]), method="bounded",
                                            options={"xatol": (time[1] - time[0]) * 1e-9})
-    return float(max(-found.fun, error[index]))
+    return float(found.x), float(-sign * found.fun)
 
 
 def _refine(function, time, found, level):
