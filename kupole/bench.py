@@ -100,7 +100,6 @@ def bench_cell(spice, cell, kit, folder):
     for point in corner_list:
         for name, value in point.items():
             spice.command(f"alterparam {name}={value!r}")
-        spice.command("reset")
         corner_results.append(corner_point(spice, point, context))
         spice.command("destroy all")
     corners = decks.corners(corner_list, corner_results)
