@@ -11,6 +11,7 @@ import os
 import re
 import signal
 import sys
+import tempfile
 import threading
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -330,11 +331,15 @@ def cache_key(sweep, point, model_digests, version):
 
 
 def write_whole(path, text):
-    """Write `text` under a temporary name and rename it, so a reader never sees half a file."""
+    """Write `text` under a temporary name of its own in the same folder and rename it, so a reader
+    never sees half a file and two writers never share the temporary file."""
     path = Path(path)
-    temporary = path.with_name(path.name + ".tmp")
+    handle, name = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
+    temporary = Path(name)
     try:
-        temporary.write_text(text)
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        os.chmod(temporary, 0o644)
         temporary.replace(path)
     finally:
         temporary.unlink(missing_ok=True)

@@ -1,5 +1,6 @@
 import concurrent.futures
 import json
+import multiprocessing
 import os
 import signal
 import subprocess
@@ -13,7 +14,7 @@ import pytest
 from kupole.char import arcs, decks
 from kupole.char.decks import FEMTO, PICO
 from kupole.spice import (NO_OPERATING_POINT, Cache, NgSpice, NoOperatingPoint, Pool, SpiceError, Sweep, cache_key,
-                          converged_by, jobs)
+                          converged_by, jobs, write_whole)
 
 CELL = "INVx8_ASAP7_75t_R"
 
@@ -298,3 +299,27 @@ def test_a_stepping_method_with_no_note_or_two_is_an_error():
     with pytest.raises(SpiceError, match="more than one stepping completed: dynamic gmin, source stepping"):
         converged_by("source", ["stderr Note: Source stepping completed",
                                 "stderr Note: Dynamic gmin stepping completed"])
+
+
+def _write_often(path, text, count):
+    for _ in range(count):
+        write_whole(path, text)
+
+
+def test_two_writers_of_one_file_never_clash_and_a_reader_never_sees_half_of_it(tmp_path):
+    path = tmp_path / "summary.json"
+    texts = ["a" * 200000 + "\n", "b" * 300000 + "\n"]
+    write_whole(path, texts[0])
+    context = multiprocessing.get_context("fork")
+    writers = [context.Process(target=_write_often, args=(path, text, 1500)) for text in texts]
+    for writer in writers:
+        writer.start()
+    partial = 0
+    while any(writer.is_alive() for writer in writers):
+        partial += path.read_text() not in texts
+    for writer in writers:
+        writer.join()
+    assert [writer.exitcode for writer in writers] == [0, 0]
+    assert partial == 0
+    assert path.read_text() in texts
+    assert [entry.name for entry in tmp_path.iterdir()] == ["summary.json"]
