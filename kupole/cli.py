@@ -14,6 +14,7 @@ from kupole.files import read_toml
 from kupole.kit import KitError
 from kupole.nets.net import NetError
 from kupole.pending import PendingError
+from kupole.reduce.check import OrdersError, read_orders
 from kupole.report import ReportError
 from kupole.spice import BUILD, ROOT, SpiceError, write_whole
 from kupole.sta import ReadError
@@ -262,15 +263,15 @@ def excerpt(args):
 
 def check_nets(args):
     from kupole.kit import Kit
-    from kupole.nets import cases
     from kupole.spice import Pool
     from kupole.tline.check import check_nets as run
 
     kit = Kit()
-    nets, _ = cases.read(kit=kit)
+    committed = None if args.write_orders else read_orders()
     with Pool([kit.osdi], [kit.models]) as pool:
-        status, lines, results = run(pool, nets, write_orders=args.write_orders,
-                                     variants=bool(args.reduction_report))
+        status, lines, results = run(pool, write_orders=args.write_orders, variants=bool(args.reduction_report),
+                                     committed=committed)
+    nets = results.pop("nets")
     passed, listed, failed = tally(lines)
     print(f"kupole check nets: {results.pop('reduced summary')}")
     failed_nets = len({net.name for net in nets for line in lines if line.startswith(f"FAIL {net.name}/")})
@@ -366,7 +367,7 @@ def main(argv=None):
     try:
         return args.run(args)
     except (SpiceError, KitError, NetError, ReadError, PendingError, ConfigError,
-            CharacterisationError, ReportError, EcsmError, PlaybackError, UnseenError) as error:
+            CharacterisationError, ReportError, EcsmError, PlaybackError, UnseenError, OrdersError) as error:
         print(f"kupole: {error}", file=sys.stderr)
         return 2
     except KeyboardInterrupt:

@@ -4,19 +4,27 @@ Each net is read into OpenSTA with a one-net Verilog wrapper: the driver INVx8_A
 the written R library, and at each sink an instance of `kupole_sink`, a receiver of zero input capacitance,
 because the SPEF already holds the whole sink load. The check passes a net when OpenSTA prints no
 warning or error, annotates every driver but the top-level input, and sees the net's whole
-capacitance on the driver's net with no pin capacitance added.
+capacitance on the driver's net with no pin capacitance added. Before OpenSTA reads a SPEF, the
+project's reader reads it and it must hold the net element by element.
+
+OpenSTA 3.1 drops *INDUC entries, and with them each section's series path. A pending row may
+excuse an RLC net for that alone: OpenSTA must then see exactly the capacitance that the net's
+resistors reach from the driver, leave the driver and every sink partially annotated, and read the
+file with no other fault.
 """
 
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from kupole import pending
 from kupole.char import liberty
 from kupole.kit import Kit
-from kupole.nets import cases
+from kupole.nets import cases, spef
+from kupole.nets.generate import compare
+from kupole.nets.net import NetError
 from kupole.spice import BUILD, ROOT
 
 DRIVER = "INVx8_ASAP7_75t_R"
@@ -27,6 +35,7 @@ FOLDER = BUILD / "check" / "read"
 PREFIX = "kupole-check:read:"
 # OpenSTA holds parasitics in single precision
 CAPACITANCE_TOLERANCE = 1e-6
+DROPPED_INDUCTORS = "drops the *INDUC entries"
 
 
 class ReadError(RuntimeError):
@@ -161,9 +170,30 @@ def check_read(liberty_path=LIBERTY, case_list=cases.CASE_LIST, pending_path=pen
     failures = {}
     for net in nets:
         spef_path = Path(case_list).parent / f"{net.name}.spef"
+        elements = net.parasitics()
+        try:
+            differences = compare(elements, spef.read(spef_path), str(spef_path))
+        except NetError as error:
+            differences = [str(error)]
+        if differences:
+            failures[net.name] = "not read into OpenSTA: " + "; ".join(differences[:3])
+            continue
         sinks = len(net.loads)
         report = read_net(sta, liberty_path, receiver, FOLDER, net.name, spef_path, sinks)
         found = problems(report, net.name, sinks, net.total_capacitance / unit)
-        if found:
+        if found and dropped_inductors(report, elements, unit):
+            failures[net.name] = pending.Miss("; ".join(found), DROPPED_INDUCTORS)
+        elif found:
             failures[net.name] = "; ".join(found)
     return pending.judge(PREFIX, [net.name for net in nets], failures, pending_path)
+
+
+def dropped_inductors(report, elements, unit):
+    """Whether OpenSTA read the net as it would with its inductors dropped, and with no other fault."""
+    if not elements.inductors:
+        return False
+    reached = spef.connected(elements.root, elements.resistors)
+    resistive = sum(value for node, value in elements.capacitors if node in reached)
+    partial = [pin.replace(":", "/") for pin in (elements.root, *elements.sinks)]
+    return report.partial == partial and not problems(replace(report, partial=[]), elements.name,
+                                                      len(elements.sinks), resistive / unit)

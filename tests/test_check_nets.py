@@ -2,6 +2,8 @@ import shutil
 
 import pytest
 
+from kupole import cli, pending
+from kupole import spice as cli_pool
 from kupole.nets import cases
 from kupole.nets.points import ramp_sweep
 from kupole.reduce import check as reduced_check
@@ -113,15 +115,50 @@ def test_changed_committed_order_fails_its_item(pool, one_net):
 @pytest.mark.parametrize("damage, message", [
     (lambda folder: folder / "orders.csv", "missing {orders}"),
     (lambda folder: changed_orders(folder, "# generated", "# written"), "{orders}: the first line is not"),
+    (lambda folder: changed_orders(folder, f"{NAME},snk1,2", f"{NAME},snk1,x"), "{orders}:"),
 ])
-def test_missing_or_garbled_orders_file_fails_every_reduced_item(pool, one_net, damage, message):
+def test_a_missing_or_garbled_orders_file_is_one_error_before_any_run(one_net, damage, message):
     folder, nets, pending = one_net
     orders = damage(folder)
-    status, lines, _ = check.check_nets(pool, nets, pending=pending, orders=orders)
-    assert status == 1
-    for item in REDUCED:
-        assert any(line.startswith(f"FAIL {item}: {message.format(orders=orders)}") for line in lines), item
-    assert any(line.startswith(f"pass {NAME}/ngspice") for line in lines)
+    with pytest.raises(reduced_check.OrdersError) as raised:
+        check.check_nets(None, nets, pending=pending, orders=orders)
+    assert str(raised.value).startswith(message.format(orders=orders))
+
+
+def one_net_orders(folder, extra=""):
+    lines = reduced_check.ORDERS.read_text().splitlines()
+    path = folder / "orders.csv"
+    path.write_text("\n".join(lines[:2] + [line for line in lines if line.startswith(f"{NAME},")]) + "\n" + extra)
+    return path
+
+
+@pytest.fixture
+def whole_list(one_net, monkeypatch):
+    """The command line on a case list of one net, with its own orders and pending list."""
+    folder, nets, pending = one_net
+    monkeypatch.setattr(cases, "read", lambda *args, **keywords: (nets, {}))
+    monkeypatch.setattr(check, "PENDING", pending)
+    return folder
+
+
+@pytest.mark.parametrize("extra, status", [("", 0), ("no_such_net,snk1,3\n", 1)])
+def test_a_stale_order_fails_the_command_line_check_of_the_whole_list(whole_list, monkeypatch, capsys, extra,
+                                                                      status):
+    monkeypatch.setattr(reduced_check, "ORDERS", one_net_orders(whole_list, extra))
+    assert cli.main(["check", "nets"]) == status
+    out = capsys.readouterr().out
+    assert ("FAIL orders: " in out) is bool(status)
+    assert "no_such_net snk1" in out if status else "pass orders" in out
+
+
+def test_a_garbled_order_is_one_line_of_the_command_line_before_any_run(whole_list, monkeypatch, capsys):
+    monkeypatch.setattr(reduced_check, "ORDERS", one_net_orders(whole_list, "no_such_net,snk1,x\n"))
+    monkeypatch.setattr(cli_pool, "Pool", None)
+    assert cli.main(["check", "nets"]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    lines = captured.err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("kupole: ") and "orders.csv:6: order 'x'" in lines[0], lines
 
 
 def test_pending_row_of_a_passing_reduced_model_fails(pool, one_net):
@@ -154,3 +191,17 @@ def test_an_rlc_net_is_held_by_the_euler_gate(pool, tmp_path, monkeypatch):
     status, lines, _ = check.check_nets(pool, nets, pending=pending)
     assert status == 1
     assert any(line.startswith(f"FAIL {RLC}/euler: a gate") for line in lines)
+
+
+def test_only_an_order_search_that_measured_and_missed_is_of_the_listable_kind():
+    error = {"delay": 0.02, "slew": 0.001, "overshoot": 0.0, "undershoot": 0.0}
+    measured = reduced_check.Choice(None, None, {1: "conditioning 1e7 beyond 1e+06", 2: error})
+    unmeasured = reduced_check.Choice(None, None, {1: "conditioning 1e7 beyond 1e+06"})
+    chosen = {"snk1": {"dominant": measured}, "snk2": {"dominant": unmeasured}}
+    committed = {("n", "snk1"): None, ("n", "snk2"): None}
+    items, failures, _, listable = reduced_check.judge_net("n", chosen, committed)
+    assert items == ["n/reduced/snk1", "n/reduced/snk2"] and listable == {"n/reduced/snk1"}
+    assert isinstance(failures["n/reduced/snk1"], pending.Miss)
+    assert failures["n/reduced/snk1"].reason == "no order from 1 to 8 meets"
+    assert str(failures["n/reduced/snk1"]).startswith("no order from 1 to 8 meets the bounds; closest at order 2")
+    assert failures["n/reduced/snk2"].startswith("no order from 1 to 8 could be measured")

@@ -126,7 +126,7 @@ def cell_check(name, delay, centre_delay=100.0):
 
 
 def test_judge_leaves_out_a_cell_whose_playback_misses(tmp_path):
-    path = write_pending(tmp_path, [("kupole-check:ecsm:B/playback", "misses")])
+    path = write_pending(tmp_path, [("kupole-check:ecsm:B/playback", "misses 5% or 2 ps at 3 of 8 points")])
     checks = [cell_check("A", 106.0), cell_check("B", 106.0), cell_check("C", 100.0, 100.5)]
     status, lines, leave_out = playback.judge(checks, {"x.lib": []}, [], path)
     assert status == 1 and leave_out == ["A", "B"]
@@ -136,9 +136,23 @@ def test_judge_leaves_out_a_cell_whose_playback_misses(tmp_path):
 
 
 def test_judge_of_an_interpolation_miss_keeps_the_cell(tmp_path):
-    path = write_pending(tmp_path, [("kupole-check:ecsm:A/interpolation", "misses")])
+    path = write_pending(tmp_path, [("kupole-check:ecsm:A/interpolation", "1 of 1 grid-cell centres miss the 1% "
+                                                                          "or 0.4 ps share of ECSM interpolation")])
     status, lines, leave_out = playback.judge([cell_check("A", 100.0, 101.5)], {}, [], path)
     assert status == 0 and leave_out == []
+
+
+@pytest.mark.parametrize("rows, reads, says", [
+    ([("kupole-check:ecsm:A/interpolation", "misses 5% or 2 ps")], {}, "FAIL A/interpolation: 1 of 1"),
+    ([("kupole-check:ecsm:read/x.lib", "grid-cell centres miss the 1% or 0.4 ps share")],
+     {"x.lib": ["OpenSTA printed: Error"]}, "FAIL read/x.lib: OpenSTA printed: Error"),
+])
+def test_judge_of_a_listed_item_that_fails_for_another_reason(tmp_path, rows, reads, says):
+    path = write_pending(tmp_path, rows)
+    status, lines, _ = playback.judge([cell_check("A", 100.0, 101.5)], reads, [], path)
+    assert status == 1
+    assert any(line.startswith(says) and line.endswith("stands on the pending list for another reason")
+               for line in lines), lines
 
 
 def test_judge_of_a_file_read_with_a_warning(tmp_path):

@@ -1,6 +1,11 @@
+import shutil
+from pathlib import Path
+
 import pytest
 
-from kupole import pending
+from kupole import pending, sta
+from kupole.char.decks import FEMTO
+from kupole.nets import cases
 from kupole.sta import parse, problems
 
 GOOD = """Found 1 unannotated drivers.
@@ -76,7 +81,7 @@ def write_pending(tmp_path, text):
 
 def test_listed_miss_passes_and_unlisted_failure_fails(tmp_path):
     path = write_pending(tmp_path, "kupole-check:read:b   reason\n")
-    status, lines = pending.judge("kupole-check:read:", ["a", "b"], {"b": "why"}, path)
+    status, lines = pending.judge("kupole-check:read:", ["a", "b"], {"b": pending.Miss("why", "reason")}, path)
     assert status == 0
     assert lines == ["pass a", "listed miss b: why"]
     status, lines = pending.judge("kupole-check:read:", ["a", "b"], {"a": "why"}, path)
@@ -103,3 +108,111 @@ def test_garbled_pending_list_fails(tmp_path):
 
 def test_committed_pending_list_reads():
     assert "kupole-spec:sdf:writer" in pending.rows()
+
+
+def test_a_miss_is_listed_only_under_a_row_that_states_its_reason(tmp_path):
+    path = write_pending(tmp_path, "kupole-check:read:a   OpenSTA drops the *INDUC entries\n"
+                                   "kupole-check:read:b   OpenSTA drops the *INDUC entries\n"
+                                   "kupole-check:read:c   the file is late\n")
+    failures = {"a": pending.Miss("sees 9.0", "drops the *INDUC entries"), "b": "missing SPEF",
+                "c": pending.Miss("sees 9.0", "drops the *INDUC entries")}
+    status, lines = pending.judge("kupole-check:read:", ["a", "b", "c"], failures, path)
+    assert status == 1
+    assert lines == ["listed miss a: sees 9.0",
+                     "FAIL b: missing SPEF; kupole-check:read:b stands on the pending list for another reason",
+                     "FAIL c: sees 9.0; kupole-check:read:c stands on the pending list for another reason"]
+
+
+RLC = """Found 1 unannotated drivers.
+ in
+Found 1 partially unannotated drivers.
+ drv/Y
+  snk1/A
+  snk2/A
+Net ttree_rlc_book_in0p2cm
+ Pin capacitance: 0.000000000
+ Wire capacitance: 9.000000000
+ Total capacitance: 9.000000000
+ Number of drivers: 1
+ Number of loads: 2
+ Number of pins: 3
+
+Driver pins
+ drv/Y output (INVx8_ASAP7_75t_R)
+
+Load pins
+ snk1/A input (kupole_sink)
+ snk2/A input (kupole_sink)
+
+kupole: read ttree_rlc_book_in0p2cm.spef"""
+
+
+@pytest.fixture(scope="module")
+def book_nets(kit):
+    nets = {net.name: net for net in cases.read(kit=kit)[0]}
+    return nets["ttree_rlc_book_in0p2cm"], nets["ttree_rc_book_in0p2cm"]
+
+
+@pytest.mark.parametrize("old, new, dropped", [
+    ("", "", True),
+    (" Wire capacitance: 9.000000000", " Wire capacitance: 9.500000000", False),
+    ("  snk2/A\n", "", False),
+    ("Net ttree", "Warning: ttree_rlc_book_in0p2cm.spef line 12, syntax error\nNet ttree", False),
+    ("kupole: read ttree_rlc_book_in0p2cm.spef", "", False),
+])
+def test_only_a_read_with_the_inductors_dropped_and_no_other_fault_is_of_that_kind(book_nets, old, new,
+                                                                                  dropped):
+    report = parse(RLC.replace(old, new).splitlines())
+    assert sta.dropped_inductors(report, book_nets[0].parasitics(), FEMTO) is dropped
+
+
+def test_an_rc_net_is_never_of_the_dropped_inductor_kind(book_nets):
+    report = parse(RLC.replace("ttree_rlc", "ttree_rc").splitlines())
+    assert not sta.dropped_inductors(report, book_nets[1].parasitics(), FEMTO)
+
+
+@pytest.fixture
+def listed_rlc(tmp_path, monkeypatch, book_nets):
+    """A case folder of one listed RLC net and one RC net, their SPEF copied, and a row for the RLC net."""
+    for net in book_nets:
+        shutil.copy(cases.CASES / f"{net.name}.spef", tmp_path)
+    monkeypatch.setattr(sta.cases, "read", lambda path, kit: (list(book_nets), {}))
+    monkeypatch.setattr(sta, "FOLDER", tmp_path / "read")
+    path = write_pending(tmp_path, "kupole-check:read:ttree_rlc_book_in0p2cm   OpenSTA 3.1 drops the *INDUC "
+                                   "entries without a warning\n")
+    return tmp_path, path
+
+
+SAMPLE = Path(__file__).parent.parent / "doc" / "samples" / "kupole_R_tt.lib"
+
+
+def test_the_listed_rlc_net_is_a_listed_miss(listed_rlc):
+    folder, path = listed_rlc
+    status, lines = sta.check_read(SAMPLE, folder / "nets.toml", path)
+    assert status == 0
+    assert lines[0].startswith("listed miss ttree_rlc_book_in0p2cm: partially annotated")
+    assert lines[1] == "pass ttree_rc_book_in0p2cm"
+
+
+@pytest.mark.parametrize("damage, says", [
+    (lambda spef: spef.write_text(spef.read_text()[:len(spef.read_text()) // 2]), "not read into OpenSTA"),
+    (lambda spef: spef.unlink(), "missing SPEF"),
+    (lambda spef: spef.write_bytes(bytes(range(256))), "is not ASCII text"),
+])
+def test_a_listed_rlc_net_whose_spef_is_damaged_fails(listed_rlc, damage, says):
+    folder, path = listed_rlc
+    damage(folder / "ttree_rlc_book_in0p2cm.spef")
+    status, lines = sta.check_read(SAMPLE, folder / "nets.toml", path)
+    assert status == 1
+    assert lines[0].startswith("FAIL ttree_rlc_book_in0p2cm: not read into OpenSTA") and says in lines[0]
+    assert lines[0].endswith("stands on the pending list for another reason")
+
+
+def test_a_listed_rlc_net_read_with_a_broken_liberty_fails(listed_rlc):
+    folder, path = listed_rlc
+    broken = folder / "broken.lib"
+    broken.write_text(SAMPLE.read_text().replace("cell (INVx8_ASAP7_75t_R)", "cell (INVx8_ASAP7_75t_R", 1))
+    status, lines = sta.check_read(broken, folder / "nets.toml", path)
+    assert status == 1
+    assert lines[0].startswith("FAIL ttree_rlc_book_in0p2cm: OpenSTA printed")
+    assert lines[1].startswith("FAIL ttree_rc_book_in0p2cm: OpenSTA printed")

@@ -23,6 +23,10 @@ BOUND_FLOOR = 2e-12
 # the architecture's share of the 5% or 2 ps bound that interpolation between table points may take
 INTERPOLATION_SHARE = 0.01
 INTERPOLATION_FLOOR = 0.4e-12
+# what a pending row must state to excuse each kind of miss
+PLAYBACK_MISS = "misses 5% or 2 ps"
+INTERPOLATION_MISS = "grid-cell centres miss the 1% or 0.4 ps share"
+ABSENT = "is not in the ECSM file"
 # time constants beyond the last fraction at which the played waveform follows the holding resistance
 TAIL_CONSTANTS = (1, 5)
 FOLDER = BUILD / "check" / "ecsm"
@@ -269,18 +273,18 @@ def judge(checks, reads, known, path=pending.PENDING):
     for check in checks:
         if check.absent:
             found.append(f"{check.cell}/present")
-            failures[f"{check.cell}/present"] = check.absent
+            failures[f"{check.cell}/present"] = pending.Miss(check.absent, ABSENT)
             continue
         found += [f"{check.cell}/playback", f"{check.cell}/interpolation"]
         if any(item.misses(BOUND_SHARE, BOUND_FLOOR) for item in check.playback):
-            failures[f"{check.cell}/playback"] = ("misses 5% or 2 ps; "
-                                                  + worst_line(check.playback, BOUND_SHARE, BOUND_FLOOR))
+            failures[f"{check.cell}/playback"] = pending.Miss(
+                f"{PLAYBACK_MISS}; " + worst_line(check.playback, BOUND_SHARE, BOUND_FLOOR), PLAYBACK_MISS)
             leave_out.append(check.cell)
         if any(item.misses(INTERPOLATION_SHARE, INTERPOLATION_FLOOR) for item in check.interpolation):
-            failures[f"{check.cell}/interpolation"] = (
+            failures[f"{check.cell}/interpolation"] = pending.Miss(
                 f"{sum(item.misses(INTERPOLATION_SHARE, INTERPOLATION_FLOOR) for item in check.interpolation)} "
-                f"of {len(check.interpolation)} grid-cell centres miss 1% or 0.4 ps; "
-                + worst_line(check.interpolation, INTERPOLATION_SHARE, INTERPOLATION_FLOOR))
+                f"of {len(check.interpolation)} {INTERPOLATION_MISS}; "
+                + worst_line(check.interpolation, INTERPOLATION_SHARE, INTERPOLATION_FLOOR), INTERPOLATION_MISS)
     figures = {}
     for check in checks:
         if check.playback:

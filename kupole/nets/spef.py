@@ -103,7 +103,14 @@ class _Reader:
         raise SpefError(f"{self.path}:{number}: {message}")
 
     def run(self):
-        for number, raw in enumerate(self.path.read_text().splitlines(), 1):
+        try:
+            text = self.path.read_bytes().decode("ascii")
+        except OSError as error:
+            raise SpefError(f"cannot read SPEF {self.path}: {error.strerror}") from error
+        except UnicodeDecodeError as error:
+            raise SpefError(f"{self.path}: byte {error.start} is not ASCII text, so this is no SPEF") from error
+        number = 0
+        for number, raw in enumerate(text.splitlines(), 1):
             line = raw.split("//", 1)[0].strip()
             if line:
                 self.line(number, line.split())
@@ -238,7 +245,7 @@ class _Reader:
             raise SpefError(f"{self.path}: *D_NET {elements.name} has no driver in *CONN")
         if not elements.sinks:
             raise SpefError(f"{self.path}: *D_NET {elements.name} has no sink in *CONN")
-        reached = _connected(elements.root, elements.resistors + elements.inductors)
+        reached = connected(elements.root, elements.resistors + elements.inductors)
         for node, number in sorted(seen.items(), key=lambda item: item[1]):
             if node not in reached:
                 self.fail(number, f"node {node} is never connected to the driver {elements.root}")
@@ -252,7 +259,7 @@ class _Reader:
         return elements
 
 
-def _connected(root, branches):
+def connected(root, branches):
     neighbours = {}
     for a, b, _ in branches:
         neighbours.setdefault(a, []).append(b)

@@ -8,6 +8,7 @@ from dataclasses import dataclass, field
 
 from kupole.measure import MeasureError
 from kupole.nets import cases
+from kupole.pending import Miss
 from kupole.reduce import admittance, moments, pade
 from kupole.reduce.moments import ReductionError
 from kupole.spice import write_whole
@@ -24,6 +25,7 @@ DELAY = 0.005
 SLEW = 0.005
 EXTREME = 0.010
 HIGHEST = 8
+UNMET = f"no order from 1 to {HIGHEST} meets"
 
 
 class OrdersError(ValueError):
@@ -130,8 +132,9 @@ def root_response(tree, source_resistance):
     return mna.pole_residue(rooted, source_resistance)[tree.root]
 
 
-def read_orders(path=ORDERS):
+def read_orders(path=None):
     """{(net, model): order or None} from the committed file; a missing or garbled file is an error."""
+    path = path or ORDERS
     if not path.exists():
         raise OrdersError(f"missing {path}")
     lines = path.read_text().splitlines()
@@ -175,9 +178,6 @@ def judge_net(name, chosen, committed, path=ORDERS):
         choice = choices["dominant"]
         item = f"{name}/{ADMITTANCE}" if model == ADMITTANCE else f"{name}/reduced/{model}"
         items.append(item)
-        if isinstance(committed, Exception):
-            failures[item] = str(committed)
-            continue
         if (name, model) not in committed:
             failures[item] = f"no order is committed for it in {path}"
             continue
@@ -186,12 +186,13 @@ def judge_net(name, chosen, committed, path=ORDERS):
             failures[item] = (f"order {NONE if choice.order is None else choice.order} chosen, "
                               f"{NONE if expected is None else expected} committed in {path}; "
                               f"{trial_text(choice, expected)}")
-        elif choice.order is None:
+        elif choice.order is None and choice.closest:
             closest = choice.closest
-            failures[item] = (f"no order from 1 to {HIGHEST} meets the bounds; closest at order {closest}: "
-                              f"{describe(choice.trials[closest])}" if closest else
-                              f"no order from 1 to {HIGHEST} could be measured: {choice.trials}")
+            failures[item] = Miss(f"no order from 1 to {HIGHEST} meets the bounds; closest at order {closest}: "
+                                  f"{describe(choice.trials[closest])}", UNMET)
             listable.add(item)
+        elif choice.order is None:
+            failures[item] = f"no order from 1 to {HIGHEST} could be measured: {choice.trials}"
         else:
             model_value = choice.model.conditioning
             figures[item] = (f"order {choice.order}: {describe(choice.trials[choice.order])}, "
@@ -225,7 +226,7 @@ def summary(lines, committed):
             continue
         model = model.removeprefix("reduced/")
         counts[kind] += 1
-        order = committed.get((name, model)) if isinstance(committed, dict) else None
+        order = committed.get((name, model))
         if order is not None and order >= 2:
             high += 1
             failed_high += kind != "pass"

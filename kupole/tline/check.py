@@ -185,16 +185,21 @@ def single_pole(terms=stehfest.TERMS, inversion=None):
 
 
 def check_nets(pool, nets=None, terms=stehfest.TERMS, pending=None, orders=None, write_orders=False,
-               variants=False):
+               variants=False, committed=None):
     """(status, lines, results) over every net of the case list, or of `nets`.
 
-    With `write_orders`, the chosen orders are first written to `orders`; `variants` adds the
-    Markov and equal-split reductions of each sink to the results, for the report.
+    The committed orders, unless given as `committed`, are read before any run, and a missing or
+    garbled file is an OrdersError;
+    with `write_orders` the chosen orders are written to `orders` instead. Rows of `orders` that name
+    no checked model fail when the whole case list is checked. `variants` adds the Markov and
+    equal-split reductions of each sink to the results, for the report; results["nets"] holds the nets.
     """
     whole = nets is None
     nets = nets if nets is not None else cases.read()[0]
     orders = orders or reduced_check.ORDERS
-    items, failures, figures, gates, results = [], {}, {}, set(), {}
+    if committed is None and not write_orders:
+        committed = reduced_check.read_orders(orders)
+    items, failures, figures, gates, results = [], {}, {}, set(), {"nets": nets}
     for item, error in single_pole(terms).items():
         items.append(item)
         gates.add(item)
@@ -255,10 +260,7 @@ def check_nets(pool, nets=None, terms=stehfest.TERMS, pending=None, orders=None,
             failures[item] = f"not reduced: {failure}"
     if write_orders:
         reduced_check.write_orders(reduced, orders)
-    try:
         committed = reduced_check.read_orders(orders)
-    except reduced_check.OrdersError as failure:
-        committed = failure
     for name, chosen in reduced.items():
         results[name]["reduced"] = chosen
         judged, missed, measured, listable = reduced_check.judge_net(name, chosen, committed, orders)
@@ -266,7 +268,7 @@ def check_nets(pool, nets=None, terms=stehfest.TERMS, pending=None, orders=None,
         failures.update(missed)
         figures.update(measured)
         gates.update(set(judged) - listable)
-    if whole and isinstance(committed, dict):
+    if whole:
         checked = {(name, model) for name, chosen in reduced.items() for model in chosen}
         extra = reduced_check.stale(committed, checked)
         items.append("orders")
