@@ -37,6 +37,7 @@ def test_one_net_passes_against_ngspice(pool, one_net):
 @pytest.mark.parametrize("damage, message", [
     (lambda path: path.unlink(), "missing SPEF"),
     (lambda path: path.write_text(path.read_text().replace("*RES", "*RESISTANCE")), ".spef:"),
+    (lambda path: path.write_bytes(bytes(range(256))), "is not ASCII text"),
 ])
 def test_missing_or_garbled_spef_fails_with_the_file_named(pool, one_net, damage, message):
     folder, nets, pending = one_net

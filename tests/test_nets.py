@@ -110,7 +110,7 @@ TWIN = ('load_ff = 0.5\n\n[[asap7.net]]\ntopology = "line"\nkind = "rc"\nlayer =
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("length_um = 200\n", "length_um = -200\n", "length_um -200 is not a positive number"),
+    ("length_um = 200\n", "length_um = -200\n", "length_um -200 is not a number from 0.1 to 10000 um"),
     ("segments = 20\nload_ff = 10", "segments = 0\nload_ff = 10", "segments 0 is not a whole number"),
     ('layer = "M6"', 'layer = "M99"', "layer M99 is not in"),
     ("segments = 1\n", "segments = 1\nwidth_um = 2\n", "unknown keys width_um"),
@@ -123,6 +123,62 @@ TWIN = ('load_ff = 0.5\n\n[[asap7.net]]\ntopology = "line"\nkind = "rc"\nlayer =
 def test_bad_case_fails_with_a_clear_message(tmp_path, old, new, message):
     with pytest.raises(NetError, match=message):
         cases.read(case_list(tmp_path, old, new))
+
+
+# where each ranged number stands in the committed case list, and its text there
+RANGED = {
+    "input_cm": ("input_cm = [0.2,", "input_cm = [{},"),
+    "branch_cm": ("branch_cm = [0.2,", "branch_cm = [{},"),
+    "length_um": ("length_um = 200\n", "length_um = {}\n"),
+    "ohm_per_cm": ("input = {ohm_per_cm = 88.29", "input = {{ohm_per_cm = {}"),
+    "nh_per_cm": ("nh_per_cm = 15.38", "nh_per_cm = {}"),
+    "pf_per_cm": ("pf_per_cm = 1.8}", "pf_per_cm = {}}}"),
+    "ph_per_um": ("ph_per_um = 1.0", "ph_per_um = {}"),
+    "load_ff": ("load_ff = 50\nsource_ohm", "load_ff = {}\nsource_ohm"),
+    "source_ohm": ("source_ohm = 500", "source_ohm = {}"),
+    "ramp_ps": ("ramp_ps = 20", "ramp_ps = {}"),
+}
+
+
+@pytest.mark.parametrize("key", sorted(RANGED))
+def test_each_number_of_the_case_list_holds_its_range_to_each_limit_and_fails_just_past(tmp_path, key):
+    least, greatest, _ = cases.RANGES[key]
+    old, new = RANGED[key]
+    for value in (least, greatest):
+        path = case_list(tmp_path, old, new.format(repr(float(value))))
+        if key == "length_um":
+            path.write_text(path.read_text().replace('"line_rc_m2_200um_n20"',
+                                                     f'"line_rc_m2_{cases._text(value)}um_n20"'))
+        cases.read(path)
+    for value in (least * 0.999, greatest * 1.001, "inf", "nan", "1e300", "0", '"5"'):
+        text = value if isinstance(value, str) else repr(value)
+        with pytest.raises(NetError, match=f"{key} .* is not a number from"):
+            cases.read(case_list(tmp_path, old, new.format(text)))
+
+
+DRIVE_AOI22 = 'AOI22xp5 = ["line_rc_m2_20um_n4", "line_rc_m2_50um_n10", "ttree_rc_m2_10x4x6um_n2"]'
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("segments = 20\nload_ff = 50", "segments = 1001\nload_ff = 50", "segments 1001 is not a whole number from 1 to 1000"),
+    ("segments = 20\nload_ff = 50", "segments = 1000\nload_ff = 50", None),
+    ("input_cm = [0.2, 0.3, 0.4, 0.5, 0.6, 1.0]", "input_cm = 0.2", r"input_cm 0.2 is not a list"),
+    ("input_cm = [0.2, 0.3, 0.4, 0.5, 0.6, 1.0]", "input_cm = []", r"input_cm \[\] is not a list"),
+    ('kinds = ["rlc", "rc"]', 'kinds = "rc"', "kinds 'rc' is not a list"),
+    ("branch_cm = [0.2, 0.3]", "branch_cm = [0.2, 0.3, 0.4]", "branch_cm .* is not a list of 2 entries"),
+    ('layer = "M6"', "layer = 6", "layer 6 is not a name"),
+    ("length_um = [10, 4, 6]", "length_um = []", r"length_um \[\] is not a list"),
+    (DRIVE_AOI22, "AOI22xp5 = 3", r"\[drive\] AOI22xp5 3 is not a list of one net name or more"),
+    (DRIVE_AOI22, "AOI22xp5 = []", r"\[drive\] AOI22xp5 \[\] is not a list of one net name or more"),
+    (DRIVE_AOI22, "AOI22xp5 = [3]", r"\[drive\] AOI22xp5 \[3\] is not a list of one net name or more"),
+])
+def test_a_value_of_the_wrong_shape_is_one_error_naming_its_key(tmp_path, old, new, message):
+    path = case_list(tmp_path, old, new)
+    if message is None:
+        cases.read(path)
+        return
+    with pytest.raises(NetError, match=message):
+        cases.read(path)
 
 
 def test_stale_committed_file_fails(tmp_path):
@@ -214,6 +270,25 @@ def test_garbled_spef_fails_with_file_and_line(tmp_path, old, new, message):
 def test_missing_spef(tmp_path):
     with pytest.raises(NetError, match="missing SPEF"):
         spef.read(tmp_path / "none.spef")
+
+
+def test_a_spef_of_binary_bytes_or_a_folder_is_one_error_naming_it(tmp_path):
+    path = tmp_path / "x.spef"
+    path.write_bytes(bytes(range(256)))
+    with pytest.raises(NetError, match=r"x.spef: byte 128 is not ASCII text"):
+        spef.read(path)
+    (tmp_path / "folder.spef").mkdir()
+    with pytest.raises(NetError, match=r"cannot read SPEF .*folder.spef"):
+        spef.read(tmp_path / "folder.spef")
+
+
+def test_nets_check_of_a_spef_of_binary_bytes_names_it(tmp_path):
+    nets, drive = cases.read()
+    for name, text in generate.files(nets, drive).items():
+        (tmp_path / name).write_text(text)
+    (tmp_path / f"{nets[0].name}.spef").write_bytes(b"\x89PNG\r\n\x1a\n" + bytes(64))
+    with pytest.raises(NetError, match=f"{nets[0].name}.spef: byte 0 is not ASCII text"):
+        generate.check(tmp_path)
 
 
 def rounded(text, form):

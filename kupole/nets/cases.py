@@ -34,6 +34,22 @@ def read(path=CASE_LIST, kit=None):
     return nets, drive
 
 
+# (least, greatest, unit) of each number of the case list; a unit slip lands outside
+RANGES = {
+    "input_cm": (0.001, 10, "cm"),
+    "branch_cm": (0.001, 10, "cm"),
+    "length_um": (0.1, 10000, "um"),
+    "ohm_per_cm": (0.01, 1e6, "ohm/cm"),
+    "nh_per_cm": (0.01, 1000, "nH/cm"),
+    "pf_per_cm": (0.01, 100, "pF/cm"),
+    "ph_per_um": (0.01, 100, "pH/um"),
+    "load_ff": (0.01, 10000, "fF"),
+    "source_ohm": (0.01, 1e6, "ohm"),
+    "ramp_ps": (0.1, 1e5, "ps"),
+}
+SEGMENTS = (1, 1000)
+
+
 def _known(path, where, table, keys):
     if not isinstance(table, dict):
         raise NetError(f"{path}: {where} is not a table")
@@ -45,15 +61,32 @@ def _known(path, where, table, keys):
         raise NetError(f"{path}: {where} lacks {', '.join(missing)}")
 
 
-def _positive(path, where, key, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-        raise NetError(f"{path}: {where}: {key} {value!r} is not a positive number")
+def _number(path, where, key, value):
+    """A value of `key` within its range of RANGES, as a float."""
+    least, greatest, unit = RANGES[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not least <= value <= greatest:
+        raise NetError(f"{path}: {where}: {key} {value!r} is not a number from {least:g} to {greatest:g} {unit}")
     return float(value)
 
 
+def _list(path, where, key, value, count=None):
+    """`value` as a list: a list that is not empty, of `count` entries where given."""
+    if not isinstance(value, list) or not value or (count is not None and len(value) != count):
+        size = f"{count} entries" if count is not None else "one entry or more"
+        raise NetError(f"{path}: {where}: {key} {value!r} is not a list of {size}")
+    return value
+
+
+def _name(path, where, key, value):
+    if not isinstance(value, str) or not value:
+        raise NetError(f"{path}: {where}: {key} {value!r} is not a name")
+    return value
+
+
 def _segments(path, where, value):
-    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-        raise NetError(f"{path}: {where}: segments {value!r} is not a whole number of one or more")
+    least, greatest = SEGMENTS
+    if isinstance(value, bool) or not isinstance(value, int) or not least <= value <= greatest:
+        raise NetError(f"{path}: {where}: segments {value!r} is not a whole number from {least} to {greatest}")
     return value
 
 
@@ -73,21 +106,20 @@ def book_nets(path, book):
     per_cm = {}
     for part in ("input", "branch"):
         _known(path, f"[book] {part}", book[part], BOOK_LINE_KEYS)
-        per_cm[part] = {key: _positive(path, f"[book] {part}", key, value)
-                        for key, value in book[part].items()}
+        per_cm[part] = {key: _number(path, f"[book] {part}", key, value) for key, value in book[part].items()}
     segments = _segments(path, "[book]", book["segments"])
-    load = _positive(path, "[book]", "load_ff", book["load_ff"]) * FEMTO
-    branches = [_positive(path, "[book]", "branch_cm", value) for value in book["branch_cm"]]
-    if len(branches) != 2:
-        raise NetError(f"{path}: [book]: branch_cm names {len(branches)} lengths, not 2")
-    source = _positive(path, "[book]", "source_ohm", book["source_ohm"])
-    ramp = _positive(path, "[book]", "ramp_ps", book["ramp_ps"]) * PICO
+    load = _number(path, "[book]", "load_ff", book["load_ff"]) * FEMTO
+    branches = [_number(path, "[book]", "branch_cm", value)
+                for value in _list(path, "[book]", "branch_cm", book["branch_cm"], 2)]
+    source = _number(path, "[book]", "source_ohm", book["source_ohm"])
+    ramp = _number(path, "[book]", "ramp_ps", book["ramp_ps"]) * PICO
+    lengths = [_number(path, "[book]", "input_cm", value)
+               for value in _list(path, "[book]", "input_cm", book["input_cm"])]
     nets = []
-    for kind in book["kinds"]:
+    for kind in _list(path, "[book]", "kinds", book["kinds"]):
         if kind not in KINDS:
             raise NetError(f"{path}: [book]: unknown element kind {kind!r}")
-        for length in book["input_cm"]:
-            length = _positive(path, "[book]", "input_cm", length)
+        for length in lengths:
             lines = [_book_line(per_cm["input"], length, segments, kind)]
             lines += [_book_line(per_cm["branch"], branch, segments, kind) for branch in branches]
             nets.append(Net(
@@ -108,18 +140,18 @@ def asap7_nets(path, family, kit):
     if family is None:
         raise NetError(f"{path}: no [asap7] family")
     _known(path, "[asap7]", family, ASAP7_KEYS)
-    inductance = _positive(path, "[asap7]", "ph_per_um", family["ph_per_um"]) * PICO / MICRON
-    source = _positive(path, "[asap7]", "source_ohm", family["source_ohm"])
-    ramp = _positive(path, "[asap7]", "ramp_ps", family["ramp_ps"]) * PICO
+    inductance = _number(path, "[asap7]", "ph_per_um", family["ph_per_um"]) * PICO / MICRON
+    source = _number(path, "[asap7]", "source_ohm", family["source_ohm"])
+    ramp = _number(path, "[asap7]", "ramp_ps", family["ramp_ps"]) * PICO
     nets = []
-    for number, case in enumerate(family["net"], 1):
+    for number, case in enumerate(_list(path, "[asap7]", "net", family["net"]), 1):
         where = f"[[asap7.net]] {number}"
         _known(path, where, case, NET_KEYS)
-        topology, kind, layer = case["topology"], case["kind"], case["layer"]
+        topology, kind, layer = (_name(path, where, key, case[key]) for key in ("topology", "kind", "layer"))
         lengths = case["length_um"] if isinstance(case["length_um"], list) else [case["length_um"]]
         loads = case["load_ff"] if isinstance(case["load_ff"], list) else [case["load_ff"]]
-        lengths = [_positive(path, where, "length_um", value) for value in lengths]
-        loads = [_positive(path, where, "load_ff", value) * FEMTO for value in loads]
+        lengths = [_number(path, where, "length_um", value) for value in _list(path, where, "length_um", lengths)]
+        loads = [_number(path, where, "load_ff", value) * FEMTO for value in _list(path, where, "load_ff", loads)]
         segments = _segments(path, where, case["segments"])
         if kind not in KINDS:
             raise NetError(f"{path}: {where}: unknown element kind {kind!r}")
@@ -144,6 +176,8 @@ def drive_matrix(path, drive, names, kit):
     if not isinstance(drive, dict) or not drive:
         raise NetError(f"{path}: no [drive] matrix")
     for cell, nets in drive.items():
+        if not isinstance(nets, list) or not nets or not all(isinstance(name, str) for name in nets):
+            raise NetError(f"{path}: [drive] {cell} {nets!r} is not a list of one net name or more")
         try:
             kit.ports(f"{cell}_ASAP7_75t_R")
         except KitError as error:
