@@ -50,8 +50,19 @@ def one_line(status, lines, *names):
 
 @pytest.mark.parametrize("old, new, key, says", [
     ("slew_ps = [5, 10, 20]", "slew_ps = [5, 20, 10]", "slew_ps", "does not increase from 20 to 10"),
-    ("load_ff = [0.36, 3.06, 5.76]", "load_ff = [-0.05, 3.06, 5.76]", "load_ff", "not a finite value above zero"),
+    ("load_ff = [0.36, 3.06, 5.76]", "load_ff = [-0.05, 3.06, 5.76]", "load_ff", "not a value from 0.01 to 10000 fF"),
+    ("load_ff = [0.36, 3.06, 5.76]", "load_ff = [0.00999, 3.06, 5.76]", "load_ff", "not a value from 0.01"),
+    ("load_ff = [0.36, 3.06, 5.76]", "load_ff = [0.36, 3.06, 10001]", "load_ff", "not a value from 0.01"),
+    ("load_ff = [0.36, 3.06, 5.76]", "load_ff = [0.36, 3.06, inf]", "load_ff", "not a value from 0.01"),
+    ("slew_ps = [5, 10, 20]", "slew_ps = [5, 10, 1e9]", "slew_ps", "not a value from 1 to 2000 ps"),
+    ("slew_ps = [5, 10, 20]", "slew_ps = [0.999, 10, 20]", "slew_ps", "not a value from 1 to 2000 ps"),
+    ("slew_ps = [5, 10, 20]", "slew_ps = [5, 10, 2001]", "slew_ps", "not a value from 1 to 2000 ps"),
+    ("slew_ps = [5, 10, 20]", "slew_ps = [5, 10, nan]", "slew_ps", "not a value from 1 to 2000 ps"),
+    ("slew_ps = [5, 10, 20]", f"slew_ps = {list(range(5, 19))}", "slew_ps", "at most 13"),
     ("slew_ps = [5, 10, 20]", "slew_ps = [5]", "slew_ps", "at least two values"),
+    ("slew_ps = [5, 10, 20]", "slew_ps = [1, 2000]", "slew_ps", None),
+    ("load_ff = [0.36, 3.06, 5.76]", "load_ff = [0.01, 10000]", "load_ff", None),
+    ("slew_ps = [5, 10, 20]", f"slew_ps = {list(range(5, 18))}", "slew_ps", None),
     ("load_ff = [0.36, 0.72, 1.44]", "", "load_ff", "is missing"),
     ("slew_ps = [5, 10, 20]", 'slew_ps = ["5", "10"]', "slew_ps", "not a number"),
     ("slew_ps = [5, 10, 20]", "slew_ps = [5, 10, 20]\nslew = 3", "slew", "unknown key"),
@@ -59,6 +70,9 @@ def one_line(status, lines, *names):
 def test_a_bad_index_fails_naming_its_file_and_key(project, capsys, old, new, key, says):
     index = project / "index.toml"
     index.write_text(INDEX.replace(old, new, 1))
+    if says is None:
+        assert char.read_index(index)["INVx8_ASAP7_75t_R"]
+        return
     status, lines = run(["char", "--config", str(project / "config.toml"), "--cells", "INVx8_ASAP7_75t_R"],
                         capsys)
     one_line(status, lines, index, key, says)

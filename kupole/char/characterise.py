@@ -1,6 +1,5 @@
 """Characterisation of a cell: table sweeps, the slowest side state, grid refinement."""
 
-import math
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -15,6 +14,8 @@ AXIS_LIMIT = 13
 REFINE_SHARE = 0.025
 REFINE_FLOOR = 1e-12
 LOWEST_LOAD_FF = 0.36
+# (least, greatest, unit) of an index axis; a unit slip lands outside
+AXIS_RANGES = {"slew_ps": (1, 2000, "ps"), "load_ff": (0.01, 10000, "fF")}
 QUANTITIES = ("delay", "transition")
 # the step of the reference run that the step policy is measured against, as a share of its own
 REFERENCE_STEP = 0.25
@@ -326,22 +327,25 @@ def read_index(path=INDEX_FILE):
         unknown = set(entry) - {"slew_ps", "load_ff"}
         if unknown:
             raise CharacterisationError(f"{path}: [{cell}] has the unknown key {sorted(unknown)[0]}")
-        found[cell] = tuple(_axis(entry.get(key), f"{path}: [{cell}] {key}")
+        found[cell] = tuple(_axis(entry.get(key), f"{path}: [{cell}] {key}", key)
                             for key in ("slew_ps", "load_ff"))
     return found
 
 
-def _axis(values, where):
-    """An index axis: at least two numbers, each above zero, strictly increasing."""
+def _axis(values, where, key):
+    """An index axis: two to AXIS_LIMIT numbers within the key's range, strictly increasing."""
     if values is None:
         raise CharacterisationError(f"{where} is missing")
-    if not isinstance(values, list) or len(values) < 2:
-        raise CharacterisationError(f"{where} must list at least two values, not {values!r}")
+    if not isinstance(values, list) or not 2 <= len(values) <= AXIS_LIMIT:
+        raise CharacterisationError(f"{where} must list at least two values and at most {AXIS_LIMIT}, "
+                                    f"not {values!r}")
+    least, greatest, unit = AXIS_RANGES[key]
     for value in values:
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise CharacterisationError(f"{where} holds {value!r}, which is not a number")
-        if not (math.isfinite(value) and value > 0):
-            raise CharacterisationError(f"{where} holds {value!r}, not a finite value above zero")
+        if not least <= value <= greatest:
+            raise CharacterisationError(f"{where} holds {value!r}, not a value from {least:g} to "
+                                        f"{greatest:g} {unit}")
     for low, high in zip(values, values[1:]):
         if not high > low:
             raise CharacterisationError(f"{where} does not increase from {low:g} to {high:g}")
