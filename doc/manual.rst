@@ -23,7 +23,7 @@ Measurements. From the measured run: delay from the input's 50% crossing to the 
 
 Index. Each cell starts from the shipped library's index for that cell (slews 5 to 320 ps, the cell's own loads), extended at the bottom to 0.36 fF (design review R10). The top extension to the driven nets waits for the drive matrix. ``kupole char --refine`` (run by ``make library``) measures every grid cell's centre, compares it with OpenSTA's bilinear interpolation of the corners, and where a centre misses 2.5% or 1 ps, whichever is larger, measures the two edge midpoints of that cell and inserts the slew or the load midpoint whose edge misses more, until every centre holds or an axis holds 13 points. A cell that still misses is left out of the library and printed with its worst centre. The refined index is committed in ``tests/cases/index.toml``; CI measures it as it is.
 
-Inputs. Every input is checked before the first run: the configuration and the files it includes (valid TOML, ``[library] cells`` a list of cell names that is not empty, and one kit named among them, ``--kit`` included, that is on this machine), the whole index (each entry holds ``slew_ps`` and ``load_ff`` only, and each axis at least two finite values above zero that strictly increase), every cell against the kit's netlist, and the kit's model and OSDI files. A bad input ends the command with status 2 and one line that starts with ``kupole:`` and names the file, key or variable. The Liberty files and ``build/lib/summary.json`` that a run would replace are removed before its first run, and each is written under a temporary name and renamed when whole, so a run that fails or is stopped leaves nothing that a later stage could take for its output. A cell whose characterisation fails on an ngspice or kit error is left out, the other cells are written, and the exit status is 1.
+Inputs. Every input is checked before the first run: the configuration and the files it includes (valid TOML, ``[library] cells`` a list of cell names that is not empty, and one kit named among them, ``--kit`` included, that is on this machine), the whole index (each entry holds ``slew_ps`` and ``load_ff`` only, and each axis two to 13 values that strictly increase, slews from 1 to 2000 ps and loads from 0.01 to 10000 fF, so that a slew or load written in another unit is refused), every cell against the kit's netlist, and the kit's model and OSDI files. A bad input ends the command with status 2 and one line that starts with ``kupole:`` and names the file, key or variable. The Liberty files and ``build/lib/summary.json`` that a run would replace are removed before its first run, and each is written under a temporary name and renamed when whole, so a run that fails or is stopped leaves nothing that a later stage could take for its output. A cell whose characterisation fails on an ngspice or kit error is left out, the other cells are written, and the exit status is 1.
 
 Nets
 ----
@@ -77,6 +77,30 @@ Names carry the topology, element kind, family or layer, lengths and section cou
 
 ``kupole.nets.spef.read`` reads these files back as a delay calculator does, and files of the same form from other tools: it applies the header's units once and returns SI values. Other tools write numbers to fewer digits, and the rounding of many equal entries adds up in one direction, so a ``*D_NET`` total may differ from the sum of its ``*CAP`` entries by half a unit in the total's last written digit plus half a unit in the last written digit of each entry: a total of 10.3691 fF over entries of 0.184542 and 10.1845 fF may differ by 0.0001005 fF, and differs by 0.000058 fF. Names given through a ``*NAME_MAP`` (entries ``*1 NAME``, referred to as ``*1`` or ``*1:2``) are read in the ``*D_NET`` line and in the ``*CONN``, ``*CAP``, ``*RES`` and ``*INDUC`` sections. ``*CONN`` takes only ``*I PIN O`` and ``*I PIN I`` lines, without coordinates, loads or cell names. A unit it does not know, a line it cannot parse, a coupling capacitance, a node that no resistor or inductor connects to the driver, a total that differs from the sum of its entries by more than the rounding allows, an index that the name map does not hold, and a file that ends without ``*END`` are errors that name the file and line. A test rewrites the total and every ``*CAP`` entry of each committed net with six significant digits (``%.6g``) and with four decimals (``%.4f``) and reads every file. ``kupole nets --check`` regenerates every file into a temporary folder and compares it byte for byte with the committed one, flags a committed net that the case list no longer names, and reads every SPEF and subcircuit back and compares it element by element with its net to 1e-9. A test runs the subcircuit of ``ttree_rlc_m4_150x60x100um_n15`` in ngspice: the DC resistance from the root to each sink equals the sum of the series resistances on its path and 20.3083 Ω/µm times its length, and the capacitance at 1 kHz equals its wire and load capacitance, each to 1e-6.
 
+Every number of the case list must lie within its range, and every list must have its shape; otherwise ``kupole nets`` and every check that reads the list stop with one line naming the file, the table and the key. The ranges are wide enough for any net of the project and narrow enough that a value written in the wrong unit, or an infinite one, is refused:
+
+.. list-table::
+   :header-rows: 1
+
+   * - keys
+     - range
+   * - ``input_cm``, ``branch_cm`` (book lines)
+     - 0.001 to 10 cm
+   * - ``length_um`` (asap7 lines)
+     - 0.1 to 10000 µm
+   * - ``ohm_per_cm``, ``nh_per_cm``, ``pf_per_cm``
+     - 0.01 to 1e6 Ω/cm, 0.01 to 1000 nH/cm, 0.01 to 100 pF/cm
+   * - ``ph_per_um``
+     - 0.01 to 100 pH/µm
+   * - ``load_ff``
+     - 0.01 to 10000 fF
+   * - ``source_ohm``
+     - 0.01 to 1e6 Ω
+   * - ``ramp_ps``
+     - 0.1 to 1e5 ps
+   * - ``segments``
+     - a whole number from 1 to 1000
+
 The drive matrix names, for each cell in every flavour, the asap7 nets it drives; small cells drive short nets. ``drive.toml`` records each pair's total capacitance (wire and loads) and near-end capacitance (at the root node), which the cell's load axis must cover.
 
 .. list-table::
@@ -123,9 +147,33 @@ The characterised axes are not yet extended to these figures: NAND2x1p5 ends at 
 Reading by OpenSTA
 ------------------
 
-``kupole check read`` (``make check-read``) reads every SPEF of ``tests/cases`` into OpenSTA, one ``sta`` process a net, through ``sta/read_spef.tcl``. Each net gets a Verilog wrapper whose driver ``drv`` is INVx8_ASAP7_75t_R from the written R library and whose sinks ``snkK`` are instances of ``kupole_sink``, a receiver cell with one input pin of zero capacitance, written with the shipped header's units and thresholds. A net passes when OpenSTA prints nothing but the reports asked for, leaves only the top-level input unannotated, reports no pin capacitance, one driver and every sink on the net, and sees the net's whole capacitance as wire capacitance to 1e-6 (OpenSTA holds parasitics in single precision). A net that fails stands on ``signoff/pending`` as ``kupole-check:read:NAME`` or fails the check, and a row whose net passes fails it too.
+``kupole check read`` (``make check-read``) reads every SPEF of ``tests/cases`` into OpenSTA, one ``sta`` process a net, through ``sta/read_spef.tcl``. Each net gets a Verilog wrapper whose driver ``drv`` is INVx8_ASAP7_75t_R from the written R library and whose sinks ``snkK`` are instances of ``kupole_sink``, a receiver cell with one input pin of zero capacitance, written with the shipped header's units and thresholds. A net passes when OpenSTA prints nothing but the reports asked for, leaves only the top-level input unannotated, reports no pin capacitance, one driver and every sink on the net, and sees the net's whole capacitance as wire capacitance to 1e-6 (OpenSTA holds parasitics in single precision). Before OpenSTA reads a SPEF, the project's reader reads it and it must hold its net element by element; a SPEF that is missing, cut short or not text fails its net. A net that fails stands on ``signoff/pending`` as ``kupole-check:read:NAME`` or fails the check, and a row whose net passes fails it too.
 
-OpenSTA 3.1 reads the ``*INDUC`` section without a warning but drops the inductors, and with them the series path of every RLC section: on each RLC net it sees only the root node's capacitance (45 fF of the 2800 fF of ``ttree_rlc_book_in1cm``) and leaves the sinks unannotated. The 12 RLC nets are therefore listed misses of the check, each with its figures; the SPEF files themselves are correct SPEF.
+A row excuses only the failure that its reason states, in this check and in every other that reads the pending list: each kind of miss that a row may excuse has its own words, which the row must hold, and an item that fails in any other way, or for a reason that its row does not state, fails the check. The kinds are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - item
+     - the row must state
+   * - ``check read``
+     - an RLC net
+     - ``drops the *INDUC entries``
+   * - ``check nets``
+     - a reduced model or admittance
+     - ``no order from 1 to 8 meets``
+   * - ``check ecsm``
+     - ``CELL/playback``
+     - ``misses 5% or 2 ps``
+   * - ``check ecsm``
+     - ``CELL/interpolation``
+     - ``grid-cell centres miss the 1% or 0.4 ps share``
+   * - ``check ecsm``
+     - ``CELL/present``
+     - ``is not in the ECSM file``
+
+OpenSTA 3.1 reads the ``*INDUC`` section without a warning but drops the inductors, and with them the series path of every RLC section: on each RLC net it sees only the root node's capacitance (45 fF of the 2800 fF of ``ttree_rlc_book_in1cm``) and leaves the sinks unannotated. The 12 RLC nets are therefore listed misses of the check, each with its figures; the SPEF files themselves are correct SPEF. Such a net is of the listed kind only when OpenSTA sees exactly the capacitance that the net's resistors reach from the driver, leaves the driver and every sink partially annotated, and reports nothing else amiss; a broken Liberty or a damaged SPEF fails the net like any other.
 
 Exact models of a net
 ---------------------
@@ -842,7 +890,7 @@ Admittance. Y(0) = 0, so equation 1.12 on Y gives a zero model (design review R4
      - no row names a model that is not checked
      - gate
 
-A missing or garbled ``orders.csv`` fails every reduced item with the file named. The fault ``dropped_cluster`` (``tests/faults/dropped_cluster.patch``) drops the most dominant cluster from the denominator; ``signoff run`` requires it to fail the reduced item of every model whose committed order is 2 or more.
+A missing or garbled ``orders.csv`` is one error, naming the file and line, before any run. A row of it that names no checked model fails the check whenever the whole case list is checked, as ``kupole check nets`` always does. The fault ``dropped_cluster`` (``tests/faults/dropped_cluster.patch``) drops the most dominant cluster from the denominator; ``signoff run`` requires it to fail the reduced item of every model whose committed order is 2 or more.
 
 Metrics. For each sink, ``reports/reduction.md`` gives on the unit step response of the exact and the reduced model the figures that Table 1.2 holds: 10-90% rise, peak time, settling, the frequency 3 dB below the DC gain, and the integral square error of the reduced step response, summed in closed form over the poles of both (a test holds it to a quadrature). Beside them it gives two that Table 1.2 does not hold, the 50% delay and the overshoot above the final value. Settling has two definitions, both computed in ``metrics.py``: the last time the error |y - y_final| exceeds 2% of the final value, the definition of the sink tables, and the last time it exceeds 2% of the error's own largest value, the definition that gives the book's figures. They differ only where the largest error exceeds the final value, on a response that first dips below zero or overshoots by more than its final value. In the run below they differ on 47 of the 62 sinks, by up to 1.26% of the settling time; all 47 are reduced responses that first dip below zero, by 0.08% to 36% of their final value (a one-off run on the check's results at commit c55cbcd).
 
