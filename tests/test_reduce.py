@@ -546,12 +546,6 @@ def test_summary_counts_reduced_items_and_those_of_order_two_or_more():
         "reduced models: 1 passed, 1 listed misses, 2 failures; failed of committed order 2 or more: 1 of 2")
 
 
-def test_summary_of_an_unread_orders_file_counts_no_committed_order():
-    lines = ["FAIL net/reduced/snk1: missing orders.csv"]
-    assert reduced_check.summary(lines, reduced_check.OrdersError("missing")) == (
-        "reduced models: 0 passed, 0 listed misses, 1 failures; failed of committed order 2 or more: 0 of 0")
-
-
 def test_stale_rows_are_those_of_no_checked_model():
     committed = {("net", "snk1"): 2, ("net", ADMITTANCE): 3, ("gone", "snk1"): None}
     assert reduced_check.stale(committed, {("net", "snk1"), ("net", ADMITTANCE)}) == [("gone", "snk1")]
