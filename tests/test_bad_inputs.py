@@ -217,6 +217,13 @@ def test_a_cell_that_fails_is_left_out_and_the_others_are_written(project, capsy
     assert f"NAND2x1p5_ASAP7_75t_R: left out, {failure}" in run.out
 
 
+def test_a_run_that_writes_every_cell_exits_zero(project, capsys, stand_in):
+    status, _ = run(["char", "--config", str(project / "config.toml"), "--cells", "INVx8_ASAP7_75t_R"], capsys)
+    assert status == 0
+    assert {path.name: models for path, models in stand_in.items()} == {
+        "kupole_R_tt.lib": ["INVx8_ASAP7_75t_R"], "kupole_R_tt.ecsm.lib": ["INVx8_ASAP7_75t_R"]}
+
+
 def test_a_broken_pool_stops_the_run_instead_of_leaving_out_every_cell(project, capsys, stand_in, monkeypatch):
     monkeypatch.setattr(Stand, "failure", spice.PoolBroken("ngspice workers ended abruptly: worker 7 killed"))
     status, lines = run(["char", "--config", str(project / "config.toml")], capsys)
