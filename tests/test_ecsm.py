@@ -1,5 +1,6 @@
 import numpy as np
 import pytest
+from liberty.parser import parse_liberty
 
 from kupole.char import decks, ecsm, liberty
 from kupole.char.arcs import Group
@@ -229,3 +230,22 @@ def test_delay_and_slew(rising, delay, slew):
 def test_fraction_outside_the_waveform(fraction):
     with pytest.raises(ecsm.EcsmError, match="outside"):
         ecsm.crossing_at(TIMES, FRACTIONS, fraction)
+
+
+def test_the_liberty_holds_every_table_of_both_edges(tmp_path, models):
+    path = liberty.write(tmp_path / "test.lib", "test", models, "written by the test")
+    units = liberty.Units(models[0].header)
+    library = parse_liberty(path.read_text())
+    for model in models:
+        [cell] = library.get_groups("cell", model.cell)
+        [output] = cell.get_groups("pin", model.function.output)
+        [timing] = output.get_groups("timing")
+        [power] = output.get_groups("internal_power")
+        tables = model.groups[0]
+        for edge in ecsm.EDGES:
+            for group, name, expected, scale in ((timing, f"cell_{edge}", tables.delay, units.time),
+                                                 (timing, f"{edge}_transition", tables.transition, units.time),
+                                                 (power, f"{edge}_power", tables.energy, units.energy)):
+                found = group.get_groups(name)
+                assert len(found) == 1, name
+                assert found[0].get_array("values") == pytest.approx(expected[edge] / scale, rel=1e-5), name
