@@ -592,6 +592,14 @@ def test_book_settling_times_by_the_largest_error():
         assert abs(ours[key]["settling"] - table[key][row]) > 0.1
 
 
+def test_book_bandwidths_of_the_report_in_radians():
+    # Table 1.2: 24.3644, 19.7336 and 24.9933; ours of equation 1.14 is 19.7331
+    book, ours, _ = report.example()
+    for key in ("original", "timing", "markov"):
+        assert ours[key]["bandwidth"] == pytest.approx(report.book_figure(book, key, "bandwidth (rad/s)"),
+                                                       rel=5e-5)
+
+
 def test_book_settling_row_of_the_report():
     lines = report.example_lines()
     assert ("| settling time, 2% of the largest error (s) | 4.8201 | 4.8201 | 4.5992 | 4.5992 | 4.5781 "
