@@ -515,6 +515,15 @@ def test_single_pole_metrics_in_closed_form():
     assert found.bandwidth == pytest.approx(np.sqrt(10 ** 0.3 - 1) / (2 * np.pi * tau), rel=1e-9)
 
 
+def test_single_pole_metrics_of_a_final_value_of_two():
+    tau = 20e-12
+    found = metrics.step_metrics(model_of([-1 / tau], [2 / tau]))
+    assert found.delay == pytest.approx(tau * np.log(2), rel=1e-9)
+    assert found.rise == pytest.approx(tau * np.log(9), rel=1e-9)
+    assert found.settling == pytest.approx(tau * np.log(50), rel=1e-9)
+    assert found.bandwidth == pytest.approx(np.sqrt(10 ** 0.3 - 1) / (2 * np.pi * tau), rel=1e-9)
+
+
 def test_single_pole_has_no_peak():
     found = metrics.step_metrics(single_pole(20e-12))
     assert found.overshoot == 0.0
