@@ -222,6 +222,25 @@ def test_admittance_of_one_section_by_hand():
     assert found.value(s) == pytest.approx(root + (1 / resistance) / (s + 1 / (resistance * far)), rel=1e-12)
 
 
+@pytest.mark.parametrize("root", [None, 0.0])
+def test_admittance_of_a_net_without_capacitance_at_its_root_fails(root):
+    tree = one_section_tree()
+    if root is None:
+        del tree.capacitance[tree.root]
+    else:
+        tree.capacitance[tree.root] = root
+    with pytest.raises(ReductionError, match="the root holds no capacitance"):
+        admittance.exact(tree)
+
+
+def test_admittance_of_a_net_with_an_attofarad_at_its_root():
+    tree = one_section_tree()
+    tree.capacitance[tree.root] = 1e-18
+    found = admittance.exact(tree)
+    assert found.direct == 1e-18
+    assert found.total == pytest.approx(1e-18 + 15 * FEMTO, rel=1e-12)
+
+
 def test_admittance_moments_of_one_section_by_hand():
     # (1/R) / (s + 1/(R C2)) = C2 / (1 + s R C2), so t_i = C2 (-R C2)^i
     resistance, far = 1000.0, 15 * FEMTO
