@@ -1,10 +1,14 @@
+import concurrent.futures
 import math
+import multiprocessing
 
 import pytest
 
-from kupole.bench import (CHARLIB_STEPS_PER_SLEW, GOAL, REFERENCE_STEP, BenchError, bench_sweep, charlib_steps,
-                          fresh_processes, judge, reaches, reference_figures, references, refine, report_lines,
-                          worst_errors)
+from kupole.bench import (CHARLIB_STEPS_PER_SLEW, GOAL, REFERENCE_STEP, BenchError, bench_cell, bench_sweep,
+                          charlib_steps, fresh_processes, judge, reaches, reference_figures, references, refine,
+                          report_lines, worst_errors)
+from kupole.kit import Kit
+from kupole.spice import NgSpice
 
 
 OURS = {"cpu_per_point": 0.01}
@@ -231,3 +235,29 @@ def test_a_fresh_process_runs_each_point_and_a_failed_one_fails_the_bench(kit, t
     garbled = sweep.deck.replace(".param slew=", ".include nofile.sp\n.param slew=", 1)
     with pytest.raises(BenchError, match="ngspice -b"):
         fresh_processes(garbled, points[:1], [(1e-12, 100e-12)], tmp_path, kit)
+
+
+def bench_on_a_grid(folder, cell, slews, loads):
+    """bench_cell on a grid of our choosing, in the process that calls it, as run_bench runs it."""
+    kit = Kit()
+    kit.index = lambda name: (slews, loads)
+    spice = NgSpice(folder)
+    spice.command(f"osdi {kit.osdi}")
+    (folder / cell).mkdir()
+    return bench_cell(spice, cell, kit, folder)
+
+
+def test_the_bench_runs_both_policies_on_two_points_of_its_own_deck(tmp_path):
+    # libngspice keeps global state and changes the working folder, so it runs in a process of its own
+    with concurrent.futures.ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn")) as executor:
+        figures = executor.submit(bench_on_a_grid, tmp_path, "INVx8_ASAP7_75t_R", [10.0, 20.0], [5.76]).result()
+    assert (figures["points"], figures["grid"]) == (2, [2, 1])
+    ratio, reached, _ = judge(figures)
+    assert reached and ratio > 0
+    rows = figures["charlib"]
+    assert figures["reference_runs"] >= figures["points"]
+    for row in rows:
+        assert row["reference_share"] == REFERENCE_STEP
+        assert 0 < row["our_worst_delay"] < 0.01 and 0 < row["our_worst_slew"] < 0.01
+    decks = sorted(path.name for path in (tmp_path / "INVx8_ASAP7_75t_R").glob("*.sp"))
+    assert decks == ["point0.sp", "point1.sp"]
