@@ -279,3 +279,25 @@ def test_euler_study_margin_just_inside_and_just_past(key, bound):
 def test_euler_study_with_nothing_within_the_margin_fails():
     with pytest.raises(ValueError, match="within 0.1 of the gates' bounds"):
         study.choose([euler_row(16, 1e-4, rlc_slew=0.002)])
+
+
+def study_row(terms, unmeasured):
+    row = euler_row(terms, 1e-4, single_pole=2e-5, rc_delay=3e-4, rc_slew=4e-4, rlc_delay=5e-4, rlc_slew=6e-4,
+                    rlc_overshoot=1.5e-3, rlc_undershoot=2.5e-4)
+    row.update({"rc step": 1e-5, "rc pointwise": 7e-5, "rlc step": 8e-5, "rlc pointwise": 9e-5,
+                "rc unmeasured": 0, "rlc unmeasured": unmeasured})
+    return row
+
+
+def test_study_table_gives_each_row_as_a_list_of_its_cells():
+    rows = [study_row(16, 0), study_row(24, 2)]
+    lines = study.text(rows, rows[0]["inversion"]).splitlines()
+    header = ["   * - parameters"] + [f"     - {column}" for column in study.COLUMNS]
+    assert lines[:3 + len(header)] == [".. list-table::", "   :header-rows: 1", ""] + header
+    assert lines[3 + len(header):] == [
+        "   * - M = 16, shift 0.5 (best)", "     - 0.002%", "     - 0.001%", "     - 0.007%", "     - 0.03%",
+        "     - 0.04%", "     - 0.008%", "     - 0.009%", "     - 0.05%", "     - 0.06%", "     - 1.5 mV",
+        "     - 0.25 mV",
+        "   * - M = 24, shift 0.5, 2 nets not measurable", "     - 0.002%", "     - 0.001%", "     - 0.007%",
+        "     - 0.03%", "     - 0.04%", "     - 0.008%", "     - 0.009%", "     - 0.05%", "     - 0.06%",
+        "     - 1.5 mV", "     - 0.25 mV"]
