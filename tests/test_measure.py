@@ -34,10 +34,10 @@ def test_crossing_just_short_of_the_level():
         crossing(time, [0.7, 0.35, 1e-9, 0.35], 0.0, rising=False)
 
 
-def test_crossing_never_reached():
-    with pytest.raises(MeasureError):
+def test_crossing_never_reached_names_its_edge():
+    with pytest.raises(MeasureError, match="never rise to 0.35 V"):
         crossing([0.0, 1 * PICO], [0.0, 0.2], 0.35, rising=True)
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError, match="never fall to 0.35 V"):
         crossing([0.0, 1 * PICO], [0.7, 0.5], 0.35, rising=False)
 
 
