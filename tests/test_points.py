@@ -40,6 +40,17 @@ def test_leakage_output_within_a_tenth_of_the_rail(output, passes):
             leakage_point(spice, {"level_a": 0.0}, LEAKAGE)
 
 
+@pytest.mark.parametrize("output, passes", [(0.1 * 0.7, True), (0.1 * 0.7 * (1 + 1e-9), False)],
+                         ids=["at", "past"])
+def test_leakage_output_a_tenth_of_the_rail_away_passes_and_just_past_fails(output, passes):
+    spice = FakeSpice({"i(vdd)": [-1e-10], "v(y)": [output]})
+    if passes:
+        assert leakage_point(spice, {"level_a": 0.7}, LEAKAGE)["output"] == output
+    else:
+        with pytest.raises(MeasureError, match="where the function gives 0 V"):
+            leakage_point(spice, {"level_a": 0.7}, LEAKAGE)
+
+
 CONTEXT = {"vdd": 0.7, "start": 10e-12, "ramp_share": 0.8, "input_node": "v(a)", "output_node": "v(y)",
            "input_rising": True, "output_rising": False, "input_threshold": 0.5, "output_threshold": 0.5,
            "slew_lower": 0.1, "slew_upper": 0.9, "slew_derate": 1.0, "ecsm_fractions": [0.5, 0.999],
