@@ -72,6 +72,19 @@ def test_abcd_against_mna_on_a_three_section_ttree(kind):
         assert poles[sink].dc == pytest.approx(1.0, rel=1e-12)
 
 
+@pytest.mark.parametrize("kind, inductance", [("rc", 0.0), ("rlc", 1e-6)])
+def test_a_long_lumped_line_at_a_large_s_stays_finite(kind, inductance):
+    # a millimetre in 200 sections: far beyond float64 range when its edges' ratios are multiplied at once
+    net = Net("line_test", "line", kind, "asap7", [Line(1000 * MICRON, 200, 1e7, 2e-10, inductance)], [5 * FEMTO],
+              500, 20e-12)
+    tree = abcd.lumped(build(net.parasitics()))
+    s = np.array([1e12, 1e13, 1e14, 1e15, 1e13 + 1e14j, 1e14j])
+    chained = abcd.transfer(tree, s, 500.0)["snk1:A"]
+    explicit = abcd.chain_transfer(tree, s, 500.0)["snk1:A"]
+    assert np.all(np.isfinite(chained))
+    np.testing.assert_allclose(chained, explicit, rtol=1e-9, atol=0)
+
+
 def test_one_section_line_against_its_closed_form():
     # Rs, then C/2 at the root, R, and C/2 + CL at the sink:
     # H = 1 / ((1 + s Rs C1)(1 + s R C2) + s Rs C2), C1 = 10 fF, C2 = 10 fF + 5 fF
