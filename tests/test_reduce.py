@@ -222,6 +222,25 @@ def test_admittance_of_one_section_by_hand():
     assert found.value(s) == pytest.approx(root + (1 / resistance) / (s + 1 / (resistance * far)), rel=1e-12)
 
 
+@pytest.mark.parametrize("root", [None, 0.0])
+def test_admittance_of_a_net_without_capacitance_at_its_root_fails(root):
+    tree = one_section_tree()
+    if root is None:
+        del tree.capacitance[tree.root]
+    else:
+        tree.capacitance[tree.root] = root
+    with pytest.raises(ReductionError, match="the root holds no capacitance"):
+        admittance.exact(tree)
+
+
+def test_admittance_of_a_net_with_an_attofarad_at_its_root():
+    tree = one_section_tree()
+    tree.capacitance[tree.root] = 1e-18
+    found = admittance.exact(tree)
+    assert found.direct == 1e-18
+    assert found.total == pytest.approx(1e-18 + 15 * FEMTO, rel=1e-12)
+
+
 def test_admittance_moments_of_one_section_by_hand():
     # (1/R) / (s + 1/(R C2)) = C2 / (1 + s R C2), so t_i = C2 (-R C2)^i
     resistance, far = 1000.0, 15 * FEMTO
@@ -515,6 +534,15 @@ def test_single_pole_metrics_in_closed_form():
     assert found.bandwidth == pytest.approx(np.sqrt(10 ** 0.3 - 1) / (2 * np.pi * tau), rel=1e-9)
 
 
+def test_single_pole_metrics_of_a_final_value_of_two():
+    tau = 20e-12
+    found = metrics.step_metrics(model_of([-1 / tau], [2 / tau]))
+    assert found.delay == pytest.approx(tau * np.log(2), rel=1e-9)
+    assert found.rise == pytest.approx(tau * np.log(9), rel=1e-9)
+    assert found.settling == pytest.approx(tau * np.log(50), rel=1e-9)
+    assert found.bandwidth == pytest.approx(np.sqrt(10 ** 0.3 - 1) / (2 * np.pi * tau), rel=1e-9)
+
+
 def test_single_pole_has_no_peak():
     found = metrics.step_metrics(single_pole(20e-12))
     assert found.overshoot == 0.0
@@ -584,6 +612,14 @@ def test_book_settling_times_by_the_largest_error():
     for key in ("original", "timing", "markov"):
         assert round(ours[key]["settling_largest_error"], 4) == table[key][row]
         assert abs(ours[key]["settling"] - table[key][row]) > 0.1
+
+
+def test_book_bandwidths_of_the_report_in_radians():
+    # Table 1.2: 24.3644, 19.7336 and 24.9933; ours of equation 1.14 is 19.7331
+    book, ours, _ = report.example()
+    for key in ("original", "timing", "markov"):
+        assert ours[key]["bandwidth"] == pytest.approx(report.book_figure(book, key, "bandwidth (rad/s)"),
+                                                       rel=5e-5)
 
 
 def test_book_settling_row_of_the_report():
