@@ -10,7 +10,7 @@ from kupole.char.characterise import CharacterisationError
 from kupole.char.ecsm import EcsmError
 from kupole.char.playback import PlaybackError
 from kupole.char.unseen import UnseenError
-from kupole.files import read_toml
+from kupole.files import output_file, output_folder, read_toml
 from kupole.kit import KitError
 from kupole.nets.net import NetError
 from kupole.pending import PendingError
@@ -266,6 +266,8 @@ def check_nets(args):
     from kupole.spice import Pool
     from kupole.tline.check import check_nets as run
 
+    book_report = output_file(args.book_report, "--book-report", ConfigError)
+    reduction_report = output_file(args.reduction_report, "--reduction-report", ConfigError)
     kit = Kit()
     nets, _ = cases.read(kit=kit)
     with Pool([kit.osdi], [kit.models]) as pool:
@@ -278,11 +280,11 @@ def check_nets(args):
           f"{failed} failures; nets failed: {failed_nets} of {len(nets)}")
     if args.book_report:
         from kupole.tline.book import write_report
-        write_report(Path(args.book_report), nets, results, command_line())
+        write_report(book_report, nets, results, command_line())
         print(f"wrote {args.book_report}")
     if args.reduction_report:
         from kupole.reduce.report import write_report as write_reduction
-        write_reduction(Path(args.reduction_report), nets, results, command_line())
+        write_reduction(reduction_report, nets, results, command_line())
         print(f"wrote {args.reduction_report}")
     return status
 

@@ -293,3 +293,16 @@ def test_a_check_line_that_is_neither_a_pass_nor_a_listed_miss_counts_as_a_failu
     assert cli.tally(lines) == (1, 1, 3)
     assert capsys.readouterr().out.splitlines() == lines
     assert cli.tally([]) == (0, 0, 0)
+
+
+def no_run(*args, **keywords):
+    raise AssertionError("a run started before the inputs were checked")
+
+
+@pytest.mark.parametrize("option", ["--book-report", "--reduction-report"])
+@pytest.mark.parametrize("where", ["a folder", "in no folder"])
+def test_a_nets_report_that_cannot_be_written_fails_before_any_run(tmp_path, capsys, monkeypatch, option, where):
+    monkeypatch.setattr(spice, "Pool", no_run)
+    target = tmp_path if where == "a folder" else tmp_path / "missing" / "report.md"
+    status, lines = run(["check", "nets", option, str(target)], capsys)
+    one_line(status, lines, option, target)
