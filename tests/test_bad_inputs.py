@@ -1,4 +1,5 @@
 import json
+import shutil
 
 import pytest
 
@@ -6,7 +7,9 @@ from kupole import cli, spice
 from kupole.char import characterise as char
 from kupole.char import ecsm, liberty
 from kupole.kit import Kit, KitError
+from kupole.nets import cases
 from kupole.spice import SpiceError
+from kupole.tline import study
 
 INDEX = """[INVx8_ASAP7_75t_R]
 slew_ps = [5, 10, 20]
@@ -297,6 +300,29 @@ def test_a_check_line_that_is_neither_a_pass_nor_a_listed_miss_counts_as_a_failu
 
 def no_run(*args, **keywords):
     raise AssertionError("a run started before the inputs were checked")
+
+
+@pytest.fixture
+def case_copy(tmp_path, monkeypatch):
+    """A copy of tests/cases that a test may damage; the study reads its SPEF files there."""
+    copy = tmp_path / "cases"
+    shutil.copytree(cases.CASES, copy)
+    monkeypatch.setattr(cases, "CASES", copy)
+    monkeypatch.setattr(cases, "CASE_LIST", copy / "nets.toml")
+    return copy
+
+
+@pytest.mark.parametrize("what", ["stehfest", "euler"])
+@pytest.mark.parametrize("damage", ["missing", "binary"])
+def test_a_missing_or_binary_spef_fails_the_study_before_any_run(case_copy, capsys, monkeypatch, what, damage):
+    monkeypatch.setattr(study.concurrent.futures, "ProcessPoolExecutor", no_run)
+    path = case_copy / "ttree_rlc_book_in1cm.spef"
+    if damage == "missing":
+        path.unlink()
+    else:
+        path.write_bytes(bytes(range(256)) * 4)
+    status, lines = run(["study", what], capsys)
+    one_line(status, lines, path)
 
 
 @pytest.mark.parametrize("option", ["--book-report", "--reduction-report"])

@@ -18,13 +18,15 @@ import multiprocessing
 
 import numpy as np
 
-from kupole.nets import cases
+from kupole.nets import cases, spef
+from kupole.nets.net import NetError
 from kupole.spice import jobs
 from kupole.tline import abcd
 from kupole.tline.check import (CLOSED_FORM, DELAY, EXTREME, GRID, SLEW, Inversion, inverse_edges, plan,
                                  single_pole, stacked_transfer, worst)
 from kupole.tline.euler import InversionError
 from kupole.tline.response import compare
+from kupole.tline.tree import build
 
 METHODS = {
     "stehfest": tuple(Inversion("stehfest", terms) for terms in range(4, 15)),
@@ -64,8 +66,21 @@ def net_errors(net, tree=None, inversions=METHODS["stehfest"]):
 
 
 def _net_errors(arguments):
-    net, method = arguments
-    return net_errors(net, inversions=METHODS[method])
+    net, tree, method = arguments
+    return net_errors(net, tree, METHODS[method])
+
+
+def trees(nets):
+    """The tree of each net from its SPEF in tests/cases."""
+    found = {}
+    for net in nets:
+        path = cases.CASES / f"{net.name}.spef"
+        elements = spef.read(path)
+        try:
+            found[net.name] = build(elements)
+        except NetError as error:
+            raise NetError(f"{path}: {error}") from error
+    return found
 
 
 def run(method="stehfest", nets=None, workers=None):
@@ -77,9 +92,11 @@ def run(method="stehfest", nets=None, workers=None):
 def table(method="stehfest", nets=None, workers=None):
     """The rows of one method's study, a row for each parameter set."""
     nets = nets if nets is not None else cases.read()[0]
+    # every SPEF before any run
+    read = trees(nets)
     context = multiprocessing.get_context("spawn")
     with concurrent.futures.ProcessPoolExecutor(workers or jobs(), mp_context=context) as executor:
-        per_net = list(executor.map(_net_errors, [(net, method) for net in nets]))
+        per_net = list(executor.map(_net_errors, [(net, read[net.name], method) for net in nets]))
     found = []
     for inversion in METHODS[method]:
         row = {"inversion": inversion, "single-pole": max(single_pole(inversion=inversion).values())}
