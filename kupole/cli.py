@@ -27,12 +27,20 @@ def read_config(path):
     """Cells, corners and kit names of a signoff configuration, with the files it includes."""
     path = Path(path)
     data = read_toml(path, ConfigError, f"missing configuration {path}")
-    corners = list(data.get("corner", []))
+    corners = data.get("corner", [])
+    if not isinstance(corners, list) or not all(isinstance(corner, dict) for corner in corners):
+        raise ConfigError(f"{path}: corner must be [[corner]] tables, not {corners!r}")
+    library = data.get("library", {})
+    if not isinstance(library, dict):
+        raise ConfigError(f"{path}: library must be a [library] table, not {library!r}")
+    include = data.get("include")
+    if include is not None and not isinstance(include, str):
+        raise ConfigError(f"{path}: include must be the name of a file, not {include!r}")
+    corners = list(corners)
     kits = [(path, data["kit"])] if "kit" in data else []
-    cells = data.get("library", {}).get("cells", [])
+    cells = library.get("cells", [])
     if not isinstance(cells, list) or not all(isinstance(cell, str) for cell in cells):
         raise ConfigError(f"{path}: [library] cells must be a list of cell names, not {cells!r}")
-    include = data.get("include")
     if include:
         included = read_config(ROOT / include)
         corners += included["corners"]

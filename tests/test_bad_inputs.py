@@ -302,6 +302,22 @@ def no_run(*args, **keywords):
     raise AssertionError("a run started before the inputs were checked")
 
 
+@pytest.mark.parametrize("where, old, new, key", [
+    ("limits.toml", '[[corner]]\nname = "tt"\n', 'corner = "tt"\n', "corner"),
+    ("limits.toml", '[[corner]]\nname = "tt"\n', "corner = [3]\n", "corner"),
+    ("config.toml", 'include = "limits.toml"\n', 'include = "limits.toml"\ncorner = "tt"\n', "corner"),
+    ("config.toml", f"[library]\ncells = {CELLS}\n", 'library = "INVx8_ASAP7_75t_R"\n', "library"),
+    ("limits.toml", 'kind = "models"\n', 'kind = "models"\nlibrary = "INVx8_ASAP7_75t_R"\n', "library"),
+    ("config.toml", 'include = "limits.toml"\n', "include = 3\n", "include"),
+])
+def test_a_configuration_key_of_the_wrong_shape_fails_naming_its_file(project, capsys, where, old, new, key):
+    path = project / where
+    path.write_text(path.read_text().replace(old, new))
+    status, lines = run(["char", "--config", str(project / "config.toml")], capsys)
+    one_line(status, lines, path, key)
+    assert not (project / "build").exists()
+
+
 @pytest.fixture
 def case_copy(tmp_path, monkeypatch):
     """A copy of tests/cases that a test may damage; the study reads its SPEF files there."""
