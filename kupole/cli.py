@@ -185,8 +185,8 @@ def _jsonable(value):
 
 def report(args):
     from kupole.report import write_report
-    print(write_report(Path(args.signoff), Path(args.output) if args.output else None,
-                       Path(args.figures) if args.figures else None))
+    print(write_report(Path(args.signoff), output_file(args.output, "--output", ConfigError),
+                       output_folder(args.figures, "--figures", ConfigError)))
     return 0
 
 

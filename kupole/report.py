@@ -171,10 +171,16 @@ def read_summary(path):
         summary = json.loads(Path(path).read_text())
     except json.JSONDecodeError as error:
         raise ReportError(f"{path}: {error}") from error
+    if not isinstance(summary, dict):
+        raise ReportError(f"{path} holds {type(summary).__name__} {summary!r}, not a JSON object")
     for key in ("cells", "command", "commit", "seconds"):
         if key not in summary:
             raise ReportError(f"{path} has no {key}")
+    if not isinstance(summary["cells"], dict):
+        raise ReportError(f"{path}: cells is not an object of cells")
     for cell, entry in summary["cells"].items():
+        if not isinstance(entry, dict):
+            raise ReportError(f"{path}: {cell} is {entry!r}, not an object")
         if "error" not in entry:
             for key in ("slews", "loads", "seconds", "misses"):
                 if key not in entry:
@@ -233,6 +239,8 @@ def write_report(signoff_report, output=None, figures=None, summary_path=None):
     for path in references:
         for cell, values in kit_errors(path).items():
             kits.setdefault(cell, []).extend(values)
+    if not isinstance(report.get("figures", {}), dict):
+        raise ReportError(f"{signoff_report}: figures is not an object of figures")
     name = report.get("name", "?")
     lines = [f"# Library report: {name}", "",
              f"Characterised by `{summary['command']}` at commit {summary['commit']} in "

@@ -2,12 +2,15 @@ import json
 import shutil
 
 import pytest
+from test_report import item, library
 
 from kupole import cli, spice
+from kupole import report as library_report
 from kupole.char import characterise as char
 from kupole.char import ecsm, liberty
 from kupole.kit import Kit, KitError
 from kupole.nets import cases
+from kupole.report import ReportError, write_report
 from kupole.spice import SpiceError
 from kupole.tline import study
 
@@ -347,4 +350,49 @@ def test_a_nets_report_that_cannot_be_written_fails_before_any_run(tmp_path, cap
     monkeypatch.setattr(spice, "Pool", no_run)
     target = tmp_path if where == "a folder" else tmp_path / "missing" / "report.md"
     status, lines = run(["check", "nets", option, str(target)], capsys)
+    one_line(status, lines, option, target)
+
+
+@pytest.fixture
+def summary_run(tmp_path, monkeypatch):
+    """A signoff report of two cells, INVx8 whole and BUFx4 without arc items, and the summary of a
+    characterisation where build/lib/summary.json is looked for."""
+    report, summary = library(tmp_path, [item("INVx8_ASAP7_75t_R/tt/delay/A-Y/rise", 10.1, [10.0]),
+                                         item("INVx8_ASAP7_75t_L/tt/delay/A-Y/rise", 9.7, [10.0])],
+                              ["INVx8_ASAP7_75t_R,A-Y,combinational,cell_rise,0 0,12,10\n",
+                               "INVx8_ASAP7_75t_L,A-Y,combinational,cell_rise,0 0,10.5,10\n"])
+    path = tmp_path / "build" / "lib" / "summary.json"
+    path.parent.mkdir(parents=True)
+    summary.rename(path)
+    monkeypatch.setattr(library_report, "BUILD", tmp_path / "build")
+    return report, path
+
+
+@pytest.mark.parametrize("text", ["[]", "3", '["cells", "command", "commit", "seconds"]',
+                                  '{"cells": [], "command": "kupole char", "commit": "abc1234", "seconds": 3}',
+                                  '{"cells": {"INVx8_ASAP7_75t_R": 3}, "command": "kupole char", '
+                                  '"commit": "abc1234", "seconds": 3}'])
+def test_a_summary_that_is_not_an_object_of_cells_fails_naming_it(summary_run, capsys, text):
+    report, path = summary_run
+    path.write_text(text)
+    status, lines = run(["report", "--signoff", str(report)], capsys)
+    one_line(status, lines, path)
+
+
+def test_signoff_figures_that_are_not_an_object_fail_naming_the_report(summary_run):
+    report, path = summary_run
+    report.write_text(report.read_text().replace('{"kit_median_error_tt_plain_pct": 3.1}', "[3.1]"))
+    with pytest.raises(ReportError, match=f"{report}: figures"):
+        write_report(report, summary_path=path)
+
+
+@pytest.mark.parametrize("option, where", [("--output", "in no folder"), ("--output", "a folder"),
+                                           ("--figures", "a file")])
+def test_a_report_that_cannot_be_written_fails_before_the_report_is_built(summary_run, tmp_path, capsys,
+                                                                          monkeypatch, option, where):
+    monkeypatch.setattr(library_report, "read_summary", no_run)
+    report, _ = summary_run
+    target = {"in no folder": tmp_path / "missing" / "library.md", "a folder": tmp_path,
+              "a file": report / "figures"}[where]
+    status, lines = run(["report", "--signoff", str(report), option, str(target)], capsys)
     one_line(status, lines, option, target)
