@@ -218,9 +218,11 @@ def check(args):
 def check_ecsm(args):
     from kupole.char import playback
     from kupole.kit import Kit
-    from kupole.report import write_ecsm_report
+    from kupole.report import clear, ecsm_outputs, write_ecsm_report
     from kupole.spice import Pool
 
+    output = output_file(args.report, "--report", ConfigError)
+    figures = output_folder(args.figures, "--figures", ConfigError)
     config = read_config(args.config)
     cells = args.cells or config["cells"]
     if not cells:
@@ -234,6 +236,7 @@ def check_ecsm(args):
     # the library's cells, whose rows another configuration's run judges
     known = read_config(ROOT / "signoff" / "kupole.toml")["cells"]
     inputs = playback.read_inputs(kit, cells)
+    clear(ecsm_outputs(cells, output, figures))
     started = time.time()
     with Pool([kit.osdi], [kit.models]) as pool:
         status, lines, checks, leave_out = playback.check_ecsm(pool, kit, inputs, known)
@@ -241,9 +244,7 @@ def check_ecsm(args):
     print(f"kupole check ecsm: {passed} items passed, {listed} listed misses, "
           f"{failed} failures; left out of the ECSM files: {', '.join(leave_out) or 'none'} "
           f"({time.time() - started:.0f} s)")
-    text = write_ecsm_report(checks, leave_out, command_line(),
-                             Path(args.report) if args.report else None,
-                             Path(args.figures) if args.figures else None)
+    text = write_ecsm_report(checks, leave_out, command_line(), output, figures)
     print(text if not args.report else f"wrote {args.report}")
     return status
 

@@ -10,7 +10,7 @@ import tomllib
 from pathlib import Path
 
 from kupole.kit import Kit, KitError
-from kupole.spice import BUILD, ROOT
+from kupole.spice import BUILD, ROOT, write_whole
 
 FLAVOURS = ("R", "L", "SL")
 CELL_ORDER = ("INVx8", "BUFx4", "NAND2x1p5", "AOI22xp5", "XOR2xp5", "MAJIxp5")
@@ -221,8 +221,24 @@ def histograms(base, rows):
     return lines + ["```"]
 
 
+def clear(paths):
+    """Remove the files that a run is about to replace, so that a failed run leaves none of them stale."""
+    for path in paths:
+        Path(path).unlink(missing_ok=True)
+
+
+def ecsm_outputs(cells, output=None, figures=None):
+    """The report and the figures that an ECSM check of `cells` writes."""
+    found = [Path(output)] if output else []
+    if figures:
+        found += [Path(figures) / f"{base}.ecsm.png" for base in sorted({split_cell(cell)[0] for cell in cells})]
+    return found
+
+
 def write_report(signoff_report, output=None, figures=None, summary_path=None):
-    """The report's text; written to `output` and its figures to `figures` when given."""
+    """The report's text; written to `output` and its figures to `figures` when given. The earlier
+    report and figures go first, and nothing is written until the whole report is built."""
+    clear([output] if output else [])
     signoff_report = Path(signoff_report)
     if not signoff_report.exists():
         raise ReportError(f"missing signoff report {signoff_report}")
@@ -260,6 +276,9 @@ def write_report(signoff_report, output=None, figures=None, summary_path=None):
         base, flavour = split_cell(cell)
         by_base.setdefault(base, {})[flavour] = cell
     order = [base for base in CELL_ORDER if base in by_base] + sorted(set(by_base) - set(CELL_ORDER))
+    if figures:
+        clear(Path(figures) / f"{base}.png" for base in order)
+    drawn = []
     for base in order:
         cells = by_base[base]
         lines += ["", f"## {base}", "",
@@ -296,11 +315,18 @@ def write_report(signoff_report, output=None, figures=None, summary_path=None):
         lines += histograms(base, [(arc_by_flavour, ARC_EDGES, "arc error against ngspice"),
                                    (kit_by_flavour, KIT_EDGES, "error against the kit")])
         if figures:
-            figure(Path(figures) / f"{base}.png", base, [(arc_by_flavour, ARC_EDGES, "against ngspice"),
-                                                         (kit_by_flavour, KIT_EDGES, "against the kit")])
+            drawn.append((Path(figures) / f"{base}.png", base, [(arc_by_flavour, ARC_EDGES, "against ngspice"),
+                                                                (kit_by_flavour, KIT_EDGES, "against the kit")]))
+    return finish(lines, output, drawn)
+
+
+def finish(lines, output, drawn):
+    """The whole report's text, written to `output` where given, and its figures drawn."""
     text = "\n".join(lines) + "\n"
     if output:
-        Path(output).write_text(text)
+        write_whole(output, text)
+    for arguments in drawn:
+        figure(*arguments)
     return text
 
 
@@ -320,9 +346,11 @@ def _against_bound(compared, which, share, floor):
 
 def write_ecsm_report(checks, leave_out, command, output=None, figures=None):
     """The ECSM report's text: per cell and flavour the playback errors at unseen points and the
-    interpolation errors at grid-cell centres; written to `output` and its figures to `figures`."""
+    interpolation errors at grid-cell centres; written to `output` and its figures to `figures` once
+    the whole report is built."""
     from kupole.char.playback import BOUND_FLOOR, BOUND_SHARE, INTERPOLATION_FLOOR, INTERPOLATION_SHARE
 
+    clear(ecsm_outputs([check.cell for check in checks], output, figures))
     lines = ["# ECSM report", "",
              f"Made by `{command}` at commit {commit()}. Playback errors are the delay and slew that "
              "ngspice measures on the ECSM waveform interpolated from the written file at each unseen point "
@@ -339,6 +367,7 @@ def write_ecsm_report(checks, leave_out, command, output=None, figures=None):
         base, flavour = split_cell(check.cell)
         by_base.setdefault(base, {})[flavour] = check
     order = [base for base in CELL_ORDER if base in by_base] + sorted(set(by_base) - set(CELL_ORDER))
+    drawn = []
     for base in order:
         lines += ["", f"## {base}", "",
                   "| flavour | unseen points | worst delay | worst slew | worst crossing | worst tail | centres "
@@ -352,6 +381,8 @@ def write_ecsm_report(checks, leave_out, command, output=None, figures=None):
             if check.absent:
                 lines.append(f"| {flavour} | | | | | | | | | | left out: {check.absent} |")
                 continue
+            if not check.playback or not check.interpolation:
+                raise ReportError(f"{check.cell} was checked, but has no playback or no interpolation item")
             playback[flavour] = _percent(check.playback)
             interpolation[flavour] = _percent(check.interpolation)
             shares[flavour] = [value for item in check.playback for value in item.shares(BOUND_SHARE, BOUND_FLOOR)]
@@ -377,8 +408,5 @@ def write_ecsm_report(checks, leave_out, command, output=None, figures=None):
                 (interpolation, ECSM_EDGES, "interpolation error at centres")]
         lines += histograms(base, rows)
         if figures:
-            figure(Path(figures) / f"{base}.ecsm.png", base, rows)
-    text = "\n".join(lines) + "\n"
-    if output:
-        Path(output).write_text(text)
-    return text
+            drawn.append((Path(figures) / f"{base}.ecsm.png", base, rows))
+    return finish(lines, output, drawn)

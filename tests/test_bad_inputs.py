@@ -2,15 +2,15 @@ import json
 import shutil
 
 import pytest
-from test_report import item, library
+from test_report import ecsm_check, item, library
 
 from kupole import cli, spice
 from kupole import report as library_report
 from kupole.char import characterise as char
-from kupole.char import ecsm, liberty
+from kupole.char import ecsm, liberty, playback
 from kupole.kit import Kit, KitError
 from kupole.nets import cases
-from kupole.report import ReportError, write_report
+from kupole.report import ReportError, write_ecsm_report, write_report
 from kupole.spice import SpiceError
 from kupole.tline import study
 
@@ -396,3 +396,69 @@ def test_a_report_that_cannot_be_written_fails_before_the_report_is_built(summar
               "a file": report / "figures"}[where]
     status, lines = run(["report", "--signoff", str(report), option, str(target)], capsys)
     one_line(status, lines, option, target)
+
+
+def test_a_report_that_fails_on_its_second_cell_leaves_no_report_and_no_figure(summary_run, tmp_path, capsys):
+    report, path = summary_run
+    summary = json.loads(path.read_text())
+    summary["cells"]["BUFx4_ASAP7_75t_R"] = summary["cells"]["INVx8_ASAP7_75t_R"]
+    path.write_text(json.dumps(summary))
+    output, figures = tmp_path / "library.md", tmp_path / "figures"
+    figures.mkdir()
+    for earlier in (output, figures / "INVx8.png", figures / "BUFx4.png"):
+        earlier.write_text("from an earlier report")
+    status, lines = run(["report", "--signoff", str(report), "--output", str(output), "--figures", str(figures)],
+                        capsys)
+    one_line(status, lines, "BUFx4_ASAP7_75t_R was written")
+    assert not output.exists() and list(figures.iterdir()) == []
+
+
+def test_a_report_is_written_whole_with_its_figures(summary_run, tmp_path, capsys):
+    report, _ = summary_run
+    output, figures = tmp_path / "library.md", tmp_path / "figures"
+    output.write_text("from an earlier report")
+    status, _ = run(["report", "--signoff", str(report), "--output", str(output), "--figures", str(figures)],
+                    capsys)
+    assert status == 0
+    assert output.read_text() + "\n" == run.out
+    assert [path.name for path in figures.iterdir()] == ["INVx8.png"]
+
+
+def test_an_ecsm_report_that_fails_on_its_second_cell_leaves_no_report_and_no_figure(tmp_path):
+    output = tmp_path / "ecsm.md"
+    for earlier in (output, tmp_path / "INVx8.ecsm.png", tmp_path / "BUFx4.ecsm.png"):
+        earlier.write_text("from an earlier report")
+    checks = [ecsm_check("INVx8_ASAP7_75t_R", 101.0), playback.CellCheck("BUFx4_ASAP7_75t_R")]
+    with pytest.raises(ReportError, match="BUFx4_ASAP7_75t_R was checked, but has no playback"):
+        write_ecsm_report(checks, [], "kupole check ecsm", output, tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("option, where", [("--report", "a folder"), ("--report", "in no folder"),
+                                           ("--figures", "a file")])
+def test_an_ecsm_report_that_cannot_be_written_fails_before_any_run(ecsm_project, capsys, monkeypatch, option,
+                                                                    where):
+    monkeypatch.setattr(spice, "Pool", no_run)
+    monkeypatch.setattr(playback, "read_inputs", lambda kit, cells: None)
+    target = {"a folder": ecsm_project, "in no folder": ecsm_project / "missing" / "ecsm.md",
+              "a file": ecsm_project / "config.toml" / "figures"}[where]
+    status, lines = run(["check", "ecsm", "--config", str(ecsm_project / "config.toml"), option, str(target)],
+                        capsys)
+    one_line(status, lines, option, target)
+
+
+def test_a_failed_ecsm_check_leaves_no_earlier_report_or_figure(ecsm_project, capsys, monkeypatch):
+    def stopped(*args, **keywords):
+        raise playback.PlaybackError("kupole_R_tt.ecsm.lib: INVx8_ASAP7_75t_R is not indexed")
+
+    monkeypatch.setattr(spice, "Pool", Stand)
+    monkeypatch.setattr(playback, "read_inputs", lambda kit, cells: None)
+    monkeypatch.setattr(playback, "check_ecsm", stopped)
+    output, figures = ecsm_project / "ecsm.md", ecsm_project / "figures"
+    figures.mkdir()
+    for earlier in (output, figures / "INVx8.ecsm.png", figures / "NAND2x1p5.ecsm.png"):
+        earlier.write_text("from an earlier check")
+    status, lines = run(["check", "ecsm", "--config", str(ecsm_project / "config.toml"), "--report", str(output),
+                         "--figures", str(figures)], capsys)
+    one_line(status, lines, "is not indexed")
+    assert not output.exists() and list(figures.iterdir()) == []
