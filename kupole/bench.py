@@ -25,7 +25,7 @@ from kupole.char.decks import FEMTO, PICO
 from kupole.char.points import STOP_DOUBLINGS, corner_point, edges, step_plan
 from kupole.kit import Kit
 from kupole.measure import MeasureError, crossing, level
-from kupole.spice import BUILD, NgSpice
+from kupole.spice import BUILD, NgSpice, write_whole
 
 CELLS = ("INVx8_ASAP7_75t_R", "AOI22xp5_ASAP7_75t_R")
 GOAL = 3.0
@@ -320,6 +320,10 @@ def report_lines(figures):
 
 def run_bench(cells=CELLS):
     kit = Kit()
+    # every cell against the kit before any run
+    for cell in cells:
+        bench_sweep(kit, cell)
+    (BUILD / "bench.json").unlink(missing_ok=True)
     folder = BUILD / "bench"
     folder.mkdir(parents=True, exist_ok=True)
     results = []
@@ -338,5 +342,5 @@ def run_bench(cells=CELLS):
         figures.update(ratio=ratio, reached=reached, met=met, goal=GOAL)
         results.append(figures)
         print("\n".join(report_lines(figures)))
-    (BUILD / "bench.json").write_text(json.dumps(results, indent=1))
+    write_whole(BUILD / "bench.json", json.dumps(results, indent=1))
     return 0

@@ -4,7 +4,7 @@ import shutil
 import pytest
 from test_report import ecsm_check, item, library
 
-from kupole import cli, spice
+from kupole import bench, cli, spice
 from kupole import report as library_report
 from kupole.char import characterise as char
 from kupole.char import ecsm, liberty, playback
@@ -462,3 +462,29 @@ def test_a_failed_ecsm_check_leaves_no_earlier_report_or_figure(ecsm_project, ca
                          "--figures", str(figures)], capsys)
     one_line(status, lines, "is not indexed")
     assert not output.exists() and list(figures.iterdir()) == []
+
+
+@pytest.fixture
+def bench_build(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "BUILD", tmp_path)
+    (tmp_path / "bench.json").write_text("from an earlier bench")
+    return tmp_path
+
+
+def test_a_bench_cell_that_the_kit_lacks_fails_before_any_run(bench_build, capsys, monkeypatch):
+    monkeypatch.setattr(bench, "NgSpice", no_run)
+    status, lines = run(["bench", "--cells", "INVx8_ASAP7_75t_R", "NOSUCH_ASAP7_75t_R"], capsys)
+    one_line(status, lines, "NOSUCH_ASAP7_75t_R")
+    assert (bench_build / "bench.json").read_text() == "from an earlier bench"
+    assert not (bench_build / "bench").exists()
+
+
+def test_a_failed_bench_leaves_no_earlier_bench_figures(bench_build, capsys, monkeypatch):
+    def stopped(spice, cell, kit, folder):
+        raise bench.BenchError(f"{cell}: the reference run does not reach the last ECSM fraction")
+
+    monkeypatch.setattr(bench, "NgSpice", lambda folder: type("Quiet", (), {"command": lambda self, text: None})())
+    monkeypatch.setattr(bench, "bench_cell", stopped)
+    status, lines = run(["bench", "--cells", "INVx8_ASAP7_75t_R"], capsys)
+    one_line(status, lines, "INVx8_ASAP7_75t_R: the reference run")
+    assert not (bench_build / "bench.json").exists()
