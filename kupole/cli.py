@@ -10,7 +10,7 @@ from kupole.char.characterise import CharacterisationError
 from kupole.char.ecsm import EcsmError
 from kupole.char.playback import PlaybackError
 from kupole.char.unseen import UnseenError
-from kupole.files import read_toml
+from kupole.files import output_file, output_folder, read_toml
 from kupole.kit import KitError
 from kupole.nets.net import NetError
 from kupole.pending import PendingError
@@ -28,12 +28,20 @@ def read_config(path):
     """Cells, corners and kit names of a signoff configuration, with the files it includes."""
     path = Path(path)
     data = read_toml(path, ConfigError, f"missing configuration {path}")
-    corners = list(data.get("corner", []))
+    corners = data.get("corner", [])
+    if not isinstance(corners, list) or not all(isinstance(corner, dict) for corner in corners):
+        raise ConfigError(f"{path}: corner must be [[corner]] tables, not {corners!r}")
+    library = data.get("library", {})
+    if not isinstance(library, dict):
+        raise ConfigError(f"{path}: library must be a [library] table, not {library!r}")
+    include = data.get("include")
+    if include is not None and not isinstance(include, str):
+        raise ConfigError(f"{path}: include must be the name of a file, not {include!r}")
+    corners = list(corners)
     kits = [(path, data["kit"])] if "kit" in data else []
-    cells = data.get("library", {}).get("cells", [])
+    cells = library.get("cells", [])
     if not isinstance(cells, list) or not all(isinstance(cell, str) for cell in cells):
         raise ConfigError(f"{path}: [library] cells must be a list of cell names, not {cells!r}")
-    include = data.get("include")
     if include:
         included = read_config(ROOT / include)
         corners += included["corners"]
@@ -178,8 +186,8 @@ def _jsonable(value):
 
 def report(args):
     from kupole.report import write_report
-    print(write_report(Path(args.signoff), Path(args.output) if args.output else None,
-                       Path(args.figures) if args.figures else None))
+    print(write_report(Path(args.signoff), output_file(args.output, "--output", ConfigError),
+                       output_folder(args.figures, "--figures", ConfigError)))
     return 0
 
 
@@ -211,9 +219,11 @@ def check(args):
 def check_ecsm(args):
     from kupole.char import playback
     from kupole.kit import Kit
-    from kupole.report import write_ecsm_report
+    from kupole.report import clear, ecsm_outputs, write_ecsm_report
     from kupole.spice import Pool
 
+    output = output_file(args.report, "--report", ConfigError)
+    figures = output_folder(args.figures, "--figures", ConfigError)
     config = read_config(args.config)
     cells = args.cells or config["cells"]
     if not cells:
@@ -227,6 +237,7 @@ def check_ecsm(args):
     # the library's cells, whose rows another configuration's run judges
     known = read_config(ROOT / "signoff" / "kupole.toml")["cells"]
     inputs = playback.read_inputs(kit, cells)
+    clear(ecsm_outputs(cells, output, figures))
     started = time.time()
     with Pool([kit.osdi], [kit.models]) as pool:
         status, lines, checks, leave_out = playback.check_ecsm(pool, kit, inputs, known)
@@ -234,9 +245,7 @@ def check_ecsm(args):
     print(f"kupole check ecsm: {passed} items passed, {listed} listed misses, "
           f"{failed} failures; left out of the ECSM files: {', '.join(leave_out) or 'none'} "
           f"({time.time() - started:.0f} s)")
-    text = write_ecsm_report(checks, leave_out, command_line(),
-                             Path(args.report) if args.report else None,
-                             Path(args.figures) if args.figures else None)
+    text = write_ecsm_report(checks, leave_out, command_line(), output, figures)
     print(text if not args.report else f"wrote {args.report}")
     return status
 
@@ -266,6 +275,8 @@ def check_nets(args):
     from kupole.spice import Pool
     from kupole.tline.check import check_nets as run
 
+    book_report = output_file(args.book_report, "--book-report", ConfigError)
+    reduction_report = output_file(args.reduction_report, "--reduction-report", ConfigError)
     kit = Kit()
     committed = None if args.write_orders else read_orders()
     with Pool([kit.osdi], [kit.models]) as pool:
@@ -279,11 +290,11 @@ def check_nets(args):
           f"{failed} failures; nets failed: {failed_nets} of {len(nets)}")
     if args.book_report:
         from kupole.tline.book import write_report
-        write_report(Path(args.book_report), nets, results, command_line())
+        write_report(book_report, nets, results, command_line())
         print(f"wrote {args.book_report}")
     if args.reduction_report:
         from kupole.reduce.report import write_report as write_reduction
-        write_reduction(Path(args.reduction_report), nets, results, command_line())
+        write_reduction(reduction_report, nets, results, command_line())
         print(f"wrote {args.reduction_report}")
     return status
 

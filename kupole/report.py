@@ -10,7 +10,7 @@ import tomllib
 from pathlib import Path
 
 from kupole.kit import Kit, KitError
-from kupole.spice import BUILD, ROOT
+from kupole.spice import BUILD, ROOT, write_whole
 
 FLAVOURS = ("R", "L", "SL")
 CELL_ORDER = ("INVx8", "BUFx4", "NAND2x1p5", "AOI22xp5", "XOR2xp5", "MAJIxp5")
@@ -171,10 +171,16 @@ def read_summary(path):
         summary = json.loads(Path(path).read_text())
     except json.JSONDecodeError as error:
         raise ReportError(f"{path}: {error}") from error
+    if not isinstance(summary, dict):
+        raise ReportError(f"{path} holds {type(summary).__name__} {summary!r}, not a JSON object")
     for key in ("cells", "command", "commit", "seconds"):
         if key not in summary:
             raise ReportError(f"{path} has no {key}")
+    if not isinstance(summary["cells"], dict):
+        raise ReportError(f"{path}: cells is not an object of cells")
     for cell, entry in summary["cells"].items():
+        if not isinstance(entry, dict):
+            raise ReportError(f"{path}: {cell} is {entry!r}, not an object")
         if "error" not in entry:
             for key in ("slews", "loads", "seconds", "misses"):
                 if key not in entry:
@@ -215,8 +221,24 @@ def histograms(base, rows):
     return lines + ["```"]
 
 
+def clear(paths):
+    """Remove the files that a run is about to replace, so that a failed run leaves none of them stale."""
+    for path in paths:
+        Path(path).unlink(missing_ok=True)
+
+
+def ecsm_outputs(cells, output=None, figures=None):
+    """The report and the figures that an ECSM check of `cells` writes."""
+    found = [Path(output)] if output else []
+    if figures:
+        found += [Path(figures) / f"{base}.ecsm.png" for base in sorted({split_cell(cell)[0] for cell in cells})]
+    return found
+
+
 def write_report(signoff_report, output=None, figures=None, summary_path=None):
-    """The report's text; written to `output` and its figures to `figures` when given."""
+    """The report's text; written to `output` and its figures to `figures` when given. The earlier
+    report and figures go first, and nothing is written until the whole report is built."""
+    clear([output] if output else [])
     signoff_report = Path(signoff_report)
     if not signoff_report.exists():
         raise ReportError(f"missing signoff report {signoff_report}")
@@ -233,6 +255,8 @@ def write_report(signoff_report, output=None, figures=None, summary_path=None):
     for path in references:
         for cell, values in kit_errors(path).items():
             kits.setdefault(cell, []).extend(values)
+    if not isinstance(report.get("figures", {}), dict):
+        raise ReportError(f"{signoff_report}: figures is not an object of figures")
     name = report.get("name", "?")
     lines = [f"# Library report: {name}", "",
              f"Characterised by `{summary['command']}` at commit {summary['commit']} in "
@@ -252,6 +276,9 @@ def write_report(signoff_report, output=None, figures=None, summary_path=None):
         base, flavour = split_cell(cell)
         by_base.setdefault(base, {})[flavour] = cell
     order = [base for base in CELL_ORDER if base in by_base] + sorted(set(by_base) - set(CELL_ORDER))
+    if figures:
+        clear(Path(figures) / f"{base}.png" for base in order)
+    drawn = []
     for base in order:
         cells = by_base[base]
         lines += ["", f"## {base}", "",
@@ -288,11 +315,18 @@ def write_report(signoff_report, output=None, figures=None, summary_path=None):
         lines += histograms(base, [(arc_by_flavour, ARC_EDGES, "arc error against ngspice"),
                                    (kit_by_flavour, KIT_EDGES, "error against the kit")])
         if figures:
-            figure(Path(figures) / f"{base}.png", base, [(arc_by_flavour, ARC_EDGES, "against ngspice"),
-                                                         (kit_by_flavour, KIT_EDGES, "against the kit")])
+            drawn.append((Path(figures) / f"{base}.png", base, [(arc_by_flavour, ARC_EDGES, "against ngspice"),
+                                                                (kit_by_flavour, KIT_EDGES, "against the kit")]))
+    return finish(lines, output, drawn)
+
+
+def finish(lines, output, drawn):
+    """The whole report's text, written to `output` where given, and its figures drawn."""
     text = "\n".join(lines) + "\n"
     if output:
-        Path(output).write_text(text)
+        write_whole(output, text)
+    for arguments in drawn:
+        figure(*arguments)
     return text
 
 
@@ -312,9 +346,11 @@ def _against_bound(compared, which, share, floor):
 
 def write_ecsm_report(checks, leave_out, command, output=None, figures=None):
     """The ECSM report's text: per cell and flavour the playback errors at unseen points and the
-    interpolation errors at grid-cell centres; written to `output` and its figures to `figures`."""
+    interpolation errors at grid-cell centres; written to `output` and its figures to `figures` once
+    the whole report is built."""
     from kupole.char.playback import BOUND_FLOOR, BOUND_SHARE, INTERPOLATION_FLOOR, INTERPOLATION_SHARE
 
+    clear(ecsm_outputs([check.cell for check in checks], output, figures))
     lines = ["# ECSM report", "",
              f"Made by `{command}` at commit {commit()}. Playback errors are the delay and slew that "
              "ngspice measures on the ECSM waveform interpolated from the written file at each unseen point "
@@ -331,6 +367,7 @@ def write_ecsm_report(checks, leave_out, command, output=None, figures=None):
         base, flavour = split_cell(check.cell)
         by_base.setdefault(base, {})[flavour] = check
     order = [base for base in CELL_ORDER if base in by_base] + sorted(set(by_base) - set(CELL_ORDER))
+    drawn = []
     for base in order:
         lines += ["", f"## {base}", "",
                   "| flavour | unseen points | worst delay | worst slew | worst crossing | worst tail | centres "
@@ -344,6 +381,8 @@ def write_ecsm_report(checks, leave_out, command, output=None, figures=None):
             if check.absent:
                 lines.append(f"| {flavour} | | | | | | | | | | left out: {check.absent} |")
                 continue
+            if not check.playback or not check.interpolation:
+                raise ReportError(f"{check.cell} was checked, but has no playback or no interpolation item")
             playback[flavour] = _percent(check.playback)
             interpolation[flavour] = _percent(check.interpolation)
             shares[flavour] = [value for item in check.playback for value in item.shares(BOUND_SHARE, BOUND_FLOOR)]
@@ -369,8 +408,5 @@ def write_ecsm_report(checks, leave_out, command, output=None, figures=None):
                 (interpolation, ECSM_EDGES, "interpolation error at centres")]
         lines += histograms(base, rows)
         if figures:
-            figure(Path(figures) / f"{base}.ecsm.png", base, rows)
-    text = "\n".join(lines) + "\n"
-    if output:
-        Path(output).write_text(text)
-    return text
+            drawn.append((Path(figures) / f"{base}.ecsm.png", base, rows))
+    return finish(lines, output, drawn)

@@ -1,12 +1,18 @@
 import json
+import shutil
 
 import pytest
+from test_report import ecsm_check, item, library
 
-from kupole import cli, spice
+from kupole import bench, cli, spice
+from kupole import report as library_report
 from kupole.char import characterise as char
-from kupole.char import ecsm, liberty
+from kupole.char import ecsm, liberty, playback
 from kupole.kit import Kit, KitError
+from kupole.nets import cases
+from kupole.report import ReportError, write_ecsm_report, write_report
 from kupole.spice import SpiceError
+from kupole.tline import study
 
 INDEX = """[INVx8_ASAP7_75t_R]
 slew_ps = [5, 10, 20]
@@ -314,3 +320,192 @@ def test_a_check_line_that_is_neither_a_pass_nor_a_listed_miss_counts_as_a_failu
     assert cli.tally(lines) == (1, 1, 3)
     assert capsys.readouterr().out.splitlines() == lines
     assert cli.tally([]) == (0, 0, 0)
+
+
+def no_run(*args, **keywords):
+    raise AssertionError("a run started before the inputs were checked")
+
+
+@pytest.mark.parametrize("where, old, new, key", [
+    ("limits.toml", '[[corner]]\nname = "tt"\n', 'corner = "tt"\n', "corner"),
+    ("limits.toml", '[[corner]]\nname = "tt"\n', "corner = [3]\n", "corner"),
+    ("config.toml", 'include = "limits.toml"\n', 'include = "limits.toml"\ncorner = "tt"\n', "corner"),
+    ("config.toml", f"[library]\ncells = {CELLS}\n", 'library = "INVx8_ASAP7_75t_R"\n', "library"),
+    ("limits.toml", 'kind = "models"\n', 'kind = "models"\nlibrary = "INVx8_ASAP7_75t_R"\n', "library"),
+    ("config.toml", 'include = "limits.toml"\n', "include = 3\n", "include"),
+])
+def test_a_configuration_key_of_the_wrong_shape_fails_naming_its_file(project, capsys, where, old, new, key):
+    path = project / where
+    path.write_text(path.read_text().replace(old, new))
+    status, lines = run(["char", "--config", str(project / "config.toml")], capsys)
+    one_line(status, lines, path, key)
+    assert not (project / "build").exists()
+
+
+@pytest.fixture
+def case_copy(tmp_path, monkeypatch):
+    """A copy of tests/cases that a test may damage; the study reads its SPEF files there."""
+    copy = tmp_path / "cases"
+    shutil.copytree(cases.CASES, copy)
+    monkeypatch.setattr(cases, "CASES", copy)
+    monkeypatch.setattr(cases, "CASE_LIST", copy / "nets.toml")
+    return copy
+
+
+@pytest.mark.parametrize("what", ["stehfest", "euler"])
+@pytest.mark.parametrize("damage", ["missing", "binary"])
+def test_a_missing_or_binary_spef_fails_the_study_before_any_run(case_copy, capsys, monkeypatch, what, damage):
+    monkeypatch.setattr(study.concurrent.futures, "ProcessPoolExecutor", no_run)
+    path = case_copy / "ttree_rlc_book_in1cm.spef"
+    if damage == "missing":
+        path.unlink()
+    else:
+        path.write_bytes(bytes(range(256)) * 4)
+    status, lines = run(["study", what], capsys)
+    one_line(status, lines, path)
+
+
+@pytest.mark.parametrize("option", ["--book-report", "--reduction-report"])
+@pytest.mark.parametrize("where", ["a folder", "in no folder"])
+def test_a_nets_report_that_cannot_be_written_fails_before_any_run(tmp_path, capsys, monkeypatch, option, where):
+    monkeypatch.setattr(spice, "Pool", no_run)
+    target = tmp_path if where == "a folder" else tmp_path / "missing" / "report.md"
+    status, lines = run(["check", "nets", option, str(target)], capsys)
+    one_line(status, lines, option, target)
+
+
+@pytest.fixture
+def summary_run(tmp_path, monkeypatch):
+    """A signoff report of two cells, INVx8 whole and BUFx4 without arc items, and the summary of a
+    characterisation where build/lib/summary.json is looked for."""
+    report, summary = library(tmp_path, [item("INVx8_ASAP7_75t_R/tt/delay/A-Y/rise", 10.1, [10.0]),
+                                         item("INVx8_ASAP7_75t_L/tt/delay/A-Y/rise", 9.7, [10.0])],
+                              ["INVx8_ASAP7_75t_R,A-Y,combinational,cell_rise,0 0,12,10\n",
+                               "INVx8_ASAP7_75t_L,A-Y,combinational,cell_rise,0 0,10.5,10\n"])
+    path = tmp_path / "build" / "lib" / "summary.json"
+    path.parent.mkdir(parents=True)
+    summary.rename(path)
+    monkeypatch.setattr(library_report, "BUILD", tmp_path / "build")
+    return report, path
+
+
+@pytest.mark.parametrize("text", ["[]", "3", '["cells", "command", "commit", "seconds"]',
+                                  '{"cells": [], "command": "kupole char", "commit": "abc1234", "seconds": 3}',
+                                  '{"cells": {"INVx8_ASAP7_75t_R": 3}, "command": "kupole char", '
+                                  '"commit": "abc1234", "seconds": 3}'])
+def test_a_summary_that_is_not_an_object_of_cells_fails_naming_it(summary_run, capsys, text):
+    report, path = summary_run
+    path.write_text(text)
+    status, lines = run(["report", "--signoff", str(report)], capsys)
+    one_line(status, lines, path)
+
+
+def test_signoff_figures_that_are_not_an_object_fail_naming_the_report(summary_run):
+    report, path = summary_run
+    report.write_text(report.read_text().replace('{"kit_median_error_tt_plain_pct": 3.1}', "[3.1]"))
+    with pytest.raises(ReportError, match=f"{report}: figures"):
+        write_report(report, summary_path=path)
+
+
+@pytest.mark.parametrize("option, where", [("--output", "in no folder"), ("--output", "a folder"),
+                                           ("--figures", "a file")])
+def test_a_report_that_cannot_be_written_fails_before_the_report_is_built(summary_run, tmp_path, capsys,
+                                                                          monkeypatch, option, where):
+    monkeypatch.setattr(library_report, "read_summary", no_run)
+    report, _ = summary_run
+    target = {"in no folder": tmp_path / "missing" / "library.md", "a folder": tmp_path,
+              "a file": report / "figures"}[where]
+    status, lines = run(["report", "--signoff", str(report), option, str(target)], capsys)
+    one_line(status, lines, option, target)
+
+
+def test_a_report_that_fails_on_its_second_cell_leaves_no_report_and_no_figure(summary_run, tmp_path, capsys):
+    report, path = summary_run
+    summary = json.loads(path.read_text())
+    summary["cells"]["BUFx4_ASAP7_75t_R"] = summary["cells"]["INVx8_ASAP7_75t_R"]
+    path.write_text(json.dumps(summary))
+    output, figures = tmp_path / "library.md", tmp_path / "figures"
+    figures.mkdir()
+    for earlier in (output, figures / "INVx8.png", figures / "BUFx4.png"):
+        earlier.write_text("from an earlier report")
+    status, lines = run(["report", "--signoff", str(report), "--output", str(output), "--figures", str(figures)],
+                        capsys)
+    one_line(status, lines, "BUFx4_ASAP7_75t_R was written")
+    assert not output.exists() and list(figures.iterdir()) == []
+
+
+def test_a_report_is_written_whole_with_its_figures(summary_run, tmp_path, capsys):
+    report, _ = summary_run
+    output, figures = tmp_path / "library.md", tmp_path / "figures"
+    output.write_text("from an earlier report")
+    status, _ = run(["report", "--signoff", str(report), "--output", str(output), "--figures", str(figures)],
+                    capsys)
+    assert status == 0
+    assert output.read_text() + "\n" == run.out
+    assert [path.name for path in figures.iterdir()] == ["INVx8.png"]
+
+
+def test_an_ecsm_report_that_fails_on_its_second_cell_leaves_no_report_and_no_figure(tmp_path):
+    output = tmp_path / "ecsm.md"
+    for earlier in (output, tmp_path / "INVx8.ecsm.png", tmp_path / "BUFx4.ecsm.png"):
+        earlier.write_text("from an earlier report")
+    checks = [ecsm_check("INVx8_ASAP7_75t_R", 101.0), playback.CellCheck("BUFx4_ASAP7_75t_R")]
+    with pytest.raises(ReportError, match="BUFx4_ASAP7_75t_R was checked, but has no playback"):
+        write_ecsm_report(checks, [], "kupole check ecsm", output, tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("option, where", [("--report", "a folder"), ("--report", "in no folder"),
+                                           ("--figures", "a file")])
+def test_an_ecsm_report_that_cannot_be_written_fails_before_any_run(ecsm_project, capsys, monkeypatch, option,
+                                                                    where):
+    monkeypatch.setattr(spice, "Pool", no_run)
+    monkeypatch.setattr(playback, "read_inputs", lambda kit, cells: None)
+    target = {"a folder": ecsm_project, "in no folder": ecsm_project / "missing" / "ecsm.md",
+              "a file": ecsm_project / "config.toml" / "figures"}[where]
+    status, lines = run(["check", "ecsm", "--config", str(ecsm_project / "config.toml"), option, str(target)],
+                        capsys)
+    one_line(status, lines, option, target)
+
+
+def test_a_failed_ecsm_check_leaves_no_earlier_report_or_figure(ecsm_project, capsys, monkeypatch):
+    def stopped(*args, **keywords):
+        raise playback.PlaybackError("kupole_R_tt.ecsm.lib: INVx8_ASAP7_75t_R is not indexed")
+
+    monkeypatch.setattr(spice, "Pool", Stand)
+    monkeypatch.setattr(playback, "read_inputs", lambda kit, cells: None)
+    monkeypatch.setattr(playback, "check_ecsm", stopped)
+    output, figures = ecsm_project / "ecsm.md", ecsm_project / "figures"
+    figures.mkdir()
+    for earlier in (output, figures / "INVx8.ecsm.png", figures / "NAND2x1p5.ecsm.png"):
+        earlier.write_text("from an earlier check")
+    status, lines = run(["check", "ecsm", "--config", str(ecsm_project / "config.toml"), "--report", str(output),
+                         "--figures", str(figures)], capsys)
+    one_line(status, lines, "is not indexed")
+    assert not output.exists() and list(figures.iterdir()) == []
+
+
+@pytest.fixture
+def bench_build(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "BUILD", tmp_path)
+    (tmp_path / "bench.json").write_text("from an earlier bench")
+    return tmp_path
+
+
+def test_a_bench_cell_that_the_kit_lacks_fails_before_any_run(bench_build, capsys, monkeypatch):
+    monkeypatch.setattr(bench, "NgSpice", no_run)
+    status, lines = run(["bench", "--cells", "INVx8_ASAP7_75t_R", "NOSUCH_ASAP7_75t_R"], capsys)
+    one_line(status, lines, "NOSUCH_ASAP7_75t_R")
+    assert (bench_build / "bench.json").read_text() == "from an earlier bench"
+    assert not (bench_build / "bench").exists()
+
+
+def test_a_failed_bench_leaves_no_earlier_bench_figures(bench_build, capsys, monkeypatch):
+    def stopped(spice, cell, kit, folder):
+        raise bench.BenchError(f"{cell}: the reference run does not reach the last ECSM fraction")
+
+    monkeypatch.setattr(bench, "NgSpice", lambda folder: type("Quiet", (), {"command": lambda self, text: None})())
+    monkeypatch.setattr(bench, "bench_cell", stopped)
+    status, lines = run(["bench", "--cells", "INVx8_ASAP7_75t_R"], capsys)
+    one_line(status, lines, "INVx8_ASAP7_75t_R: the reference run")
+    assert not (bench_build / "bench.json").exists()
