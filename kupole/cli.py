@@ -272,11 +272,13 @@ def excerpt(args):
 
 def check_nets(args):
     from kupole.kit import Kit
+    from kupole.report import clear
     from kupole.spice import Pool
     from kupole.tline.check import check_nets as run
 
     book_report = output_file(args.book_report, "--book-report", ConfigError)
     reduction_report = output_file(args.reduction_report, "--reduction-report", ConfigError)
+    clear(path for path in (book_report, reduction_report) if path)
     kit = Kit()
     committed = None if args.write_orders else read_orders()
     with Pool([kit.osdi], [kit.models]) as pool:

@@ -239,6 +239,8 @@ def write_report(signoff_report, output=None, figures=None, summary_path=None):
     """The report's text; written to `output` and its figures to `figures` when given. The earlier
     report and figures go first, and nothing is written until the whole report is built."""
     clear([output] if output else [])
+    if figures:
+        clear(Path(figures) / f"{base}.png" for base in CELL_ORDER)
     signoff_report = Path(signoff_report)
     if not signoff_report.exists():
         raise ReportError(f"missing signoff report {signoff_report}")

@@ -10,6 +10,7 @@ from kupole.char import characterise as char
 from kupole.char import ecsm, liberty, playback
 from kupole.kit import Kit, KitError
 from kupole.nets import cases
+from kupole.nets.net import NetError
 from kupole.report import ReportError, write_ecsm_report, write_report
 from kupole.spice import SpiceError
 from kupole.tline import study
@@ -509,3 +510,39 @@ def test_a_failed_bench_leaves_no_earlier_bench_figures(bench_build, capsys, mon
     status, lines = run(["bench", "--cells", "INVx8_ASAP7_75t_R"], capsys)
     one_line(status, lines, "INVx8_ASAP7_75t_R: the reference run")
     assert not (bench_build / "bench.json").exists()
+
+
+def test_a_report_whose_summary_is_unread_leaves_no_earlier_report_or_figure(summary_run, tmp_path, capsys):
+    report, path = summary_run
+    path.unlink()
+    output, figures = tmp_path / "library.md", tmp_path / "figures"
+    figures.mkdir()
+    for earlier in (output, figures / "INVx8.png"):
+        earlier.write_text("from an earlier report")
+    status, lines = run(["report", "--signoff", str(report), "--output", str(output), "--figures", str(figures)],
+                        capsys)
+    one_line(status, lines, path)
+    assert not output.exists() and list(figures.iterdir()) == []
+
+
+@pytest.mark.parametrize("option", ["--book-report", "--reduction-report"])
+def test_a_check_of_the_nets_that_fails_before_its_run_leaves_no_earlier_report(tmp_path, capsys, monkeypatch,
+                                                                                option):
+    from kupole.reduce import check as reduced_check
+    orders = tmp_path / "orders.csv"
+    orders.write_text("garbled\n")
+    monkeypatch.setattr(reduced_check, "ORDERS", orders)
+    monkeypatch.setattr(spice, "Pool", no_run)
+    target = tmp_path / "report.md"
+    target.write_text("from an earlier run")
+    status, lines = run(["check", "nets", option, str(target)], capsys)
+    one_line(status, lines, orders)
+    assert not target.exists()
+
+
+def test_a_study_net_whose_response_never_settles_is_one_line_naming_it(capsys, monkeypatch):
+    from kupole.tline import check as net_check
+    monkeypatch.setattr(study, "plan", lambda net, tree=None: net_check.Plan(net, error="never settles"))
+    net = type("Net", (), {"name": "line_rc_m2_2um_n1"})()
+    with pytest.raises(NetError, match="line_rc_m2_2um_n1: never settles"):
+        study.net_errors(net)

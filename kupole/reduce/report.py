@@ -11,7 +11,7 @@ from kupole.measure import MeasureError
 from kupole.reduce import metrics, moments, pade
 from kupole.reduce.check import ADMITTANCE, DELAY, EXTREME, HIGHEST, NONE, SLEW, describe
 from kupole.reduce.moments import ReductionError
-from kupole.spice import ROOT
+from kupole.spice import ROOT, write_whole
 from kupole.tline.book import commit
 from kupole.tline.mna import PoleResidue
 
@@ -187,7 +187,7 @@ def write_report(path, nets, results, command):
         lines.append(f"| {net.name} | {choice.order or NONE} | {text} |")
     lines.append("")
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines))
+    write_whole(path, "\n".join(lines))
 
 
 def sink_row(name, sink, choices):

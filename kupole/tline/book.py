@@ -4,7 +4,7 @@ import subprocess
 import tomllib
 
 from kupole.char.decks import PICO
-from kupole.spice import ROOT
+from kupole.spice import ROOT, write_whole
 from kupole.tline import euler, stehfest
 from kupole.tline.response import compare
 
@@ -156,7 +156,7 @@ def write_report(path, nets, results, command):
             lines.append(f"| {kind.upper()} | {name} | " + " | ".join(cells) + " |")
     lines.append("")
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines))
+    write_whole(path, "\n".join(lines))
 
 
 def _error(value, reference):

@@ -41,7 +41,7 @@ def net_errors(net, tree=None, inversions=METHODS["stehfest"]):
     """(name, kind, {inversion: (ramp pointwise, step pointwise, worst ramp edge errors)}) of one net."""
     found = plan(net, tree)
     if found.error:
-        raise ValueError(found.error)
+        raise NetError(f"{net.name}: {found.error}")
     tree = abcd.lumped(found.tree)
     grid = np.linspace(0.0, found.stop, GRID)
     exact = np.stack([found.exact[sink].ramp(grid, net.ramp) for sink in tree.sinks])
