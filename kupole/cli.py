@@ -272,6 +272,7 @@ def excerpt(args):
 
 def check_nets(args):
     from kupole.kit import Kit
+    from kupole.nets import cases
     from kupole.report import clear
     from kupole.spice import Pool
     from kupole.tline.check import check_nets as run
@@ -280,11 +281,11 @@ def check_nets(args):
     reduction_report = output_file(args.reduction_report, "--reduction-report", ConfigError)
     clear(path for path in (book_report, reduction_report) if path)
     kit = Kit()
+    nets, _ = cases.read(kit=kit)
     committed = None if args.write_orders else read_orders()
     with Pool([kit.osdi], [kit.models]) as pool:
-        status, lines, results = run(pool, write_orders=args.write_orders, variants=bool(args.reduction_report),
-                                     committed=committed)
-    nets = results.pop("nets")
+        status, lines, results = run(pool, nets, write_orders=args.write_orders,
+                                     variants=bool(args.reduction_report), committed=committed, whole=True)
     passed, listed, failed = tally(lines)
     print(f"kupole check nets: {results.pop('reduced summary')}")
     failed_nets = len({net.name for net in nets for line in lines if line.startswith(f"FAIL {net.name}/")})

@@ -185,21 +185,21 @@ def single_pole(terms=stehfest.TERMS, inversion=None):
 
 
 def check_nets(pool, nets=None, terms=stehfest.TERMS, pending=None, orders=None, write_orders=False,
-               variants=False, committed=None):
+               variants=False, committed=None, whole=None):
     """(status, lines, results) over every net of the case list, or of `nets`.
 
     The committed orders, unless given as `committed`, are read before any run, and a missing or
-    garbled file is an OrdersError;
-    with `write_orders` the chosen orders are written to `orders` instead. Rows of `orders` that name
-    no checked model fail when the whole case list is checked. `variants` adds the Markov and
-    equal-split reductions of each sink to the results, for the report; results["nets"] holds the nets.
+    garbled file is an OrdersError; with `write_orders` the chosen orders are written to `orders`
+    instead. Rows of `orders` that name no checked model fail when the whole case list is checked:
+    when `nets` is not given, or `whole` says that it is the whole list. `variants` adds the Markov
+    and equal-split reductions of each sink to the results, for the report.
     """
-    whole = nets is None
+    whole = nets is None if whole is None else whole
     nets = nets if nets is not None else cases.read()[0]
     orders = orders or reduced_check.ORDERS
     if committed is None and not write_orders:
         committed = reduced_check.read_orders(orders)
-    items, failures, figures, gates, results = [], {}, {}, set(), {"nets": nets}
+    items, failures, figures, gates, results = [], {}, {}, set(), {}
     for item, error in single_pole(terms).items():
         items.append(item)
         gates.add(item)
