@@ -23,7 +23,7 @@ Measurements. From the measured run: delay from the input's 50% crossing to the 
 
 Index. Each cell starts from the shipped library's index for that cell (slews 5 to 320 ps, the cell's own loads), extended at the bottom to 0.36 fF (design review R10). The top extension to the driven nets waits for the drive matrix. ``kupole char --refine`` (run by ``make library``) measures every grid cell's centre, compares it with OpenSTA's bilinear interpolation of the corners, and where a centre misses 2.5% or 1 ps, whichever is larger, measures the two edge midpoints of that cell and inserts the slew or the load midpoint whose edge misses more, until every centre holds or an axis holds 13 points. A cell that still misses is left out of the library and printed with its worst centre. The refined index is committed in ``tests/cases/index.toml``; CI measures it as it is.
 
-Inputs. Every input is checked before the first run: the configuration and the files it includes (valid TOML, ``[library] cells`` a list of cell names that is not empty, and one kit named among them, ``--kit`` included, that is on this machine), the whole index (each entry holds ``slew_ps`` and ``load_ff`` only, and each axis two to 13 values that strictly increase, slews from 1 to 2000 ps and loads from 0.01 to 10000 fF, so that a slew or load written in another unit is refused), every cell against the kit's netlist, and the kit's model and OSDI files. A bad input ends the command with status 2 and one line that starts with ``kupole:`` and names the file, key or variable. The Liberty files and ``build/lib/summary.json`` that a run would replace are removed before its first run, and each is written under a temporary name and renamed when whole, so a run that fails or is stopped leaves nothing that a later stage could take for its output. A cell whose characterisation fails on an ngspice or kit error is left out, the other cells are written, and the exit status is 1.
+Inputs. Every input is checked before the first run: the configuration and the files it includes (valid TOML, ``[library] cells`` a list of cell names that is not empty, and one kit named among them, ``--kit`` included, that is on this machine), the whole index (each entry holds ``slew_ps`` and ``load_ff`` only, and each axis two to 13 values that strictly increase, slews from 1 to 2000 ps and loads from 0.01 to 10000 fF, so that a slew or load written in another unit is refused), every cell against the kit's netlist, and the kit's model and OSDI files. A bad input ends the command with status 2 and one line that starts with ``kupole:`` and names the file, key or variable. The Liberty files and ``build/lib/summary.json`` that a run would replace are removed before its first run, and each is written under a temporary name and renamed when whole, so a run that fails or is stopped leaves nothing that a later stage could take for its output. The same holds for every report: the folder of ``--output``, ``--report``, ``--book-report`` and ``--reduction-report`` must exist and ``--figures`` must not be a file, both checked before any run; the earlier report and figures are removed first, and the new ones are written once the whole report is built. ``kupole bench`` checks every cell against the kit before it runs and removes the earlier ``build/bench.json``, and ``kupole study`` reads every SPEF before its workers start. A cell whose characterisation fails on an ngspice or kit error is left out, the other cells are written, and the exit status is 1.
 
 Nets
 ----
