@@ -200,8 +200,8 @@ def test_only_an_order_search_that_measured_and_missed_is_of_the_listable_kind()
     unmeasured = reduced_check.Choice(None, None, {1: "conditioning 1e7 beyond 1e+06"})
     chosen = {"snk1": {"dominant": measured}, "snk2": {"dominant": unmeasured}}
     committed = {("n", "snk1"): None, ("n", "snk2"): None}
-    items, failures, _, listable = reduced_check.judge_net("n", chosen, committed)
-    assert items == ["n/reduced/snk1", "n/reduced/snk2"] and listable == {"n/reduced/snk1"}
+    items, failures, _ = reduced_check.judge_net("n", chosen, committed)
+    assert items == ["n/reduced/snk1", "n/reduced/snk2"]
     assert isinstance(failures["n/reduced/snk1"], pending.Miss)
     assert failures["n/reduced/snk1"].reason == "no order from 1 to 8 meets"
     assert str(failures["n/reduced/snk1"]).startswith("no order from 1 to 8 meets the bounds; closest at order 2")

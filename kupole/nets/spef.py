@@ -109,7 +109,6 @@ class _Reader:
             raise SpefError(f"cannot read SPEF {self.path}: {error.strerror}") from error
         except UnicodeDecodeError as error:
             raise SpefError(f"{self.path}: byte {error.start} is not ASCII text, so this is no SPEF") from error
-        number = 0
         for number, raw in enumerate(text.splitlines(), 1):
             line = raw.split("//", 1)[0].strip()
             if line:

@@ -171,9 +171,9 @@ def write_orders(reduced, path=ORDERS):
 
 
 def judge_net(name, chosen, committed, path=ORDERS):
-    """(items, failures, figures, listable) of one net's reduced models against the orders committed
+    """(items, failures, figures) of one net's reduced models against the orders committed
     in `path`."""
-    items, failures, figures, listable = [], {}, {}, set()
+    items, failures, figures = [], {}, {}
     for model, choices in chosen.items():
         choice = choices["dominant"]
         item = f"{name}/{ADMITTANCE}" if model == ADMITTANCE else f"{name}/reduced/{model}"
@@ -190,14 +190,13 @@ def judge_net(name, chosen, committed, path=ORDERS):
             closest = choice.closest
             failures[item] = Miss(f"no order from 1 to {HIGHEST} meets the bounds; closest at order {closest}: "
                                   f"{describe(choice.trials[closest])}", UNMET)
-            listable.add(item)
         elif choice.order is None:
             failures[item] = f"no order from 1 to {HIGHEST} could be measured: {choice.trials}"
         else:
             model_value = choice.model.conditioning
             figures[item] = (f"order {choice.order}: {describe(choice.trials[choice.order])}, "
                              f"conditioning {model_value:.3g}")
-    return items, failures, figures, listable
+    return items, failures, figures
 
 
 def trial_text(choice, order):

@@ -18,7 +18,7 @@ from kupole.measure import MeasureError
 from kupole.nets import cases, spef, subckt
 from kupole.nets.net import NetError
 from kupole.nets.points import ramp_sweep
-from kupole.pending import PENDING, judge
+from kupole.pending import PENDING, Miss, judge
 from kupole.reduce import check as reduced_check
 from kupole.reduce.moments import ReductionError
 from kupole.tline import abcd, euler, mna, stehfest
@@ -263,11 +263,11 @@ def check_nets(pool, nets=None, terms=stehfest.TERMS, pending=None, orders=None,
         committed = reduced_check.read_orders(orders)
     for name, chosen in reduced.items():
         results[name]["reduced"] = chosen
-        judged, missed, measured, listable = reduced_check.judge_net(name, chosen, committed, orders)
+        judged, missed, measured = reduced_check.judge_net(name, chosen, committed, orders)
         items += judged
         failures.update(missed)
         figures.update(measured)
-        gates.update(set(judged) - listable)
+        gates.update(item for item in judged if not isinstance(missed.get(item), Miss))
     if whole:
         checked = {(name, model) for name, chosen in reduced.items() for model in chosen}
         extra = reduced_check.stale(committed, checked)
