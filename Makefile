@@ -22,10 +22,11 @@ sample: $(KUPOLE)
 	$(KUPOLE) report --signoff build/signoff/ci/report.json
 
 # every cell of the specification: refine, characterise with the step policy checked at a quarter of its
-# step, play the ECSM waveforms back, sign off, report,
+# step, draw the unseen points from the refined index, play the ECSM waveforms back, sign off, report,
 # then the bench on the six cells in the R flavour
 library: $(KUPOLE)
 	-$(KUPOLE) char --config signoff/kupole.toml --refine --step-check
+	$(KUPOLE) unseen
 	$(KUPOLE) check ecsm --config signoff/kupole.toml --report reports/ecsm.md --figures build/reports
 	signoff run signoff/kupole.toml
 	$(KUPOLE) report --signoff build/signoff/kupole/report.json --output reports/library.md --figures build/reports

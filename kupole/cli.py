@@ -7,6 +7,7 @@ import time
 from pathlib import Path
 
 from kupole.char.characterise import CharacterisationError
+from kupole.char.drive import DriveError
 from kupole.char.ecsm import EcsmError
 from kupole.char.playback import PlaybackError
 from kupole.char.unseen import UnseenError
@@ -102,7 +103,7 @@ def library_path(corner, flavour):
 
 def characterise(args):
     from kupole.char import characterise as char
-    from kupole.char import ecsm, liberty
+    from kupole.char import drive, ecsm, liberty
     from kupole.kit import Kit
     from kupole.report import commit
     from kupole.spice import Pool, PoolBroken
@@ -114,11 +115,18 @@ def characterise(args):
         raise ConfigError(f"{args.config}: corners {corners} are not built yet; tt is")
     kit = Kit(kit_name(config, args.kit), "tt")
     index = char.read_index(char.INDEX_FILE) if char.INDEX_FILE.exists() else {}
+    matrix = drive.read(drive.DRIVE_FILE)
+    nets = {}
     for cell in cells:
         kit.netlist(cell)
         if not args.refine and cell not in index:
             raise ConfigError(f"{cell} has no entry in {char.INDEX_FILE}; kupole char --refine "
                               "(make library) measures and writes one")
+        nets[cell] = drive.driven(cell, matrix)
+        short = None if args.refine else drive.uncovered(cell, index[cell][1], nets[cell])
+        if short:
+            raise ConfigError(f"{char.INDEX_FILE}: {short}, in {drive.DRIVE_FILE.name}; kupole char --refine "
+                              "(make library) extends the axis")
     asked = {kit.flavour(cell)[1] for cell in cells}
     flavours = [flavour for flavour in ("R", "L", "SL") if flavour in asked]
     # what this run replaces goes first, so that a failed run leaves nothing stale
@@ -137,7 +145,7 @@ def characterise(args):
             methods = dict(pool.methods)
             try:
                 if args.refine:
-                    slews, loads, misses = characteriser.refine(cell)
+                    slews, loads, misses = characteriser.refine(cell, nets=nets[cell])
                     index[cell] = (slews, loads)
                     char.write_index(index, char.INDEX_FILE)
                 else:
@@ -406,7 +414,7 @@ def main(argv=None):
     try:
         return args.run(args)
     except (SpiceError, KitError, NetError, ReadError, PendingError, ConfigError,
-            CharacterisationError, ReportError, EcsmError, PlaybackError, UnseenError, OrdersError) as error:
+            CharacterisationError, DriveError, ReportError, EcsmError, PlaybackError, UnseenError, OrdersError) as error:
         print(f"kupole: {error}", file=sys.stderr)
         return 2
     except KeyboardInterrupt:

@@ -10,7 +10,7 @@ from test_report import ecsm_check, item, library
 from kupole import bench, cli, spice
 from kupole import report as library_report
 from kupole.char import characterise as char
-from kupole.char import ecsm, liberty
+from kupole.char import drive, ecsm, liberty
 from kupole.char.playback import PlaybackError
 from kupole.check import ecsm as playback_check
 from kupole.kit import Kit, KitError
@@ -31,6 +31,16 @@ load_ff = [0.36, 0.72, 1.44]
 LIMITS = 'kind = "models"\nkit = "asap7"\n'
 CELLS = '["INVx8_ASAP7_75t_R", "NAND2x1p5_ASAP7_75t_R"]'
 CORNER = '[[corner]]\nname = "tt"\n'
+DRIVE = """[INVx8]
+largest_total_ff = 5.5
+smallest_near_end_ff = 0.4
+nets = [{name = "short", total_ff = 5.5, near_end_ff = 0.4}]
+
+[NAND2x1p5]
+largest_total_ff = 1.2
+smallest_near_end_ff = 0.5
+nets = [{name = "shorter", total_ff = 1.2, near_end_ff = 0.5}]
+"""
 
 
 @pytest.fixture
@@ -40,6 +50,8 @@ def project(tmp_path, monkeypatch):
     (tmp_path / "limits.toml").write_text(LIMITS)
     (tmp_path / "config.toml").write_text(f'include = "limits.toml"\n\n[library]\ncells = {CELLS}\n\n{CORNER}')
     (tmp_path / "index.toml").write_text(INDEX)
+    (tmp_path / "drive.toml").write_text(DRIVE)
+    monkeypatch.setattr(drive, "DRIVE_FILE", tmp_path / "drive.toml")
     monkeypatch.setattr(cli, "ROOT", tmp_path)
     monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
     monkeypatch.setattr(ecsm, "BUILD", tmp_path / "build")
@@ -225,7 +237,7 @@ class Stand:
             raise self.failure
         return cell
 
-    def refine(self, cell):
+    def refine(self, cell, nets=()):
         return [5, 10], [0.36, 0.72], self.misses
 
 
@@ -693,3 +705,50 @@ def test_an_excerpt_that_cannot_be_written_fails_before_reading(project, tmp_pat
     assert status == 2
     one_line(status, lines, "--output", target)
     assert not (tmp_path / "missing").exists()
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("load_ff = [0.36, 3.06, 5.76]", "load_ff = [0.36, 3.06, 5.49]",
+     "INVx8_ASAP7_75t_R: the load axis ends at 5.49 fF, below the 5.5 fF total of short"),
+    ("load_ff = [0.36, 3.06, 5.76]", "load_ff = [0.41, 3.06, 5.76]",
+     "INVx8_ASAP7_75t_R: the load axis starts at 0.41 fF, above 0.36 fF"),
+    ("load_ff = [0.36, 0.72, 1.44]", "load_ff = [0.36, 0.72, 1.19]",
+     "NAND2x1p5_ASAP7_75t_R: the load axis ends at 1.19 fF, below the 1.2 fF total of shorter"),
+    ("load_ff = [0.36, 3.06, 5.76]", "load_ff = [0.36, 3.06, 5.5]", None),
+])
+def test_an_index_short_of_the_drive_matrix_fails_before_any_run(project, capsys, monkeypatch, old, new, says):
+    (project / "index.toml").write_text(INDEX.replace(old, new))
+    monkeypatch.setattr(spice, "Pool", no_run)
+    if says is None:
+        with pytest.raises(AssertionError, match="a run started"):
+            cli.main(["char", "--config", str(project / "config.toml")])
+        return
+    status, lines = run(["char", "--config", str(project / "config.toml")], capsys)
+    one_line(status, lines, project / "index.toml", says, "drive.toml", "--refine")
+    assert not (project / "build").exists()
+
+
+def test_the_near_end_below_the_axis_fails_naming_the_net(project, capsys, monkeypatch):
+    (project / "drive.toml").write_text(DRIVE.replace("0.4", "0.359"))
+    monkeypatch.setattr(spice, "Pool", no_run)
+    status, lines = run(["char", "--config", str(project / "config.toml")], capsys)
+    one_line(status, lines, "INVx8_ASAP7_75t_R: the load axis starts at 0.36 fF, above the 0.359 fF near end of short")
+
+
+@pytest.mark.parametrize("content, says", [
+    (None, "missing"),
+    (DRIVE.split("\n\n")[0], "has no [NAND2x1p5], so nothing says which nets NAND2x1p5_ASAP7_75t_R drives"),
+    (DRIVE.replace("total_ff = 5.5,", "total_ff = -5.5,"), "not a capacitance above zero"),
+    (DRIVE.replace("largest_total_ff = 5.5", "largest_total_ff = 5.4"), "is not the largest total"),
+    (DRIVE + "[INVx8\n", "drive.toml"),
+])
+def test_a_bad_drive_matrix_fails_before_any_run(project, capsys, monkeypatch, content, says):
+    path = project / "drive.toml"
+    if content is None:
+        path.unlink()
+    else:
+        path.write_text(content)
+    monkeypatch.setattr(spice, "Pool", no_run)
+    status, lines = run(["char", "--config", str(project / "config.toml")], capsys)
+    one_line(status, lines, says)
+    assert not (project / "build").exists()

@@ -5,6 +5,7 @@ import pytest
 
 from kupole.char import arcs
 from kupole.char.characterise import AXIS_LIMIT, Characteriser, _chosen, _largest, bilinear, within
+from kupole.char.drive import Driven
 from kupole.char.decks import ECSM_FRACTIONS
 from kupole.kit import Function
 
@@ -143,3 +144,9 @@ def test_delay_of_the_slowest_state_and_the_largest_transition(first, second):
 def test_the_initial_index_starts_at_the_lowest_load_only_when_its_first_load_is_above(loads, first):
     kit = SyntheticKit(lambda slew, load: 1.0, loads=loads)
     assert Characteriser(None, kit).initial_index("INV")[1] == first
+
+
+def test_the_initial_index_reaches_the_nets_the_cell_drives():
+    kit = SyntheticKit(lambda slew, load: 1.0, loads=(5.76, 11.52, 23.04))
+    nets = [Driven("long", 47.8868, 0.94717), Driven("short", 1.2, 0.230678)]
+    assert Characteriser(None, kit).initial_index("INV", nets)[1] == [0.23, 0.36, 5.76, 11.52, 23.04, 47.9]

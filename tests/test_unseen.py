@@ -9,7 +9,8 @@ from kupole.char.characterise import read_index
 CELL = "INVx8_ASAP7_75t_R"
 OTHER = "NAND2x1p5_ASAP7_75t_R"
 INDEX = {CELL: ([10.0, 20.0, 40.0], [1.0, 2.0, 4.0])}
-# one point in the last slew interval, one in the last load interval, one in both, the others at random
+# one point in the last slew interval, one in the last load interval, one in both, one in the first load
+# interval, the others at random
 GOOD = unseen.draw(INDEX)[CELL]
 SOURCE = f"the draw of seed {unseen.SEED} from index.toml"
 
@@ -46,6 +47,7 @@ def test_points_lie_inside_grid_cells(index, drawn):
         assert all(None not in pair for pair in where), cell
         assert any(i == len(slews) - 2 for i, _ in where), cell
         assert any(j == len(loads) - 2 for _, j in where), cell
+        assert any(j == 0 for _, j in where), cell
 
 
 def test_write_then_read(tmp_path, index, drawn):
@@ -79,8 +81,8 @@ def read_text(tmp_path, content, cells=None, index=INDEX):
 
 
 def test_good_file_reads(tmp_path):
-    assert [(interval(INDEX[CELL][0], slew), interval(INDEX[CELL][1], load)) for slew, load in GOOD[:3]] == [
-        (1, 0), (0, 1), (1, 1)]
+    where = [(interval(INDEX[CELL][0], slew), interval(INDEX[CELL][1], load)) for slew, load in GOOD[:4]]
+    assert where[:3] == [(1, 0), (0, 1), (1, 1)] and where[3][1] == 0
     assert read_text(tmp_path, text(GOOD)) == {CELL: GOOD}
 
 
@@ -130,6 +132,7 @@ def test_just_past_the_margin(tmp_path, axis, share):
     (text(GOOD[:-1]), "fewer than"),
     (text([(15.0, load) if slew > 20 else (slew, load) for slew, load in GOOD]), "last slew interval"),
     (text([(slew, 1.5) if load > 2 else (slew, load) for slew, load in GOOD]), "last load interval"),
+    (text([(slew, 3.0) if load < 2 else (slew, load) for slew, load in GOOD]), "first load interval"),
     (text(GOOD, extra="weights = [1]\n"), "points and nothing else"),
     (text(GOOD).replace("points =", "point ="), "points and nothing else"),
     (text(GOOD) + "\n" + text(GOOD, seed="", cell=OTHER), rf"\[{OTHER}\] has no index"),
@@ -170,7 +173,7 @@ def test_a_point_that_differs_from_the_draw_fails_naming_the_first(tmp_path, poi
 
 
 def test_a_point_beyond_the_draw_fails(tmp_path):
-    with pytest.raises(unseen.UnseenError, match=rf"point 9 is {shown(GOOD[3])} where {SOURCE} has none"):
+    with pytest.raises(unseen.UnseenError, match=rf"point 10 is {shown(GOOD[3])} where {SOURCE} has none"):
         read_text(tmp_path, text(GOOD + [GOOD[3]]))
 
 

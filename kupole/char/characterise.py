@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from kupole.char import arcs, decks
+from kupole.char import arcs, decks, drive
 from kupole.char.decks import FEMTO, PICO
 from kupole.files import read_toml
 from kupole.kit import Kit, KitError
@@ -14,7 +14,6 @@ INDEX_FILE = ROOT / "tests" / "cases" / "index.toml"
 AXIS_LIMIT = 13
 REFINE_SHARE = 0.025
 REFINE_FLOOR = 1e-12
-LOWEST_LOAD_FF = 0.36
 # (least, greatest, unit) of an index axis; a unit slip lands outside
 AXIS_RANGES = {"slew_ps": (1, 2000, "ps"), "load_ff": (0.01, 10000, "fF")}
 QUANTITIES = ("delay", "transition")
@@ -122,11 +121,10 @@ class Characteriser:
         self.transients = 0
         self.points = 0
 
-    def initial_index(self, cell):
+    def initial_index(self, cell, nets=()):
+        """The kit's index of the cell with its load axis reaching 0.36 fF and the nets it drives."""
         slews, loads = self.kit.index(cell)
-        if loads[0] > LOWEST_LOAD_FF:
-            loads = [LOWEST_LOAD_FF, *loads]
-        return slews, loads
+        return slews, drive.reach(loads, nets)
 
     def measure(self, cell, points, step_scale=1.0):
         """Results of every table of the cell at each (slew ps, load fF) point, and leakage. Each
@@ -209,9 +207,9 @@ class Characteriser:
                                            number))
         return misses
 
-    def refine(self, cell, limit=AXIS_LIMIT):
+    def refine(self, cell, limit=AXIS_LIMIT, nets=()):
         """Insert slew or load points until every grid cell's centre is within 2.5% or 1 ps."""
-        slews, loads = self.initial_index(cell)
+        slews, loads = self.initial_index(cell, nets)
         while True:
             model = self.model(cell, slews, loads)
             misses = self.centre_misses(cell, slews, loads, model)

@@ -12,7 +12,7 @@ from kupole.spice import ROOT, write_whole
 
 UNSEEN_FILE = ROOT / "tests" / "cases" / "unseen.toml"
 SEED = 20261220
-PER_CELL = 8
+PER_CELL = 9
 # a point lies this share of its interval or more away from each grid line
 MARGIN = 0.2
 DIGITS = 4
@@ -37,11 +37,12 @@ def _inside(axis, value):
 
 
 def draw(index, seed=SEED, per_cell=PER_CELL):
-    """{cell: [(slew ps, load fF)]}: per cell the last slew interval, the last load interval and
-    their corner, then grid cells drawn at random, each point at random within the middle of its
-    grid cell."""
-    if per_cell < 3:
-        raise UnseenError(f"{per_cell} points a cell cannot cover both last intervals and their corner")
+    """{cell: [(slew ps, load fF)]}: per cell the last slew interval, the last load interval, their
+    corner and the first load interval, then grid cells drawn at random, each point at random within the
+    middle of its grid cell."""
+    if per_cell < 4:
+        raise UnseenError(f"{per_cell} points a cell cannot cover both last intervals, their corner and the "
+                          "first load interval")
     generator = np.random.default_rng(seed)
     found = {}
     for cell in sorted(index):
@@ -49,7 +50,8 @@ def draw(index, seed=SEED, per_cell=PER_CELL):
         last_slew, last_load = len(slews) - 2, len(loads) - 2
         cells = [(last_slew, int(generator.integers(0, last_load))) if last_load else (last_slew, 0),
                  (int(generator.integers(0, last_slew)) if last_slew else 0, last_load),
-                 (last_slew, last_load)]
+                 (last_slew, last_load),
+                 (int(generator.integers(0, last_slew + 1)), 0)]
         while len(cells) < per_cell:
             cells.append((int(generator.integers(0, last_slew + 1)), int(generator.integers(0, last_load + 1))))
         points = []
@@ -80,7 +82,8 @@ def write(points, path=UNSEEN_FILE, seed=SEED):
 def read(path=UNSEEN_FILE, index=None, cells=None):
     """{cell: [(slew ps, load fF)]} of `cells` (every cell of the file if None). The whole file must be
     what kupole unseen draws from the committed index with SEED: at least PER_CELL points a cell, each
-    strictly inside a grid cell, some in the last interval of each axis, and each as drawn."""
+    strictly inside a grid cell, some in the last interval of each axis and in the first load interval, and
+    each as drawn."""
     index = read_index() if index is None else index
     data = read_toml(path, UnseenError, f"missing {path}: make unseen draws the points")
     seed = data.get("seed")
@@ -121,6 +124,8 @@ def _points(path, cell, entry, index):
         raise UnseenError(f"{path}: [{cell}] has no point in the last slew interval")
     if not any(j == len(loads) - 2 for _, _, (_, j) in points):
         raise UnseenError(f"{path}: [{cell}] has no point in the last load interval")
+    if not any(j == 0 for _, _, (_, j) in points):
+        raise UnseenError(f"{path}: [{cell}] has no point in the first load interval")
     return [(slew, load) for slew, load, _ in points]
 
 

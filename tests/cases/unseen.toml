@@ -4,55 +4,55 @@
 seed = 20261220
 
 [AOI22xp5_ASAP7_75t_L]
-points = [[295, 2.322], [7.456, 15.52], [281.2, 17.82], [277.7, 1.179], [204.7, 19.62], [26.43, 0.5488], [295.7, 3.989], [95.1, 8.798]]
+points = [[289, 2.147], [6.735, 17.46], [283.7, 16.95], [291, 0.5611], [34.05, 15.22], [282, 2.443], [6.925, 15.87], [101.1, 3.802], [145.6, 0.479]]
 
 [AOI22xp5_ASAP7_75t_R]
-points = [[266.5, 7.92], [6.408, 17.7], [286.2, 19.09], [93.85, 7.742], [197.7, 0.499], [106.8, 0.5868], [26.89, 1.043], [267.2, 4.657]]
+points = [[282.9, 9.083], [66.27, 15.51], [267.5, 16.95], [6.931, 0.601], [32.6, 0.968], [275.9, 3.858], [209.4, 0.4631], [17.18, 1.143], [8.556, 0.5139]]
 
 [AOI22xp5_ASAP7_75t_SL]
-points = [[282.3, 4.434], [8.293, 20.09], [280.3, 19], [275.6, 18.9], [28.15, 7.253], [264.5, 17.41], [7.892, 2.008], [8.263, 2.083]]
+points = [[275.6, 0.5906], [28.15, 14.51], [264.5, 17.41], [63.13, 0.5019], [66.1, 0.5209], [104.4, 0.9054], [213.7, 4.955], [268.6, 0.6133], [51.74, 0.57]]
 
 [BUFx4_ASAP7_75t_L]
-points = [[207, 18.24], [7.359, 122.3], [258.9, 144.4], [240.4, 1.547], [15.94, 72.26], [7.602, 121.7], [64.83, 4.159], [112.8, 127.5]]
+points = [[255, 36.13], [15.2, 121.7], [259.3, 133.1], [28.21, 1.327], [7.028, 3.73], [8.592, 77.95], [56.71, 37.72], [66.68, 15.37], [102.4, 18.74]]
 
 [BUFx4_ASAP7_75t_R]
-points = [[266.7, 30.74], [12.8, 149.9], [230.3, 156.9], [8.505, 1.943], [7.872, 141.2], [14.48, 157.5], [69.87, 7.307], [63.82, 67.27]]
+points = [[273.5, 2.242], [12.69, 147], [233.6, 122.5], [268.2, 2.088], [206.7, 15.2], [243.3, 8.773], [109.1, 9.737], [60.15, 0.9997], [66.1, 4.939]]
 
 [BUFx4_ASAP7_75t_SL]
-points = [[243.7, 1.276], [8.452, 138.6], [200.6, 152.3], [274.4, 60.07], [200.2, 118.8], [69.69, 1.319], [8.7, 1.001], [124.3, 17.76]]
+points = [[200.7, 8.953], [61.67, 122.9], [214.7, 151.4], [7.43, 0.9972], [27.32, 1.7], [68.06, 1.049], [134.7, 122.6], [66.27, 4.732], [57.16, 146]]
 
 [INVx8_ASAP7_75t_L]
-points = [[282.5, 78.4], [12.73, 310.3], [266.4, 305.4], [211.4, 4.218], [286.7, 154.3], [8.023, 18.15], [135.5, 2.199], [15, 3.954]]
+points = [[281.5, 17.54], [130.3, 241.1], [299, 240.5], [26.04, 2.23], [141.5, 20.09], [144.9, 1.89], [28.98, 235.7], [213.4, 18.52], [91.06, 1.256]]
 
 [INVx8_ASAP7_75t_R]
-points = [[264.1, 4.93], [61.45, 321.5], [289.9, 288.8], [7.246, 29.47], [146.7, 2], [131.1, 1.256], [202.4, 242.4], [149.3, 1.687]]
+points = [[294.7, 4.928], [91.56, 235.9], [263.8, 313.2], [103.3, 2.384], [6.605, 4.855], [54.1, 303.4], [295.7, 17.27], [8.342, 2.34], [52.98, 8.861]]
 
 [INVx8_ASAP7_75t_SL]
-points = [[263.8, 4.136], [7.914, 322.5], [265.7, 306.8], [54.1, 18.96], [147.9, 276.3], [66.74, 319.5], [13.25, 3.267], [146.5, 3.177]]
+points = [[294.8, 9.442], [141.8, 267.5], [274.2, 298.7], [138.5, 3.365], [104.5, 8.749], [96.15, 29.93], [15.07, 234.1], [278.9, 2.848], [133.5, 17.09]]
 
 [MAJIxp5_ASAP7_75t_L]
-points = [[291.1, 0.5559], [58.04, 16.44], [289.6, 16.84], [102.3, 1.162], [281.5, 16.17], [6.496, 4.339], [25.4, 0.5352], [276.9, 15.41]]
+points = [[290.7, 0.5568], [30.26, 15.79], [266.2, 17.11], [6.458, 0.5621], [139, 18.91], [25.76, 0.5249], [263.8, 4.498], [8.591, 4.244], [31.68, 20.01]]
 
 [MAJIxp5_ASAP7_75t_R]
-points = [[296, 1.177], [30.93, 17.43], [269.6, 15.29], [29.7, 0.465], [124.9, 17], [32.83, 0.4636], [276.7, 3.737], [7.809, 4.949]]
+points = [[269.7, 8.788], [136.6, 18.88], [297.2, 15.53], [7.854, 0.4637], [8.057, 2.192], [260.9, 0.5104], [59.55, 0.5748], [272, 4.67], [64.98, 1.129]]
 
 [MAJIxp5_ASAP7_75t_SL]
-points = [[277.2, 9.779], [30.08, 16.91], [269.7, 17.58], [68.32, 9.442], [8.572, 15.53], [285.7, 7.419], [8.057, 0.5479], [50.43, 16.33]]
+points = [[297.2, 2.172], [25.05, 15.29], [262.5, 17.49], [197.7, 0.556], [7.686, 7.468], [7.812, 1.845], [17.03, 0.4751], [6.86, 1.198], [103.8, 3.677]]
 
 [NAND2x1p5_ASAP7_75t_L]
-points = [[290.5, 2.295], [57.58, 15.23], [269.4, 17.9], [17.16, 8.688], [12.52, 0.9556], [25.63, 8.747], [58.87, 8.895], [203, 3.734]]
+points = [[281.3, 2.433], [105.5, 17.6], [276.9, 17.51], [99.42, 0.48], [132.9, 1.049], [276.4, 19.32], [6.467, 0.5938], [53.78, 2.355], [55.46, 14.5]]
 
 [NAND2x1p5_ASAP7_75t_R]
-points = [[263.8, 7.354], [102, 18.4], [297.8, 14.54], [279.8, 0.5219], [33.15, 17.46], [67.59, 0.5892], [61.13, 1.052], [201.6, 8.557]]
+points = [[286.1, 9.693], [54.82, 15.95], [299.1, 14.77], [56.11, 0.6202], [7.871, 17.59], [62.96, 1.065], [141.3, 3.96], [275.5, 4.162], [67.2, 1.938]]
 
 [NAND2x1p5_ASAP7_75t_SL]
-points = [[292, 1.936], [16.35, 15.97], [260.7, 16.76], [109.1, 0.4977], [62.61, 2.214], [136.9, 2.269], [67.31, 15.79], [13.85, 0.6258]]
+points = [[292.3, 4.04], [60, 17.03], [293.2, 19.4], [69.77, 0.5996], [69.19, 9.047], [8.728, 4.097], [287.8, 8.989], [6.811, 1.082], [14.5, 16.02]]
 
 [XOR2xp5_ASAP7_75t_L]
-points = [[278.3, 0.5515], [6.876, 16.63], [275.6, 19.35], [53.84, 1.074], [278.5, 14.7], [8.56, 3.614], [13.34, 4.736], [16.54, 4.04]]
+points = [[279.9, 4.258], [12.91, 17.68], [293.2, 18.3], [184, 0.5628], [27.3, 7.279], [216.6, 2.303], [262.1, 9.365], [63.52, 9.615], [62.07, 0.5662]]
 
 [XOR2xp5_ASAP7_75t_R]
-points = [[298.4, 4.523], [34.91, 16.39], [287.8, 17.98], [6.811, 2.164], [276, 8.009], [16.3, 18.35], [115.5, 18.34], [127.1, 7.59]]
+points = [[297.8, 9.442], [203.2, 19.63], [276.4, 16.7], [27.3, 0.6062], [13.24, 7.346], [7.685, 0.5837], [187.3, 15.8], [33.02, 7.356], [184.1, 2.236]]
 
 [XOR2xp5_ASAP7_75t_SL]
-points = [[264, 9.005], [27.3, 14.56], [296.6, 18.42], [51.03, 2.341], [63.52, 0.601], [31.04, 4.53], [137, 7.738], [12.92, 9.381]]
+points = [[284.7, 2.356], [7.609, 19.8], [270.6, 16.77], [7.436, 0.5693], [103.4, 2.244], [28.47, 3.844], [181, 1.231], [191.1, 1.951], [27.13, 4.393]]
