@@ -86,6 +86,7 @@ class GroupTables:
     side: dict = field(default_factory=dict)
     waveform: dict = field(default_factory=dict)
     holding: dict = field(default_factory=dict)
+    driver: dict = field(default_factory=dict)
 
 
 @dataclass

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from kupole.char.decks import common_fields, template
+from kupole.char.decks import common_fields, side_sources, template
 from kupole.measure import MeasureError
 from kupole.spice import OPERATING_POINT_METHODS, NoOperatingPoint, Sweep
 
@@ -44,3 +44,100 @@ def method_survey(spice, point, context):
         found[method] = {name: float(spice.vector(name)[0].real) for name in spice.plot_vectors()
                          if "#" not in name and not name.startswith("i(")}
     return {"voltages": found, "failures": failures}
+
+
+# the forced source reaches its level at this share of the lead-in, then holds it until the input edge;
+# on its way it passes a level this share of VDD toward mid-rail, since a source held flat from the
+# operating point stalls ngspice's step control at some levels (NAND2x1p5_R A falling at 5 ps, its output
+# held at VDD, ran over 600 s)
+LEAD = 40e-12
+RAMP_END = 0.75
+DETOUR = 0.1
+# a run of more samples than this stalled
+MOST_SAMPLES = 20000
+# samples of the input ramp on the scaled time axis; after it, times from its end growing by GROWTH
+RAMP_SAMPLES = 161
+FIRST_AFTER = 0.1e-12
+GROWTH = 1.25
+SETTLE = 60e-12
+STEPS_PER_RAMP = 40
+STOP_DOUBLINGS = 3
+# the current is settled when its last fifth moves by less than this share of its swing
+SETTLED = 2e-3
+
+
+# the held levels reach this share of VDD beyond each rail: at -0.15 and 1.15 VDD, the transistor-level
+# NAND2x1p5_R at 5 ps into 0.184 fF passed both, at -0.112 V with B falling and 0.811 V with B rising
+BEYOND = 0.25
+LEVELS = 31
+
+
+def level_grid(vdd, count=LEVELS):
+    """`count` levels from -0.25 VDD to 1.25 VDD."""
+    return [float(value) for value in np.linspace(-BEYOND * vdd, (1 + BEYOND) * vdd, count)]
+
+
+def scaled_axis(ramp, stop):
+    """Times (s) from the input's start: the ramp in equal shares, then a geometric run to `stop`."""
+    during = np.linspace(0.0, ramp, RAMP_SAMPLES)
+    after = []
+    delta = FIRST_AFTER
+    while ramp + delta < stop:
+        after.append(ramp + delta)
+        delta *= GROWTH
+    return np.concatenate((during, after, [stop]))
+
+
+def driver_sweep(kit, cell, function, header, table, own, slews, levels):
+    """One deck of the table's arc with its output held: each point is a slew (s) and a level (V); the
+    held output starts at `own`, the free output's level before the edge."""
+    vdd = header.vdd
+    fractions = header.fractions()
+    rising_in = table.input_edge == "rise"
+    ramp_share = (fractions["slew_upper_rise" if rising_in else "slew_upper_fall"]
+                  - fractions["slew_lower_rise" if rising_in else "slew_lower_fall"]) / fractions["slew_derate"]
+    deck = template("forced.sp").format(
+        **common_fields(kit, cell, function, header), pin=table.pin, input_edge=table.input_edge,
+        side=",".join(f"{pin}={int(value)}" for pin, value in table.side) or "none",
+        slew=f"{slews[0]:.6g}", level=f"{levels[0]:.6g}", own=f"{own:.9g}", lead=f"{LEAD:.6g}",
+        detour=f"{own + DETOUR * vdd * (1 if own < vdd / 2 else -1):.9g}",
+        ramp_share=f"{ramp_share:.6g}", ramp_end=f"{RAMP_END:g}",
+        v_start=f"{0 if rising_in else vdd:g}", v_end=f"{vdd if rising_in else 0:g}",
+        side_sources=side_sources(table.side, vdd))
+    points = [{"slew": float(slew), "level": float(level), "lead": LEAD}
+              for slew in slews for level in levels]
+    context = {"ramp_share": ramp_share, "input_node": f"v({table.pin})"}
+    return Sweep(f"{cell} {table.name} output forced", deck, "kupole.char.forced:driver_point", points, context)
+
+
+def driver_point(spice, point, context):
+    """The current that the cell delivers into its held output, sampled from the input edge's start on the
+    scaled axis until it has settled, and its drift over the lead-in's last quarter."""
+    ramp = point["slew"] / context["ramp_share"]
+    lead = point["lead"]
+    stop = lead + ramp + max(SETTLE, ramp)
+    step = min(ramp, lead) / STEPS_PER_RAMP
+    for runs in range(1, STOP_DOUBLINGS + 2):
+        spice.command("destroy all", context["name"])
+        _, method = spice.analysis(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", context["name"])
+        time = spice.vector("time")
+        current = spice.vector("i(vforce)")
+        if len(time) > MOST_SAMPLES:
+            raise MeasureError(f"the run took {len(time)} samples, more than {MOST_SAMPLES}: ngspice's step "
+                               "control stalled")
+        if not np.all(np.isfinite(current)):
+            raise MeasureError("the held output's current is not finite")
+        tail = time >= stop - 0.2 * (stop - lead - ramp)
+        swing = np.ptp(current[time >= lead])
+        if np.ptp(current[tail]) <= SETTLED * max(swing, 1e-12):
+            break
+        if runs > STOP_DOUBLINGS:
+            raise MeasureError(f"the held output's current still moves by {np.ptp(current[tail]):.4g} A "
+                               f"over the last fifth of {stop:.6g} s, after {STOP_DOUBLINGS} doublings")
+        stop = lead + 2 * (stop - lead)
+    times = scaled_axis(ramp, stop - lead)
+    sampled = np.interp(times + lead, time, current)
+    before = time[(time >= lead * (RAMP_END + 1) / 2) & (time <= lead)]
+    drift = np.ptp(np.interp(before, time, current)) if len(before) else 0.0
+    return {"time": [float(value) for value in times], "current": [float(value) for value in sampled],
+            "drift": float(drift), "samples": int(len(time)), "runs": runs, "operating_point": method}
