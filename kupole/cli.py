@@ -8,6 +8,7 @@ from pathlib import Path
 
 from kupole.char.characterise import CharacterisationError
 from kupole.char.drive import DriveError
+from kupole.char.driver import DriverError
 from kupole.char.ecsm import EcsmError
 from kupole.char.playback import PlaybackError
 from kupole.char.unseen import UnseenError
@@ -127,6 +128,7 @@ def characterise(args):
         if short:
             raise ConfigError(f"{char.INDEX_FILE}: {short}, in {drive.DRIVE_FILE.name}; kupole char --refine "
                               "(make library) extends the axis")
+    driven = _driver_cells(args, cells)
     asked = {kit.flavour(cell)[1] for cell in cells}
     flavours = [flavour for flavour in ("R", "L", "SL") if flavour in asked]
     # what this run replaces goes first, so that a failed run leaves nothing stale
@@ -152,10 +154,12 @@ def characterise(args):
                     slews, loads = index[cell]
                     misses = []
                 model = characteriser.model(cell, slews, loads)
+                if cell in driven:
+                    characteriser.drivers(model)
                 errors = characteriser.step_errors(cell, slews, loads) if args.step_check else {}
             except PoolBroken:
                 raise
-            except (SpiceError, KitError, char.CharacterisationError) as error:
+            except (SpiceError, KitError, char.CharacterisationError, DriverError) as error:
                 summary["cells"][cell] = {"error": str(error)}
                 print(f"{cell}: left out, {error}")
                 continue
@@ -204,6 +208,21 @@ def characterise(args):
     return 0
 
 
+def _driver_cells(args, cells):
+    """The cells whose driver model a run builds: those that --driver names, or every cell of the run where
+    it names none."""
+    if args.driver is None:
+        return []
+    if not args.driver:
+        return list(cells)
+    if repeated(args.driver):
+        raise ConfigError(f"--driver names {', '.join(repeated(args.driver))} more than once")
+    outside = [cell for cell in args.driver if cell not in cells]
+    if outside:
+        raise ConfigError(f"--driver names {', '.join(outside)}, which this run does not characterise")
+    return list(args.driver)
+
+
 def _jsonable(value):
     return float(value) if hasattr(value, "__float__") and not isinstance(value, str) else value
 
@@ -237,11 +256,52 @@ def check(args):
         return check_nets(args)
     if args.what == "ecsm":
         return check_ecsm(args)
+    if args.what == "driver":
+        return check_driver(args)
     from kupole.check.read import check_read
     status, lines = check_read(args.liberty)
     passed, listed, failed = tally(lines)
     print(f"kupole check read: {passed} items passed, {listed} listed misses, "
           f"{failed} failures")
+    return status
+
+
+def check_driver(args):
+    from kupole.char import ecsm
+    from kupole.char.characterise import read_index
+    from kupole.check import driver as driver_check
+    from kupole.kit import Kit
+    from kupole.spice import Pool
+
+    config = read_config(args.config)
+    cells = chosen_cells(args, config, "check")
+    unknown = [cell for cell in args.cells or [] if cell not in config["cells"]]
+    if unknown:
+        raise ConfigError(f"{args.config} does not list {', '.join(unknown)}")
+    kit = Kit(kit_name(config, None), "tt")
+    for cell in cells:
+        kit.netlist(cell)
+    known = read_config(ROOT / "signoff" / "kupole.toml")["cells"]
+    index = read_index()
+    files = {kit.flavour(cell)[1]: ecsm.path_of("tt", kit.flavour(cell)[1]) for cell in cells}
+    libraries = {flavour: ecsm.read(path) for flavour, path in files.items()}
+    started = time.time()
+    checks = []
+    with Pool([kit.osdi], [kit.models]) as pool:
+        for cell in cells:
+            library = libraries[kit.flavour(cell)[1]]
+            if cell not in library.cells:
+                checks.append(driver_check.ArcCheck(f"{cell}/present", problem=driver_check.ABSENT))
+                continue
+            checks += driver_check.check_cell(pool, kit, cell, library, index)
+    status, lines, leave_out = driver_check.judge(checks, known=known)
+    for flavour, path in files.items():
+        dropped = [item for item in leave_out if kit.flavour(item.split("/")[0])[1] == flavour]
+        if dropped:
+            ecsm.remove_drivers(path, dropped)
+    passed, listed, failed = tally(lines)
+    print(f"kupole check driver: {passed} items passed, {listed} listed misses, {failed} failures; driver "
+          f"models left out of the ECSM files: {', '.join(leave_out) or 'none'} ({time.time() - started:.0f} s)")
     return status
 
 
@@ -363,6 +423,8 @@ def main(argv=None):
     char.add_argument("--cells", nargs="*", help="only these cells")
     char.add_argument("--refine", action="store_true", help="refine the index and commit it")
     char.add_argument("--kit", help="the kit, if the configuration names none: asap7")
+    char.add_argument("--driver", nargs="*",
+                      help="also build the driver model of these cells, or of every cell of the run if none")
     char.add_argument("--step-check", action="store_true",
                       help="also measure every table at a quarter of its step and print the policy's error")
     char.set_defaults(run=characterise)
@@ -379,12 +441,15 @@ def main(argv=None):
                      help="only write tests/cases/gcd_nets.csv, the routed gcd nets that check nets models")
     net.set_defaults(run=nets)
     chk = commands.add_parser("check", help="own checks of the written files")
-    chk.add_argument("what", choices=["read", "nets", "ecsm"],
+    chk.add_argument("what", choices=["read", "nets", "ecsm", "driver"],
                      help="read: OpenSTA reads every SPEF of tests/cases; nets: the exact and reduced "
                           "models of every net against ngspice and each other; ecsm: the written ECSM "
-                          "waveforms played back at unseen points against the transistor-level cell")
-    chk.add_argument("--config", default="signoff/ci.toml", help="ecsm: signoff configuration naming the cells")
-    chk.add_argument("--cells", nargs="*", help="ecsm: only these cells of the configuration")
+                          "waveforms played back at unseen points against the transistor-level cell; "
+                          "driver: each arc's driver model solved into the table loads at table slews and "
+                          "slew midpoints against the transistor-level cell")
+    chk.add_argument("--config", default="signoff/ci.toml",
+                     help="ecsm, driver: signoff configuration naming the cells")
+    chk.add_argument("--cells", nargs="*", help="ecsm, driver: only these cells of the configuration")
     chk.add_argument("--report", help="ecsm: also write the report here")
     chk.add_argument("--figures", help="ecsm: also draw each cell's histograms as a PNG in this folder")
     chk.add_argument("--liberty", default=str(library_path("tt", "R")), help="Liberty holding the driver")
@@ -414,7 +479,7 @@ def main(argv=None):
     try:
         return args.run(args)
     except (SpiceError, KitError, NetError, ReadError, PendingError, ConfigError,
-            CharacterisationError, DriveError, ReportError, EcsmError, PlaybackError, UnseenError, OrdersError) as error:
+            CharacterisationError, DriveError, DriverError, ReportError, EcsmError, PlaybackError, UnseenError, OrdersError) as error:
         print(f"kupole: {error}", file=sys.stderr)
         return 2
     except KeyboardInterrupt:

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from kupole.char import arcs, decks, drive
+from kupole.char import arcs, decks, drive, driver, forced
 from kupole.char.decks import FEMTO, PICO
 from kupole.files import read_toml
 from kupole.kit import Kit, KitError
@@ -121,6 +121,7 @@ class Characteriser:
         self.kit = kit
         self.transients = 0
         self.points = 0
+        self.forced = 0
 
     def initial_index(self, cell, nets=()):
         """The kit's index of the cell with its load axis reaching 0.36 fF and the nets it drives."""
@@ -189,6 +190,53 @@ class Characteriser:
         capacitance = pin_capacitance(function, measured, vdd)
         return CellModel(cell, function, header, self.kit.area(cell), list(slews), list(loads),
                          groups, leakage, capacitance)
+
+    def drivers(self, model, slews=None):
+        """Each timing group's driver model at each output edge, in `model.groups[n].driver`: the forced
+        sweep of the side state that the group's tables hold at the most points, at the index slews or at
+        `slews` (ps), and C_o fitted on the capacitive-load runs at each of them."""
+        header, function = model.header, model.function
+        slews = list(model.slews if slews is None else slews)
+        levels = forced.level_grid(header.vdd)
+        thresholds = header.fractions()
+        states = list(decks.input_states(function))
+        leakage = self.pool.run([decks.leakage_sweep(self.kit, model.cell, function, header)])[0]
+        outputs = {_state(state): result["output"] for state, result in zip(states, leakage)}
+        jobs = []
+        for tables in model.groups:
+            for edge in ("rise", "fall"):
+                table = tables.group.tables(edge)[driver.chosen_side(tables.side[edge])]
+                before = {**dict(table.side), table.pin: table.input_edge != "rise"}
+                jobs.append((tables, edge, table, forced.driver_sweep(
+                    self.kit, model.cell, function, header, table, outputs[_state(before)],
+                    [slew * PICO for slew in slews], levels)))
+        results = self.pool.run([job[-1] for job in jobs])
+        self.forced += sum(result["runs"] for runs in results for result in runs)
+        crossings = self.crossings(model, slews)
+        loads = [load * FEMTO for load in model.loads]
+        for (tables, edge, table, _), runs in zip(jobs, results):
+            tables.driver[edge] = driver.assemble(
+                runs, [slew * PICO for slew in slews], levels, crossings[tables.group, edge], loads,
+                table.input_edge == "rise", edge == "rise", thresholds, header.vdd, decks.ECSM_FRACTIONS)
+        return model
+
+    def crossings(self, model, slews):
+        """{(group, edge): [each slew's crossings at each load]}: the table's own waveforms at index
+        slews, and new runs at others, held as the tables hold them (the slowest side state's)."""
+        others = [slew for slew in slews if slew not in model.slews]
+        probe = CentreProbe(self, model.cell, [(slew, load) for slew in others for load in model.loads]) \
+            if others else None
+        found = {}
+        for tables in model.groups:
+            for edge in ("rise", "fall"):
+                rows = []
+                for slew in slews:
+                    if slew in model.slews:
+                        rows.append(np.asarray(tables.waveform[edge])[list(model.slews).index(slew)])
+                    else:
+                        rows.append([probe.run(tables.group, edge, slew, load)["crossings"] for load in model.loads])
+                found[tables.group, edge] = rows
+        return found
 
     def centre_misses(self, cell, slews, loads, model):
         """Grid cells whose centre misses the refinement bound, one entry a table and quantity."""
@@ -297,6 +345,10 @@ class CentreProbe:
         if quantity == "transition":
             return max(self.measured[table][n]["transition"] for table in group.tables(edge))
         return slowest_run(self.measured, group, edge, n)[quantity]
+
+    def run(self, group, edge, slew, load):
+        """The run of the side state slowest at the point."""
+        return slowest_run(self.measured, group, edge, self.points.index((slew, load)))
 
 
 def internal_energy(result, table, power, vdd, cload):

@@ -53,11 +53,11 @@ class SlewTable:
                                           kx=min(3, len(self.levels) - 1), ky=1, s=0)
         self.anchor, self.width = self.progress()
 
-    def at(self, time, voltage):
-        """I_F at a time (s from the input edge's start) and an output voltage; beyond the stored times the
-        last column holds, and before them the first."""
+    def at(self, time, voltage, order=0):
+        """I_F (or with `order` 1 its slope in v) at a time (s from the input edge's start) and an output
+        voltage; beyond the stored times the last column holds, and before them the first."""
         time = min(max(time, 0.0), self.times[-1])
-        return float(self.spline(voltage, time, grid=False))
+        return float(self.spline(voltage, time, dx=order, grid=False))
 
     def progress(self):
         """(anchor, width) of the switch at mid-swing: the time at which the current there has gone half
@@ -82,6 +82,14 @@ def common_times(runs):
 def output_capacitance(coefficients, voltage, vdd):
     x = min(max(voltage / vdd, 0.0), 1.0)
     return float(np.polyval(np.asarray(coefficients)[::-1], x))
+
+
+def capacitance_slope(coefficients, voltage, vdd):
+    x = voltage / vdd
+    if not 0.0 < x < 1.0:
+        return 0.0
+    coefficients = np.asarray(coefficients)
+    return float(np.polyval((coefficients[1:] * np.arange(1, len(coefficients)))[::-1], x)) / vdd
 
 
 @dataclass
@@ -128,25 +136,50 @@ class Driver:
         share = (slew - low.slew) / (high.slew - low.slew)
         return [(low, 1 - share), (high, share)]
 
-    def solve(self, slew, load, start=None):
-        """(times from the input edge's start, output voltages) of the model driving `load` (F)."""
+    def at(self, slew):
+        """The model at one input slew: (I_F and its slope in v as a function of time and voltage, C_o's
+        coefficients). Between the bracketing slews the switch's anchor and width at mid-swing are linear
+        in slew, and I_F at the same share of that width, and C_o, are linear in 1 / slew."""
         chosen = self.weights(slew)
-        ramp = slew / self.ramp_share
-        low, high = self.range
-        start = (0.0 if self.rising else self.vdd) if start is None else start
-        target = level(LAST_FRACTION, self.rising, 0.0, self.vdd)
-        coefficients = sum(weight * table.capacitance for table, weight in chosen)
         along = self.linear(slew)
         anchor = sum(weight * table.anchor for table, weight in along)
         width = sum(weight * table.width for table, weight in along)
+        coefficients = sum(weight * table.capacitance for table, weight in chosen)
 
-        def rate(t, v):
+        def current(time, voltage):
+            shift = (time - anchor) / width
+            found = slope = 0.0
+            for table, weight in chosen:
+                moved = table.anchor + shift * table.width
+                found += weight * table.at(moved, voltage)
+                slope += weight * table.at(moved, voltage, 1)
+            return found, slope
+
+        return current, coefficients
+
+    def solve(self, slew, load, start=None):
+        """(times from the input edge's start, output voltages) of the model driving `load` (F)."""
+        current, coefficients = self.at(slew)
+        low, high = self.range
+        start = (0.0 if self.rising else self.vdd) if start is None else start
+        target = level(LAST_FRACTION, self.rising, 0.0, self.vdd)
+        chosen = self.weights(slew)
+        ramp = slew / self.ramp_share
+
+        def parts(t, v):
             # a trial step of the solver may pass the levels; the solution itself may not
             voltage = min(max(float(v[0]), low), high)
-            shift = (t - anchor) / width
-            current = sum(weight * table.at(table.anchor + shift * table.width, voltage)
-                          for table, weight in chosen)
-            return [current / (load + output_capacitance(coefficients, voltage, self.vdd))]
+            found, slope = current(t, voltage)
+            capacitance = load + output_capacitance(coefficients, voltage, self.vdd)
+            return found, slope, capacitance, capacitance_slope(coefficients, voltage, self.vdd)
+
+        def rate(t, v):
+            found, _, capacitance, _ = parts(t, v)
+            return [found / capacitance]
+
+        def jacobian(t, v):
+            found, slope, capacitance, change = parts(t, v)
+            return [[slope / capacitance - found * change / capacitance ** 2]]
 
         def reached(t, v):
             return float(v[0]) - target
@@ -154,7 +187,7 @@ class Driver:
         reached.terminal = True
         end = STOP_FACTOR * max(table.times[-1] for table, _ in chosen) * max(1.0, ramp / min(
             table.ramp for table, _ in chosen))
-        solution = solve_ivp(rate, (0.0, end), [start], method="Radau", events=reached,
+        solution = solve_ivp(rate, (0.0, end), [start], method="Radau", jac=jacobian, events=reached,
                              rtol=RELATIVE_TOLERANCE, atol=ABSOLUTE_SHARE * self.vdd, dense_output=True)
         if solution.status < 0:
             raise DriverError(f"the model's solution stopped: {solution.message}")
@@ -204,3 +237,36 @@ def fit_capacitance(table, loads, crossings, fractions, vdd, rising, input_middl
     scale = np.abs(right).max() or 1.0
     coefficients, *_ = np.linalg.lstsq(rows / scale, right / scale, rcond=None)
     return coefficients
+
+
+def chosen_side(sides):
+    """The side state that a group's tables hold at the most points (`sides`: each point's index into the
+    group's side states); of equal counts, the first."""
+    sides = np.asarray(sides).ravel()
+    if sides.size == 0:
+        raise DriverError("no table point to choose a side state from")
+    counts = np.bincount(sides)
+    return int(np.argmax(counts))
+
+
+def ramp_share(thresholds, input_rising):
+    edge = "rise" if input_rising else "fall"
+    return (thresholds[f"slew_upper_{edge}"] - thresholds[f"slew_lower_{edge}"]) / thresholds["slew_derate"]
+
+
+def assemble(runs, slews, levels, crossings, loads, input_rising, rising, thresholds, vdd, fractions):
+    """The Driver of one arc and output edge from its forced sweep's `runs` (slews outer, levels inner), with
+    C_o fitted at each slew on the capacitive-load runs of that slew: `crossings[k][j]` holds the crossing
+    times of `fractions` into `loads[j]` (F) at `slews[k]`."""
+    share = ramp_share(thresholds, input_rising)
+    threshold = thresholds["input_rise" if input_rising else "input_fall"]
+    if len(runs) != len(slews) * len(levels):
+        raise DriverError(f"{len(runs)} forced runs for {len(slews)} slews and {len(levels)} levels")
+    tables = []
+    for k, slew in enumerate(slews):
+        times, current = common_times(runs[k * len(levels):(k + 1) * len(levels)])
+        table = SlewTable(slew, slew / share, levels, times, current, np.zeros(CAPACITANCE_DEGREE + 1))
+        table.capacitance = fit_capacitance(table, loads, crossings[k], fractions, vdd, rising,
+                                            threshold * table.ramp)
+        tables.append(table)
+    return Driver(vdd, input_rising, rising, share, tables)

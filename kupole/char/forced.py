@@ -141,3 +141,25 @@ def driver_point(spice, point, context):
     drift = np.ptp(np.interp(before, time, current)) if len(before) else 0.0
     return {"time": [float(value) for value in times], "current": [float(value) for value in sampled],
             "drift": float(drift), "samples": int(len(time)), "runs": runs, "operating_point": method}
+
+
+def capacitance_sweep(kit, cell, function, header, state, levels, frequency=1e9):
+    """The small-signal capacitance of the output held at each of `levels` (V), the inputs at `state`."""
+    vdd = header.vdd
+    deck = template("output_ac.sp").format(
+        **common_fields(kit, cell, function, header), level=f"{levels[0]:.6g}",
+        inputs=", ".join(f"{pin}={int(value)}" for pin, value in state.items()),
+        input_sources="\n".join(f"vin_{pin} {pin} 0 {vdd if value else 0:g}" for pin, value in state.items()))
+    return Sweep(f"{cell} output capacitance, inputs {state}", deck, "kupole.char.forced:capacitance_point",
+                 [{"level": float(level)} for level in levels], {"frequency": frequency})
+
+
+def capacitance_point(spice, point, context):
+    frequency = context["frequency"]
+    spice.command("destroy all", context["name"])
+    _, method = spice.analysis(f"ac lin 1 {frequency:.6g} {frequency:.6g}", context["name"])
+    current = complex(spice.vector("i(vforce)")[0])
+    capacitance = abs(current.imag) / (2 * np.pi * frequency)
+    if not np.isfinite(capacitance):
+        raise MeasureError("the output's small-signal capacitance is not finite")
+    return {"capacitance": float(capacitance), "operating_point": method}
