@@ -1073,6 +1073,41 @@ Format. The ECSM timing extensions to Liberty declare their groups and attribute
 
 OpenSTA 3.1 and Yosys read the template and the sets without a line. The reader (``kupole.char.ecsm.read``), which ``kupole check ecsm`` and ``kupole excerpt`` use, refuses a file that does not parse; a header unit or threshold that is missing, given twice or not a number; a cell named twice or with no name; an attribute of a timing group or waveform set given twice; a set that names no template, or one that the library does not declare or that holds other fractions; an axis, fraction or time that is not finite or out of order; an NLDM table beside the sets (``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``) whose values are not finite or not one a point of its index, which OpenSTA and Yosys read without a line; and a holding resistance that is not above zero, each with one line that names the file and, where they apply, the cell, the pin, the group and the attribute. ``kupole excerpt --cell CELL --output FILE`` checks the folder of ``--output`` first, then reads the whole ECSM file of the cell's flavour, and only then writes the cell's group with the header as a sample; ``doc/samples/INVx8_ASAP7_75t_R.ecsm.lib`` is INVx8_ASAP7_75t_R's, written by the command in its first line, its comment explaining the groups.
 
+Driver model. Beside the set of each transition whose timing group has a driver model, the file holds one ``kupole_driver`` group a slew of that model, named ``slew_1``, ``slew_2`` and so on in increasing slew and declared like the set, with ``define_group`` in both transition groups and its attributes with ``define`` as strings. The model is the current that the cell delivers into its output held at a level during the input edge, less an output capacitance C_o(v) times dv/dt. Every number is written to eight significant digits, so a model read back lies within 1e-6 of the one written; a group of 31 levels and 200 times takes about 77 kB. The group and its attributes are our own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attribute
+     - holds
+     - unit
+   * - ``input_edge``, ``output_edge``
+     - the arc's edges, ``rise`` or ``fall``
+     -
+   * - ``supply_voltage``
+     - VDD
+     - voltage unit
+   * - ``ramp_share``
+     - the slew's share of the input's ramp
+     -
+   * - ``input_slew``, ``input_ramp``
+     - the input's slew and ramp
+     - time unit
+   * - ``output_levels``
+     - the held levels, increasing
+     - voltage unit
+   * - ``sample_times``
+     - the times from the start of the input's ramp, increasing
+     - time unit
+   * - ``output_current``
+     - the current into the output, a row a level and a value a time
+     - current unit
+   * - ``output_capacitance``
+     - the coefficients of C_o, a polynomial in v / ``supply_voltage``, lowest power first, held at its values at 0 and VDD beyond them
+     - capacitance unit
+
+The reader gives each timing group's models as ``Arc.drivers``, a ``Driver`` an output edge in SI units, or None for an edge without one. It refuses, naming the file, cell, pin, transition, driver group and attribute: a driver group with no name or a name given twice; an edge that is neither rise nor fall, an output edge other than its transition's, an input edge other than the one the timing group's sense gives, and a driver in a timing group that is not unate; a supply voltage or ramp share that differs between the slews of one model; a slew, ramp, supply voltage or ramp share not above zero; a slew given twice; a level or time axis that does not increase or has one point; a count of currents other than the levels times the times; a value that is not finite; and a table whose current at mid-swing does not switch. The writer refuses a model whose edges are not those of its timing group and transition. OpenSTA 3.1 and Yosys read a file with such groups, two slews of 31 levels and 200 times and of 25 levels and 180 times, without a line. Neither prints anything for a user group or attribute that is not declared, so they do not hold the declarations to the groups.
+
 Holding resistance. Beyond the last fraction the driver holds the output to its rail through a resistance, stored with the waveform as ``kupole_holding_resistance``, one value a point in the pulling resistance unit. It is the output's small-signal resistance at the rail that the edge ends on, found by ngspice's ``tf`` at the operating point of the cell's inputs after the edge, with the output free, once for each table (timing group, side state and output edge). ``decks/holding.sp`` holds the cell with its inputs at parameter levels and nothing on its output; ``holding_point`` (``kupole/char/points.py``) finds the operating point by the workers' fixed list of methods, requires the output within a tenth of VDD of the rail that the function gives, then runs ``tf v(y) vdd`` by the same list and takes ``output_impedance_at_V(y)``. A state with no operating point, a missing vector, or a resistance that is not finite and above zero is an error. The output is free because BUFx4_L with A low has no operating point with its output held near 0 V (design review U5, V1). ngspice's ``tf`` goes on after an operating point that failed, but the failure it prints is an error line, so the next method is tried as for any analysis. The node is written in lower case, since ``tf v(Y) vdd`` names a node that is not the netlist's and gives 1 Ω, and the deck has no ``.save``, under which ngspice keeps no ``tf`` data. Each point of a table stores the resistance of the side state whose run it holds, the side state whose delay the table takes there, so on AOI22xp5 and MAJIxp5 the value changes where another side state becomes the slowest. The 156 tables of the 18 cells took 8.8 s on two workers in a one-off run.
 
 The resistance replaces the time constant of the run's tail over the load, which is not a resistance: at a light load the tail is set by the cell's own output capacitance and internal nodes, and on NAND2x1p5_R pin A rising it gave 142.5 kΩ at 5 ps and 0.36 fF and 2086 Ω at 320 ps and 23.04 fF, where the output resistance is 1677 Ω (design review W2). The tail's time constant is still measured at every point, as ``tail_constant``, and no file holds it: the distance to the rail is fitted as an exponential, by least squares on its logarithm, over the samples from the 0.999 crossing until the distance has fallen by a factor e. The fit begins at the last record, not at the input's end: on XOR2xp5_L at 160 ps and 0.36 fF with B low, the falling output passes 0.999 at 153 ps while the input ramps until 200 ps, lies 2.6 µV beyond the rail when the input ends and 5.2 µV beyond it 42 ps later, and drifts back over hundreds of picoseconds, no exponential to fit (a one-off run at commit ce20f15). A run that ends within the first time constant is run again with its stop doubled, and one with no sample within that time constant is run again at a sixteenth of its step, since there the output meets the rail within a picosecond of the input's end (INVx8_SL at 160 ps and 0.36 fF, whose first time constant lay between two samples 1.7 ps apart in ``make library``'s characterisation at commit 488dd2b); a point that still has none is an error. It sets these reruns and the tail column of the playback below.

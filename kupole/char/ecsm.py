@@ -6,7 +6,7 @@ timing extensions declare theirs, so that any Liberty reader parses the file.
 """
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -16,9 +16,16 @@ from liberty.parser import parse_liberty
 from kupole.char import liberty
 from kupole.char.characterise import bilinear
 from kupole.char.decks import ECSM_FRACTIONS
+from kupole.char.driver import Driver, DriverError, SlewTable
+from kupole.measure import MeasureError
 from kupole.spice import BUILD, write_whole
 
 SET = "ecsm_waveform_set"
+DRIVER = "kupole_driver"
+DRIVER_ATTRIBUTES = ("input_edge", "output_edge", "supply_voltage", "ramp_share", "input_slew", "input_ramp",
+                     "output_levels", "sample_times", "output_current", "output_capacitance")
+# significant digits of a driver's numbers: a model read back lies within 1e-6 of the one written
+DRIVER_DIGITS = 8
 TEMPLATE = f"ecsm_template_{len(ECSM_FRACTIONS)}"
 HOLDING = "kupole_holding_resistance"
 EDGES = ("rise", "fall")
@@ -31,7 +38,16 @@ COMMENT = """\
      each fraction. kupole_holding_resistance holds, for each point, the resistance in the pulling
      resistance unit that holds the output to its rail beyond the last fraction: the output's
      small-signal resistance at that rail, by ngspice's tf at the operating point of the inputs after
-     the edge with the output free, of the side state whose run the point holds. */"""
+     the edge with the output free, of the side state whose run the point holds.
+     kupole_driver, beside the set of a timing group that has a driver model, one group a slew of that
+     model: the current that the cell delivers into its output held at a level during the input edge,
+     less an output capacitance C_o(v) times dv/dt. input_edge and output_edge name the edges of the
+     arc; supply_voltage is VDD in the voltage unit; input_slew and input_ramp are in the time unit, and
+     ramp_share is the slew's share of the ramp; output_levels holds the held levels in the voltage unit
+     and sample_times the times in the time unit from the start of the input's ramp; output_current holds
+     a row a level of the current into the output in the current unit, one value a time;
+     output_capacitance holds the coefficients of C_o in the capacitance unit, a polynomial in
+     v / supply_voltage, lowest power first, held at its values at 0 and VDD beyond them. */"""
 
 
 class EcsmError(ValueError):
@@ -48,6 +64,10 @@ def declarations():
         lines.append(f"  define_group ({SET}, {edge}_transition);")
     for attribute in ("index_1", "values", HOLDING):
         lines.append(f"  define ({attribute}, {SET}, string);")
+    for edge in EDGES:
+        lines.append(f"  define_group ({DRIVER}, {edge}_transition);")
+    for attribute in DRIVER_ATTRIBUTES:
+        lines.append(f"  define ({attribute}, {DRIVER}, string);")
     lines += [f"  lu_table_template ({TEMPLATE}) {{", "    variable_1 : normalized_voltage;",
               f'    index_1 ("{_numbers(ECSM_FRACTIONS)}");', "  }"]
     return lines
@@ -55,6 +75,10 @@ def declarations():
 
 def _numbers(values):
     return ", ".join(f"{value:.6g}" for value in values)
+
+
+def _precise(values):
+    return ", ".join(f"{value:.{DRIVER_DIGITS}g}" for value in values)
 
 
 def _string(name, rows, pad):
@@ -75,9 +99,44 @@ def set_lines(tables, edge, units, indent=10):
     rows = [_numbers(waveform[i, j] / units.time) for i in range(waveform.shape[0])
             for j in range(waveform.shape[1])]
     resistances = [_numbers(row / units.resistance) for row in holding]
-    return ([f"{pad}{SET} ({TEMPLATE}) {{", f'{pad}  index_1 : "{_numbers(ECSM_FRACTIONS)}";']
-            + _string("values", rows, pad + "  ") + _string(HOLDING, resistances, pad + "  ")
-            + [f"{pad}}}"])
+    lines = ([f"{pad}{SET} ({TEMPLATE}) {{", f'{pad}  index_1 : "{_numbers(ECSM_FRACTIONS)}";']
+             + _string("values", rows, pad + "  ") + _string(HOLDING, resistances, pad + "  ")
+             + [f"{pad}}}"])
+    if tables.driver.get(edge) is not None:
+        lines += driver_lines(tables.driver[edge], tables.group, edge, units, pad)
+    return lines
+
+
+def input_edge(sense, edge):
+    """The input edge of a unate timing group's output edge; None for any other sense."""
+    if sense == "positive_unate":
+        return edge
+    if sense == "negative_unate":
+        return "fall" if edge == "rise" else "rise"
+    return None
+
+
+def driver_lines(driver, group, edge, units, pad):
+    """The driver model of one timing group and output edge, a group a slew, in the library's units."""
+    entering = "rise" if driver.input_rising else "fall"
+    if driver.rising != (edge == "rise") or entering != input_edge(group.sense, edge):
+        raise EcsmError(f"{group.pin} {group.sense} {edge}_transition: a driver model of a {entering} input and "
+                        f"a {'rise' if driver.rising else 'fall'} output")
+    inner = pad + "  "
+    lines = []
+    for number, table in enumerate(driver.tables, 1):
+        lines += [f"{pad}{DRIVER} (slew_{number}) {{", f'{inner}input_edge : "{entering}";',
+                  f'{inner}output_edge : "{edge}";',
+                  f'{inner}supply_voltage : "{_precise([driver.vdd / units.voltage])}";',
+                  f'{inner}ramp_share : "{_precise([driver.ramp_share])}";',
+                  f'{inner}input_slew : "{_precise([table.slew / units.time])}";',
+                  f'{inner}input_ramp : "{_precise([table.ramp / units.time])}";',
+                  f'{inner}output_levels : "{_precise(table.levels / units.voltage)}";',
+                  f'{inner}sample_times : "{_precise(table.times / units.time)}";']
+        lines += _string("output_current", [_precise(row / units.current) for row in table.current], inner)
+        lines += [f'{inner}output_capacitance : "{_precise(table.capacitance / units.capacitance)}";',
+                  f"{pad}}}"]
+    return lines
 
 
 def write(path, name, models, generator):
@@ -109,12 +168,14 @@ class WaveformSet:
 
 @dataclass
 class Arc:
-    """One timing group of the ECSM file: its pin, sense and `when`, and a set for each edge."""
+    """One timing group of the ECSM file: its pin, sense and `when`, a set for each edge, and a driver model
+    for each edge, None where the file holds none."""
 
     pin: str
     sense: str
     when: str
     sets: dict
+    drivers: dict = field(default_factory=dict)
 
 
 def _text(value):
@@ -210,6 +271,79 @@ def read_set(transition, units, where, templates):
     return WaveformSet(slews, loads, fractions, times, holding.reshape(shape) * units.resistance)
 
 
+def _positive(group, name, where):
+    value = _number(_attribute(group, name, where), f"{where} {name}")
+    if value <= 0:
+        raise EcsmError(f"{where}: {name} {_numbers([value])} is not above zero")
+    return value
+
+
+def _edge(group, name, where):
+    value = _text(_attribute(group, name, where))
+    if value not in EDGES:
+        raise EcsmError(f"{where}: {name} {value!r} is neither rise nor fall")
+    return value
+
+
+def read_driver(transition, units, where, sense, edge):
+    """The driver model of one timing group and output edge from its groups, one a slew, in SI units; None
+    where the transition holds no such group."""
+    groups = transition.get_groups(DRIVER)
+    if not groups:
+        return None
+    tables, names, slews, shared = [], set(), {}, {}
+    for group in groups:
+        name = _text(group.args[0]) if group.args else ""
+        if not name:
+            raise EcsmError(f"{where}: a {DRIVER} group has no name")
+        if name in names:
+            raise EcsmError(f"{where}: {DRIVER} {name} is named more than once")
+        names.add(name)
+        inner = f"{where} {DRIVER} {name}"
+        # edges against the timing group
+        entering = _edge(group, "input_edge", inner)
+        leaving = _edge(group, "output_edge", inner)
+        if leaving != edge:
+            raise EcsmError(f"{inner}: output_edge {leaving} in a {edge}_transition group")
+        expected = input_edge(sense, edge)
+        if expected is None:
+            raise EcsmError(f"{inner}: a driver model in a {sense} timing group, which is not unate")
+        if entering != expected:
+            raise EcsmError(f"{inner}: input_edge {entering} where a {sense} timing group has a {expected} "
+                            f"input for a {edge} output")
+        # one voltage and ramp share for every slew
+        for attribute in ("supply_voltage", "ramp_share"):
+            value = _positive(group, attribute, inner)
+            first = shared.setdefault(attribute, (value, name))
+            if first[0] != value:
+                raise EcsmError(f"{inner}: {attribute} {_numbers([value])} differs from {first[1]}'s, "
+                                f"{_numbers([first[0]])}")
+        slew = _positive(group, "input_slew", inner)
+        if slew in slews:
+            raise EcsmError(f"{inner}: input_slew {_numbers([slew])} is given twice, also in {slews[slew]}")
+        slews[slew] = name
+        ramp = _positive(group, "input_ramp", inner)
+        levels = _axis(group, "output_levels", inner)
+        times = _axis(group, "sample_times", inner)
+        current = _list(_attribute(group, "output_current", inner), f"{inner} output_current")
+        if current.size != len(levels) * len(times):
+            raise EcsmError(f"{inner}: {current.size} output_current values for {len(levels)} levels x "
+                            f"{len(times)} times")
+        capacitance = _list(_attribute(group, "output_capacitance", inner), f"{inner} output_capacitance")
+        try:
+            tables.append(SlewTable(slew=slew * units.time, ramp=ramp * units.time, levels=levels * units.voltage,
+                                    times=times * units.time,
+                                    current=current.reshape(len(levels), len(times)) * units.current,
+                                    capacitance=capacitance * units.capacitance))
+        except (DriverError, MeasureError) as error:
+            raise EcsmError(f"{inner}: {error}") from error
+    try:
+        return Driver(vdd=shared["supply_voltage"][0] * units.voltage, input_rising=expected == "rise",
+                      rising=edge == "rise", ramp_share=shared["ramp_share"][0], tables=tables)
+    except DriverError as error:
+        raise EcsmError(f"{where} {DRIVER}: {error}") from error
+
+
 @dataclass
 class EcsmLibrary:
     path: Path
@@ -217,7 +351,7 @@ class EcsmLibrary:
     cells: dict
 
 
-UNITS = ("time_unit", "voltage_unit", "pulling_resistance_unit", "leakage_power_unit")
+UNITS = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit")
 THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
               "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
               "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library",
@@ -248,7 +382,8 @@ def read_header(library, path):
 
 
 def read(path):
-    """The waveform sets of every cell of an ECSM file, read as a delay calculator reads them."""
+    """The waveform sets and driver models of every cell of an ECSM file, read as a delay calculator reads
+    them."""
     path = Path(path)
     if not path.exists():
         raise EcsmError(f"missing ECSM file {path}")
@@ -274,9 +409,12 @@ def read(path):
                 when = _attribute(timing, "when", where, needed=False)
                 for table in NLDM:
                     read_table(_one(timing, table, where), f"{where} {table}")
-                sets = {edge: read_set(_one(timing, f"{edge}_transition", where), units,
-                                       f"{where} {edge}_transition", templates) for edge in EDGES}
-                arcs.append(Arc(pin_name, sense, _text(when) if when is not None else None, sets))
+                sets, drivers = {}, {}
+                for edge in EDGES:
+                    transition = _one(timing, f"{edge}_transition", where)
+                    sets[edge] = read_set(transition, units, f"{where} {edge}_transition", templates)
+                    drivers[edge] = read_driver(transition, units, f"{where} {edge}_transition", sense, edge)
+                arcs.append(Arc(pin_name, sense, _text(when) if when is not None else None, sets, drivers))
         if not arcs:
             raise EcsmError(f"{path}: {name} has no timing group")
         cells[name] = arcs

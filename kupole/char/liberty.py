@@ -25,6 +25,7 @@ class Units:
         attributes = header.attributes
         self.time = unit(attributes["time_unit"])
         self.voltage = unit(attributes["voltage_unit"])
+        self.current = unit(attributes["current_unit"])
         self.power = unit(attributes["leakage_power_unit"])
         self.resistance = unit(attributes["pulling_resistance_unit"])
         scale, name = attributes["capacitive_load_unit"]
