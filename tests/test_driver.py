@@ -65,7 +65,7 @@ def test_interpolation_between_slews_off_the_grid_in_the_last_intervals():
     for table, weight in ((low, 1 - share), (high, share)):
         moved = table.anchor + (time - anchor) / width * table.width
         expected += weight * table.at(moved, voltage)
-    assert current(time, voltage)[0] == pytest.approx(expected, rel=1e-12)
+    assert current(time, voltage) == pytest.approx(expected, rel=1e-12)
     # the plane itself at each bracketing slew, read off the grid in v and t
     for table, (a, b, c, d) in ((low, (1e-4, -2e-4, 3e-4, 5e-5)), (high, (-3e-4, 4e-4, 1e-4, -7e-5))):
         t = 2.3 * table.ramp
@@ -77,7 +77,7 @@ def test_at_a_stored_slew_the_model_is_that_slews_table():
     tables = [planar(20e-12, 2e-4, 1e-4, -1e-4, 2e-5), planar(40e-12, 1e-4, -2e-4, 3e-4, 5e-5)]
     driver = Driver(VDD, True, False, SHARE, tables)
     current, coefficients = driver.at(40e-12)
-    assert current(30e-12, 0.31)[0] == pytest.approx(tables[1].at(30e-12, 0.31), rel=1e-12)
+    assert current(30e-12, 0.31) == pytest.approx(tables[1].at(30e-12, 0.31), rel=1e-12)
 
 
 @pytest.mark.parametrize("slew", [19.9e-12, 40.1e-12])
@@ -194,3 +194,14 @@ def test_an_item_name_holds_no_space():
     assert check.item_name(group, "rise") == "A-positive_unate-when-!B-rise"
     assert check.item_name(Group("A1", "negative_unate", (), "(A2 & B1) | (A2 & !B1)"), "fall") == \
         "A1-negative_unate-when-(A2&B1)|(A2&!B1)-fall"
+
+
+def test_thinning_keeps_the_current_within_its_share():
+    from kupole.char.driver import thinned
+    times = np.linspace(0, 1e-10, 201)
+    current = np.array([np.tanh((times - 5e-11) / 5e-12) * scale for scale in (1e-4, -3e-4, 2e-4)])
+    kept, values = thinned(times, current, 1e-3)
+    assert kept[0] == times[0] and kept[-1] == times[-1] and len(kept) < 60
+    error = max(np.abs(np.interp(times, kept, row) - full).max() for row, full in zip(values, current))
+    assert error <= 1e-3 * 3e-4
+    assert len(thinned(times, current, 1e-4)[0]) > len(kept)

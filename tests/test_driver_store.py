@@ -146,7 +146,7 @@ GARBLES = {
     "a current that is not a number": (listed("output_current", lambda values: ", ".join(["high"] + values[1:])),
                                        "output_current: could not convert"),
     "a current that does not switch": (listed("output_current", lambda values: ", ".join(["1"] * len(values))),
-                                       "not finite"),
+                                       "does not switch"),
     "the input edge of the other sense": (setting("input_edge", "rise"),
                                           "input_edge rise where a negative_unate timing group has a fall input"),
     "an output edge of the other transition": (setting("output_edge", "fall"),
@@ -224,3 +224,20 @@ def test_refuses_a_header_without_a_current_unit(written, old, new, says):
     with pytest.raises(ecsm.EcsmError, match=re.escape(says)) as error:
         ecsm.read(written)
     assert str(written) in str(error.value)
+
+
+def test_a_missed_arc_loses_only_its_own_driver_groups(written):
+    ecsm.remove_drivers(written, ["INVx8_ASAP7_75t_R/A-negative_unate-fall", "AND2x2_ASAP7_75t_R/A-positive_unate-when-B-rise"])
+    library = ecsm.read(written)
+    [inverter] = library.cells["INVx8_ASAP7_75t_R"]
+    [gate] = library.cells["AND2x2_ASAP7_75t_R"]
+    assert inverter.drivers["fall"] is None and inverter.drivers["rise"] is not None
+    assert gate.drivers["rise"] is None
+    assert inverter.sets["fall"].times.size
+
+
+@pytest.mark.parametrize("item, says", [("INVx8_ASAP7_75t_R/A-positive_unate-rise", "no timing group"),
+                                        ("NOCELLx1_ASAP7_75t_R/A-negative_unate-rise", "no cell")])
+def test_removing_the_driver_of_an_arc_the_file_lacks_fails(written, item, says):
+    with pytest.raises(ecsm.EcsmError, match=says):
+        ecsm.remove_drivers(written, [item])

@@ -11,6 +11,8 @@ from kupole.measure import MeasureError, crossing, level, transition
 
 # C_o(v) is a polynomial of this degree in v / VDD, held at its end values beyond the swing
 CAPACITANCE_DEGREE = 2
+# stored sample times keep I_F, linear between them, within this share of its largest magnitude
+THINNING = 2e-3
 # the solver's tolerances: relative, and absolute as a share of VDD
 RELATIVE_TOLERANCE = 1e-7
 ABSOLUTE_SHARE = 1e-7
@@ -65,6 +67,8 @@ class SlewTable:
         fifths of the way."""
         middle = (self.levels[0] + self.levels[-1]) / 2
         current = self.spline(middle, self.times, grid=False)
+        if not abs(current[-1] - current[0]) > 0:
+            raise DriverError(f"the current at mid-swing does not switch at {self.slew:.6g} s")
         share = (current - current[0]) / (current[-1] - current[0])
         first, half, last = (crossing(self.times, share, value, True) for value in (0.2, 0.5, 0.8))
         if not first < last:
@@ -77,6 +81,21 @@ def common_times(runs):
     settled value: the sampled times of a run are a prefix of a longer run's, but for its stop."""
     longest = max(runs, key=lambda run: run["time"][-1])["time"]
     return np.asarray(longest), np.array([np.interp(longest, run["time"], run["current"]) for run in runs])
+
+
+def thinned(times, current, share=THINNING):
+    """The fewest sample times, greedily chosen, at which I_F, linear between them, stays within `share` of
+    its largest magnitude at every level and stored time."""
+    times, current = np.asarray(times), np.asarray(current)
+    tolerance = share * np.abs(current).max()
+    kept = [0, len(times) - 1]
+    while True:
+        estimate = np.array([np.interp(times, times[kept], row[kept]) for row in current])
+        error = np.abs(estimate - current).max(axis=0)
+        worst = int(np.argmax(error))
+        if error[worst] <= tolerance:
+            return times[kept], current[:, kept]
+        kept = sorted({*kept, worst})
 
 
 def output_capacitance(coefficients, voltage, vdd):
@@ -146,14 +165,10 @@ class Driver:
         width = sum(weight * table.width for table, weight in along)
         coefficients = sum(weight * table.capacitance for table, weight in chosen)
 
-        def current(time, voltage):
+        def current(time, voltage, order=0):
             shift = (time - anchor) / width
-            found = slope = 0.0
-            for table, weight in chosen:
-                moved = table.anchor + shift * table.width
-                found += weight * table.at(moved, voltage)
-                slope += weight * table.at(moved, voltage, 1)
-            return found, slope
+            return sum(weight * table.at(table.anchor + shift * table.width, voltage, order)
+                       for table, weight in chosen)
 
         return current, coefficients
 
@@ -166,20 +181,16 @@ class Driver:
         chosen = self.weights(slew)
         ramp = slew / self.ramp_share
 
-        def parts(t, v):
+        def rate(t, v):
             # a trial step of the solver may pass the levels; the solution itself may not
             voltage = min(max(float(v[0]), low), high)
-            found, slope = current(t, voltage)
-            capacitance = load + output_capacitance(coefficients, voltage, self.vdd)
-            return found, slope, capacitance, capacitance_slope(coefficients, voltage, self.vdd)
-
-        def rate(t, v):
-            found, _, capacitance, _ = parts(t, v)
-            return [found / capacitance]
+            return [current(t, voltage) / (load + output_capacitance(coefficients, voltage, self.vdd))]
 
         def jacobian(t, v):
-            found, slope, capacitance, change = parts(t, v)
-            return [[slope / capacitance - found * change / capacitance ** 2]]
+            voltage = min(max(float(v[0]), low), high)
+            capacitance = load + output_capacitance(coefficients, voltage, self.vdd)
+            return [[current(t, voltage, 1) / capacitance - current(t, voltage)
+                     * capacitance_slope(coefficients, voltage, self.vdd) / capacitance ** 2]]
 
         def reached(t, v):
             return float(v[0]) - target
@@ -187,7 +198,7 @@ class Driver:
         reached.terminal = True
         end = STOP_FACTOR * max(table.times[-1] for table, _ in chosen) * max(1.0, ramp / min(
             table.ramp for table, _ in chosen))
-        solution = solve_ivp(rate, (0.0, end), [start], method="Radau", jac=jacobian, events=reached,
+        solution = solve_ivp(rate, (0.0, end), [start], method="LSODA", jac=jacobian, events=reached,
                              rtol=RELATIVE_TOLERANCE, atol=ABSOLUTE_SHARE * self.vdd, dense_output=True)
         if solution.status < 0:
             raise DriverError(f"the model's solution stopped: {solution.message}")
@@ -264,7 +275,7 @@ def assemble(runs, slews, levels, crossings, loads, input_rising, rising, thresh
         raise DriverError(f"{len(runs)} forced runs for {len(slews)} slews and {len(levels)} levels")
     tables = []
     for k, slew in enumerate(slews):
-        times, current = common_times(runs[k * len(levels):(k + 1) * len(levels)])
+        times, current = thinned(*common_times(runs[k * len(levels):(k + 1) * len(levels)]))
         table = SlewTable(slew, slew / share, levels, times, current, np.zeros(CAPACITANCE_DEGREE + 1))
         table.capacitance = fit_capacitance(table, loads, crossings[k], fractions, vdd, rising,
                                             threshold * table.ramp)

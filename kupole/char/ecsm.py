@@ -430,6 +430,43 @@ def remove_cells(path, cells):
     write_whole(path, text)
 
 
+def remove_drivers(path, items):
+    """Rewrite an ECSM file without the driver groups of `items`, each CELL/PIN-SENSE[-when-WHEN]-EDGE as
+    kupole check driver names an arc and output edge."""
+    text = Path(path).read_text()
+    for item in items:
+        cell, _, arc = item.partition("/")
+        pin, sense, rest = arc.split("-", 2)
+        when, edge = (rest.rsplit("-", 1)[0].removeprefix("when-"), rest.rsplit("-", 1)[1]) \
+            if rest.startswith("when-") else (None, rest)
+        start, end = _cell_span(text, cell, path)
+        body = text[start:end]
+        found = None
+        for timing in re.finditer(r"^ *timing \(\) {\n", body, re.MULTILINE):
+            stop = _group_end(body, timing.end(), f"{path}: {cell}")
+            group = body[timing.end():stop]
+            stated = re.search(r'when : "([^"]*)";', group)
+            if (f'related_pin : "{pin}";' in group and f"timing_sense : {sense};" in group
+                    and (stated.group(1).replace(" ", "") if stated else None) == when):
+                found = (timing.end(), stop)
+                break
+        if found is None:
+            raise EcsmError(f"{path}: {cell} has no timing group of {arc}")
+        group = body[found[0]:found[1]]
+        transition = re.search(rf"^ *{edge}_transition \(", group, re.MULTILINE)
+        opened = group.index("{", transition.end()) + 1
+        closed = _group_end(group, opened, f"{path}: {cell} {arc}")
+        inner = group[opened:closed]
+        kept = inner
+        for driver in reversed(list(re.finditer(rf"^ *{DRIVER} \([^)]*\) {{\n", inner, re.MULTILINE))):
+            stop = _group_end(inner, driver.end(), f"{path}: {cell} {arc}")
+            kept = kept[:driver.start()] + kept[stop:].removeprefix("\n")
+        group = group[:opened] + kept + group[closed:]
+        body = body[:found[0]] + group + body[found[1]:]
+        text = text[:start] + body + text[end:]
+    write_whole(path, text)
+
+
 def _cell_span(text, cell, path):
     """Where the group of `cell` begins and ends in the text of a library."""
     found = re.search(rf"^ *cell \({re.escape(cell)}\) {{\n", text, re.MULTILINE)
