@@ -12,7 +12,7 @@ from kupole.measure import MeasureError, crossing, level, transition
 # C_o(v) is a polynomial of this degree in v / VDD, held at its end values beyond the swing
 CAPACITANCE_DEGREE = 2
 # stored sample times keep I_F, linear between them, within this share of its largest magnitude
-THINNING = 2e-3
+THINNING = 1e-3
 # the solver's tolerances: relative, and absolute as a share of VDD
 RELATIVE_TOLERANCE = 1e-7
 ABSOLUTE_SHARE = 1e-7
