@@ -14,20 +14,25 @@ $(KUPOLE): pyproject.toml
 	$(BIN)/pip install --quiet --disable-pip-version-check -e ".[test]"
 	touch $@
 
-# the CI sample: characterise on the committed index, play the ECSM waveforms back, then sign off
+# the CI sample: characterise on the committed index with the driver models of the cells that the drive
+# check uses, play the ECSM waveforms back, gate the driver models, then sign off
+DRIVEN := INVx8_ASAP7_75t_R NAND2x1p5_ASAP7_75t_R
 sample: $(KUPOLE)
-	$(KUPOLE) char --config signoff/ci.toml
+	$(KUPOLE) char --config signoff/ci.toml --driver $(DRIVEN)
 	$(KUPOLE) check ecsm --config signoff/ci.toml --figures build/reports
+	$(KUPOLE) check driver --config signoff/ci.toml --cells $(DRIVEN)
 	signoff run signoff/ci.toml
 	$(KUPOLE) report --signoff build/signoff/ci/report.json
 
-# every cell of the specification: refine, characterise with the step policy checked at a quarter of its
-# step, draw the unseen points from the refined index, play the ECSM waveforms back, sign off, report,
-# then the bench on the six cells in the R flavour
+# every cell of the specification: refine the index and the driver models' slews, characterise with the
+# step policy checked at a quarter of its step, draw the unseen points from the refined index, play the
+# ECSM waveforms back, gate the driver models, sign off, report, then the bench on the six cells in the R
+# flavour
 library: $(KUPOLE)
-	-$(KUPOLE) char --config signoff/kupole.toml --refine --step-check
+	-$(KUPOLE) char --config signoff/kupole.toml --refine --step-check --driver
 	$(KUPOLE) unseen
 	$(KUPOLE) check ecsm --config signoff/kupole.toml --report reports/ecsm.md --figures build/reports
+	$(KUPOLE) check driver --config signoff/kupole.toml --levels-study
 	signoff run signoff/kupole.toml
 	$(KUPOLE) report --signoff build/signoff/kupole/report.json --output reports/library.md --figures build/reports
 	$(KUPOLE) bench --report reports/bench.md

@@ -12,6 +12,9 @@ both; a reference run is made once a point and step. The CPU ratio is taken at t
 where CharLib's worst delay and slew errors are both no larger than ours against that step's
 references. The cost of a fresh `ngspice -b` process per point, with our policy's analysis to its
 own stop time, is its own row. Each cell runs in a process of its own, whose CPU seconds its figures are.
+
+The driver model's cost is a second table: the forced sweep of the same table at the kit's slews and
+every held level, through the same ngspice, and the runs that the driver gate adds at slew midpoints.
 """
 
 import functools
@@ -23,9 +26,10 @@ import subprocess
 import time
 from pathlib import Path
 
-from kupole.char import arcs, decks
+from kupole.char import arcs, decks, forced
 from kupole.char.decks import FEMTO, PICO
 from kupole.char.points import STOP_DOUBLINGS, corner_point, edges, step_plan
+from kupole.check.driver import midpoints
 from kupole.kit import Kit
 from kupole.measure import MeasureError, crossing, level
 from kupole.report import commit
@@ -147,7 +151,41 @@ def bench_cell(spice, cell, kit, folder):
                "ours": ours, "charlib": refine(charlib, ours)}
     figures["reference_runs"] = len(kept)
     figures["fresh_cpu_per_point"] = fresh_processes(sweep.deck, points, plans, folder / cell, kit)
+    figures["forced"] = forced_figures(spice, cell, kit, table, slews, loads)
     return figures
+
+
+def forced_figures(spice, cell, kit, table, slews, loads):
+    """Runs and CPU seconds of the forced sweep of `table` at `slews` (ps) and every held level, through
+    `spice`, and the transistor-level runs that the driver gate adds at the slew midpoints."""
+    function, header = kit.function(cell), kit.header(cell)
+    before = {**dict(table.side), table.pin: table.input_edge != "rise"}
+    leakage = decks.leakage_sweep(kit, cell, function, header)
+    spice.command("remcirc")
+    spice.circuit(leakage.deck.splitlines())
+    for name, value in decks._level_point(before, header.vdd).items():
+        spice.command(f"alterparam {name}={value!r}")
+    spice.command("reset")
+    spice.analysis("op", f"bench {cell} free output: ")
+    own = float(spice.vector(leakage.context["output_node"])[0])
+    spice.command("destroy all")
+    spice.command("remcirc")
+    levels = forced.level_grid(header.vdd)
+    sweep = forced.driver_sweep(kit, cell, function, header, table, own, [slew * PICO for slew in slews], levels)
+    spice.circuit(sweep.deck.splitlines())
+    runs = 0
+    begun = time.process_time()
+    for point in sweep.points:
+        for name, value in point.items():
+            spice.command(f"alterparam {name}={value!r}")
+        spice.command("reset")
+        runs += forced.driver_point(spice, point, {**sweep.context, "name": f"bench {cell} forced: "})["runs"]
+        spice.command("destroy all")
+    cpu = time.process_time() - begun
+    spice.command("remcirc")
+    sides = len(arcs.groups(function)[0].sides)
+    return {"runs": runs, "cpu": cpu, "levels": len(levels), "slews": len(slews),
+            "gate_runs": len(midpoints(slews)) * len(loads) * sides}
 
 
 def charlib_steps(points, steps_per_slew):
@@ -312,6 +350,9 @@ def report_lines(figures):
                           f"slew/{row['reference_per_slew']:.0f} or finer"))
     lines.append(line("ngspice -b a point", f"{figures['fresh_cpu_per_point']:.4f}",
                       "(our policy, a process each)"))
+    held = figures["forced"]
+    lines.append(f"  forced sweep: {held['runs']} runs at {held['slews']} slews and {held['levels']} levels, "
+                 f"{held['cpu']:.2f} CPU s; the driver gate adds {held['gate_runs']} runs at slew midpoints")
     last = figures["charlib"][-1]["steps_per_slew"]
     if figures["reached"]:
         lines.append(f"  CharLib reaches our worst errors at slew/{last}: {figures['ratio']:.2f} times our CPU "
@@ -343,6 +384,15 @@ def report_text(results, run):
                      f"| {figures['ours']['cpu_per_point']:.4f} | slew/{last['steps_per_slew']} "
                      f"| {last['cpu_per_point']:.4f} | {figures['ratio']:.2f} | {figures['fresh_cpu_per_point']:.4f} "
                      f"| {'at an equal error' if figures['reached'] else 'a lower bound'} |")
+    lines += ["", "The driver model's forced sweep of the same table, at the kit's slews and every held level, and the "
+              "transistor-level runs that the driver gate adds at the slew midpoints of that table (every side "
+              "state of its timing group):", "",
+              "| cell | table | forced runs | slews | levels kept | CPU s of the sweep | CPU s a run | gate runs at slew midpoints |",
+              "|---|---|---|---|---|---|---|---|"]
+    for figures in results:
+        held = figures["forced"]
+        lines.append(f"| {figures['cell']} | {figures['table']} | {held['runs']} | {held['slews']} | {held['levels']} "
+                     f"| {held['cpu']:.2f} | {held['cpu'] / held['runs']:.4f} | {held['gate_runs']} |")
     return "\n".join(lines) + "\n"
 
 

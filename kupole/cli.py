@@ -105,6 +105,7 @@ def library_path(corner, flavour):
 def characterise(args):
     from kupole.char import characterise as char
     from kupole.char import drive, ecsm, liberty
+    from kupole.check import driver as driver_check
     from kupole.kit import Kit
     from kupole.report import commit
     from kupole.spice import Pool, PoolBroken
@@ -116,6 +117,7 @@ def characterise(args):
         raise ConfigError(f"{args.config}: corners {corners} are not built yet; tt is")
     kit = Kit(kit_name(config, args.kit), "tt")
     index = char.read_index(char.INDEX_FILE) if char.INDEX_FILE.exists() else {}
+    driver_axes = char.read_driver_slews(char.INDEX_FILE) if char.INDEX_FILE.exists() else {}
     matrix = drive.read(drive.DRIVE_FILE)
     nets = {}
     for cell in cells:
@@ -149,13 +151,22 @@ def characterise(args):
                 if args.refine:
                     slews, loads, misses = characteriser.refine(cell, nets=nets[cell])
                     index[cell] = (slews, loads)
-                    char.write_index(index, char.INDEX_FILE)
+                    driver_axes.pop(cell, None)
+                    char.write_index(index, char.INDEX_FILE, driver_axes)
                 else:
                     slews, loads = index[cell]
                     misses = []
                 model = characteriser.model(cell, slews, loads)
-                if cell in driven:
-                    characteriser.drivers(model)
+                forced_runs = characteriser.forced
+                if cell in driven and args.refine:
+                    driver_axes[cell], driver_misses = driver_check.refine(characteriser, model, char.AXIS_LIMIT)
+                    char.write_index(index, char.INDEX_FILE, driver_axes)
+                    if driver_misses:
+                        worst = driver_check.worst(driver_misses)
+                        print(f"{cell}: {len(driver_misses)} driver-model points at slew midpoints miss 2.5% or "
+                              f"1 ps with {len(driver_axes[cell])} slews; worst {driver_check.point_line(worst)}")
+                elif cell in driven:
+                    characteriser.drivers(model, driver_axes.get(cell))
                 errors = characteriser.step_errors(cell, slews, loads) if args.step_check else {}
             except PoolBroken:
                 raise
@@ -169,6 +180,8 @@ def characterise(args):
                      "operating_points": {label: count - methods.get(label, 0)
                                           for label, count in pool.methods.items() if count > methods.get(label, 0)},
                      "misses": [list(map(_jsonable, miss)) for miss in misses],
+                     "forced_runs": characteriser.forced - forced_runs,
+                     "driver_slews": driver_axes.get(cell, slews) if cell in driven else [],
                      "step_errors": {table.name: list(pair) for table, pair in errors.items()}}
             summary["cells"][cell] = entry
             if misses:
@@ -293,13 +306,16 @@ def check_driver(args):
             if cell not in library.cells:
                 checks.append(driver_check.ArcCheck(f"{cell}/present", problem=driver_check.ABSENT))
                 continue
-            checks += driver_check.check_cell(pool, kit, cell, library, index)
+            checks += driver_check.check_cell(pool, kit, cell, library, index, study=args.levels_study)
     status, lines, leave_out = driver_check.judge(checks, known=known)
     for flavour, path in files.items():
         dropped = [item for item in leave_out if kit.flavour(item.split("/")[0])[1] == flavour]
         if dropped:
             ecsm.remove_drivers(path, dropped)
     passed, listed, failed = tally(lines)
+    for check in checks:
+        if check.study:
+            print(driver_check.study_line(check))
     print(f"kupole check driver: {passed} items passed, {listed} listed misses, {failed} failures; driver "
           f"models left out of the ECSM files: {', '.join(leave_out) or 'none'} ({time.time() - started:.0f} s)")
     return status
@@ -453,6 +469,8 @@ def main(argv=None):
     chk.add_argument("--report", help="ecsm: also write the report here")
     chk.add_argument("--figures", help="ecsm: also draw each cell's histograms as a PNG in this folder")
     chk.add_argument("--liberty", default=str(library_path("tt", "R")), help="Liberty holding the driver")
+    chk.add_argument("--levels-study", action="store_true",
+                     help="driver: also print each model's worst error at the table slews on fewer levels")
     chk.add_argument("--book-report", help="nets: also write the book's T-tree report here")
     chk.add_argument("--reduction-report", help="nets: also write the reduced models' report here")
     chk.add_argument("--write-orders", action="store_true",

@@ -211,6 +211,7 @@ class Stand:
     failure = SpiceError("NAND2x1p5_ASAP7_75t_R: ngspice stopped")
     transients = 0
     points = 0
+    forced = 0
     clock = 1.8e9
     spent = 0.0
     misses = []

@@ -214,12 +214,15 @@ def test_worst_errors_take_the_greatest_of_either_edge_wherever_it_falls():
 
 
 def test_the_printed_table_sets_our_errors_beside_charlibs_in_each_row():
-    figures = {**judged_rows(), "table": "A-none-rise", "points": 49, "grid": [7, 7], "fresh_cpu_per_point": 0.02}
+    figures = {**judged_rows(), "table": "A-none-rise", "points": 49, "grid": [7, 7], "fresh_cpu_per_point": 0.02,
+               "forced": {"runs": 217, "cpu": 4.34, "levels": 31, "slews": 7, "gate_runs": 42}}
     ratio, reached, met = judge(figures)
     figures.update(ratio=ratio, reached=reached, met=met)
     lines = report_lines(figures)
     assert lines[3].split() == ["CharLib", "slew/8", "0.0060", "0.60", "0.2000%", "3.0000%", "0.1000%", "0.3000%",
                                 "slew/64", "or", "finer"]
+    assert lines[-2] == ("  forced sweep: 217 runs at 7 slews and 31 levels, 4.34 CPU s; the driver gate adds 42 runs at "
+                         "slew midpoints")
     assert lines[-1] == "  CharLib reaches our worst errors at slew/16: 4.00 times our CPU (goal 3): met"
 
 
@@ -283,9 +286,13 @@ def test_the_bench_runs_one_point_of_each_policy_on_its_own_deck(tmp_path):
     assert 1 <= figures["reference_runs"] <= len(rows)
     assert math.isfinite(figures["fresh_cpu_per_point"]) and figures["fresh_cpu_per_point"] > 0
     assert sorted(path.name for path in (tmp_path / "INVx8_ASAP7_75t_R").glob("*.sp")) == ["point0.sp"]
+    held = figures["forced"]
+    assert held["levels"] == 31 and held["slews"] == 1 and held["runs"] >= 31 and held["cpu"] > 0
+    assert held["gate_runs"] == 0
     figures.update(ratio=ratio, reached=reached)
     run = {"command": "kupole bench --report bench.md", "commit": "0e4c5d3", "date": "2025-12-21", "processes": 1}
-    row = report_text([figures], run).splitlines()[-1].strip("|").split("|")
+    lines = report_text([figures], run).splitlines()
+    row = [line for line in lines if line.startswith("| INVx8")][0].strip("|").split("|")
     assert [cell.strip() for cell in row[:3]] == ["INVx8_ASAP7_75t_R", "A-none-rise", "1"]
     assert row[4].strip() == f"slew/{counts[-1]}" and float(row[6]) == pytest.approx(ratio, abs=0.005)
 
@@ -301,7 +308,8 @@ def test_the_bench_writes_its_figures_and_report_whole_once_every_cell_is_measur
                                          {count: row(0.004 * count / 8, 0.0005, 0.0031)
                                           for count in CHARLIB_STEPS_PER_SLEW})):
             figures = {"cell": name, "table": "A-none-rise", "points": 49, "grid": [7, 7], "ours": dict(OURS),
-                       "charlib": refine(stand_in(charlib)[0], OURS), "fresh_cpu_per_point": 0.02}
+                       "charlib": refine(stand_in(charlib)[0], OURS), "fresh_cpu_per_point": 0.02,
+                       "forced": {"runs": 217, "cpu": 4.34, "levels": 31, "slews": 7, "gate_runs": 42}}
             ratio, reached, met = judge(figures)
             found.append({**figures, "ratio": ratio, "reached": reached, "met": met})
         return found
@@ -325,4 +333,6 @@ def test_the_bench_writes_its_figures_and_report_whole_once_every_cell_is_measur
     assert rows == ["| INVx8_ASAP7_75t_R | A-none-rise | 49 | 0.0100 | slew/16 | 0.0400 | 4.00 | 0.0200 "
                     "| at an equal error |",
                     "| AOI22xp5_ASAP7_75t_R | A-none-rise | 49 | 0.0100 | slew/512 | 0.2560 | 25.60 | 0.0200 "
-                    "| a lower bound |"]
+                    "| a lower bound |",
+                    "| INVx8_ASAP7_75t_R | A-none-rise | 217 | 7 | 31 | 4.34 | 0.0200 | 42 |",
+                    "| AOI22xp5_ASAP7_75t_R | A-none-rise | 217 | 7 | 31 | 4.34 | 0.0200 | 42 |"]

@@ -395,12 +395,22 @@ def read_index(path=INDEX_FILE):
             kit.ports(cell)
         except KitError as error:
             raise CharacterisationError(f"{path}: {error}") from error
-        unknown = set(entry) - {"slew_ps", "load_ff"}
+        unknown = set(entry) - {"slew_ps", "load_ff", "driver_slew_ps"}
         if unknown:
             raise CharacterisationError(f"{path}: [{cell}] has the unknown key {sorted(unknown)[0]}")
         found[cell] = tuple(_axis(entry.get(key), f"{path}: [{cell}] {key}", key)
                             for key in ("slew_ps", "load_ff"))
+        if "driver_slew_ps" in entry:
+            _axis(entry["driver_slew_ps"], f"{path}: [{cell}] driver_slew_ps", "slew_ps")
     return found
+
+
+def read_driver_slews(path=INDEX_FILE):
+    """{cell: the slew axis (ps) of its driver models} of the cells whose entry holds one; the index
+    slews serve the others."""
+    read_index(path)
+    data = read_toml(path, CharacterisationError, f"missing {path}")
+    return {cell: entry["driver_slew_ps"] for cell, entry in data.items() if "driver_slew_ps" in entry}
 
 
 def _axis(values, where, key):
@@ -423,11 +433,14 @@ def _axis(values, where, key):
     return values
 
 
-def write_index(index, path=INDEX_FILE):
+def write_index(index, path=INDEX_FILE, driver_slews=None):
     lines = ["# written by kupole char --refine (make library); CI measures this index as it is", ""]
     for cell in sorted(index):
         slews, loads = index[cell]
         lines += [f"[{cell}]",
                   "slew_ps = [" + ", ".join(f"{value:g}" for value in slews) + "]",
-                  "load_ff = [" + ", ".join(f"{value:g}" for value in loads) + "]", ""]
+                  "load_ff = [" + ", ".join(f"{value:g}" for value in loads) + "]"]
+        if cell in (driver_slews or {}):
+            lines.append("driver_slew_ps = [" + ", ".join(f"{value:g}" for value in driver_slews[cell]) + "]")
+        lines.append("")
     write_whole(path, "\n".join(lines))

@@ -50,9 +50,15 @@ def method_survey(spice, point, context):
 # on its way it passes a level this share of VDD toward mid-rail, since a source held flat from the
 # operating point stalls ngspice's step control at some levels (NAND2x1p5_R A falling at 5 ps, its output
 # held at VDD, ran over 600 s)
-LEAD = 40e-12
-RAMP_END = 0.75
+LEAD = 60e-12
+RAMP_END = 0.5
 DETOUR = 0.1
+# the held source meets the output through a switch that closes at this share of the lead-in: with the
+# output held from the start, no method finds BUFx4_L's operating point with A low (listed), while with it
+# free gmin stepping does
+CLOSING = 0.15
+SWITCH_ON = 1e-3
+SWITCH_OFF = 1e12
 # a run of more samples than this stalled
 MOST_SAMPLES = 20000
 # samples of the input ramp on the scaled time axis; after it, times from its end growing by GROWTH
@@ -101,7 +107,8 @@ def driver_sweep(kit, cell, function, header, table, own, slews, levels):
         side=",".join(f"{pin}={int(value)}" for pin, value in table.side) or "none",
         slew=f"{slews[0]:.6g}", level=f"{levels[0]:.6g}", own=f"{own:.9g}", lead=f"{LEAD:.6g}",
         detour=f"{own + DETOUR * vdd * (1 if own < vdd / 2 else -1):.9g}",
-        ramp_share=f"{ramp_share:.6g}", ramp_end=f"{RAMP_END:g}",
+        ramp_share=f"{ramp_share:.6g}", ramp_end=f"{RAMP_END:g}", closing=f"{CLOSING:g}",
+        on=f"{SWITCH_ON:g}", off=f"{SWITCH_OFF:g}",
         v_start=f"{0 if rising_in else vdd:g}", v_end=f"{vdd if rising_in else 0:g}",
         side_sources=side_sources(table.side, vdd))
     points = [{"slew": float(slew), "level": float(level), "lead": LEAD}

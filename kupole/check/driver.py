@@ -7,7 +7,7 @@ from kupole import pending
 from kupole.char import arcs
 from kupole.char.characterise import Characteriser, CentreProbe, centre
 from kupole.char.decks import FEMTO, PICO
-from kupole.char.driver import DriverError
+from kupole.char.driver import Driver, DriverError, SlewTable
 from kupole.check.ecsm import matched
 
 PREFIX = "kupole-check:driver:"
@@ -88,6 +88,8 @@ class ArcCheck:
     item: str
     points: list = field(default_factory=list)
     problem: str = ""
+    # {levels kept: the worst point's error over its bound at the table slews}
+    study: dict = field(default_factory=dict)
 
 
 def solve_points(driver, group, edge, probe, slews, loads, mids, thresholds):
@@ -102,27 +104,64 @@ def solve_points(driver, group, edge, probe, slews, loads, mids, thresholds):
     return found
 
 
-def check_cell(pool, kit, cell, library, index):
-    """One ArcCheck a timing group and output edge of the cell, from its drivers in the ECSM file."""
+def driver_slews(driver):
+    return [float(f"{table.slew / PICO:.6g}") for table in driver.tables]
+
+
+def check_cell(pool, kit, cell, library, index, study=False):
+    """One ArcCheck a timing group and output edge of the cell, from its drivers in the ECSM file: at the
+    index slews and the model's own, and at the midpoints of the model's slews."""
     function = kit.function(cell)
     thresholds = kit.header(cell).fractions()
     slews, loads = index[cell]
-    mids = midpoints(slews)
-    probe = CentreProbe(Characteriser(pool, kit), cell, [(slew, load) for slew in [*slews, *mids] for load in loads])
+    found = matched(cell, arcs.groups(function), library)
+    axes = {tuple(driver_slews(driver)) for arc in found.values() for driver in arc.drivers.values() if driver}
+    wanted = {(slew, load) for axis in axes for slew in [*slews, *axis, *midpoints(axis)] for load in loads}
+    probe = CentreProbe(Characteriser(pool, kit), cell, sorted(wanted))
     checks = []
-    for group, arc in matched(cell, arcs.groups(function), library).items():
+    for group, arc in found.items():
         for edge in ("rise", "fall"):
             check = ArcCheck(f"{cell}/{item_name(group, edge)}")
             driver = arc.drivers.get(edge)
             if driver is None:
                 check.problem = ABSENT
             else:
+                axis = driver_slews(driver)
                 try:
-                    check.points = solve_points(driver, group, edge, probe, slews, loads, mids, thresholds)
+                    check.points = solve_points(driver, group, edge, probe, sorted({*slews, *axis}), loads,
+                                                midpoints(axis), thresholds)
+                    if study:
+                        reference = {(slew, load): (probe.value(group, edge, "delay", slew, load),
+                                                    probe.value(group, edge, "transition", slew, load))
+                                     for slew in axis for load in loads}
+                        check.study = level_study(driver, axis, loads, thresholds, reference)
                 except DriverError as error:
                     check.problem = f"the model cannot be solved: {error}"
             checks.append(check)
     return checks
+
+
+def refine(characteriser, model, limit):
+    """The slew axis of the cell's driver models, from its index slews, with each slew midpoint inserted
+    where a model misses there, until every midpoint holds or the axis holds `limit` slews; the models of
+    the last axis stay in `model`. Returns the axis (ps) and the misses at its midpoints."""
+    thresholds = model.header.fractions()
+    slews = list(model.slews)
+    while True:
+        characteriser.drivers(model, slews)
+        mids = midpoints(slews)
+        probe = CentreProbe(characteriser, model.cell, [(slew, load) for slew in mids for load in model.loads])
+        missed = {}
+        for tables in model.groups:
+            for edge in ("rise", "fall"):
+                for point in solve_points(tables.driver[edge], tables.group, edge, probe, [], model.loads, mids,
+                                          thresholds):
+                    if point.misses():
+                        missed.setdefault(float(f"{point.slew / PICO:.6g}"), []).append(point)
+        room = limit - len(slews)
+        if not missed or room <= 0:
+            return slews, [point for points in missed.values() for point in points]
+        slews = sorted({*slews, *sorted(missed)[:room]})
 
 
 def judge(checks, path=pending.PENDING, known=()):
@@ -157,9 +196,8 @@ def judge(checks, path=pending.PENDING, known=()):
 
 def level_study(driver, slews, loads, thresholds, reference):
     """{levels kept: worst ratio over the table points}, the model rebuilt on every STRIDES-th level (each
-    keeping both ends) against `reference` {(slew ps, load fF): (delay, slew)}."""
-    from kupole.char.driver import Driver, SlewTable
-
+    keeping both ends) against `reference` {(slew ps, load fF): (delay, slew)}; a model that cannot be
+    solved on fewer levels has no ratio (None)."""
     found = {}
     for stride in STRIDES:
         tables = []
@@ -171,9 +209,19 @@ def level_study(driver, slews, loads, thresholds, reference):
                                     table.capacitance))
         thinned = Driver(driver.vdd, driver.input_rising, driver.rising, driver.ramp_share, tables)
         points = []
-        for slew in slews:
-            for load in loads:
-                delay, transition = thinned.measure(slew * PICO, load * FEMTO, thresholds)
-                points.append(Point(slew * PICO, load * FEMTO, False, delay, transition, *reference[slew, load]))
+        try:
+            for slew in slews:
+                for load in loads:
+                    delay, transition = thinned.measure(slew * PICO, load * FEMTO, thresholds)
+                    points.append(Point(slew * PICO, load * FEMTO, False, delay, transition, *reference[slew, load]))
+        except DriverError:
+            found[len(tables[0].levels)] = None
+            continue
         found[len(tables[0].levels)] = worst(points).ratio()
     return found
+
+
+def study_line(check):
+    shown = ", ".join(f"{levels} levels {'unsolved' if ratio is None else f'{100 * SHARE * ratio:.2f}%'}"
+                      for levels, ratio in check.study.items())
+    return f"levels {check.item}: worst error against the 2.5% share, as its share: {shown}"
