@@ -753,3 +753,25 @@ def test_a_bad_drive_matrix_fails_before_any_run(project, capsys, monkeypatch, c
     status, lines = run(["char", "--config", str(project / "config.toml")], capsys)
     one_line(status, lines, says)
     assert not (project / "build").exists()
+
+
+def test_the_driver_slews_are_written_and_read_beside_the_index(tmp_path):
+    path = tmp_path / "index.toml"
+    char.write_index({"INVx8_ASAP7_75t_R": ([5, 10, 20], [0.36, 3.06, 5.76]),
+                      "NAND2x1p5_ASAP7_75t_R": ([5, 10], [0.36, 0.72])}, path,
+                     {"INVx8_ASAP7_75t_R": [5, 7.5, 10, 20]})
+    assert char.read_index(path)["INVx8_ASAP7_75t_R"] == ([5, 10, 20], [0.36, 3.06, 5.76])
+    assert char.read_driver_slews(path) == {"INVx8_ASAP7_75t_R": [5, 7.5, 10, 20]}
+    path.write_text(path.read_text().replace("driver_slew_ps = [5, 7.5, 10, 20]", "driver_slew_ps = [5, 10, 7.5]"))
+    with pytest.raises(char.CharacterisationError, match="driver_slew_ps does not increase"):
+        char.read_driver_slews(path)
+
+
+@pytest.mark.parametrize("driver, says", [
+    (["BUFx4_ASAP7_75t_R"], "--driver names BUFx4_ASAP7_75t_R, which this run does not characterise"),
+    (["INVx8_ASAP7_75t_R", "INVx8_ASAP7_75t_R"], "--driver names INVx8_ASAP7_75t_R more than once"),
+])
+def test_a_driver_cell_outside_the_run_fails_before_any_run(project, capsys, monkeypatch, driver, says):
+    monkeypatch.setattr(spice, "Pool", no_run)
+    status, lines = run(["char", "--config", str(project / "config.toml"), "--driver", *driver], capsys)
+    one_line(status, lines, says)

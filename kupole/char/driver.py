@@ -11,6 +11,8 @@ from kupole.measure import MeasureError, crossing, level, transition
 
 # C_o(v) is a polynomial of this degree in v / VDD, held at its end values beyond the swing
 CAPACITANCE_DEGREE = 2
+# C_o is fitted on this many of the lightest loads, where it is a large part of the charge
+FIT_LOADS = 6
 # stored sample times keep I_F, linear between them, within this share of its largest magnitude
 THINNING = 1e-3
 # the solver's tolerances: relative, and absolute as a share of VDD
@@ -232,7 +234,8 @@ def fit_capacitance(table, loads, crossings, fractions, vdd, rising, input_middl
     `input_middle` s after the edge's start) at which the run into `loads[j]` crosses `fractions[f]`."""
     rows, right = [], []
     fractions = np.asarray(fractions, dtype=float)
-    for load, times in zip(loads, crossings):
+    lightest = sorted(range(len(loads)), key=lambda number: loads[number])[:FIT_LOADS]
+    for load, times in ((loads[number], crossings[number]) for number in sorted(lightest)):
         times = np.asarray(times, dtype=float) + input_middle
         if np.any(np.diff(times) <= 0):
             raise MeasureError(f"the crossings at {load:.6g} F do not increase")
