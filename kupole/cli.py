@@ -15,6 +15,7 @@ from kupole.char.unseen import UnseenError
 from kupole.check.nets import OrdersError, read_orders
 from kupole.files import output_file, output_folder, read_toml
 from kupole.kit import KitError
+from kupole.measure import MeasureError
 from kupole.nets.net import NetError
 from kupole.pending import PendingError
 from kupole.report import ReportError
@@ -158,19 +159,29 @@ def characterise(args):
                     misses = []
                 model = characteriser.model(cell, slews, loads)
                 forced_runs = characteriser.forced
-                if cell in driven and args.refine:
-                    driver_axes[cell], driver_misses = driver_check.refine(characteriser, model, char.AXIS_LIMIT)
-                    char.write_index(index, char.INDEX_FILE, driver_axes)
-                    if driver_misses:
-                        worst = driver_check.worst(driver_misses)
-                        print(f"{cell}: {len(driver_misses)} driver-model points at slew midpoints miss 2.5% or "
-                              f"1 ps with {len(driver_axes[cell])} slews; worst {driver_check.point_line(worst)}")
-                elif cell in driven:
-                    characteriser.drivers(model, driver_axes.get(cell))
+                driver_error = None
+                try:
+                    if cell in driven and args.refine:
+                        driver_axes[cell], driver_misses = driver_check.refine(characteriser, model,
+                                                                               char.AXIS_LIMIT)
+                        char.write_index(index, char.INDEX_FILE, driver_axes)
+                        if driver_misses:
+                            worst = driver_check.worst(driver_misses)
+                            print(f"{cell}: {len(driver_misses)} driver-model points at slew midpoints miss 2.5% "
+                                  f"or 1 ps with {len(driver_axes[cell])} slews; worst "
+                                  f"{driver_check.point_line(worst)}")
+                    elif cell in driven:
+                        characteriser.drivers(model, driver_axes.get(cell))
+                except (DriverError, MeasureError, SpiceError) as error:
+                    # the tables stand without the models, whose absence check driver fails
+                    driver_error = str(error)
+                    for tables in model.groups:
+                        tables.driver = {}
+                    print(f"{cell}: no driver model, {error}")
                 errors = characteriser.step_errors(cell, slews, loads) if args.step_check else {}
             except PoolBroken:
                 raise
-            except (SpiceError, KitError, char.CharacterisationError, DriverError) as error:
+            except (SpiceError, KitError, char.CharacterisationError) as error:
                 summary["cells"][cell] = {"error": str(error)}
                 print(f"{cell}: left out, {error}")
                 continue
@@ -181,6 +192,7 @@ def characterise(args):
                                           for label, count in pool.methods.items() if count > methods.get(label, 0)},
                      "misses": [list(map(_jsonable, miss)) for miss in misses],
                      "forced_runs": characteriser.forced - forced_runs,
+                     "driver_error": driver_error,
                      "driver_slews": driver_axes.get(cell, slews) if cell in driven else [],
                      "step_errors": {table.name: list(pair) for table, pair in errors.items()}}
             summary["cells"][cell] = entry

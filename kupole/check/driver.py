@@ -131,10 +131,12 @@ def check_cell(pool, kit, cell, library, index, study=False):
                     check.points = solve_points(driver, group, edge, probe, sorted({*slews, *axis}), loads,
                                                 midpoints(axis), thresholds)
                     if study:
+                        # the ends and the middle of each axis
+                        ends = (lambda values: sorted({values[0], values[len(values) // 2], values[-1]}))
                         reference = {(slew, load): (probe.value(group, edge, "delay", slew, load),
                                                     probe.value(group, edge, "transition", slew, load))
-                                     for slew in axis for load in loads}
-                        check.study = level_study(driver, axis, loads, thresholds, reference)
+                                     for slew in ends(axis) for load in ends(loads)}
+                        check.study = level_study(driver, ends(axis), ends(loads), thresholds, reference)
                 except DriverError as error:
                     check.problem = f"the model cannot be solved: {error}"
             checks.append(check)
