@@ -4,7 +4,7 @@ import numpy as np
 
 from kupole.char.decks import common_fields, side_sources, template
 from kupole.measure import MeasureError
-from kupole.spice import OPERATING_POINT_METHODS, NoOperatingPoint, Sweep
+from kupole.spice import OPERATING_POINT_METHODS, NoOperatingPoint, SpiceError, Sweep
 
 
 def forced_sweep(kit, cell, function, header, state, levels):
@@ -61,6 +61,7 @@ SWITCH_ON = 1e-3
 SWITCH_OFF = 1e12
 # a run of more samples than this stalled
 MOST_SAMPLES = 20000
+TOO_SMALL = "Timestep too small"
 # samples of the input ramp on the scaled time axis; after it, times from its end growing by GROWTH
 RAMP_SAMPLES = 161
 FIRST_AFTER = 0.1e-12
@@ -126,7 +127,15 @@ def driver_point(spice, point, context):
     step = min(ramp, lead) / STEPS_PER_RAMP
     for runs in range(1, STOP_DOUBLINGS + 2):
         spice.command("destroy all", context["name"])
-        _, method = spice.analysis(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", context["name"])
+        try:
+            _, method = spice.analysis(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", context["name"])
+        except SpiceError as error:
+            # the step control can fail at the last time point (BUFx4_SL A falling, held at 1.05 VDD, at
+            # 192.5 ps); the run with the next stop time does not
+            if TOO_SMALL not in str(error) or runs > STOP_DOUBLINGS:
+                raise
+            stop = lead + 2 * (stop - lead)
+            continue
         time = spice.vector("time")
         current = spice.vector("i(vforce)")
         if len(time) > MOST_SAMPLES:
