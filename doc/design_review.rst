@@ -121,8 +121,8 @@ The second review's answer to S1 and the changes of the same revision were revie
    * - T1
      - The driver current forced at fixed output levels, interpolated between table slews at equal absolute time, misses delay by up to 6% and slew by up to 6.4% on INVx8 with a falling output (80 and 160 ps to 120 ps), and the driver gate ran only at table slews.
      - high
-     - interpolate on a time axis scaled by the input ramp and linearly in 1/slew; refine the sweep's slew axis until slew midpoints hold the driver share; run the driver gate at off-grid slews.
-     - not built: ``kupole-spec:evaluate:forced-output-current``, ``kupole-spec:check:drive``.
+     - interpolate on a time axis scaled by the input ramp and linearly in 1/slew; refine the sweep's slew axis until slew midpoints hold the driver share; run the driver gate at off-grid slews. Built, the scaled axis held INVx8 but missed BUFx4_R at every slew midpoint, by up to 16% of delay, because its output stage switches a first stage's delay after the input; each slew's current now carries the anchor and width of its switch at mid-swing, linear in slew between slews, and I_F is read at the same share of the width and weighted linearly in 1/slew (reference manual, section Driver model).
+     - ``tests/test_driver.py``: ``test_interpolation_between_slews_off_the_grid_in_the_last_intervals`` (off the grid in v and t, in the last interval of both, on tables whose corners all differ), ``test_at_a_stored_slew_the_model_is_that_slews_table`` and ``test_a_slew_beyond_the_model_fails``; ``kupole check driver`` at every slew midpoint, in CI on INVx8_R and NAND2x1p5_R and in ``make library`` on every cell; the slew refinement of ``kupole char --refine --driver``. ``kupole check drive`` at unseen slews waits for ``kupole-spec:check:drive``.
    * - T2
      - One transient a point with a step limit from a transition interpolated in log load between the table's corners takes a step of 5.5 ps where 1.0 ps is due (INVx8, falling, 120 ps, 2.88 fF), and misses slew by 5.9% and delay by 1.6%.
      - high
@@ -131,13 +131,13 @@ The second review's answer to S1 and the changes of the same revision were revie
    * - T3
      - The forced-output sweep finds no operating point on BUFx4 at mid-rail output levels, and NAND2x1p5 loses its operating point with a side input tied straight to the supply node.
      - high
-     - start the forced source at the cell's own output level and ramp it to its target before the input edge; each side input on its own source; run every level of every cell in a test.
-     - not built: ``kupole-spec:evaluate:forced-output-current``.
+     - start the forced source at the cell's own output level and ramp it to its target before the input edge; each side input on its own source; run every level of every cell in a test. Built, the held source at the cell's own level still had no operating point on BUFx4_L with A low, so it meets the output through a switch that closes after the free output's operating point; it passes 0.1 VDD toward mid-rail on its way, since a source flat from the operating point stalled the step control.
+     - ``tests/test_forced.py``: ``test_every_level_of_every_side_state_runs_at_the_fastest_slew`` (all 31 levels of every side state of BUFx4, XOR2xp5 and MAJIxp5 in R, L and SL at 5 ps).
    * - T4
      - The forced-output sweep, 7290 runs a flavour, was left out of the CI time sum.
      - medium
      - count it in the sum, measure it in ``make bench``, use the fewest levels that hold the driver share, and run it in CI only for the cells of the drive check.
-     - not built: ``kupole-spec:evaluate:forced-output-current``.
+     - ``make bench``'s forced-sweep table (``reports/bench.md``); ``kupole check driver --levels-study`` in ``make library`` prints each model's worst error on every second, third and fifth level; the CI sample builds the models of INVx8_R and NAND2x1p5_R only, and ``.ci/run`` prints each stage's time; ``tests/test_bench.py``: ``test_the_bench_runs_one_point_of_each_policy_on_its_own_deck`` (the forced sweep's runs, levels and CPU).
    * - T5
      - The bench charged CharLib's policy with a process start per point, while CharLib runs ngspice in process and stops at its last measurement, so its ratio measured start-up.
      - medium

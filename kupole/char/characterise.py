@@ -212,31 +212,15 @@ class Characteriser:
                     [slew * PICO for slew in slews], levels)))
         results = self.pool.run([job[-1] for job in jobs])
         self.forced += sum(result["runs"] for runs in results for result in runs)
-        crossings = self.crossings(model, slews)
+        # the capacitive-load runs of the same side state: the table's own at index slews, new ones at others
+        probe = CentreProbe(self, model.cell, [(slew, load) for slew in slews for load in model.loads])
         loads = [load * FEMTO for load in model.loads]
         for (tables, edge, table, _), runs in zip(jobs, results):
+            crossings = [[probe.of(table, slew, load)["crossings"] for load in model.loads] for slew in slews]
             tables.driver[edge] = driver.assemble(
-                runs, [slew * PICO for slew in slews], levels, crossings[tables.group, edge], loads,
+                runs, [slew * PICO for slew in slews], levels, crossings, loads,
                 table.input_edge == "rise", edge == "rise", thresholds, header.vdd, decks.ECSM_FRACTIONS)
         return model
-
-    def crossings(self, model, slews):
-        """{(group, edge): [each slew's crossings at each load]}: the table's own waveforms at index
-        slews, and new runs at others, held as the tables hold them (the slowest side state's)."""
-        others = [slew for slew in slews if slew not in model.slews]
-        probe = CentreProbe(self, model.cell, [(slew, load) for slew in others for load in model.loads]) \
-            if others else None
-        found = {}
-        for tables in model.groups:
-            for edge in ("rise", "fall"):
-                rows = []
-                for slew in slews:
-                    if slew in model.slews:
-                        rows.append(np.asarray(tables.waveform[edge])[list(model.slews).index(slew)])
-                    else:
-                        rows.append([probe.run(tables.group, edge, slew, load)["crossings"] for load in model.loads])
-                found[tables.group, edge] = rows
-        return found
 
     def centre_misses(self, cell, slews, loads, model):
         """Grid cells whose centre misses the refinement bound, one entry a table and quantity."""
@@ -349,6 +333,10 @@ class CentreProbe:
     def run(self, group, edge, slew, load):
         """The run of the side state slowest at the point."""
         return slowest_run(self.measured, group, edge, self.points.index((slew, load)))
+
+    def of(self, table, slew, load):
+        """The run of one table's side state at the point."""
+        return self.measured[table][self.points.index((slew, load))]
 
 
 def internal_energy(result, table, power, vdd, cload):

@@ -7,7 +7,7 @@ from kupole import pending
 from kupole.char import arcs
 from kupole.char.characterise import Characteriser, CentreProbe, centre
 from kupole.char.decks import FEMTO, PICO
-from kupole.char.driver import Driver, DriverError, SlewTable
+from kupole.char.driver import Driver, DriverError, SlewTable, chosen_side
 from kupole.check.ecsm import matched
 
 PREFIX = "kupole-check:driver:"
@@ -92,16 +92,25 @@ class ArcCheck:
     study: dict = field(default_factory=dict)
 
 
-def solve_points(driver, group, edge, probe, slews, loads, mids, thresholds):
-    """The model against the probe's runs at every table slew and slew midpoint (ps) and load (fF)."""
+def solve_points(driver, table, probe, slews, loads, mids, thresholds):
+    """The model against the probe's runs of its own side state, `table`, at every slew and slew midpoint
+    (ps) and load (fF)."""
     found = []
     for slew in [*slews, *mids]:
         for load in loads:
             delay, transition = driver.measure(slew * PICO, load * FEMTO, thresholds)
+            run = probe.of(table, slew, load)
             found.append(Point(slew * PICO, load * FEMTO, slew in mids and slew not in slews, delay, transition,
-                               probe.value(group, edge, "delay", slew, load),
-                               probe.value(group, edge, "transition", slew, load)))
+                               run["delay"], run["transition"]))
     return found
+
+
+def modelled(probe, group, edge, slews, loads):
+    """The side state whose run a group's model holds: the one slowest at the most index points."""
+    members = group.tables(edge)
+    sides = [arcs.slowest([probe.of(table, slew, load)["delay"] for table in members])
+             for slew in slews for load in loads]
+    return members[chosen_side(sides)]
 
 
 def driver_slews(driver):
@@ -127,14 +136,15 @@ def check_cell(pool, kit, cell, library, index, study=False):
                 check.problem = ABSENT
             else:
                 axis = driver_slews(driver)
+                table = modelled(probe, group, edge, slews, loads)
                 try:
-                    check.points = solve_points(driver, group, edge, probe, sorted({*slews, *axis}), loads,
+                    check.points = solve_points(driver, table, probe, sorted({*slews, *axis}), loads,
                                                 midpoints(axis), thresholds)
                     if study:
                         # the ends and the middle of each axis
                         ends = (lambda values: sorted({values[0], values[len(values) // 2], values[-1]}))
-                        reference = {(slew, load): (probe.value(group, edge, "delay", slew, load),
-                                                    probe.value(group, edge, "transition", slew, load))
+                        reference = {(slew, load): (probe.of(table, slew, load)["delay"],
+                                                    probe.of(table, slew, load)["transition"])
                                      for slew in ends(axis) for load in ends(loads)}
                         check.study = level_study(driver, ends(axis), ends(loads), thresholds, reference)
                 except DriverError as error:
@@ -156,8 +166,8 @@ def refine(characteriser, model, limit):
         missed = {}
         for tables in model.groups:
             for edge in ("rise", "fall"):
-                for point in solve_points(tables.driver[edge], tables.group, edge, probe, [], model.loads, mids,
-                                          thresholds):
+                table = tables.group.tables(edge)[chosen_side(tables.side[edge])]
+                for point in solve_points(tables.driver[edge], table, probe, [], model.loads, mids, thresholds):
                     if point.misses():
                         missed.setdefault(float(f"{point.slew / PICO:.6g}"), []).append(point)
         room = limit - len(slews)
