@@ -82,7 +82,7 @@ Second review
      - The root of a resistively shielded net approaches the rail more slowly than the slowest capacitive-load waveform, and a ringing RLC net lifts it above the rail; in both the plan's driver current I(t, v) is undefined, so such nets get no result.
      - high
      - the driver is also characterised with its output forced to fixed voltages from below the slowest load waveform to beyond both rails, and that current is used wherever the root leaves the capacitive-load family; a root outside both stays an error.
-     - not built: ``kupole-spec:evaluate:forced-output-current``.
+     - the driver model (reference manual, section Driver model): held levels from -0.25 to 1.25 VDD, and ``kupole check driver`` into every table load at table slews and slew midpoints; its use on a net waits for ``kupole-spec:evaluate:driver`` and ``kupole-spec:check:drive``.
    * - S2
      - ``make library`` runs signoff, which judges only the NLDM Liberty, so ECSM sets of cells outside the CI sample would be delivered unchecked.
      - high
@@ -271,3 +271,13 @@ Found while building
      - high
      - none yet; each of the 11 admittances stands on ``signoff/pending`` with its closest errors. The evaluator must not use a listed admittance.
      - ``kupole check nets``: the ``NAME/admittance`` items.
+   * - B4
+     - The forced levels of the plan, -0.15 to 1.15 VDD, are short of the transistor-level cell's own excursions: NAND2x1p5_R at 5 ps into 0.184 fF dips to -0.112 V (-0.16 VDD) with B falling and rises to 0.811 V (1.16 VDD) with B rising, and its model at 0.36 fF left the levels.
+     - high
+     - 31 levels from -0.25 to 1.25 VDD, 0.05 VDD apart as before.
+     - ``tests/test_driver.py``: ``test_an_output_beyond_the_levels_fails``; ``kupole check driver`` at the 5 ps slew and the lightest load of every cell.
+   * - B5
+     - A timing group of several side states holds at each point the delay of the slowest and the greatest slew of any, while a driver model is one side state's. Gated against those table values, AOI22xp5_R's models missed at 92 slew-midpoint points with 13 slews, the worst slew 8.0% short at 280 ps and 0.36 fF, where side states differ by more than the gate's share (the run of ``make library`` at commit 2c016ce, stopped after that cell).
+     - medium
+     - each model is the side state slowest at the most index points, its C_o fitted on that state's runs, and the gate holds it against that state's runs; which state the tables hold is the tables' figure, not the model's.
+     - ``kupole check driver`` on AOI22xp5 and MAJIxp5 in ``make library``; ``tests/test_driver.py``: ``test_the_side_state_held_at_most_points_is_chosen``.

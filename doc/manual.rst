@@ -23,9 +23,9 @@ One transient a point. For each table, coarse runs of 200 steps, each at most a 
 
 Measurements. From the measured run: delay from the input's 50% crossing to the output's, slew between the header's thresholds times its derate, the crossing times of the ECSM fractions 0.02 to 0.999 and the time constant of the tail beyond the last (section ECSM), the supply energy, and the charge drawn through the switching input. The internal energy of a table point is the supply energy less the leakage of the state before and after the input's 50% crossing, and less C V² of the load on a rising output. Pin capacitance (rise and fall) is the median of charge over swing over the table points of the pin's own arcs; ``capacitance`` is the larger of the two. Leakage is the supply power at the operating point of each input state; the leakage deck loads the output with 1 fF, without which the operating point of NAND2x1p5 with A low and B high is not found.
 
-Index. Each cell starts from the shipped library's index for that cell (slews 5 to 320 ps, the cell's own loads), extended at the bottom to 0.36 fF (design review R10). The top extension to the driven nets waits for the drive matrix. ``kupole char --refine`` (run by ``make library``) measures every grid cell's centre, compares it with OpenSTA's bilinear interpolation of the corners, and where a centre misses 2.5% or 1 ps, whichever is larger, measures the two edge midpoints of that cell and inserts the slew or the load midpoint whose edge misses more, until every centre holds or an axis holds 13 points. A cell that still misses is left out of the library and printed with its worst centre. The refined index is committed in ``tests/cases/index.toml``; CI measures it as it is.
+Index. Each cell starts from the shipped library's index for that cell (slews 5 to 320 ps, the cell's own loads). Its load axis is then extended to the nets that the cell drives in ``tests/cases/drive.toml`` (section Nets): at the bottom to 0.36 fF (design review R10) and, where a driven net's near-end capacitance lies lower, to the smallest of them rounded down to three digits, and at the top to the largest total capacitance of its nets rounded up to three digits (design review R6). So INVx8 starts at 0.184 fF, XOR2xp5 at 0.23 fF and NAND2x1p5 ends at 47.9 fF; the other ends were already reached. ``kupole char`` refuses a committed index that falls short of the drive matrix before any run, with one line that names the cell, the net and its capacitance. ``kupole char --refine`` (run by ``make library``) measures every grid cell's centre, compares it with OpenSTA's bilinear interpolation of the corners, and where a centre misses 2.5% or 1 ps, whichever is larger, measures the two edge midpoints of that cell and inserts the slew or the load midpoint whose edge misses more, until every centre holds or an axis holds 13 points. A cell that still misses is left out of the library and printed with its worst centre. The refined index is committed in ``tests/cases/index.toml``; CI measures it as it is. Points outside the kit's own index stay out of the kit comparison: signoff's reference check takes only the entries within the kit's range of slews and loads. REFERENCE_FIGURES
 
-Inputs. Every input is checked before the first run: the configuration and the files it includes (valid TOML, ``[library] cells`` a list of cell names that is not empty and names no cell twice, and one kit named among them, ``--kit`` included, that is on this machine), the whole index (each entry holds ``slew_ps`` and ``load_ff`` only, and each axis two to 13 values that strictly increase, slews from 1 to 2000 ps and loads from 0.01 to 10000 fF, so that a slew or load written in another unit is refused), every cell against the kit's netlist, and the kit's model and OSDI files; ``--cells``, where given, must name at least one cell and none twice. A bad input ends the command with status 2 and one line that starts with ``kupole:`` and names the file, key or variable. The Liberty files and ``build/lib/summary.json`` that a run would replace are removed before its first run, and each is written under a temporary name and renamed when whole, so a run that fails or is stopped leaves nothing that a later stage could take for its output. The same holds for every report: the folder of ``--output``, ``--report``, ``--book-report`` and ``--reduction-report`` must exist and ``--figures`` must not be a file, both checked before any run; the earlier report and figures are removed first, and the new ones are written once the whole report is built. ``kupole bench`` checks every cell against the kit before it runs and removes the earlier ``build/bench.json``, and ``kupole study`` reads every SPEF before its workers start. A cell whose characterisation fails on an ngspice or kit error is left out, the other cells are written, and the exit status is 1.
+Inputs. Every input is checked before the first run: the configuration and the files it includes (valid TOML, ``[library] cells`` a list of cell names that is not empty and names no cell twice, and one kit named among them, ``--kit`` included, that is on this machine), the whole index (each entry holds ``slew_ps`` and ``load_ff`` and may hold ``driver_slew_ps``, the driver models' slews, and nothing else, and each axis two to 13 values that strictly increase, slews from 1 to 2000 ps and loads from 0.01 to 10000 fF, so that a slew or load written in another unit is refused), every cell against the kit's netlist, each cell's load axis against the drive matrix ``tests/cases/drive.toml`` (which must name the cell and give each of its nets' total and near-end capacitances, and its largest and smallest of them), the cells that ``--driver`` names against those of the run, and the kit's model and OSDI files; ``--cells``, where given, must name at least one cell and none twice. A bad input ends the command with status 2 and one line that starts with ``kupole:`` and names the file, key or variable. The Liberty files and ``build/lib/summary.json`` that a run would replace are removed before its first run, and each is written under a temporary name and renamed when whole, so a run that fails or is stopped leaves nothing that a later stage could take for its output. The same holds for every report: the folder of ``--output``, ``--report``, ``--book-report`` and ``--reduction-report`` must exist and ``--figures`` must not be a file, both checked before any run; the earlier report and figures are removed first, and the new ones are written once the whole report is built. ``kupole bench`` checks every cell against the kit before it runs and removes the earlier ``build/bench.json``, and ``kupole study`` reads every SPEF before its workers start. A cell whose characterisation fails on an ngspice or kit error is left out, the other cells are written, and the exit status is 1.
 
 Nets
 ----
@@ -170,7 +170,7 @@ The drive matrix names, for each cell in every flavour, the asap7 nets it drives
      - 0.379 fF
      - 0.36 to 23.04 fF
 
-The characterised axes are not yet extended to these figures: NAND2x1p5 ends at 23.04 fF, and INVx8 and XOR2xp5 start at 0.36 fF; ``kupole-spec:char:load-axis-drive`` stands on the pending list.
+Every characterised load axis covers these figures (section Characterisation, Index).
 
 Reading by OpenSTA
 ------------------
@@ -1290,6 +1290,25 @@ The holding check passed on both cells, at 16 and 64 unseen points, each within 
 
 Fault. ``tests/faults/xor_ecsm_swap.patch`` makes the ECSM writer put XOR2xp5's rising-output waveforms into its ``fall_transition`` groups and the falling ones into its ``rise_transition`` groups. It is the ``[[fault]]`` entry ``xor_ecsm_swap`` of ``signoff/ci.toml`` and ``signoff/kupole.toml``: signoff plants it in a copy, rewrites the L Liberty files there with ``kupole char --cells XOR2xp5_ASAP7_75t_L`` and runs ``kupole check ecsm --cells XOR2xp5_ASAP7_75t_L``, which must print ``FAIL XOR2xp5_ASAP7_75t_L/playback``. It fails ``XOR2xp5_ASAP7_75t_L/holding`` too: all 64 unseen points, the worst 167% beyond its range (the check at commit 1b5702a with the patch planted).
 
+Driver model
+------------
+
+The driver model of an arc is the current that the cell delivers into its output while the output is held at a fixed level during the input edge, I_F(t, v), less an output capacitance C_o(v) times dv/dt: into a capacitive load C_L the output obeys (C_L + C_o(v)) dv/dt = I_F(t, v). Because I_F is defined at every held level, from 0.25 VDD below ground to 0.25 VDD above the supply, a root that lags the slowest capacitive-load waveform or rings beyond a rail stays inside the model; a solution that leaves the levels is an error, never an extrapolation. ``kupole char --driver`` builds the model of every timing group and output edge of the cells it names (every cell of the run when it names none) and writes it into the ECSM file (section ECSM, Driver model); ``kupole check driver`` reads it back from disk and gates it.
+
+Sweep. ``decks/forced.sp`` is the arc's deck (``decks/arc.sp``) with the load replaced by a voltage source ``vforce`` behind a switch. The operating point is that of the free output, at its own level before the edge. The switch closes at 4.5 ps while ``vforce`` stands at that level until 9 ps; ``vforce`` then moves 0.1 VDD toward mid-rail by 19.5 ps and on to the held level by 30 ps, and holds it until the input edge starts at 60 ps. Holding the output from the start fails: no method finds BUFx4_L's operating point with A low and the output held at its own level (``kupole-test:operating-point`` rows), while with it free gmin stepping does. A source held flat from the operating point stalled ngspice's step control as the flat input lead-in of section Characterisation did: NAND2x1p5_R with A falling at 5 ps and the output held at VDD ran for more than 600 s, hence the move toward mid-rail. The side state is the one that the timing group's tables hold at the most points, the slowest there, each ``when`` group of XOR2xp5 on its own. The current of ``vforce`` is recorded from the input edge's start on 161 equal steps of the input ramp and then at times growing by 1.25 from 0.1 ps past its end, until it moves by less than 0.2% of its swing over the last fifth of the run; the stop time starts at the ramp plus 60 ps or a second ramp, whichever is longer, and doubles up to three times. The step limit is a fortieth of the ramp or of the lead-in, whichever is shorter; a run of more than 20000 samples is a stall and an error, and a run whose step control fails at its last time point (BUFx4_SL A falling, held at 1.05 VDD, at 192.5 ps) is run again with the next stop time. The stored times are then thinned, greedily, to those at which I_F, linear between them, stays within 0.1% of its largest magnitude at every level.
+
+Levels. The held levels are 31, 0.05 VDD apart, from -0.25 VDD to 1.25 VDD. The plan's -0.15 to 1.15 VDD is short: NAND2x1p5_R at 5 ps into 0.184 fF, the transistor-level cell itself, dips to -0.112 V with B falling and rises to 0.811 V with B rising (a one-off run of the table's own deck, ``decks/arc.sp``, for each edge of B at 5 and 10 ps), and the model of B-A1-rise at 0.36 fF left that range. I_F is cubic in v between levels.
+
+Output capacitance. C_o(v) is a quadratic in v / VDD, held at its end values beyond the swing, fitted by least squares on (C_L + C_o(v)) dv/dt = I_F(t, v) over the capacitive-load runs of the same arc and slew at the six lightest loads of the index, where C_o is a large part of the charge. dv/dt is the swing between neighbouring ECSM fractions over the time between their crossings, at the midpoint of both; the crossings are the table runs' own at index slews and new runs' at inserted slews. Fitted on every load, BUFx4_R's falling delay at 320 ps and 0.36 fF came 2.48% late against 2.34% on the six lightest, and weighting each equation by its current moved the worst point to a slew midpoint, 3.02% early (one-off runs of the gate on BUFx4_R while the fit was chosen). A test holds the fitted C_o at mid-swing of INVx8_R at 20 ps within 25% of the mean small-signal capacitance of the output held at mid-swing under both input states, from an AC run of ``decks/output_ac.sp``, which tells a factor of 2 in either sense.
+
+Between slews. The scaled time axis of the plan, (t - t_start) / ramp time with I_F linear in 1/slew (design review T1), holds INVx8 but not BUFx4, whose output stage switches after its first stage's delay, a time that does not scale with the input ramp: on BUFx4_R it missed the gate at every slew midpoint, by up to 16% of delay at 10 ps (a one-off run before the model's first commit). Each slew's table instead carries the switch of its current at mid-swing: its anchor, the time at which that current has gone half the way from its value before the edge to its settled value, and its width, the time from a fifth to four fifths of the way. Between the two slews that bracket a query, the anchor and the width are linear in slew, I_F of each is read at the same share of its own width from its own anchor, and the two are weighted linearly in 1/slew, as is C_o. At a stored slew the model is that slew's table. With the anchor linear in 1/slew too, BUFx4_R's midpoints missed by up to 29% of delay; linear in slew, they hold (the runs of that one-off study). A slew outside the model's is an error.
+
+Solution. The output is solved from its level before the edge by scipy's LSODA with the analytic slope in v, relative tolerance 1e-7 and absolute 1e-7 VDD, until it passes 0.999 of its swing; delay and slew are measured by the header's thresholds from the input's threshold crossing. A test holds a driver that is a conductance to VDD against the closed form, delay ln 2 (C_L + C_o)/G less half the ramp and slew ln 9 (C_L + C_o)/G, within 1e-5 at three loads, and another that doubling C_o adds its whole value to the load.
+
+Gate. ``kupole check driver`` solves each arc's model, read from the ECSM file, into every load of the index at every index slew and model slew and at the midpoint of every pair of neighbouring model slews, and holds its delay and slew within 2.5% or 1 ps, whichever is larger, of the transistor-level cell at the same point: the runs of the model's own side state, the table's own at table slews and new ones at the others. A timing group of several side states holds in its tables the delay of the slowest and the greatest slew of any at each point, and these differ from one state's by more than the share where states differ (design review B5); the gate measures the model, and the choice of state is the tables'. An arc whose model misses at any point is removed from the ECSM file and fails, or stands on ``signoff/pending`` as ``kupole-check:driver:CELL/PIN-SENSE[-when-WHEN]-EDGE`` with the words ``the driver model misses 2.5% or 1 ps`` and its worst point's delay and slew errors; an arc without a model, or one that cannot be solved, fails. ``kupole char --refine --driver`` (``make library``) refines the models' slew axis from the index slews: where a model misses at a slew midpoint, that midpoint is inserted, until every midpoint holds or the axis holds 13 slews; the axis is committed as ``driver_slew_ps`` in ``tests/cases/index.toml``, and CI builds the models on it.
+
+RESULTS_DRIVER
+
 Library
 -------
 
@@ -1366,5 +1385,5 @@ Parts not built yet
 
 Each has a ``kupole-spec`` row in ``signoff/pending``. The second review fixed these rules for them.
 
-- Driver model (S1): the driver current is also characterised with the output forced to fixed voltages, from below the slowest load waveform to beyond both rails, and used wherever a root waveform leaves the capacitive-load family, so that shielded RC nets and ringing RLC nets are delivered with overshoot within 10 mV.
-- Library checks (S2): ``make library`` runs ``kupole check ecsm`` on every cell it writes (section ECSM), and will run ``kupole check drive`` on every cell, flavour and corner as well, leaving out and listing any that fails or was not checked.
+- Driver-plus-wire evaluator (S1): the driver model of section Driver model drives each net's exact driving-point admittance, and the reduced forced-root transfers give the sinks, so that shielded RC nets and ringing RLC nets are delivered with overshoot within 10 mV.
+- Library checks (S2): ``make library`` runs ``kupole check ecsm`` and ``kupole check driver`` on every cell it writes (sections ECSM and Driver model), and will run ``kupole check drive`` on every cell, flavour and corner as well, leaving out and listing any that fails or was not checked.

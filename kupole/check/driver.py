@@ -234,6 +234,7 @@ def level_study(driver, slews, loads, thresholds, reference):
 
 
 def study_line(check):
-    shown = ", ".join(f"{levels} levels {'unsolved' if ratio is None else f'{100 * SHARE * ratio:.2f}%'}"
+    shown = ", ".join(f"{levels} levels {'unsolved' if ratio is None else f'{ratio:.2f}'}"
                       for levels, ratio in check.study.items())
-    return f"levels {check.item}: worst error against the 2.5% share, as its share: {shown}"
+    return (f"levels {check.item}: the worst error at the ends and middle of both axes over its bound, 2.5% or "
+            f"1 ps: {shown}")
