@@ -205,3 +205,10 @@ def test_thinning_keeps_the_current_within_its_share():
     error = max(np.abs(np.interp(times, kept, row) - full).max() for row, full in zip(values, current))
     assert error <= 1e-3 * 3e-4
     assert len(thinned(times, current, 1e-4)[0]) > len(kept)
+
+
+def test_a_threshold_beyond_where_the_solution_ends_fails():
+    driver = Driver(VDD, False, True, SHARE, [resistor(20e-12, 1e-3)])
+    with pytest.raises(DriverError, match="where the solution ends"):
+        driver.measure(20e-12, 1e-15, {**THRESHOLDS, "slew_upper_rise": 0.95})
+    assert driver.measure(20e-12, 1e-15, {**THRESHOLDS, "slew_upper_rise": 0.94})[1] > 0

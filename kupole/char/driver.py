@@ -18,9 +18,10 @@ THINNING = 1e-3
 # the solver's tolerances: relative, and absolute as a share of VDD
 RELATIVE_TOLERANCE = 1e-7
 ABSOLUTE_SHARE = 1e-7
-# the solution runs until the output passes this share of its swing, or the stored current's end this many
-# times over
-LAST_FRACTION = 0.999
+# the solution runs until the output passes this share of its swing, beyond the slew's upper threshold, or
+# the stored current's end this many times over; the settled current is held to 0.2% of its swing, a few
+# millivolts of output near the rail, and MAJIxp5_R's model stopped short of 0.999
+LAST_FRACTION = 0.95
 STOP_FACTOR = 50
 
 
@@ -216,9 +217,11 @@ class Driver:
 
     def measure(self, slew, load, thresholds):
         """(delay, slew) of the model into `load`, by the header's thresholds (kupole.kit.Header.fractions)."""
+        edge = "rise" if self.rising else "fall"
+        if max(thresholds[f"output_{edge}"], thresholds[f"slew_upper_{edge}"]) >= LAST_FRACTION:
+            raise DriverError(f"a threshold at or beyond {LAST_FRACTION} of the swing, where the solution ends")
         times, voltages = self.solve(slew, load)
         ramp = slew / self.ramp_share
-        edge = "rise" if self.rising else "fall"
         threshold = thresholds["input_rise" if self.input_rising else "input_fall"]
         t_in = threshold * ramp
         t_out = crossing(times, voltages, level(thresholds[f"output_{edge}"], self.rising, 0.0, self.vdd),
