@@ -1312,9 +1312,9 @@ RESULTS_DRIVER
 Library
 -------
 
-``make library`` builds all eighteen cells: ``kupole char --config signoff/kupole.toml --refine`` refines each cell's index from the shipped one and commits it in ``tests/cases/index.toml``, writes the three flavours' Liberty files, then ``signoff run signoff/kupole.toml`` judges them and ``kupole report`` writes ``reports/library.md``. A cell whose refinement misses or whose runs fail is left out of its Liberty and stands on ``signoff/pending`` by name with its error; signoff's ``liberty`` check then reports it absent under that row, and the verdict is SIGNOFF OPEN.
+``make library`` builds all eighteen cells: ``kupole char --config signoff/kupole.toml --refine --step-check --driver`` refines each cell's index from the shipped one, its load axis reaching the nets it drives, and its driver models' slews, commits both in ``tests/cases/index.toml`` and writes the three flavours' Liberty and ECSM files with every cell's driver models; ``kupole unseen`` draws the unseen points from the refined index; ``kupole check ecsm`` plays the waveforms back and writes ``reports/ecsm.md``; ``kupole check driver --levels-study`` gates every driver model and prints each model's error on fewer held levels; then ``signoff run signoff/kupole.toml`` judges the Liberty files, ``kupole report`` writes ``reports/library.md`` and ``kupole bench`` writes ``reports/bench.md``. A cell whose refinement misses or whose runs fail is left out of its Liberty and stands on ``signoff/pending`` by name with its error; signoff's ``liberty`` check then reports it absent under that row, and the verdict is SIGNOFF OPEN.
 
-The CI sample, in ``signoff/ci.toml``, is INVx8 and NAND2x1p5 in the R flavour, XOR2xp5 (its ``when`` split) in L and AOI22xp5 (24 tables) in SL, measured on the committed index; BUFx4, MAJIxp5 and the other flavours of the four are built only by ``make library``, which also checks the step policy against a quarter of its step on every cell.
+The CI sample, in ``signoff/ci.toml``, is INVx8 and NAND2x1p5 in the R flavour, XOR2xp5 (its ``when`` split) in L and AOI22xp5 (24 tables) in SL, measured on the committed index, with the driver models of INVx8_R and NAND2x1p5_R, the cells that the drive check will use, built on the committed driver slews and gated; BUFx4, MAJIxp5 and the other flavours of the four are built only by ``make library``, which also checks the step policy against a quarter of its step on every cell.
 
 ``reports/library.md`` names the characterisation command and commit, signoff's verdict and kit median, and for each cell and flavour the index size, the run time and two text histograms. The first holds signoff's arc items, the tables against its own ngspice runs at one grid point and one point between points a table: a delay against the slowest of the side states it simulated, as the table must hold, and a slew against the nearer of the least and greatest values over those states (signoff gives those two). The second holds every delay and slew entry within the kit's index against the shipped table of that flavour, from signoff's ``models/reference.tt.csv``. Errors are signed, (table - reference) / reference. The report names each cell's worst flavour on each, by the measure of that comparison's bound: against ngspice, where every arc item has its own bound, the flavour whose error of greatest magnitude is greatest; against the kit, whose bound is a median, the flavour of the greatest median error. A tie goes to the first flavour in R, L, SL order. The same histograms are drawn, one PNG a cell, under ``build/reports/``. A missing or unreadable part of signoff's output (the arcs check, an item's values or name, the reference file, its columns or a number in it), a summary without its commit, or a written cell without an arc item stops the report with an error.
 

@@ -291,12 +291,11 @@ def check(args):
     return status
 
 
-def check_driver(args):
-    from kupole.char import ecsm
-    from kupole.char.characterise import read_index
-    from kupole.check import driver as driver_check
+def checked_cells(args):
+    """(the kit, the cells that a check of written files takes, every cell of the library): the cells of
+    --cells, each in the configuration, or all of its cells; the library's cells are those whose rows
+    another configuration's run judges."""
     from kupole.kit import Kit
-    from kupole.spice import Pool
 
     config = read_config(args.config)
     cells = chosen_cells(args, config, "check")
@@ -306,7 +305,16 @@ def check_driver(args):
     kit = Kit(kit_name(config, None), "tt")
     for cell in cells:
         kit.netlist(cell)
-    known = read_config(ROOT / "signoff" / "kupole.toml")["cells"]
+    return kit, cells, read_config(ROOT / "signoff" / "kupole.toml")["cells"]
+
+
+def check_driver(args):
+    from kupole.char import ecsm
+    from kupole.char.characterise import read_index
+    from kupole.check import driver as driver_check
+    from kupole.spice import Pool
+
+    kit, cells, known = checked_cells(args)
     index = read_index()
     files = {kit.flavour(cell)[1]: ecsm.path_of("tt", kit.flavour(cell)[1]) for cell in cells}
     libraries = {flavour: ecsm.read(path) for flavour, path in files.items()}
@@ -335,22 +343,12 @@ def check_driver(args):
 
 def check_ecsm(args):
     from kupole.check import ecsm as ecsm_check
-    from kupole.kit import Kit
     from kupole.report import clear, ecsm_outputs, write_ecsm_report
     from kupole.spice import Pool
 
     output = output_file(args.report, "--report", ConfigError)
     figures = output_folder(args.figures, "--figures", ConfigError)
-    config = read_config(args.config)
-    cells = chosen_cells(args, config, "check")
-    unknown = [cell for cell in args.cells or [] if cell not in config["cells"]]
-    if unknown:
-        raise ConfigError(f"{args.config} does not list {', '.join(unknown)}")
-    kit = Kit(kit_name(config, None), "tt")
-    for cell in cells:
-        kit.netlist(cell)
-    # the library's cells, whose rows another configuration's run judges
-    known = read_config(ROOT / "signoff" / "kupole.toml")["cells"]
+    kit, cells, known = checked_cells(args)
     inputs = ecsm_check.read_inputs(kit, cells)
     clear(ecsm_outputs(cells, output, figures))
     started = time.time()
