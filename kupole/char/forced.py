@@ -53,16 +53,16 @@ def method_survey(spice, point, context):
 LEAD = 60e-12
 RAMP_END = 0.5
 DETOUR = 0.1
-# the held source meets the output through a switch that closes at this share of the lead-in: with the
-# output held from the start, no method finds BUFx4_L's operating point with A low (listed), while with it
-# free gmin stepping does
+# the held source meets the output through a switch that closes within this share of the lead-in, while
+# the source stands at the output's own level: with the output held from the start, no method finds
+# BUFx4_L's operating point with A low (listed), while with it free gmin stepping does
 CLOSING = 0.15
 SWITCH_ON = 1e-3
 SWITCH_OFF = 1e12
 # a run of more samples than this stalled
 MOST_SAMPLES = 20000
 TOO_SMALL = "Timestep too small"
-# samples of the input ramp on the scaled time axis; after it, times from its end growing by GROWTH
+# samples over the input ramp in equal steps; after it, times from its end growing by GROWTH
 RAMP_SAMPLES = 161
 FIRST_AFTER = 0.1e-12
 GROWTH = 1.25
@@ -119,8 +119,8 @@ def driver_sweep(kit, cell, function, header, table, own, slews, levels):
 
 
 def driver_point(spice, point, context):
-    """The current that the cell delivers into its held output, sampled from the input edge's start on the
-    scaled axis until it has settled, and its drift over the lead-in's last quarter."""
+    """The current that the cell delivers into its held output, sampled from the input edge's start until it
+    has settled, and its drift over the lead-in's last quarter."""
     ramp = point["slew"] / context["ramp_share"]
     lead = point["lead"]
     stop = lead + ramp + max(SETTLE, ramp)
