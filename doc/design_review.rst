@@ -202,7 +202,7 @@ U1, U2 and V4 concern step 5, the driver model and its evaluator, which is not b
      - The CI time sum left out the driver gate's runs at slew midpoints (2160 to 3744 a flavour) and the forced sweep's inserted slews (810 runs each), so a sample sized at 45 minutes could end past 60.
      - medium
      - both stages counted; the sample sized on measured stage times.
-     - not built: ``kupole-spec:evaluate:forced-output-current`` and ``kupole-spec:check:drive``; ``.ci/run`` prints each stage's time.
+     - ``make bench``'s forced-sweep table counts a table's sweep runs and the gate's runs at its slew midpoints; ``build/lib/summary.json`` counts each cell's forced runs, those of inserted slews among them; the CI sample builds and gates the driver models of INVx8_R and NAND2x1p5_R, and ``.ci/run`` prints each stage's time (reference manual, section Driver model). ``kupole check drive`` waits for ``kupole-spec:check:drive``.
 
 Fifth review
 ------------

@@ -1071,9 +1071,9 @@ Format. The ECSM timing extensions to Liberty declare their groups and attribute
      - no ``ecsm_version``; the version of the extensions that introduced ``ecsm_waveform_set`` was not found
      - own
 
-OpenSTA 3.1 and Yosys read the template and the sets without a line. The reader (``kupole.char.ecsm.read``), which ``kupole check ecsm`` and ``kupole excerpt`` use, refuses a file that does not parse; a header unit or threshold that is missing, given twice or not a number; a cell named twice or with no name; an attribute of a timing group or waveform set given twice; a set that names no template, or one that the library does not declare or that holds other fractions; an axis, fraction or time that is not finite or out of order; an NLDM table beside the sets (``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``) whose values are not finite or not one a point of its index, which OpenSTA and Yosys read without a line; and a holding resistance that is not above zero, each with one line that names the file and, where they apply, the cell, the pin, the group and the attribute. ``kupole excerpt --cell CELL --output FILE`` checks the folder of ``--output`` first, then reads the whole ECSM file of the cell's flavour, and only then writes the cell's group with the header as a sample; ``doc/samples/INVx8_ASAP7_75t_R.ecsm.lib`` is INVx8_ASAP7_75t_R's, written by the command in its first line, its comment explaining the groups.
+OpenSTA 3.1 and Yosys read the template and the sets without a line. The reader (``kupole.char.ecsm.read``), which ``kupole check ecsm`` and ``kupole excerpt`` use, refuses a file that does not parse; a header unit or threshold that is missing, given twice or not a number; a cell named twice or with no name; an attribute of a timing group or waveform set given twice; a set that names no template, or one that the library does not declare or that holds other fractions; an axis, fraction or time that is not finite or out of order; an NLDM table beside the sets (``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``) whose values are not finite or not one a point of its index, which OpenSTA and Yosys read without a line; and a holding resistance that is not above zero, each with one line that names the file and, where they apply, the cell, the pin, the group and the attribute. ``kupole excerpt --cell CELL --output FILE`` checks the folder of ``--output`` first, then reads the whole ECSM file of the cell's flavour, and only then writes the cell's group with the header as a sample; ``doc/samples/INVx8_ASAP7_75t_R.ecsm.lib`` is INVx8_ASAP7_75t_R's, written by the command in its first line, its comment explaining the groups; that characterisation builds no driver model, whose groups are bulk data (INVx8_R's, 18 groups of 31 levels by about 50 times, take 355 kB of the 399 kB of its cell), so the sample holds none.
 
-Driver model. Beside the set of each transition whose timing group has a driver model, the file holds one ``kupole_driver`` group a slew of that model, named ``slew_1``, ``slew_2`` and so on in increasing slew and declared like the set, with ``define_group`` in both transition groups and its attributes with ``define`` as strings. The model is the current that the cell delivers into its output held at a level during the input edge, less an output capacitance C_o(v) times dv/dt. Every number is written to eight significant digits, so a model read back lies within 1e-6 of the one written; a group of 31 levels and 200 times takes about 77 kB. The group and its attributes are our own.
+Driver model. Beside the set of each transition whose timing group has a driver model, the file holds one ``kupole_driver`` group a slew of that model, named ``slew_1``, ``slew_2`` and so on in increasing slew and declared like the set, with ``define_group`` in both transition groups and its attributes with ``define`` as strings. The model is the current that the cell delivers into its output held at a level during the input edge, less an output capacitance C_o(v) times dv/dt. Every number is written to eight significant digits, so a model read back lies within 1e-6 of the one written; a group of 31 levels and about 50 stored times takes about 20 kB (INVx8_R's 18 groups, in the CI sample, 355 kB). The group and its attributes are our own.
 
 .. list-table::
    :header-rows: 1

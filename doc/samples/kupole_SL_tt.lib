@@ -1,4 +1,4 @@
-/* written by kupole char --config signoff/ci.toml --step-check (kupole/char/liberty.py) */
+/* written by kupole char --config signoff/ci.toml --driver INVx8_ASAP7_75t_R NAND2x1p5_ASAP7_75t_R (kupole/char/liberty.py) */
 library (kupole_SL_tt) {
   comment : "characterised by Kupole from the kit netlists in ngspice; header read from asap7sc7p5t_AO_SLVT_TT_nldm_211120.lib.gz";
   delay_model : table_lookup;
@@ -195,8 +195,8 @@ library (kupole_SL_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.28233, 10.23, 14.0881, 21.7542, 37.0337, 67.5552, 128.574", \
-            "8.90214, 10.8462, 14.7007, 22.3617, 37.6403, 68.1611, 129.182", \
+            "8.28224, 10.23, 14.0881, 21.7542, 37.0337, 67.5552, 128.574", \
+            "8.90213, 10.8462, 14.7007, 22.3617, 37.6403, 68.1611, 129.182", \
             "10.175, 12.2101, 16.0241, 23.6319, 38.8449, 69.3301, 130.325", \
             "12.4367, 14.6332, 18.7821, 26.526, 41.5622, 71.8371, 132.686", \
             "16.435, 18.9657, 23.592, 32.0195, 47.6158, 77.4642, 137.862", \
@@ -210,9 +210,9 @@ library (kupole_SL_tt) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "12.9018, 17.3402, 26.2587, 44.133, 79.8799, 151.351, 294.261", \
-            "13.4193, 17.7349, 26.4841, 44.148, 79.8781, 151.353, 294.262", \
-            "15.1017, 19.1736, 27.5916, 44.8548, 80.0569, 151.362, 294.265", \
-            "19.809, 23.5558, 31.1833, 47.5389, 81.7365, 151.897, 294.281", \
+            "13.4209, 17.7349, 26.4841, 44.148, 79.8781, 151.353, 294.262", \
+            "15.0992, 19.1736, 27.5916, 44.8548, 80.0569, 151.362, 294.265", \
+            "19.8095, 23.5558, 31.1833, 47.5389, 81.7365, 151.897, 294.281", \
             "29.2693, 33.0108, 40.5244, 55.6268, 87.6133, 155.547, 295.423", \
             "47.9251, 51.9345, 59.4691, 74.3899, 104.434, 167.984, 302.616", \
             "66.3951, 70.535, 78.4309, 93.424, 123.288, 183.939, 314.285", \
@@ -223,7 +223,7 @@ library (kupole_SL_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.31168, 7.84606, 10.8705, 16.865, 28.8002, 52.6325, 100.273", \
+            "6.3117, 7.84606, 10.8705, 16.865, 28.8002, 52.6325, 100.273", \
             "6.77285, 8.29738, 11.3156, 17.3021, 29.2286, 53.0572, 100.697", \
             "7.49081, 9.16784, 12.324, 18.2824, 30.1661, 53.9439, 101.555", \
             "8.4901, 10.4284, 13.9444, 20.3324, 32.2464, 55.9008, 103.38", \
@@ -237,9 +237,9 @@ library (kupole_SL_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.8583, 14.148, 20.8191, 34.3648, 61.5146, 115.815, 224.399", \
+            "10.859, 14.148, 20.8191, 34.3648, 61.5146, 115.815, 224.399", \
             "11.5758, 14.7321, 21.2659, 34.5377, 61.5219, 115.819, 224.4", \
-            "13.7358, 16.5705, 22.6878, 35.5002, 61.9824, 115.827, 224.398", \
+            "13.7359, 16.5705, 22.6878, 35.5002, 61.9824, 115.827, 224.398", \
             "18.5938, 21.3233, 26.9176, 38.7431, 64.0596, 116.88, 224.46", \
             "28.4679, 31.0722, 36.3946, 47.568, 70.9088, 121.356, 226.617", \
             "47.28, 50.1495, 55.8342, 66.6034, 88.8387, 135.332, 235.684", \
@@ -256,8 +256,8 @@ library (kupole_SL_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.80787, 9.82822, 13.7669, 21.4998, 36.8278, 67.3777, 128.412", \
-            "8.34863, 10.3525, 14.2882, 22.0397, 37.3937, 67.9638, 129.013", \
+            "7.80766, 9.82822, 13.7669, 21.4998, 36.8278, 67.3777, 128.412", \
+            "8.34851, 10.3525, 14.2882, 22.0397, 37.3937, 67.9638, 129.013", \
             "9.42652, 11.59, 15.5237, 23.2188, 38.5306, 69.0876, 130.133", \
             "11.2275, 13.6027, 17.9744, 25.9694, 41.1268, 71.52, 132.445", \
             "14.0876, 16.9475, 22.0009, 30.8871, 46.8999, 76.9737, 137.518", \
@@ -270,8 +270,8 @@ library (kupole_SL_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.3491, 15.7929, 24.7102, 42.573, 78.3026, 149.758, 292.65", \
-            "11.8766, 16.1716, 24.8721, 42.5821, 78.3055, 149.757, 292.651", \
+            "11.3492, 15.7929, 24.7102, 42.573, 78.3026, 149.758, 292.65", \
+            "11.8786, 16.1716, 24.8721, 42.5821, 78.3055, 149.757, 292.651", \
             "13.6174, 17.6446, 26.0204, 43.3172, 78.4574, 149.762, 292.651", \
             "18.1918, 22.1032, 29.6297, 45.8817, 80.1939, 150.289, 292.658", \
             "27.1215, 30.9588, 38.6827, 53.8286, 85.9203, 153.932, 293.815", \
@@ -298,8 +298,8 @@ library (kupole_SL_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.8288, 14.0941, 20.8043, 34.3636, 61.5153, 115.816, 224.399", \
-            "11.855, 14.9278, 21.2935, 34.4845, 61.5149, 115.817, 224.401", \
+            "10.827, 14.0941, 20.8043, 34.3636, 61.5153, 115.816, 224.399", \
+            "11.8539, 14.9278, 21.2935, 34.4845, 61.5149, 115.817, 224.401", \
             "14.6176, 17.3765, 23.2915, 35.8157, 61.9707, 115.831, 224.406", \
             "20.1336, 23.1443, 28.55, 40.1491, 64.8334, 116.932, 224.419", \
             "30.0537, 33.1947, 39.2173, 50.8179, 73.7795, 123.14, 226.89", \
@@ -317,9 +317,9 @@ library (kupole_SL_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.96292, 9.92959, 13.8103, 21.4962, 36.7928, 67.3244, 128.349", \
-            "8.94825, 10.8895, 14.7461, 22.4178, 37.7079, 68.2382, 129.264", \
-            "11.0556, 13.0903, 16.8669, 24.4519, 39.6622, 70.1425, 131.137", \
+            "7.96285, 9.92959, 13.8103, 21.4962, 36.7928, 67.3244, 128.349", \
+            "8.94819, 10.8895, 14.7461, 22.4178, 37.7079, 68.2382, 129.264", \
+            "11.0553, 13.0903, 16.8669, 24.4519, 39.6622, 70.1425, 131.137", \
             "14.4016, 16.7941, 21.1752, 28.8824, 43.8833, 74.166, 135.017", \
             "20.1418, 22.9782, 28.0917, 37.1878, 52.9665, 82.8173, 143.168", \
             "29.8833, 33.4306, 39.6848, 50.4845, 69.1405, 101.13, 160.641", \
@@ -332,8 +332,8 @@ library (kupole_SL_tt) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "12.8571, 17.3239, 26.26, 44.1341, 79.8794, 151.352, 294.262", \
-            "13.5977, 17.8296, 26.4826, 44.1362, 79.8793, 151.352, 294.262", \
-            "15.7644, 19.7197, 27.9238, 45.0203, 79.9858, 151.352, 294.267", \
+            "13.5988, 17.8296, 26.4826, 44.1362, 79.8793, 151.352, 294.262", \
+            "15.7655, 19.7197, 27.9238, 45.0203, 79.9858, 151.352, 294.267", \
             "21.0748, 24.6971, 32.2723, 48.2764, 82.1019, 151.715, 294.272", \
             "29.7572, 34.1381, 42.4552, 57.4645, 89.2131, 156.24, 295.269", \
             "46.8501, 51.7209, 60.6322, 77.2468, 107.859, 170.989, 304.795", \
@@ -378,8 +378,8 @@ library (kupole_SL_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.4332, 9.46216, 13.4125, 21.1648, 36.5057, 67.0649, 128.105", \
-            "8.35641, 10.3488, 14.2734, 22.0255, 37.3852, 67.9608, 129.013", \
+            "7.43301, 9.46216, 13.4125, 21.1648, 36.5057, 67.0649, 128.105", \
+            "8.35951, 10.3488, 14.2734, 22.0255, 37.3852, 67.9608, 129.013", \
             "10.2339, 12.4611, 16.3013, 23.974, 39.2701, 69.8233, 130.864", \
             "13.0743, 15.6756, 20.318, 28.2762, 43.3846, 73.768, 134.698", \
             "17.7094, 20.9116, 26.4815, 36.0531, 52.2537, 82.2749, 142.762", \
@@ -393,7 +393,7 @@ library (kupole_SL_tt) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "11.3207, 15.7796, 24.7112, 42.5726, 78.3032, 149.756, 292.649", \
-            "12.0088, 16.2286, 24.8503, 42.5782, 78.3046, 149.756, 292.65", \
+            "12.016, 16.2286, 24.8503, 42.5782, 78.3046, 149.756, 292.65", \
             "14.2031, 18.1168, 26.3059, 43.3461, 78.3873, 149.766, 292.652", \
             "19.2956, 23.1563, 30.6243, 46.691, 80.3367, 150.085, 292.67", \
             "27.4216, 32.0206, 40.6283, 55.8242, 87.4655, 154.502, 293.65", \
@@ -439,7 +439,7 @@ library (kupole_SL_tt) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "0.509971, 0.511439, 0.513333, 0.515222, 0.516665, 0.517287, 0.516629", \
-            "0.510228, 0.511312, 0.51304, 0.514791, 0.516267, 0.51697, 0.516379", \
+            "0.510227, 0.511312, 0.51304, 0.514791, 0.516267, 0.51697, 0.516379", \
             "0.529165, 0.526867, 0.524554, 0.522844, 0.521176, 0.519712, 0.517817", \
             "0.602279, 0.592154, 0.578536, 0.563293, 0.549264, 0.537312, 0.527873", \
             "0.793265, 0.772228, 0.739904, 0.697171, 0.650077, 0.607145, 0.571684", \
@@ -452,7 +452,7 @@ library (kupole_SL_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.05017, -0.049156, -0.0480776, -0.0471579, -0.0465581, -0.0462954, -0.0463557", \
+            "-0.0501704, -0.049156, -0.0480776, -0.0471579, -0.0465581, -0.0462954, -0.0463557", \
             "-0.0476552, -0.0474275, -0.0469838, -0.0465912, -0.0463576, -0.0463047, -0.0464797", \
             "-0.0253479, -0.0287424, -0.0326813, -0.0364547, -0.0397233, -0.0424549, -0.0444174", \
             "0.0493901, 0.0380175, 0.0227214, 0.00570066, -0.0101356, -0.0231159, -0.0330663", \
@@ -484,7 +484,7 @@ library (kupole_SL_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "-0.0540397, -0.0522604, -0.0502944, -0.0485612, -0.0473665, -0.0467349, -0.0465882", \
+            "-0.0540398, -0.0522604, -0.0502944, -0.0485612, -0.0473665, -0.0467349, -0.0465882", \
             "-0.0520193, -0.0513159, -0.0500915, -0.0487484, -0.0476953, -0.0470651, -0.0468903", \
             "-0.0311582, -0.0344218, -0.0378767, -0.0406938, -0.0427481, -0.0443483, -0.0455019", \
             "0.0364312, 0.0255786, 0.0111798, -0.00441453, -0.0182286, -0.0288683, -0.0366991", \
@@ -534,8 +534,8 @@ library (kupole_SL_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "0.375264, 0.380876, 0.387464, 0.39343, 0.397609, 0.399744, 0.399842", \
-            "0.374502, 0.378231, 0.383928, 0.390121, 0.395292, 0.39841, 0.399186", \
+            "0.375263, 0.380876, 0.387464, 0.39343, 0.397609, 0.399744, 0.399842", \
+            "0.374504, 0.378231, 0.383928, 0.390121, 0.395292, 0.39841, 0.399186", \
             "0.393822, 0.392431, 0.392272, 0.394193, 0.396868, 0.398934, 0.399379", \
             "0.458455, 0.44951, 0.437981, 0.426351, 0.417469, 0.411002, 0.405943", \
             "0.614448, 0.5968, 0.57013, 0.535407, 0.498066, 0.465363, 0.439368", \
