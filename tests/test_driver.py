@@ -212,3 +212,16 @@ def test_a_threshold_beyond_where_the_solution_ends_fails():
     with pytest.raises(DriverError, match="where the solution ends"):
         driver.measure(20e-12, 1e-15, {**THRESHOLDS, "slew_upper_rise": 0.95})
     assert driver.measure(20e-12, 1e-15, {**THRESHOLDS, "slew_upper_rise": 0.94})[1] > 0
+
+
+def test_a_cell_without_models_fails_each_arc_without_a_run(kit):
+    from types import SimpleNamespace
+
+    from kupole.char import arcs
+    cell = "INVx8_ASAP7_75t_R"
+    found = [SimpleNamespace(pin=group.pin, sense=group.sense, when=group.when, drivers={})
+             for group in arcs.groups(kit.function(cell))]
+    library = SimpleNamespace(path=SimpleNamespace(name="test.ecsm.lib"), cells={cell: found})
+    checks = check.check_cell(None, kit, cell, library, {cell: ([5, 10], [1.0, 2.0])})
+    assert [(item.item, item.problem) for item in checks] == [
+        (f"{cell}/A-negative_unate-rise", check.ABSENT), (f"{cell}/A-negative_unate-fall", check.ABSENT)]

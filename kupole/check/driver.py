@@ -126,7 +126,7 @@ def check_cell(pool, kit, cell, library, index, study=False):
     found = matched(cell, arcs.groups(function), library)
     axes = {tuple(driver_slews(driver)) for arc in found.values() for driver in arc.drivers.values() if driver}
     wanted = {(slew, load) for axis in axes for slew in [*slews, *axis, *midpoints(axis)] for load in loads}
-    probe = CentreProbe(Characteriser(pool, kit), cell, sorted(wanted))
+    probe = CentreProbe(Characteriser(pool, kit), cell, sorted(wanted)) if wanted else None
     checks = []
     for group, arc in found.items():
         for edge in ("rise", "fall"):
