@@ -53,3 +53,14 @@ def test_the_fitted_output_capacitance_agrees_with_the_small_signal_one(pool, ki
     for edge in ("rise", "fall"):
         fitted = output_capacitance(model.groups[0].driver[edge].tables[0].capacitance, middle, header.vdd)
         assert abs(fitted / measured - 1) <= AGREEMENT, (edge, fitted, measured)
+
+
+def test_a_stalled_run_is_run_again_at_four_fifths_of_its_step(pool, kit):
+    cell = "NAND2x1p5_ASAP7_75t_SL"
+    function, header = kit.function(cell), kit.header(cell)
+    table = [table for table in arcs.tables(function) if table.name == "A-B1-fall"][0]
+    before = {**dict(table.side), table.pin: table.input_edge != "rise"}
+    sweep = forced.driver_sweep(kit, cell, function, header, table, own_levels(pool, kit, cell)[
+        tuple(sorted(before.items()))], [10 * PICO], [-0.25 * header.vdd])
+    [[run]] = pool.run([sweep])
+    assert run["runs"] == 2 and run["samples"] <= forced.MOST_SAMPLES

@@ -61,6 +61,7 @@ SWITCH_ON = 1e-3
 SWITCH_OFF = 1e12
 # a run of more samples than this stalled
 MOST_SAMPLES = 20000
+STALL_STEP = 0.8
 TOO_SMALL = "Timestep too small"
 # samples over the input ramp in equal steps; after it, times from its end growing by GROWTH
 RAMP_SAMPLES = 161
@@ -125,6 +126,7 @@ def driver_point(spice, point, context):
     lead = point["lead"]
     stop = lead + ramp + max(SETTLE, ramp)
     step = min(ramp, lead) / STEPS_PER_RAMP
+    finer = False
     for runs in range(1, STOP_DOUBLINGS + 2):
         spice.command("destroy all", context["name"])
         try:
@@ -139,8 +141,14 @@ def driver_point(spice, point, context):
         time = spice.vector("time")
         current = spice.vector("i(vforce)")
         if len(time) > MOST_SAMPLES:
-            raise MeasureError(f"the run took {len(time)} samples, more than {MOST_SAMPLES}: ngspice's step "
-                               "control stalled")
+            # the stall comes at some step limits: NAND2x1p5_SL A falling at 10 ps, held at -0.25 VDD, took
+            # 23984 samples and 579 at four fifths of the step
+            if finer or runs > STOP_DOUBLINGS:
+                raise MeasureError(f"the run took {len(time)} samples, more than {MOST_SAMPLES}: ngspice's step "
+                                   "control stalled, at its step limit and at four fifths of it")
+            finer = True
+            step *= STALL_STEP
+            continue
         if not np.all(np.isfinite(current)):
             raise MeasureError("the held output's current is not finite")
         tail = time >= stop - 0.2 * (stop - lead - ramp)
