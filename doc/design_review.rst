@@ -44,7 +44,7 @@ First review
      - Four of the six cells end their load axis at 23.04 fF while the nets they drive reach hundreds of fF; the ECSM record ends before the far sinks switch.
      - high
      - a drive matrix extends each cell's load axis to its nets; the ECSM record runs to 0.999 of the swing and a holding resistance continues it.
-     - the crossing times to 0.999 are measured in every characterisation run (``kupole/char/points.py``) and the output's ``tf`` resistance at the rail once per timing group, side state and edge, and both are written in the ECSM files (design review W2); ``tests/cases/drive.toml`` records each driven net's total and near-end capacitance, including the 1000 µm M4 T-tree at 324.15 fF driven by INVx8; the axis extension waits for ``kupole-spec:char:load-axis-drive``.
+     - the crossing times to 0.999 are measured in every characterisation run (``kupole/char/points.py``) and the output's ``tf`` resistance at the rail once per timing group, side state and edge, and both are written in the ECSM files (design review W2); ``tests/cases/drive.toml`` records each driven net's total and near-end capacitance, including the 1000 µm M4 T-tree at 324.15 fF driven by INVx8; ``kupole char`` extends each load axis to the largest total of its nets and refuses a committed index that falls short, with one line naming the cell, the net and its capacitance (``tests/test_drive.py``, and ``tests/test_bad_inputs.py``: ``test_an_index_short_of_the_drive_matrix_fails_before_any_run``); the run of ``make library`` at commit 6a75e56 refined every cell on the extended axes (NAND2x1p5 to 47.9 fF) with SIGNOFF PASS (``reports/library.md``). ``kupole check drive`` on the 1000 µm T-tree waits for ``kupole-spec:check:drive``.
    * - R7
      - One signoff configuration of 18 cells fails CI on the absent ones, and a 13-point index would take 53 minutes for one flavour.
      - high
@@ -64,7 +64,7 @@ First review
      - A shielded root sees little more than its first segment early in the transition, so with the kit's load axis INVx8 leaves the family's voltage range below the lightest waveform.
      - high
      - every load axis starts at 0.36 fF or lower.
-     - ``Characteriser.initial_index`` extends each cell's kit index down to 0.36 fF; the committed index of INVx8 starts there.
+     - ``Characteriser.initial_index`` extends each cell's kit index down to 0.36 fF and below it to the smallest near-end capacitance of the nets it drives; in the run of ``make library`` at commit 6a75e56 INVx8 starts at 0.184 fF and XOR2xp5 at 0.23 fF, and the unseen points of ``tests/cases/unseen.toml`` include the first load interval of every cell (``kupole check ecsm`` there left XOR2xp5_R and XOR2xp5_SL out for a playback miss, listed); the driver models reach the same loads (``kupole check driver``). ``kupole check drive`` on the 150/60/100 µm T-tree waits for ``kupole-spec:check:drive``.
 
 Second review
 -------------

@@ -23,7 +23,7 @@ One transient a point. For each table, coarse runs of 200 steps, each at most a 
 
 Measurements. From the measured run: delay from the input's 50% crossing to the output's, slew between the header's thresholds times its derate, the crossing times of the ECSM fractions 0.02 to 0.999 and the time constant of the tail beyond the last (section ECSM), the supply energy, and the charge drawn through the switching input. The internal energy of a table point is the supply energy less the leakage of the state before and after the input's 50% crossing, and less C V² of the load on a rising output. Pin capacitance (rise and fall) is the median of charge over swing over the table points of the pin's own arcs; ``capacitance`` is the larger of the two. Leakage is the supply power at the operating point of each input state; the leakage deck loads the output with 1 fF, without which the operating point of NAND2x1p5 with A low and B high is not found.
 
-Index. Each cell starts from the shipped library's index for that cell (slews 5 to 320 ps, the cell's own loads). Its load axis is then extended to the nets that the cell drives in ``tests/cases/drive.toml`` (section Nets): at the bottom to 0.36 fF (design review R10) and, where a driven net's near-end capacitance lies lower, to the smallest of them rounded down to three digits, and at the top to the largest total capacitance of its nets rounded up to three digits (design review R6). So INVx8 starts at 0.184 fF, XOR2xp5 at 0.23 fF and NAND2x1p5 ends at 47.9 fF; the other ends were already reached. ``kupole char`` refuses a committed index that falls short of the drive matrix before any run, with one line that names the cell, the net and its capacitance. ``kupole char --refine`` (run by ``make library``) measures every grid cell's centre, compares it with OpenSTA's bilinear interpolation of the corners, and where a centre misses 2.5% or 1 ps, whichever is larger, measures the two edge midpoints of that cell and inserts the slew or the load midpoint whose edge misses more, until every centre holds or an axis holds 13 points. A cell that still misses is left out of the library and printed with its worst centre. The refined index is committed in ``tests/cases/index.toml``; CI measures it as it is. Points outside the kit's own index stay out of the kit comparison: signoff's reference check takes only the entries within the kit's range of slews and loads. REFERENCE_FIGURES
+Index. Each cell starts from the shipped library's index for that cell (slews 5 to 320 ps, the cell's own loads). Its load axis is then extended to the nets that the cell drives in ``tests/cases/drive.toml`` (section Nets): at the bottom to 0.36 fF (design review R10) and, where a driven net's near-end capacitance lies lower, to the smallest of them rounded down to three digits, and at the top to the largest total capacitance of its nets rounded up to three digits (design review R6). So INVx8 starts at 0.184 fF, XOR2xp5 at 0.23 fF and NAND2x1p5 ends at 47.9 fF; the other ends were already reached. ``kupole char`` refuses a committed index that falls short of the drive matrix before any run, with one line that names the cell, the net and its capacitance. ``kupole char --refine`` (run by ``make library``) measures every grid cell's centre, compares it with OpenSTA's bilinear interpolation of the corners, and where a centre misses 2.5% or 1 ps, whichever is larger, measures the two edge midpoints of that cell and inserts the slew or the load midpoint whose edge misses more, until every centre holds or an axis holds 13 points. A cell that still misses is left out of the library and printed with its worst centre. The refined index is committed in ``tests/cases/index.toml``; CI measures it as it is. Points outside the kit's own index stay out of the kit comparison: signoff's reference check takes only the entries within the kit's range of slews and loads. In the run of ``make library`` at commit 6a75e56 (``signoff run signoff/kupole.toml`` on its Liberty files), the reference check compared 10556 of the 11528 delay and slew entries of the eighteen cells, exactly those within the kit's loads; the 972 others lie at INVx8's 0.184, 0.36 and 3.06 fF, BUFx4's 0.36 fF, NAND2x1p5's 47.9 fF and XOR2xp5's 0.23 fF, and the kit median error was 2.26%.
 
 Inputs. Every input is checked before the first run: the configuration and the files it includes (valid TOML, ``[library] cells`` a list of cell names that is not empty and names no cell twice, and one kit named among them, ``--kit`` included, that is on this machine), the whole index (each entry holds ``slew_ps`` and ``load_ff`` and may hold ``driver_slew_ps``, the driver models' slews, and nothing else, and each axis two to 13 values that strictly increase, slews from 1 to 2000 ps and loads from 0.01 to 10000 fF, so that a slew or load written in another unit is refused), every cell against the kit's netlist, each cell's load axis against the drive matrix ``tests/cases/drive.toml`` (which must name the cell and give each of its nets' total and near-end capacitances, and its largest and smallest of them), the cells that ``--driver`` names against those of the run, and the kit's model and OSDI files; ``--cells``, where given, must name at least one cell and none twice. A bad input ends the command with status 2 and one line that starts with ``kupole:`` and names the file, key or variable. The Liberty files and ``build/lib/summary.json`` that a run would replace are removed before its first run, and each is written under a temporary name and renamed when whole, so a run that fails or is stopped leaves nothing that a later stage could take for its output. The same holds for every report: the folder of ``--output``, ``--report``, ``--book-report`` and ``--reduction-report`` must exist and ``--figures`` must not be a file, both checked before any run; the earlier report and figures are removed first, and the new ones are written once the whole report is built. ``kupole bench`` checks every cell against the kit before it runs and removes the earlier ``build/bench.json``, and ``kupole study`` reads every SPEF before its workers start. A cell whose characterisation fails on an ngspice or kit error is left out, the other cells are written, and the exit status is 1.
 
@@ -1307,7 +1307,146 @@ Solution. The output is solved from its level before the edge by scipy's LSODA w
 
 Gate. ``kupole check driver`` solves each arc's model, read from the ECSM file, into every load of the index at every index slew and model slew and at the midpoint of every pair of neighbouring model slews, and holds its delay and slew within 2.5% or 1 ps, whichever is larger, of the transistor-level cell at the same point: the runs of the model's own side state, the table's own at table slews and new ones at the others. A timing group of several side states holds in its tables the delay of the slowest and the greatest slew of any at each point, and these differ from one state's by more than the share where states differ (design review B5); the gate measures the model, and the choice of state is the tables'. An arc whose model misses at any point is removed from the ECSM file and fails, or stands on ``signoff/pending`` as ``kupole-check:driver:CELL/PIN-SENSE[-when-WHEN]-EDGE`` with the words ``the driver model misses 2.5% or 1 ps`` and its worst point's delay and slew errors; an arc without a model, or one that cannot be solved, fails. ``kupole char --refine --driver`` (``make library``) refines the models' slew axis from the index slews: where a model misses at a slew midpoint, that midpoint is inserted, until every midpoint holds or the axis holds 13 slews; the axis is committed as ``driver_slew_ps`` in ``tests/cases/index.toml``, and CI builds the models on it.
 
-RESULTS_DRIVER
+Results. ``make library`` at commit 6a75e56 (characterisation on six workers, on the table runs of a stopped earlier run's cache, then ``kupole check driver --config signoff/kupole.toml --levels-study`` a flavour at a time on the files it wrote, after ``kupole check ecsm`` had left XOR2xp5_R and XOR2xp5_SL out of their ECSM files for a playback miss) built 65168 forced runs, those of inserted slews among them. Of the 70 models that the ECSM files then held, 51 hold the gate at every point and 19 miss, each removed from its ECSM file and standing on ``signoff/pending`` with its worst point; the 16 of XOR2xp5_R and XOR2xp5_SL went with their cells, and NAND2x1p5_SL has no model, since its forced run of A falling at 10 ps held at -0.25 VDD took 23984 samples, over the 20000 that mark a stall (a run at four fifths of the step takes 579, and since commit cad4486 a stalled run is run again so, which a test holds; the library run that builds the model is the next). The misses lie at slow input slews, from 130 to 320 ps, mostly into the lightest loads: there the model's slew is 2.5% to 4.6% long on every cell but BUFx4_SL, where it is 11% to 12% short. The refinement of the slew axis does not cure them, since they stand at the table slews too; BUFx4_L, NAND2x1p5_L and AOI22xp5 in every flavour reached 13 slews with misses left at their midpoints. Every model of INVx8_R and NAND2x1p5_R, the cells of the CI sample, holds, with the index slews as its axis. The levels column is the study of ``--levels-study``: each model rebuilt on every second, third and fifth of the 31 levels and solved at the ends and middle of its slew and load axes. Fewer levels do not hold the share wherever 31 do (INVx8_L reaches 1.03 of its bound on 16 levels and 1.46 on 11), so all 31 are kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - flavour
+     - arcs gated
+     - arcs that miss
+     - worst error over its bound
+     - at
+     - worst over its bound on 31, 16, 11 and 7 levels
+   * - INVx8
+     - R
+     - 2
+     - 0
+     - 0.33 (delay -1.38%, slew +1.19%)
+     - A-negative_unate-rise, 320 ps (table slew), 0.184 fF
+     - 0.33, 0.28, 0.21, 2.36
+   * - INVx8
+     - L
+     - 2
+     - 0
+     - 0.89 (delay -20.51%, slew +2.48%)
+     - A-negative_unate-fall, 320 ps (table slew), 0.36 fF
+     - 0.89, 1.03, 1.46, 6.78
+   * - INVx8
+     - SL
+     - 2
+     - 1
+     - 1.10 (delay +50.33%, slew +2.75%)
+     - A-negative_unate-fall, 200 ps (table slew), 0.36 fF
+     - 0.86, 0.91, 1.21, 3.74
+   * - BUFx4
+     - R
+     - 2
+     - 0
+     - 0.93 (delay +2.33%, slew -0.29%)
+     - A-positive_unate-fall, 320 ps (table slew), 0.36 fF
+     - 0.93, 0.93, 0.94, 0.97
+   * - BUFx4
+     - L
+     - 2
+     - 2
+     - 1.39 (delay -0.26%, slew +3.48%)
+     - A-positive_unate-rise, 320 ps (table slew), 23.04 fF
+     - 1.39, 1.39, 1.37, 1.50
+   * - BUFx4
+     - SL
+     - 2
+     - 2
+     - 2.67 (delay +0.66%, slew -12.00%)
+     - A-positive_unate-rise, 320 ps (table slew), 0.36 fF
+     - 2.67, 2.65, 2.63, 2.51
+   * - NAND2x1p5
+     - R
+     - 4
+     - 0
+     - 0.94 (delay -0.03%, slew +2.38%)
+     - A-negative_unate-fall, 320 ps (table slew), 0.72 fF
+     - 0.91, 0.91, 0.97, 1.86
+   * - NAND2x1p5
+     - L
+     - 4
+     - 1
+     - 1.56 (delay +6.20%, slew +3.89%)
+     - A-negative_unate-fall, 320 ps (table slew), 0.36 fF
+     - 1.56, 1.60, 1.74, 5.86
+   * - NAND2x1p5
+     - SL
+     - 0
+     - no model
+     -
+     -
+     -
+   * - AOI22xp5
+     - R
+     - 8
+     - 2
+     - 1.85 (delay -0.44%, slew +4.62%)
+     - B1-negative_unate-fall, 240 ps (table slew), 0.36 fF
+     - 1.67, 1.66, 1.64, 2.71
+   * - AOI22xp5
+     - L
+     - 8
+     - 1
+     - 1.29 (delay -2.04%, slew +3.23%)
+     - B1-negative_unate-fall, 220 ps (slew midpoint), 0.36 fF
+     - 1.10, 1.12, 1.23, 3.94
+   * - AOI22xp5
+     - SL
+     - 8
+     - 4
+     - 1.29 (delay -2.75%, slew +3.23%)
+     - A2-negative_unate-rise, 320 ps (table slew), 0.36 fF
+     - 1.29, 1.29, 1.44, 3.25
+   * - XOR2xp5
+     - R
+     - 0
+     - no model
+     -
+     -
+     -
+   * - XOR2xp5
+     - L
+     - 8
+     - 2
+     - 1.05 (delay -1.47%, slew +2.62%)
+     - B-negative_unate-when-A-rise, 300 ps (table slew), 0.23 fF
+     - 1.01, 1.11, 1.30, 4.23
+   * - XOR2xp5
+     - SL
+     - 0
+     - no model
+     -
+     -
+     -
+   * - MAJIxp5
+     - R
+     - 6
+     - 0
+     - 0.55 (delay -1.37%, slew -0.05%)
+     - B-negative_unate-fall, 7.5 ps (slew midpoint), 5.76 fF
+     - 0.45, 0.44, 0.44, 1.29
+   * - MAJIxp5
+     - L
+     - 6
+     - 0
+     - 0.92 (delay -0.49%, slew +2.30%)
+     - C-negative_unate-fall, 320 ps (table slew), 0.36 fF
+     - 0.92, 0.93, 0.98, 4.01
+   * - MAJIxp5
+     - SL
+     - 6
+     - 4
+     - 1.27 (delay -7.48%, slew +3.17%)
+     - C-negative_unate-fall, 320 ps (table slew), 0.36 fF
+     - 1.27, 1.27, 1.41, 3.15
+
+Cost. In ``make bench`` (``reports/bench.md``, the run at commit 6a75e56), BENCH_COST. In CI the sample's stage CI_COST.
 
 Library
 -------
