@@ -1193,11 +1193,11 @@ The voltage error of a crossing is its time error times the rate at which the ce
 
 Holding check. At each unseen point the check interpolates the file's holding resistance bilinearly, as it does the waveform, and holds it within the least and greatest ``tf`` value of the side states that the four corners of its grid cell hold, widened by 1% each way. A correct file always lies within that range, since each corner stores one side state's value and the bilinear weights are positive and sum to one. The values come from the check's own runs, never from the file: its runs at the unseen points give each table's ``tf`` value, and in a group of several side states the side state that each corner holds comes from the slowest delay in a measure of the whole index, which costs nothing after a characterisation on the same cache and a characterisation's runs without one. The 1% stands far above the file's six written digits (within 1e-6 of the value in the run below) and below the nearest wrong value that a writer could take: the other edge's (2.6% away at the nearest, on AOI22xp5_R's A1 with B1 and B2 low), another side state's (33% on AOI22xp5_R's A1 rising) or a pulling resistance unit of 1 Ω for 1 kΩ, which a test plants in a file's header and the check fails. Side states closer than 1% (AOI22xp5_SL's A1 falls, 0.02% apart) are not told apart, and need not be. A miss fails the item ``kupole-check:ecsm:CELL/holding`` and removes the cell from its ECSM file, as a playback miss does; a pending row excuses it only with the words ``unseen points hold a resistance beyond the tf values of their grid cell`` and its count and worst excess, as ``3 of 64 unseen points hold a resistance beyond the tf values of their grid cell; … excess +2.500%``.
 
-Unseen points. ``kupole unseen`` (``make unseen``) draws for every cell of ``tests/cases/index.toml``, with the fixed seed stated in the file, eight points: one in the last slew interval, one in the last load interval, one in both, and five in grid cells drawn at random, each point at random within the middle three fifths of its grid cell in both axes. No refinement, fit or table reads the file. The check refuses a file whose points do not lie within the middle of a grid cell of the committed index, or that has fewer than eight points a cell or no point in a last interval, and then any file that is not, as written, what ``kupole unseen`` draws from the committed index with the project's seed: another seed, a missing or extra cell, or a point that differs fails on the first such cell and point and asks for ``make unseen``, so a refinement that moves a grid line asks for new points. The draw runs over all cells in one generator, so the whole file is compared with a whole draw. Every reader of the index, ``kupole unseen`` among them, refuses an index with no cell, a cell that is not in the kit's netlists, or an axis outside 1 to 2000 ps or 0.01 to 10000 fF; ``kupole unseen`` then leaves the file as it was.
+Unseen points. ``kupole unseen`` (``make unseen``) draws for every cell of ``tests/cases/index.toml``, with the fixed seed stated in the file, nine points: one in the last slew interval, one in the last load interval, one in both, one in the first load interval (where the load axis now reaches below 0.36 fF, design review R10), and five in grid cells drawn at random, each point at random within the middle three fifths of its grid cell in both axes. No refinement, fit or table reads the file. The check refuses a file whose points do not lie within the middle of a grid cell of the committed index, or that has fewer than nine points a cell or no point in a last interval or in the first load interval, and then any file that is not, as written, what ``kupole unseen`` draws from the committed index with the project's seed: another seed, a missing or extra cell, or a point that differs fails on the first such cell and point and asks for ``make unseen``, so a refinement that moves a grid line asks for new points. The draw runs over all cells in one generator, so the whole file is compared with a whole draw. Every reader of the index, ``kupole unseen`` among them, refuses an index with no cell, a cell that is not in the kit's netlists, or an axis outside 1 to 2000 ps or 0.01 to 10000 fF; ``kupole unseen`` then leaves the file as it was.
 
 Interpolation share. The 5% drive bound was split before anything was measured, and interpolation between table points has 1% of it (design review R8). At every grid-cell centre of each cell's index the same check measures the cell again and compares the delay and slew of the waveform interpolated there with the run's; the share is 1% or 0.4 ps, whichever is larger, the floor taking the same part of 2 ps. Refinement holds the NLDM tables to 2.5% or 1 ps at those centres, so a cell may miss the share and still pass the playback; such a cell stays in the file and stands on ``signoff/pending`` as ``kupole-check:ecsm:CELL/interpolation`` with its count of missing centres and its worst one.
 
-Results. In the run of ``make library`` at commit a41932a (characterisation on seven workers from an empty cache, then ``kupole check ecsm --config signoff/kupole.toml``, ``reports/ecsm.md``), the check read the three ECSM files with no line from OpenSTA or Yosys, and every one of the 18 cells passes the playback at its eight unseen points (720 delays, as many slews and 11520 crossings over 90 timing groups and edges) and the holding check. The delay error closest to its bound is NAND2x1p5_SL's, 0.84 ps short of 37.2 ps, 42% of the 2 ps floor; the slew error closest to its bound is AOI22xp5_L's B2 fall at 277.7 ps and 1.179 fF, 2.87% (1.76 ps of 61.4 ps) long, 57% of its bound. The crossing closest to its bound is XOR2xp5_L's 0.02 crossing, 1.95 ps early on a 10.9 ps crossing (28.3 mV at the cell's rate), at 0.97 of the 2 ps floor; the next is MAJIxp5_R's 0.1 crossing, 1.55 ps early on 38.7 ps, at 0.78, and every worst crossing lies within 2 ps. The file's holding resistance lies within 1e-6 of the ``tf`` value its grid cell holds at every unseen point of every cell. The tail column, the first time constant beyond 0.999 played with that resistance against the run's own tail, lies 35% to 98% short: the run's tail is slower, since at these loads the cell's own output capacitance and internal nodes discharge through the same resistance; it is reported, not gated. All 18 cells miss the interpolation share as before, 840 of 4100 grid-cell centres beyond 1% or 0.4 ps, each standing on the pending list with its count and worst centre, the figures unchanged from the run at commit 759f01c. The check took 99 s on seven workers, with the points already measured by the characterisation.
+Results. In the run of ``make library`` at commit 6a75e56 (``kupole check ecsm --config signoff/kupole.toml``, ``reports/ecsm.md``, on the index whose load axes reach the drive matrix), the check read the three ECSM files with no line from OpenSTA or Yosys. 16 of the 18 cells pass the playback at their nine unseen points, one of them now in the first load interval, and all 18 pass the holding check, the file's resistance within 1e-6 of the ``tf`` value its grid cell holds at every unseen point. XOR2xp5_R and XOR2xp5_SL miss in that first interval, from 0.23 to 0.36 fF: at 27.3 ps and 0.3189 fF XOR2xp5_R's B falling with A low crosses 0.02 of its swing 12.35 ps early on 17.96 ps, and at 7.436 ps and 0.3056 fF XOR2xp5_SL's A falling with B low 3.61 ps early on 7.67 ps, where the crossings of the two loads differ most; both cells are left out of their ECSM files and stand on the pending list with their worst points. Every other worst crossing lies within its bound, the largest MAJIxp5_R's 0.02 crossing, 2.95 ps late but 7.7 mV at the cell's rate, within 10 mV. The tail column, the first time constant beyond 0.999 played with the holding resistance against the run's own tail, lies 85% to 98% short, and once 97% long; it is reported, not gated. 863 of 4412 grid-cell centres miss the interpolation share of 1% or 0.4 ps, each cell standing on the pending list with its count and worst centre. The check took 101 s on six workers, with the points already measured by the characterisation.
 
 .. list-table::
    :header-rows: 1
@@ -1307,7 +1307,7 @@ Solution. The output is solved from its level before the edge by scipy's LSODA w
 
 Gate. ``kupole check driver`` solves each arc's model, read from the ECSM file, into every load of the index at every index slew and model slew and at the midpoint of every pair of neighbouring model slews, and holds its delay and slew within 2.5% or 1 ps, whichever is larger, of the transistor-level cell at the same point: the runs of the model's own side state, the table's own at table slews and new ones at the others. A timing group of several side states holds in its tables the delay of the slowest and the greatest slew of any at each point, and these differ from one state's by more than the share where states differ (design review B5); the gate measures the model, and the choice of state is the tables'. An arc whose model misses at any point is removed from the ECSM file and fails, or stands on ``signoff/pending`` as ``kupole-check:driver:CELL/PIN-SENSE[-when-WHEN]-EDGE`` with the words ``the driver model misses 2.5% or 1 ps`` and its worst point's delay and slew errors; an arc without a model, or one that cannot be solved, fails. ``kupole char --refine --driver`` (``make library``) refines the models' slew axis from the index slews: where a model misses at a slew midpoint, that midpoint is inserted, until every midpoint holds or the axis holds 13 slews; the axis is committed as ``driver_slew_ps`` in ``tests/cases/index.toml``, and CI builds the models on it.
 
-Results. ``make library`` at commit 6a75e56 (characterisation on six workers, on the table runs of a stopped earlier run's cache, then ``kupole check driver --config signoff/kupole.toml --levels-study`` a flavour at a time on the files it wrote, after ``kupole check ecsm`` had left XOR2xp5_R and XOR2xp5_SL out of their ECSM files for a playback miss) built 65168 forced runs, those of inserted slews among them. Of the 70 models that the ECSM files then held, 51 hold the gate at every point and 19 miss, each removed from its ECSM file and standing on ``signoff/pending`` with its worst point; the 16 of XOR2xp5_R and XOR2xp5_SL went with their cells, and NAND2x1p5_SL has no model, since its forced run of A falling at 10 ps held at -0.25 VDD took 23984 samples, over the 20000 that mark a stall (a run at four fifths of the step takes 579, and since commit cad4486 a stalled run is run again so, which a test holds; the library run that builds the model is the next). The misses lie at slow input slews, from 130 to 320 ps, mostly into the lightest loads: there the model's slew is 2.5% to 4.6% long on every cell but BUFx4_SL, where it is 11% to 12% short. The refinement of the slew axis does not cure them, since they stand at the table slews too; BUFx4_L, NAND2x1p5_L and AOI22xp5 in every flavour reached 13 slews with misses left at their midpoints. Every model of INVx8_R and NAND2x1p5_R, the cells of the CI sample, holds, with the index slews as its axis. The levels column is the study of ``--levels-study``: each model rebuilt on every second, third and fifth of the 31 levels and solved at the ends and middle of its slew and load axes. Fewer levels do not hold the share wherever 31 do (INVx8_L reaches 1.03 of its bound on 16 levels and 1.46 on 11), so all 31 are kept.
+Results. ``make library`` at commit 6a75e56 (characterisation on six workers, on the table runs of a stopped earlier run's cache, then ``kupole check driver --config signoff/kupole.toml --levels-study`` a flavour at a time on the files it wrote, after ``kupole check ecsm`` had left XOR2xp5_R and XOR2xp5_SL out of their ECSM files for a playback miss; ``make`` stopped at ``kupole check ecsm``, whose pending rows still counted the old index's centres, so the rows were restated from its output and the later steps run by hand) ran 65168 forced runs, those of inserted slews among them. Of the 70 models that the ECSM files then held, 51 hold the gate at every point and 19 miss, each removed from its ECSM file and standing on ``signoff/pending`` with its worst point; the 16 of XOR2xp5_R and XOR2xp5_SL went with their cells, and NAND2x1p5_SL has no model, since its forced run of A falling at 10 ps held at -0.25 VDD took 23984 samples, over the 20000 that mark a stall (a run at four fifths of the step takes 579, and since commit cad4486 a stalled run is run again so, which a test holds; the library run that builds the model is the next). The misses lie at slow input slews, from 130 to 320 ps, mostly into the lightest loads: there the model's slew is 2.5% to 4.6% long on every cell but BUFx4_SL, where it is 11% to 12% short. The refinement of the slew axis does not cure them, since they stand at the table slews too; ten of the eighteen cells reached 13 slews with misses left at their midpoints (AOI22xp5 in every flavour, BUFx4 and XOR2xp5 in L and SL, NAND2x1p5_L, INVx8_SL and MAJIxp5_SL). Every model of INVx8_R and NAND2x1p5_R, the cells of the CI sample, holds, with the index slews as its axis. The levels column is the study of ``--levels-study``: each model rebuilt on every second, third and fifth of the 31 levels and solved at the ends and middle of its slew and load axes. Fewer levels do not hold the share wherever 31 do (INVx8_L reaches 1.03 of its bound on 16 levels and 1.46 on 11), so all 31 are kept.
 
 .. list-table::
    :header-rows: 1
