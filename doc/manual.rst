@@ -1299,11 +1299,11 @@ Sweep. ``decks/forced.sp`` is the arc's deck (``decks/arc.sp``) with the load re
 
 Levels. The held levels are 31, 0.05 VDD apart, from -0.25 VDD to 1.25 VDD. The plan's -0.15 to 1.15 VDD is short: NAND2x1p5_R at 5 ps into 0.184 fF, the transistor-level cell itself, dips to -0.112 V with B falling and rises to 0.811 V with B rising (a one-off run of the table's own deck, ``decks/arc.sp``, for each edge of B at 5 and 10 ps), and the model of B-A1-rise at 0.36 fF left that range. I_F is cubic in v between levels.
 
-Output capacitance. C_o(v) is a quadratic in v / VDD, held at its end values beyond the swing, fitted by least squares on (C_L + C_o(v)) dv/dt = I_F(t, v) over the capacitive-load runs of the same arc and slew at the six lightest loads of the index, where C_o is a large part of the charge. dv/dt is the swing between neighbouring ECSM fractions over the time between their crossings, at the midpoint of both; the crossings are the table runs' own at index slews and new runs' at inserted slews. Fitted on every load, BUFx4_R's falling delay at 320 ps and 0.36 fF came 2.48% late against 2.34% on the six lightest, and weighting each equation by its current moved the worst point to a slew midpoint, 3.02% early (one-off runs of the gate on BUFx4_R while the fit was chosen). A test holds the fitted C_o at mid-swing of INVx8_R at 20 ps within 25% of the mean small-signal capacitance of the output held at mid-swing under both input states, from an AC run of ``decks/output_ac.sp``, which tells a factor of 2 in either sense.
+Output capacitance. C_o(v) is a quadratic in v / VDD, held at its end values beyond the swing, fitted by least squares on (C_L + C_o(v)) dv/dt = I_F(t, v) over the capacitive-load runs of the same arc, side state and slew at the six lightest loads of the index, where C_o is a large part of the charge. dv/dt is the swing between neighbouring ECSM fractions over the time between their crossings, at the midpoint of both; the crossings are the table runs' own at index slews and new runs' at inserted slews. Fitted on every load, BUFx4_R's falling delay at 320 ps and 0.36 fF came 2.48% late against 2.34% on the six lightest, and weighting each equation by its current moved the worst point to a slew midpoint, 3.02% early (one-off runs of the gate on BUFx4_R while the fit was chosen). A test holds the fitted C_o at mid-swing of INVx8_R at 20 ps within 25% of the mean small-signal capacitance of the output held at mid-swing under both input states, from an AC run of ``decks/output_ac.sp``, which tells a factor of 2 in either sense.
 
 Between slews. The scaled time axis of the plan, (t - t_start) / ramp time with I_F linear in 1/slew (design review T1), holds INVx8 but not BUFx4, whose output stage switches after its first stage's delay, a time that does not scale with the input ramp: on BUFx4_R it missed the gate at every slew midpoint, by up to 16% of delay at 10 ps (a one-off run before the model's first commit). Each slew's table instead carries the switch of its current at mid-swing: its anchor, the time at which that current has gone half the way from its value before the edge to its settled value, and its width, the time from a fifth to four fifths of the way. Between the two slews that bracket a query, the anchor and the width are linear in slew, I_F of each is read at the same share of its own width from its own anchor, and the two are weighted linearly in 1/slew, as is C_o. At a stored slew the model is that slew's table. With the anchor linear in 1/slew too, BUFx4_R's midpoints missed by up to 29% of delay; linear in slew, they hold (the runs of that one-off study). A slew outside the model's is an error.
 
-Solution. The output is solved from its level before the edge by scipy's LSODA with the analytic slope in v, relative tolerance 1e-7 and absolute 1e-7 VDD, until it passes 0.999 of its swing; delay and slew are measured by the header's thresholds from the input's threshold crossing. A test holds a driver that is a conductance to VDD against the closed form, delay ln 2 (C_L + C_o)/G less half the ramp and slew ln 9 (C_L + C_o)/G, within 1e-5 at three loads, and another that doubling C_o adds its whole value to the load.
+Solution. The output is solved from its level before the edge by scipy's LSODA with the analytic slope in v, relative tolerance 1e-7 and absolute 1e-7 VDD, until it passes 0.95 of its swing, beyond the slew's upper threshold. The settled current is held only to 0.2% of its swing, a few millivolts of output near the rail, and MAJIxp5_R's model stopped short of 0.999 in a library run, so the model's tail beyond 0.95 is not delivered; delay and slew are measured by the header's thresholds from the input's threshold crossing. A test holds a driver that is a conductance to VDD against the closed form, delay ln 2 (C_L + C_o)/G less half the ramp and slew ln 9 (C_L + C_o)/G, within 1e-5 at three loads, and another that doubling C_o adds its whole value to the load.
 
 Gate. ``kupole check driver`` solves each arc's model, read from the ECSM file, into every load of the index at every index slew and model slew and at the midpoint of every pair of neighbouring model slews, and holds its delay and slew within 2.5% or 1 ps, whichever is larger, of the transistor-level cell at the same point: the runs of the model's own side state, the table's own at table slews and new ones at the others. A timing group of several side states holds in its tables the delay of the slowest and the greatest slew of any at each point, and these differ from one state's by more than the share where states differ (design review B5); the gate measures the model, and the choice of state is the tables'. An arc whose model misses at any point is removed from the ECSM file and fails, or stands on ``signoff/pending`` as ``kupole-check:driver:CELL/PIN-SENSE[-when-WHEN]-EDGE`` with the words ``the driver model misses 2.5% or 1 ps`` and its worst point's delay and slew errors; an arc without a model, or one that cannot be solved, fails. ``kupole char --refine --driver`` (``make library``) refines the models' slew axis from the index slews: where a model misses at a slew midpoint, that midpoint is inserted, until every midpoint holds or the axis holds 13 slews; the axis is committed as ``driver_slew_ps`` in ``tests/cases/index.toml``, and CI builds the models on it.
 
