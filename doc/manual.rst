@@ -1446,7 +1446,7 @@ Results. ``make library`` at commit 6a75e56 (characterisation on six workers, on
      - C-negative_unate-fall, 320 ps (table slew), 0.36 fF
      - 1.27, 1.27, 1.41, 3.15
 
-Cost. ``make bench`` runs the forced sweep of each bench cell's first table at the kit's slews and all 31 levels through the same in-process ngspice, and counts the runs that the gate adds at that table's slew midpoints: in the bench of ``make library`` at commit 6a75e56 (``reports/bench.md``), each of the six R cells' first tables took 217 runs at 7 slews (223 on BUFx4_R, whose stop times doubled), from 0.13 CPU s a run (AOI22xp5_R) to 0.33 (BUFx4_R), and the gate adds 42 runs at its slew midpoints, or 84 and 126 where two or three side states each run there (MAJIxp5_R, AOI22xp5_R). The same run's fresh-process column reads 7.5 to 18 CPU s a point on four cells, against 0.19 to 2.2 at commit 7e38794; that column was not looked into. ``build/lib/summary.json`` counts each cell's forced runs, those of inserted slews among them: 65168 in that library run, from 519 (BUFx4_R, 7 slews) to 10168 (XOR2xp5_L, 13 slews). In CI (the run at commit b6119e2 on two cores) the sample stage took 1207 s against 629 s at commit 5296d47: ``kupole char`` 384 s, of which INVx8_R took 93.9 s with its 558 forced runs and NAND2x1p5_R 143.2 s with its 1116; ``kupole check ecsm`` 175 s; ``kupole check driver`` 147 s for the six models; signoff the rest. The whole run took 2007 s, the unit tests 580 s against 139 s; among the new tests, ``tests/test_forced.py`` runs every held level of every side state of BUFx4, XOR2xp5 and MAJIxp5 in all three flavours at 5 ps.
+Cost. ``make bench`` runs the forced sweep of each bench cell's first table at the kit's slews and all 31 levels through the same in-process ngspice, and counts the runs that the gate adds at that table's slew midpoints: in the bench of ``make library`` at commit 6a75e56 (``reports/bench.md``), each of the six R cells' first tables took 217 runs at 7 slews (223 on BUFx4_R, whose stop times doubled), from 0.13 CPU s a run (AOI22xp5_R) to 0.33 (BUFx4_R), and the gate adds 42 runs at its slew midpoints, or 84 and 126 where two or three side states each run there (MAJIxp5_R, AOI22xp5_R). The same run's fresh-process column reads 5.1 to 18 CPU s a point on four cells, against 0.19 to 2.2 at commit 7e38794; that column was not looked into. ``build/lib/summary.json`` counts each cell's forced runs, those of inserted slews among them: 65168 in that library run, from 519 (BUFx4_R, 7 slews) to 10168 (XOR2xp5_L, 13 slews). In CI (the run at commit b6119e2 on two cores) the sample stage took 1207 s against 629 s at commit 5296d47: ``kupole char`` 384 s, of which INVx8_R took 93.9 s with its 558 forced runs and NAND2x1p5_R 143.2 s with its 1116; ``kupole check ecsm`` 175 s; ``kupole check driver`` 147 s for the six models; signoff the rest. The whole run took 2007 s, the unit tests 580 s against 139 s; among the new tests, ``tests/test_forced.py`` runs every held level of every side state of BUFx4, XOR2xp5 and MAJIxp5 in all three flavours at 5 ps.
 
 Library
 -------
