@@ -330,10 +330,6 @@ class CentreProbe:
             return max(self.measured[table][n]["transition"] for table in group.tables(edge))
         return slowest_run(self.measured, group, edge, n)[quantity]
 
-    def run(self, group, edge, slew, load):
-        """The run of the side state slowest at the point."""
-        return slowest_run(self.measured, group, edge, self.points.index((slew, load)))
-
     def of(self, table, slew, load):
         """The run of one table's side state at the point."""
         return self.measured[table][self.points.index((slew, load))]
