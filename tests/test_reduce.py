@@ -143,7 +143,8 @@ def test_conditioning_guard_just_past_and_just_under_its_bound(conditioning, acc
         assert choice.trials[1] == f"conditioning {model.conditioning:.6g} beyond 1e+06"
 
 
-def test_crowded_centres_are_refused_and_a_higher_order_is_tried():
+def test_crowded_centres_are_refused_by_either_guard():
+    # two poles 1e-8 apart leave their residues to the moments' rounding times 1.9e9
     model = model_of([-1.0, -1.00000001, -3.0, -5.0], np.array([1.0, -0.5, 0.9, 1.5]) / 1.1)
     timing = moments.from_poles(model, 8)
     crowded = pade.reduce(model, timing, 3)
@@ -153,7 +154,80 @@ def test_crowded_centres_are_refused_and_a_higher_order_is_tried():
     choice = least_order.choose(lambda order: pade.reduce(model, timing, order), lambda found: found,
                                   reference, 1.0, 40.0, highest=4)
     assert choice.trials[3].startswith("conditioning")
-    assert choice.order == 4
+    assert choice.trials[4].startswith("moment matching condition")
+    assert choice.order is None
+
+
+def cosine_condition(first, second):
+    """Condition number of a 2 x 2 matrix of these columns, each scaled to unit length: its singular
+    values are sqrt(1 +- |cos|) for the cosine of the angle between them."""
+    cosine = abs(np.dot(first, second)) / (np.linalg.norm(first) * np.linalg.norm(second))
+    return np.sqrt((1 + cosine) / (1 - cosine))
+
+
+def test_matching_condition_of_two_poles_by_hand():
+    # rows -q^-1 and -q^-2 at q = -2 and -10
+    by_hand = cosine_condition([0.5, -0.25], [0.1, -0.01])
+    assert pade.matching([-2.0, -10.0]) == pytest.approx(by_hand, rel=1e-12)
+
+
+# q = -1, -3 and -10: rows -q^-1, -q^-2 and -q^-3, or with the Markov parameter M_0 of equation 1.13
+# (order 3 matches one) for the last
+TIMING_ROWS = [[1.0, 1 / 3, 0.1], [-1.0, -1 / 9, -0.01], [1.0, 1 / 27, 0.001]]
+MARKOV_ROWS = [[1.0, 1 / 3, 0.1], [-1.0, -1 / 9, -0.01], [1.0, 1.0, 1.0]]
+
+
+def unit_columns_condition(rows):
+    rows = np.array(rows)
+    return np.linalg.cond(rows / np.linalg.norm(rows, axis=0))
+
+
+def test_matching_condition_is_taken_in_the_model_scaled_time_for_either_numerator():
+    poles = np.array([-1.0e9, -3.0e9, -10.0e9], dtype=complex)
+    for variant in ("timing", "markov"):
+        model = pade.Reduced(poles, poles, variant=variant, scale=1e9)
+        assert model.matching == pytest.approx(unit_columns_condition(TIMING_ROWS), rel=1e-9)
+    assert unit_columns_condition(MARKOV_ROWS) == pytest.approx(unit_columns_condition(TIMING_ROWS), rel=1e-9)
+    assert pade.matching(poles) > 1e3 * pade.matching(poles / 1e9)
+
+
+@pytest.mark.parametrize("poles", [[], [-1.0, 0.0], [-1.0, float("nan")], [-1.0, float("inf")]])
+def test_matching_condition_is_infinite_for_no_pole_or_a_pole_not_finite_or_at_zero(poles):
+    assert pade.matching(poles) == float("inf")
+
+
+class Stand:
+    """A model of set guards that responds as a single pole."""
+
+    def __init__(self, matching):
+        self.conditioning, self.matching = 1.0, matching
+        self.model = single_pole(1.0)
+
+    def ramp(self, t, ramp):
+        return self.model.ramp(t, ramp)
+
+
+@pytest.mark.parametrize("matching, accepted", [(1.0001e8, False), (0.9999e8, True)])
+def test_matching_guard_just_past_and_just_under_its_bound(matching, accepted):
+    stand_in = single_pole(1.0)
+    reference = measure_function(lambda t: stand_in.ramp(t, 1.0), 20.0, 1.0)
+    choice = least_order.choose(lambda order: Stand(matching), lambda found: found, reference, 1.0, 20.0,
+                                highest=1)
+    if accepted:
+        assert choice.order == 1 and isinstance(choice.trials[1], dict)
+    else:
+        assert choice.order is None
+        assert choice.trials[1] == "moment matching condition 1.0001e+08 beyond 1e+08"
+
+
+def test_long_rlc_line_admittance_is_refused_where_rounding_sets_it():
+    # at orders 7 and 8 its root delay moved from -8.5% to +5.2% with the BLAS kernel
+    net = next(net for net in cases.read()[0] if net.name == "line_rlc_m6_1000um_n50")
+    choice = least_order.reduce_net(net_check.planned(net))[ADMITTANCE]["dominant"]
+    assert choice.order is None
+    for order in (7, 8):
+        assert choice.trials[order].startswith("moment matching condition")
+    assert isinstance(choice.trials[6], dict) and least_order.misses(choice.trials[6])
 
 
 @pytest.mark.parametrize("poles, residues", [
@@ -461,7 +535,7 @@ def test_choose_moves_up_from_an_order_that_dips():
     class Dipping:
         # a narrow trough at 0.1 s, long before the 10% crossing at 0.47 s
         def __init__(self, depth):
-            self.depth, self.conditioning = depth, 1.0
+            self.depth, self.conditioning, self.matching = depth, 1.0, 1.0
 
         def ramp(self, t, ramp):
             return exact.ramp(t, ramp) - self.depth * np.exp(-((t - 0.1) / 0.02) ** 2)

@@ -38,6 +38,10 @@ class Admittance:
     def conditioning(self):
         return pade.conditioning(self.rest.poles, self.rest.residues)
 
+    @property
+    def matching(self):
+        return self.rest.matching
+
 
 def grounded(tree):
     """G_oo, C_oo, g_or, g_ro and c_root of the net with the source removed and the root grounded."""

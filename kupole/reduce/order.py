@@ -67,6 +67,9 @@ def choose(build, respond, reference, ramp, stop, highest=HIGHEST):
         if not model.conditioning <= pade.CONDITIONING:
             trials[order] = f"conditioning {model.conditioning:.6g} beyond {pade.CONDITIONING:g}"
             continue
+        if not model.matching <= pade.MATCHING:
+            trials[order] = f"moment matching condition {model.matching:.6g} beyond {pade.MATCHING:g}"
+            continue
         try:
             response = respond(model)
             error = compare(measure_function(lambda t: response.ramp(t, ramp), stop, ramp), reference)

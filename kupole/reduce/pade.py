@@ -16,6 +16,9 @@ from kupole.tline.mna import PoleResidue
 VARIANTS = ("timing", "markov")
 # the largest accepted sum of |r/p| over |sum of r/p|: beyond it float64 loses the response
 CONDITIONING = 1e6
+# the largest accepted condition number of the matched moments' system: beyond it the residues, and
+# the response with them, follow the rounding of the machine that solved them
+MATCHING = 1e8
 
 
 @dataclass
@@ -35,6 +38,25 @@ class Reduced(PoleResidue):
     @property
     def conditioning(self):
         return conditioning(self.poles, self.residues)
+
+    @property
+    def matching(self):
+        return matching(np.asarray(self.poles) / self.scale)
+
+
+def matching(poles):
+    """Condition number of the linear map from the matched moments to the residues at fixed poles,
+    its columns scaled to unit length: rows -q^-(i + 1) for i below the order. Equations 1.12 and
+    1.13 solve this system by way of the numerator, so the residues carry the moments' rounding
+    times this number. Markov rows q^i are powers of q too, so a column scaling turns the system of
+    equation 1.13 into this one, up to the order and signs of its rows."""
+    poles = np.asarray(poles, dtype=complex)
+    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+        system = np.array([-poles ** -(power + 1.0) for power in range(len(poles))])
+        lengths = np.linalg.norm(system, axis=0)
+        if not (len(poles) and np.all(np.isfinite(system)) and np.all(lengths > 0)):
+            return float("inf")
+        return float(np.linalg.cond(system / lengths))
 
 
 def conditioning(poles, residues):
