@@ -269,7 +269,7 @@ Found while building
    * - B3
      - The reduced Y(s)/s does not reproduce the root voltage of a long net: moment matching at s = 0 keeps the slow modes, while the root's edge under a 20 ps ramp is set by the fast ones. No order up to 8 holds 0.5% at the root of the three 1000 µm asap7 lines, ``ttree_rc_m4_1000x300x200um_n50`` (6.7% of delay at its closest) and ``ttree_rlc_m6_500x200x300um_n25``, nor of the six book RLC nets. On ``line_rc_m4_1000um_n50`` orders 9 and 10 give an unstable root and 11 to 20 exceed the conditioning limit (a one-off run at commit e4d12ae); the other figures are from the reduction report's run at f69cf36.
      - high
-     - none yet; each of the 11 admittances stands on ``signoff/pending`` with its closest errors. The evaluator must not use a listed admittance.
+     - none yet; each of the 12 admittances (with ``line_rlc_m6_1000um_n50`` since B6) stands on ``signoff/pending`` with its closest errors. The evaluator must not use a listed admittance.
      - ``kupole check nets``: the ``NAME/admittance`` items.
    * - B4
      - The forced levels of the plan, -0.15 to 1.15 VDD, are short of the transistor-level cell's own excursions: NAND2x1p5_R at 5 ps into 0.184 fF dips to -0.112 V (-0.16 VDD) with B falling and rises to 0.811 V (1.16 VDD) with B rising, and its model at 0.36 fF left the levels.
@@ -281,3 +281,8 @@ Found while building
      - medium
      - each model is the side state slowest at the most index points, its C_o fitted on that state's runs, and the gate holds it against that state's runs; which state the tables hold is the tables' figure, not the model's.
      - ``kupole check driver`` on AOI22xp5 and MAJIxp5 in ``make library``; ``tests/test_driver.py``: ``test_the_side_state_held_at_most_points_is_chosen``.
+   * - B6
+     - The admittance of ``line_rlc_m6_1000um_n50`` was committed at order 8, where it met its bounds; ``.ci/run`` on a clean clone on another machine found no order, its order-8 root delay 8.5% early, and the signoff faults that run ``kupole check nets`` failed with it. Its residues solve a moment-matching system of condition 4.1e15, so its figures follow the rounding of the BLAS kernel: under four OpenBLAS and numpy SIMD settings of one machine the same order gave -8.5%, -0.42% and +5.24%, and orders 7 and 8 of five other long admittances moved by up to 34 times a bound.
+     - high
+     - an order whose moment-matching system, each column scaled to unit length, is conditioned beyond 1e8 is refused; up to 9.2e7 no figure moved by more than 0.0026 of its bound across the four settings. The admittance of ``line_rlc_m6_1000um_n50`` stands on the pending list, and the closest orders of four listed admittances moved from 7 or 8 to 6.
+     - ``tests/test_reduce.py``: ``test_matching_condition_of_two_poles_by_hand``, ``test_matching_guard_just_past_and_just_under_its_bound`` and ``test_long_rlc_line_admittance_is_refused_where_rounding_sets_it``; ``kupole check nets`` with ``tests/cases/orders.csv``.

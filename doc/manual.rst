@@ -979,7 +979,7 @@ Poles. The poles are those of the pole-residue response, eigenvalues of the MNA 
 
 Partition. The default keeps the most dominant modes as clusters of one and gathers all the others into one tail cluster, so that the clusters give exactly k poles; a tail of pairs only gives a pair and any other tail one real pole. An order that no such split reaches (order 2 when the most dominant mode is a pair) is skipped. The book's equal split, by the option ``rule="equal"``, sorts the modes by |p| and splits them into k groups of equal size; it serves the Chapter 1 example and is reported beside the default. A cluster's centre is equation 1.4 on its values sorted by magnitude, followed by r applications of equation 1.5 for a cluster of r values; a single pole is its own centre, and coincident poles in one cluster are an error. A cluster of pairs is centred on the real parts and on the imaginary parts apart and returned as a pair; a mixed tail is centred on its real parts.
 
-Numerator. Equation 1.12 gives c_j = Σ dᵢ t_{j-i} for j below k, with the denominator d₀ … d_k from the centres. With Markov parameters (equation 1.13) the lower k - ⌊k/2⌋ coefficients come from timing moments and the upper ⌊k/2⌋ from M₀, M₁, …. Both are solved in time scaled by the magnitude of the most dominant pole, where the coefficients of a net lie near 1. The residues are N(q)/Π(q - q') at each centre q. A model whose Σ|r/p| / |Σ r/p| exceeds 1e6 is rejected (design review R9): on ``line_rc_m4_200um_n20`` the equal split reaches 1.1e8 at order 5 and 5e15 at order 8 (a one-off run of the order search at commit e4d12ae).
+Numerator. Equation 1.12 gives c_j = Σ dᵢ t_{j-i} for j below k, with the denominator d₀ … d_k from the centres. With Markov parameters (equation 1.13) the lower k - ⌊k/2⌋ coefficients come from timing moments and the upper ⌊k/2⌋ from M₀, M₁, …. Both are solved in time scaled by the magnitude of the most dominant pole, where the coefficients of a net lie near 1. The residues are N(q)/Π(q - q') at each centre q. A model whose Σ|r/p| / |Σ r/p| exceeds 1e6 is rejected (design review R9): on ``line_rc_m4_200um_n20`` the equal split reaches 1.1e8 at order 5 and 5e15 at order 8 (a one-off run of the order search at commit e4d12ae). A model whose moment-matching system is conditioned beyond 1e8 is rejected too (design review B6). The numerator and the residues at fixed centres q solve, in another form, a linear system whose rows are -q^-(i+1) for i below k; its condition number, each column scaled to unit length, carries the moments' rounding into the residues. The Markov rows of equation 1.13 are powers of q too, so the same number holds for both numerators. At order 8 the admittance of ``line_rlc_m6_1000um_n50`` has a condition of 4.1e15, and under four OpenBLAS and numpy SIMD settings of one machine its root delay came out -8.5%, -0.42% and +5.24%. Up to a condition of 9.2e7, no figure of any model of ``kupole check nets`` moved by more than 0.0026 of its bound across the four settings, about 6e-11 of a bound per unit of condition, so at 1e8 the rounding moves a figure by less than the pending list's rerun margin (a one-off run of the order search at commit b534153). The guard refuses orders 7 and 8 of six admittances, those of the three 1000 µm asap7 RC lines, ``line_rlc_m6_1000um_n50``, ``ttree_rc_m4_1000x300x200um_n50`` and ``ttree_rlc_m6_500x200x300um_n25``, and the orders 6 and 7 that the equal split had found on four sinks of the report; no sink transfer of the default rule reaches 1e6.
 
 Order. The order of each sink is the least k from 1 to 8 whose ramp response, under the net's own ramp and source resistance, is within 0.5% of the exact delay and 10-90% slew and within 10 mV of its overshoot, undershoot and dip. The dip is held because a reduced model may first swing below zero where the exact response does not, with its delay and slew within their bounds. The chosen order of every sink and every admittance is committed in ``tests/cases/orders.csv`` (``make orders`` rewrites it), and the check fails when an order changes, so that a fault in the reducer cannot hide behind a higher order (design review R5).
 
@@ -1015,7 +1015,7 @@ Metrics. For each sink, ``reports/reduction.md`` gives on the unit step response
 
 Chapter 1 example. The fixture ``tests/fixtures/book_chapter1_example.toml`` holds equation 1.6 with the denominator (s+1)(s+2)…(s+8) that its text describes, in place of the printed one with two faulty coefficients. The equal split gives the book's centres -1.0186 and -4.5606 and, from those centres rounded to four decimals, its numerators 14.3557 s + 4.6454 and 18 s + 4.6454. Of Table 1.2, the rise times and bandwidths are reproduced, the bandwidths in rad/s where the book labels them Hz, and the peak times lie 0.94% to 1.08% later than the book's. The settling times are reproduced to four decimals, 4.8201, 4.5992 and 4.5781 s, by 2% of the largest error, and ``tests/test_reduce.py`` holds them; by 2% of the final value they are 5.0063, 4.8393 and 5.1499 s. These three responses overshoot their final value by 120% to 179%, so their largest error is the overshoot. Our integral square errors are 0.0095 for the model of equation 1.12 and 0.299 with Markov parameters, the book's two figures in the other order (``make reduction-report`` at commit e52aa78).
 
-Results. In the run of ``make reduction-report`` at commit e52aa78 (``reports/reduction.md``), every sink of the RC nets and of the six asap7 RLC nets meets its bounds at order 2, 3 or 4 (50 sinks: 26 at order 2, 22 at 3 and 2 at 4). Holding the dip moved nine of them up one order: from 2 to 3 the far ends of ``line_rc_m4_300um_n30`` and ``line_rlc_m4_300um_n30`` and sink 2 of ``ttree_rc_m4_150x60x100um_n15``, ``ttree_rlc_m4_150x60x100um_n15``, ``ttree_rc_m4_1000x300x200um_n50``, ``ttree_rc_m6_300x100x200um_n20`` and ``ttree_rlc_m6_500x200x300um_n25``; from 3 to 4 sink 1 of the last two. At their former orders these nine dipped 14.33 to 20.54 mV deeper than the exact response, with delay and slew within their bounds (a one-off run of the order search at commit a199c2c). The largest dip error of a model that meets its bounds is now 8.08 mV, at sink 1 of ``ttree_rlc_m4_150x60x100um_n15``. With the numerator of equation 1.13 the same 50 sinks need orders 2 to 5, median 3; the equal split meets the bounds on 19 of them. The 12 sinks of the ringing book RLC nets meet no order up to 8: their closest models miss delay by 0.1% to 9%, overshoot by up to 42 mV and, on 7 of them, the dip by 10.28 to 66.02 mV, and they stand on the pending list with those errors. The admittance meets its bounds at orders 1 to 8 on 29 of the 40 nets. It misses on the six book RLC nets and on five long asap7 nets (the three 1000 µm lines, ``ttree_rc_m4_1000x300x200um_n50`` and ``ttree_rlc_m6_500x200x300um_n25``), by up to 6.7% of delay at the root; every reduced root voltage is within 0.01 mV of the exact one's dip. Moment matching at s = 0 keeps the slow modes, while the root's edge under a 20 ps ramp is set by the fast ones; on ``line_rc_m4_1000um_n50``, a one-off run at commit e4d12ae tried orders 9 to 20: 9 and 10 give an unstable root, and 11 to 20 exceed the conditioning limit. These 11 admittances stand on the pending list with their closest errors.
+Results. In the run of ``make reduction-report`` at commit 57795b2 (``reports/reduction.md``), every sink of the RC nets and of the six asap7 RLC nets meets its bounds at order 2, 3 or 4 (50 sinks: 26 at order 2, 22 at 3 and 2 at 4). Holding the dip moved nine of them up one order: from 2 to 3 the far ends of ``line_rc_m4_300um_n30`` and ``line_rlc_m4_300um_n30`` and sink 2 of ``ttree_rc_m4_150x60x100um_n15``, ``ttree_rlc_m4_150x60x100um_n15``, ``ttree_rc_m4_1000x300x200um_n50``, ``ttree_rc_m6_300x100x200um_n20`` and ``ttree_rlc_m6_500x200x300um_n25``; from 3 to 4 sink 1 of the last two. At their former orders these nine dipped 14.33 to 20.54 mV deeper than the exact response, with delay and slew within their bounds (a one-off run of the order search at commit a199c2c). The largest dip error of a model that meets its bounds is now 8.08 mV, at sink 1 of ``ttree_rlc_m4_150x60x100um_n15``. With the numerator of equation 1.13 the same 50 sinks need orders 2 to 5, median 3; the equal split meets the bounds on 15 of them. The 12 sinks of the ringing book RLC nets meet no order up to 8: their closest models miss delay by 0.1% to 9%, overshoot by up to 42 mV and, on 7 of them, the dip by 10.28 to 66.02 mV, and they stand on the pending list with those errors. The admittance meets its bounds at orders 1 to 6 on 28 of the 40 nets. It misses on the six book RLC nets and on six long asap7 nets (the three 1000 µm RC lines, ``line_rlc_m6_1000um_n50``, ``ttree_rc_m4_1000x300x200um_n50`` and ``ttree_rlc_m6_500x200x300um_n25``), by up to 15.0% of delay and 18.6% of slew at the root at their closest orders; every reduced root voltage is within 0.01 mV of the exact one's dip. Moment matching at s = 0 keeps the slow modes, while the root's edge under a 20 ps ramp is set by the fast ones; on ``line_rc_m4_1000um_n50``, a one-off run at commit e4d12ae tried orders 9 to 20: 9 and 10 give an unstable root, and 11 to 20 exceed the conditioning limit. These 12 admittances stand on the pending list with their closest errors.
 
 ngspice
 -------
