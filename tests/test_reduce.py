@@ -197,7 +197,7 @@ def test_matching_condition_is_infinite_for_no_pole_or_a_pole_not_finite_or_at_z
 
 
 class Stand:
-    """A model of set guards that responds as a single pole."""
+    """A model whose guards are given, responding as a single pole."""
 
     def __init__(self, matching):
         self.conditioning, self.matching = 1.0, matching
@@ -221,7 +221,7 @@ def test_matching_guard_just_past_and_just_under_its_bound(matching, accepted):
 
 
 def test_long_rlc_line_admittance_is_refused_where_rounding_sets_it():
-    # at orders 7 and 8 its root delay moved from -8.5% to +5.2% with the BLAS kernel
+    # at order 8 its root delay moved from -8.5% to +5.2% with the BLAS kernel
     net = next(net for net in cases.read()[0] if net.name == "line_rlc_m6_1000um_n50")
     choice = least_order.reduce_net(net_check.planned(net))[ADMITTANCE]["dominant"]
     assert choice.order is None
