@@ -282,7 +282,7 @@ Found while building
      - each model is the side state slowest at the most index points, its C_o fitted on that state's runs, and the gate holds it against that state's runs; which state the tables hold is the tables' figure, not the model's.
      - ``kupole check driver`` on AOI22xp5 and MAJIxp5 in ``make library``; ``tests/test_driver.py``: ``test_the_side_state_held_at_most_points_is_chosen``.
    * - B6
-     - The admittance of ``line_rlc_m6_1000um_n50`` was committed at order 8, where it met its bounds; ``.ci/run`` on a clean clone on another machine found no order, its order-8 root delay 8.5% early, and the signoff faults that run ``kupole check nets`` failed with it. Its residues solve a moment-matching system of condition 4.1e15, so its figures follow the rounding of the BLAS kernel: under four OpenBLAS and numpy SIMD settings of one machine the same order gave -8.5%, -0.42% and +5.24%, and orders 7 and 8 of five other long admittances moved by up to 34 times a bound.
+     - The admittance of ``line_rlc_m6_1000um_n50`` was committed at order 8, where it met its bounds; a clean clone's ``.ci/run`` at commit b534153, on an AVX2 machine, found no order, its order-8 root delay 8.5% early, and the signoff faults that run ``kupole check nets`` failed with it. Its residues solve a moment-matching system of condition 4.1e15, so its figures follow the rounding of the BLAS kernel: under four OpenBLAS and numpy SIMD settings of one machine the same order gave -8.5%, -0.42% and +5.24%, and orders 7 and 8 of five other long admittances moved by up to 34 times a bound.
      - high
      - an order whose moment-matching system, each column scaled to unit length, is conditioned beyond 1e8 is refused; up to 9.2e7 no figure moved by more than 0.0026 of its bound across the four settings. The admittance of ``line_rlc_m6_1000um_n50`` stands on the pending list, and the closest orders of four listed admittances moved from 7 or 8 to 6.
      - ``tests/test_reduce.py``: ``test_matching_condition_of_two_poles_by_hand``, ``test_matching_guard_just_past_and_just_under_its_bound`` and ``test_long_rlc_line_admittance_is_refused_where_rounding_sets_it``; ``kupole check nets`` with ``tests/cases/orders.csv``.
